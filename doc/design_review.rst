@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan went through a design review before any design work began. The review
+worked from the requirements and the plan alone, and every fault it found is
+shown by a failing case with numbers. Each fault was fixed in the plan, and no
+requirement was eased. A second review of the plan and the specification raised
+one more case, which is given in the last row.
+
+Where the cover for a finding is not built yet, the table names the step that
+will build it, numbered as in modmatch architecture, section Order of work.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. Unit sized without the gradient
+     - The yield link recomputed without the gradient reaches 99.7 % yield at
+       a sigma(I)/I of about 1.7 %, where the formula gives 1.05 %. A unit
+       sized to that figure and placed by a centroid split filled row by row
+       leaves 0.19 to 0.24 LSB of gradient INL. The ``inl_yield`` row then
+       passes 36 of 40 with a probability of only 0.5 to 0.9.
+     - High
+     - The link is recomputed with the gradient applied exactly as the
+       ``inl_yield`` row applies it. The unit is sized for 99.7 % yield from
+       that run, with the kit's own width and length factors at the unit's W
+       and L. The centroid fill gives every group the same mean u^2 + v^2 in
+       each quadrant.
+     - Not built yet. The study's yield-link run with the gradient (step 5)
+       and a test that the centroid order keeps the gradient-only INL of the
+       dac8 groups at or below 0.06 LSB (step 3) will cover it.
+   * - R2. ``dac8_bias`` cannot make the cascode gate voltage
+     - A bias of stacked diodes puts VC near 1.63 V. The drain of the source
+       then sits at 0.72 to 0.81 V, compliance reads 0.52 to 0.79 LSB at all
+       three corners, and IREF sits above the 1.62 V supply at ss_hot. The
+       plan also sent IREF to two different places.
+     - High
+     - IREF flows into ten reference cells inside the matrix and sets VB. A
+       unit-cell copy in ``dac8_bias`` sinks 1 uA from a pfet ``pair`` mirror
+       into an nfet diode whose VGS is VGS(Mc) plus 0.30 V, which puts VC near
+       1.0 to 1.1 V.
+     - Not built yet. The compliance row at every corner and a DC check that
+       the drain of the source sits within 50 mV of 0.30 V (step 6), and the
+       compliance row at the crossings (step 8), will cover it.
+   * - R3. Wildcard pending rows hide a regression
+     - With ``dac8:spec:*`` pending because linearity is not written, a change
+       that pushes compliance to 0.6 LSB still prints SIGNOFF OPEN, and CI
+       stays green.
+     - High
+     - The locked list and ``signoff/pending`` hold one row for each cell under
+       drc, lvs and pex, for each specification row and for each fault. A row
+       is dropped the first time it passes. Only the schematic stand-in row
+       ``dac8:spec:*/schematic``, used until the block has a layout, keeps a
+       wildcard.
+     - The lock check of ``signoff``, which compares ``signoff/pending`` with
+       the locked list on every run, and the per-item rows of
+       ``signoff/pending``.
+   * - R4. Study fit assumes a mismatch model that the kit lacks
+     - The kit draws only a threshold shift per device. Even so,
+       sigma(dI/I)/(gm/I) rises from 3.8 mV to 5.4 mV over VGS at W = 2 um,
+       L = 1 um, because the shift acts through mobility degradation. A free
+       fit therefore reports current-factor mismatch with rho of one. The
+       nfet's width and length factors also skew a plain area-law fit to
+       6.2 mV um, against 4.75 mV um for large devices.
+     - Medium
+     - The study states the kit's model and bounds the fit, with sigma of beta
+       at zero or above and rho within [-1, 1]. It reports the term as
+       threshold-coupled, fits the area law over W of 2 um and more and L of
+       1 um and more, and sizes the unit with the kit's own factors.
+     - Not built yet. The hand check at W = 2 um, L = 1 um and a test that
+       feeds the fit a synthetic curve with known threshold and current-factor
+       terms (step 4) will cover it.
+   * - R5. Short study cannot resolve its own 10 % tests
+     - A sigma from 100 pairs has a standard error of 7.1 %. A correct fit then
+       misses a 10 % band for about one seed in six, and about 3.5 of 44
+       geometries would be named as departing from the area law by noise
+       alone.
+     - Medium
+     - The hand-check geometry runs 1000 pairs in the short form too, with a
+       limit of three standard errors (6.7 %). Departures are named only from
+       the full run, at three standard errors.
+     - Not built yet. The study's tests and the hand check in CI (step 4), and
+       the minimum-size report from the full run (step 5), will cover it.
+   * - R6. CI time budget left out the study and undercounted linearity
+     - 60 study netlists with a model load of 8 to 9 s each take 9 to 13
+       minutes. 46 linearity runs of 50 separate operating points take about
+       35 minutes. Together they pass the 60 minutes allowed on 2 cores.
+     - Medium
+     - The study uses one netlist for each device type, and the linearity deck
+       sweeps its codes in one DC sweep. The planted faults are aimed at the
+       nominal rows, the budget has a line for the study, and the sign-off of
+       dac8 is timed on 2 cores before the budget is trusted.
+     - Not built yet. The timed sign-off of dac8 on 2 cores (step 6) will
+       cover it, and after that the CI time of each run is compared with the
+       budget.
+   * - R7. Settling budget left out the drain buses
+     - At ff_cold the on-switch is in triode at 1.09 V, so the drain buses
+       follow OUTP with a slope of about 0.55. With 1 pF of buses, settling
+       takes about 21 ns against a limit of 20 ns.
+     - Medium
+     - The buses are kept short, one per quadrant. The buses with their
+       cascode drains and switch sources must stay under 0.6 pF, measured on
+       the extracted netlist at ff_cold.
+     - Not built yet. The settling row at ff_cold and the bus capacitance
+       from the extracted netlist in the dac8 report (step 6) will cover it.
+   * - R8. Centroid order cannot hold the dac8 groups
+     - Groups of 1 and 2 cells, ten reference cells and 265 active cells
+       cannot be split into four mirrored quadrants. The generator refuses the
+       list and ``make dac8`` stops.
+     - Medium
+     - The centroid order works on an odd 17 x 17 matrix. The 1-LSB cell takes
+       the centre, groups of two and the reference cells take point-symmetric
+       pairs on the centre lines, and only groups of 4k cells are split into
+       quadrants.
+     - Not built yet. A generator test with the dac8 group list (step 3) will
+       cover it.
+   * - R9. The ``half_width_msb`` fault cannot be drawn
+     - A unit near W = 0.6 to 1 um drawn as two fingers leaves half-width
+       fingers under the kit's 0.42 um minimum. The planted copy then stops
+       with an error, which sign-off counts as no catch.
+     - Medium
+     - The unit source has an even number of fingers, each at least 0.42 um
+       wide. The patch turns half of the fingers of one unary unit's 16
+       sources into dummies, in both layout and netlist.
+     - Not built yet. The ``half_width_msb`` planted fault, run on every
+       sign-off (step 7), will cover it.
+   * - R10. Library sign-off errors with no specification row
+     - An analog configuration without a ``[[spec]]`` row makes the spec check
+       stop with an error on the item ``run``. The command
+       ``signoff run signoff/modmatch.toml`` can then never pass or be open
+       while the library has no specification rows, and the project may not
+       add such a row itself.
+     - Medium
+     - The locked list holds ``modmatch:spec:run`` until the datasheet rows of
+       the library are written into the lock.
+     - The modmatch sign-off in CI, whose last line must be SIGNOFF PASS or
+       SIGNOFF OPEN, with the locked row ``modmatch:spec:run``.
+   * - Second review, case 1. VC bias has no start-up path
+     - With VC at 0 V when VDD and IREF are applied, the cascodes of the ten
+       reference cells and of the copy in ``dac8_bias`` are off. IREF cannot
+       flow and VB rises to the limit of the reference. The copy sinks nothing,
+       the pfet mirror delivers nothing, and VC stays near 0 V. Only leakage,
+       below 1 fA at -40 C, can charge the roughly 1 pF of about 265 cascode
+       gates on VC, and a rise of 0.3 V takes minutes or longer. The benches
+       start from a DC operating point that finds the working solution, so
+       every row can still pass.
+     - High
+     - The cascode of the ``dac8_bias`` copy is gated from VDD instead of VC.
+       A power-up transient from zero, with the source of IREF limited to
+       VDD, is run at every corner and at ss, -40 C.
+     - Not built yet, because ``dac8_bias`` comes in step 6. The power-up
+       transient will cover it, and until then the case is kept on the
+       pending list under the ``dac8_bias`` rows.

@@ -1,0 +1,295 @@
+# Drawing core
+
+# Shapes are collected as {layer x1 y1 x2 y2} in nm and painted into Magic in one
+# pass at the end, so the geometry can be built and tested without Magic.
+namespace eval modmatch::draw {
+    variable shapes {}
+    variable labels {}
+
+    # drawing choices, not rules
+    variable strap_width 400
+    variable strap_space 300
+    variable strap_gap 300
+    variable ring_width 500
+    variable ring_gap 500
+    variable join_width 300
+    variable join_pitch 600
+}
+
+proc modmatch::draw::reset {} {
+    variable shapes {}
+    variable labels {}
+}
+
+proc modmatch::draw::grid {value} {
+    set step [modmatch::rules::nm grid]
+    return [expr {int(floor(double($value) / $step)) * $step}]
+}
+
+proc modmatch::draw::rect {layer x1 y1 x2 y2} {
+    variable shapes
+    lappend shapes [list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc modmatch::draw::add_label {name layer x1 y1 x2 y2} {
+    variable labels
+    lappend labels [list $name $layer $x1 $y1 $x2 $y2]
+}
+
+# Return the bounding box of the shapes on the given layers
+proc modmatch::draw::bbox {{layers *}} {
+    variable shapes
+    set box {}
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layers ne "*" && $layer ni $layers} continue
+        if {$box eq {}} {
+            set box [list $x1 $y1 $x2 $y2]
+            continue
+        }
+        lassign $box bx1 by1 bx2 by2
+        set box [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] \
+            [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
+    }
+    return $box
+}
+
+# Layer names of one device type
+proc modmatch::draw::layers {type} {
+    if {$type eq "n"} {
+        return [dict create diff ndiff diffc ndc tap psd tapc psc]
+    }
+    return [dict create diff pdiff diffc pdc tap nsd tapc nsc]
+}
+
+# Measure one row of fingers
+proc modmatch::draw::row_geometry {count w l} {
+    set contact [modmatch::rules::nm licon.1]
+    set to_gate [modmatch::rules::nm licon.11]
+    set pad [expr {max($l, $contact + 2 * [modmatch::rules::nm licon.8])}]
+    set inner [expr {max(2 * $to_gate + $contact, $pad + [modmatch::rules::nm poly.2] - $l)}]
+    set inner [expr {int(ceil($inner / 10.0)) * 10}]
+    set outer [expr {max([modmatch::rules::nm poly.7], $to_gate + $contact + [modmatch::rules::nm licon.5c])}]
+    set width [expr {2 * $outer + $count * $l + ($count - 1) * $inner}]
+    return [dict create inner $inner outer $outer pitch [expr {$l + $inner}] width $width pad $pad]
+}
+
+# Distance from the diffusion edge to the centre of strap k on either side
+proc modmatch::draw::strap_centre {side w k} {
+    variable strap_width
+    variable strap_space
+    variable strap_gap
+    set step [expr {$strap_width + $strap_space}]
+    if {$side eq "strip"} {
+        return [expr {$w + [modmatch::rules::nm poly.8] + $strap_gap + $k * $step + $strap_width / 2}]
+    }
+    lassign [gate_contact_span] bottom top
+    set padbottom [expr {$bottom - [modmatch::rules::nm licon.8a]}]
+    return [expr {-$padbottom + $strap_gap + $k * $step + $strap_width / 2}]
+}
+
+# Vertical span of the gate contacts below the diffusion, in local nm
+proc modmatch::draw::gate_contact_span {} {
+    set contact [modmatch::rules::nm licon.1]
+    set lispace [modmatch::rules::nm li.3]
+    set liext [modmatch::rules::nm li.5]
+    set stripli [expr {[modmatch::rules::nm licon.5c] - $liext}]
+    set top [expr {min(-[modmatch::rules::nm licon.14], $stripli - $lispace - $liext)}]
+    return [list [expr {$top - $contact}] $top]
+}
+
+# Draw one row of fingers with its straps
+#
+# The row is drawn with its strips' straps on the local upper side and its gate
+# straps below. dir -1 mirrors it about y0. Returns the straps drawn, as
+# {net y1 y2} in global nm.
+proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order} {
+    variable strap_width
+    set names [layers $type]
+    set letters [dict get $parsed fingers]
+    set strips [dict get $parsed strips]
+    set count [llength $letters]
+    set geometry [row_geometry $count $w $l]
+    set inner [dict get $geometry inner]
+    set outer [dict get $geometry outer]
+    set width [dict get $geometry width]
+    set contact [modmatch::rules::nm licon.1]
+    set to_gate [modmatch::rules::nm licon.11]
+    set enclosure [modmatch::rules::nm licon.5c]
+    set liext [modmatch::rules::nm li.5]
+    set mcon [modmatch::rules::nm ct.1]
+
+    set map [list apply {{y0 dir y} {expr {$y0 + $dir * $y}}} $y0 $dir]
+
+    # diffusion
+    rect [dict get $names diff] $x0 [{*}$map 0] [expr {$x0 + $width}] [{*}$map $w]
+
+    # strip contacts
+    set columns {}
+    set x [expr {$x0 + $outer}]
+    for {set i 0} {$i <= $count} {incr i} {
+        if {$i == 0} {
+            set cx [expr {$x0 + $outer - $to_gate - $contact}]
+        } elseif {$i == $count} {
+            set cx [expr {$x + $to_gate}]
+        } else {
+            set cx [expr {$x + ($inner - $contact) / 2}]
+        }
+        rect [dict get $names diffc] $cx [{*}$map $enclosure] [expr {$cx + $contact}] [{*}$map [expr {$w - $enclosure}]]
+        lappend columns strip [lindex $strips $i] $cx [expr {$enclosure - $liext}]
+        if {$i < $count} {
+            if {$i == 0} {
+                set fx $x
+            } else {
+                set fx [expr {$x + $inner}]
+            }
+            set x [expr {$fx + $l}]
+            lappend fingers $fx
+        }
+    }
+
+    # gates and their contacts
+    lassign [gate_contact_span] pcbottom pctop
+    set padbottom [expr {$pcbottom - [modmatch::rules::nm licon.8a]}]
+    for {set i 0} {$i < $count} {incr i} {
+        set fx [lindex $fingers $i]
+        set cx [grid [expr {$fx + ($l - $contact) / 2.0}]]
+        set padleft [expr {min($fx, $cx - [modmatch::rules::nm licon.8])}]
+        set padright [expr {max($fx + $l, $cx + $contact + [modmatch::rules::nm licon.8])}]
+        rect poly $fx [{*}$map $padbottom] [expr {$fx + $l}] [{*}$map [expr {$w + [modmatch::rules::nm poly.8]}]]
+        rect poly $padleft [{*}$map $padbottom] $padright [{*}$map $pctop]
+        rect pc $cx [{*}$map $pcbottom] [expr {$cx + $contact}] [{*}$map $pctop]
+        set letter [lindex $letters $i]
+        set net [expr {$letter eq "d" ? "B" : "G$letter"}]
+        lappend columns gate $net $cx [expr {-($pctop + $liext)}]
+    }
+
+    # straps and the columns that reach them
+    set straps {}
+    foreach side {strip gate} order [list $strip_order $gate_order] {
+        set sense [expr {$side eq "strip" ? 1 : -1}]
+        set k 0
+        foreach net $order {
+            set centre [strap_centre $side $w $k]
+            set far [expr {$centre + $strap_width / 2}]
+            set near [expr {$centre - $strap_width / 2}]
+            set used 0
+            foreach {cside cnet cx cstart} $columns {
+                if {$cside ne $side || $cnet ne $net} continue
+                set used 1
+                rect locali $cx [{*}$map [expr {$sense * $cstart}]] [expr {$cx + $contact}] [{*}$map [expr {$sense * $far}]]
+                set mx [expr {$cx + ($contact - $mcon) / 2}]
+                rect mcon $mx [{*}$map [expr {$sense * ($centre - $mcon / 2)}]] [expr {$mx + $mcon}] [{*}$map [expr {$sense * ($centre + $mcon / 2)}]]
+            }
+            if {!$used} {
+                error "modmatch: row [dict get $parsed row] has no column on net $net"
+            }
+            set ya [{*}$map [expr {$sense * $near}]]
+            set yb [{*}$map [expr {$sense * $far}]]
+            if {$net ne "B"} {
+                rect metal1 $x0 $ya [expr {$x0 + $width}] $yb
+            }
+            lappend straps [list $net [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]]
+            incr k
+        }
+    }
+    return $straps
+}
+
+# Join the straps of one net that lie in several groups with a metal2 line
+proc modmatch::draw::join {net x straps} {
+    variable join_width
+    set via [expr {[modmatch::rules::nm via.1a] + 2 * [modmatch::rules::nm via.4a]}]
+    set extra [expr {[modmatch::rules::nm m2.5] - [modmatch::rules::nm m2.4]}]
+    set ys {}
+    foreach strap $straps {
+        lassign $strap name y1 y2
+        if {$name ne $net} continue
+        set centre [expr {($y1 + $y2) / 2}]
+        set vx [expr {$x - $via / 2}]
+        rect via1 $vx [expr {$centre - $via / 2}] [expr {$vx + $via}] [expr {$centre + $via / 2}]
+        lappend ys [expr {$centre - $via / 2 - $extra}] [expr {$centre + $via / 2 + $extra}]
+    }
+    if {[llength $ys] < 4} return
+    set ys [lsort -integer $ys]
+    set half [expr {$join_width / 2}]
+    rect metal2 [expr {$x - $half}] [lindex $ys 0] [expr {$x + $half}] [lindex $ys end]
+}
+
+# Draw a tap ring around an inner box
+#
+# The ring is tap diffusion with a contact bar, local interconnect and metal1 on
+# each side. An n-well ring also draws the well under everything it encloses.
+proc modmatch::draw::ring {kind inner width} {
+    lassign $inner x1 y1 x2 y2
+    set type [expr {$kind eq "ptap" ? "n" : "p"}]
+    set names [layers $type]
+    set ox1 [expr {$x1 - $width}]
+    set oy1 [expr {$y1 - $width}]
+    set ox2 [expr {$x2 + $width}]
+    set oy2 [expr {$y2 + $width}]
+    set contact [modmatch::rules::nm licon.1]
+    set mcon [modmatch::rules::nm ct.1]
+    set cin [expr {($width - $contact) / 2}]
+    set min [expr {($width - $mcon) / 2}]
+
+    # four sides of each layer
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
+        [list $ox1 $oy1 $x1 $oy2] [list $x2 $oy1 $ox2 $oy2]]
+    foreach side $sides {
+        lassign $side a b c d
+        foreach layer [list [dict get $names tap] locali metal1] {
+            rect $layer $a $b $c $d
+        }
+    }
+    foreach {layer inset} [list [dict get $names tapc] $cin mcon $min] {
+        set bar [expr {$width - 2 * $inset}]
+        rect $layer [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] [expr {$ox2 - $inset}] [expr {$oy1 + $inset + $bar}]
+        rect $layer [expr {$ox1 + $inset}] [expr {$oy2 - $inset - $bar}] [expr {$ox2 - $inset}] [expr {$oy2 - $inset}]
+        rect $layer [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] [expr {$ox1 + $inset + $bar}] [expr {$oy2 - $inset}]
+        rect $layer [expr {$ox2 - $inset - $bar}] [expr {$oy1 + $inset}] [expr {$ox2 - $inset}] [expr {$oy2 - $inset}]
+    }
+    if {$kind eq "nwell"} {
+        set well [modmatch::rules::nm difftap.10]
+        rect nwell [expr {$ox1 - $well}] [expr {$oy1 - $well}] [expr {$ox2 + $well}] [expr {$oy2 + $well}]
+    }
+    return [list $ox1 $oy1 $ox2 $oy2]
+}
+
+# Paint the collected shapes and labels into a new Magic cell and save it
+proc modmatch::draw::paint_cell {cell path ports} {
+    variable shapes
+    variable labels
+    if {[info commands ::magic::paint] eq ""} {
+        error "modmatch: layouts are drawn inside Magic, and this interpreter has no paint command"
+    }
+    magic::drc off
+    magic::load $cell -silent
+    magic::select top cell
+    set um [list apply {{v} {format %.3fum [expr {$v / 1000.0}]}}]
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        magic::box [{*}$um $x1] [{*}$um $y1] [{*}$um $x2] [{*}$um $y2]
+        magic::paint $layer
+    }
+    set index 0
+    foreach name $ports {
+        set found 0
+        foreach item $labels {
+            lassign $item lname layer x1 y1 x2 y2
+            if {$lname ne $name} continue
+            magic::box [{*}$um $x1] [{*}$um $y1] [{*}$um $x2] [{*}$um $y2]
+            magic::label $name c $layer
+            magic::port make [incr index]
+            set found 1
+            break
+        }
+        if {!$found} {
+            error "modmatch: port $name of $cell has no label"
+        }
+    }
+    magic::select clear
+    magic::save $path
+}

@@ -1,0 +1,176 @@
+# Matched pair generator
+
+# Return the finger rows of a style for nf fingers of each device
+proc modmatch::pair_rows {style nf dummies} {
+    set ends [string repeat d $dummies]
+    if {$style eq "id"} {
+        if {$nf % 2} {
+            set core A[string repeat BBAA [expr {($nf - 1) / 2}]]B
+        } else {
+            set core [string repeat AABB [expr {$nf / 2}]]
+        }
+        return [list $ends$core$ends]
+    }
+    if {$nf % 2} {
+        fail -nf "$nf is odd, and the common-centroid style splits each device's fingers over two rows"
+    }
+    set top [string range [string repeat ABBA $nf] 0 [expr {$nf - 1}]]
+    set bottom [string map {A B B A} $top]
+    return [list $ends$top$ends $ends$bottom$ends]
+}
+
+proc modmatch::pair {cell args} {
+    guard {
+        set command [concat [list modmatch::pair $cell] $args]
+        check_cell_name $cell
+        set kit sky130A
+        if {[info exists ::env(PDK)]} {
+            set kit $::env(PDK)
+        }
+        set option [options [dict create -device nfet_01v8 -w 1 -l 0.15 -nf 2 -style id \
+            -dummies 1 -ring 1 -pattern {} -kit $kit] $args]
+        check_kit [dict get $option -kit]
+        set device [check_device [dict get $option -device]]
+        set w [check_length -w [dict get $option -w] difftap.2]
+        set l [check_length -l [dict get $option -l] poly.1a]
+        set nf [check_count -nf [dict get $option -nf] 1 64]
+        set style [check_choice -style [dict get $option -style] {id cc}]
+        set dummies [check_count -dummies [dict get $option -dummies] 1 4]
+        set ring [check_choice -ring [dict get $option -ring] {0 1}]
+
+        # rows from the style or an explicit pattern
+        if {[dict get $option -pattern] ne {}} {
+            set rows [dict get $option -pattern]
+        } else {
+            set rows [pair_rows $style $nf $dummies]
+        }
+        set parsed {}
+        foreach row $rows {
+            lappend parsed [pattern::parse $row]
+        }
+        if {[llength $parsed] > 2} {
+            fail -pattern "gives [llength $parsed] rows, and a pair is drawn in one or two rows"
+        }
+        set lengths [lsort -unique [lmap row $rows {string length $row}]]
+        if {[llength $lengths] > 1} {
+            fail -pattern "rows differ in length ([join $rows {, }])"
+        }
+        foreach letter {A B} {
+            set count 0
+            foreach row $rows {
+                incr count [regexp -all $letter $row]
+            }
+            if {$count == 0} {
+                fail -pattern "holds no finger of device $letter"
+            }
+            set counts($letter) $count
+        }
+        if {$counts(A) != $counts(B) || [regexp {[C-Z]} [join $rows ""]]} {
+            fail -pattern "must hold equal fingers of A and B only, and holds A $counts(A) and B $counts(B)"
+        }
+        foreach row $parsed {
+            if {[lindex [dict get $row fingers] 0] ne "d" || [lindex [dict get $row fingers] end] ne "d"} {
+                fail -pattern "row [dict get $row row] must start and end with a dummy"
+            }
+        }
+        set width [dict get [draw::row_geometry [string length [lindex $rows 0]] $w $l] width]
+        set reach [expr {2 * [rules::nm lu.2]}]
+        if {$ring && $width > $reach} {
+            fail -nf "rows of [um $width] um are wider than the [um $reach] um that the ring's taps reach (lu.2)"
+        }
+
+        set type [dict get $device type]
+        set ports {DA DB GA GB S B}
+        set devices [pattern::devices $parsed B]
+        set netlist [netlist_text $cell $ports $devices [dict get $device model] $w $l $command]
+        set symbol [symbol_text $cell $ports $command]
+
+        draw::reset
+        lassign [draw_pair $parsed $type $w $l $ring] straps
+        emit $cell $ports $netlist $symbol
+        return $cell
+    }
+}
+
+# Draw the rows, straps and ring of a pair
+proc modmatch::draw_pair {parsed type w l ring} {
+    set strip_order {S DA DB}
+    set gate_order {GA GB B}
+    set straps {}
+    set first [lindex $parsed 0]
+    set straps [draw::row $first $type $w $l 0 0 1 \
+        [used_nets $first strip $strip_order] [used_nets $first gate $gate_order]]
+    if {[llength $parsed] == 2} {
+        set second [lindex $parsed 1]
+        set depth [draw::strap_centre gate $w [expr {[llength [used_nets $first gate $gate_order]] - 1}]]
+        lappend straps {*}[draw::row $second $type $w $l 0 [expr {-2 * $depth}] -1 \
+            [used_nets $second strip $strip_order] [used_nets $second gate $gate_order]]
+    }
+
+    # join nets that have straps in both groups
+    set width [dict get [draw::row_geometry [llength [dict get $first fingers]] $w $l] width]
+    set nets {}
+    foreach strap $straps {
+        set net [lindex $strap 0]
+        if {$net eq "B"} continue
+        dict incr nets $net
+    }
+    set joined [dict keys [dict filter $nets value 2]]
+    set index 0
+    foreach net $joined {
+        set x [draw::grid [expr {$width / 2.0 + ($index - ([llength $joined] - 1) / 2.0) * $draw::join_pitch}]]
+        draw::join $net $x $straps
+        incr index
+    }
+
+    # ring and body strap
+    set box [draw::bbox]
+    set bstraps [lsearch -all -inline -index 0 $straps B]
+    if {$ring} {
+        set gap $draw::ring_gap
+        lassign $box x1 y1 x2 y2
+        set inner [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]
+        set outer [draw::ring [expr {$type eq "n" ? "ptap" : "nwell"}] $inner $draw::ring_width]
+        lassign $outer ox1 oy1 ox2 oy2
+        foreach strap $bstraps {
+            lassign $strap net sy1 sy2
+            draw::rect metal1 $ox1 $sy1 $ox2 $sy2
+        }
+        draw::add_label B metal1 $ox1 [expr {$oy1 + 100}] [expr {$ox1 + $draw::ring_width}] [expr {$oy1 + 300}]
+    } else {
+        foreach strap $bstraps {
+            lassign $strap net sy1 sy2
+            draw::rect metal1 0 $sy1 $width $sy2
+        }
+
+        # pfets still need their well, which the level above taps
+        if {$type eq "p"} {
+            set well [rules::nm difftap.8]
+            lassign [draw::bbox {pdiff}] x1 y1 x2 y2
+            draw::rect nwell [expr {$x1 - $well}] [expr {$y1 - $well}] [expr {$x2 + $well}] [expr {$y2 + $well}]
+        }
+        lassign [lindex $bstraps 0] net sy1 sy2
+        draw::add_label B metal1 0 $sy1 200 $sy2
+    }
+
+    # labels on the first strap of each net
+    foreach net {DA DB GA GB S} {
+        set strap [lsearch -inline -index 0 $straps $net]
+        lassign $strap name sy1 sy2
+        draw::add_label $net metal1 100 $sy1 300 $sy2
+    }
+    return [list $straps]
+}
+
+# Nets of a row on one side, in the given order
+proc modmatch::used_nets {parsed side order} {
+    set present {}
+    if {$side eq "strip"} {
+        set present [dict get $parsed strips]
+    } else {
+        foreach letter [dict get $parsed fingers] {
+            lappend present [expr {$letter eq "d" ? "B" : "G$letter"}]
+        }
+    }
+    return [lmap net $order {expr {$net in $present ? $net : [continue]}}]
+}

@@ -1,0 +1,162 @@
+# Generator parameters and views
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+set build [file join [tcltest::temporaryDirectory] build_generator]
+file delete -force $build
+set good {-device nfet_01v8 -w 2 -l 1 -nf 4 -style id}
+
+# Return the status and error lines of one pair call with some options changed
+proc pair_call {changes {cell probe}} {
+    global good build
+    set options [dict merge $good $changes]
+    return [run_magic [list modmatch::pair $cell {*}$options] $build]
+}
+
+# Check a refusal: non-zero exit, one modmatch line, naming the parameter
+proc refused {result parameter} {
+    lassign $result status errors
+    expr {$status != 0 && [llength $errors] == 1 && [string match "modmatch: $parameter: *" [lindex $errors 0]]}
+}
+
+test bad-width "a width just under 0.42 um stops the generator" -body {
+    refused [pair_call {-w 0.415}] -w
+} -result 1
+
+test bad-length "a length just under 0.15 um stops the generator" -body {
+    refused [pair_call {-l 0.145}] -l
+} -result 1
+
+test bad-fingers "zero fingers stop the generator" -body {
+    refused [pair_call {-nf 0}] -nf
+} -result 1
+
+test bad-pattern "ABAB of single fingers stops the generator" -body {
+    refused [pair_call {-pattern dABABd}] pattern
+} -result 1
+
+test bad-style "an unknown style stops the generator" -body {
+    refused [pair_call {-style diagonal}] -style
+} -result 1
+
+test bad-kit "the kit name nokit stops the generator" -body {
+    refused [pair_call {-kit nokit}] -kit
+} -result 1
+
+test bad-device "an unknown device stops the generator" -body {
+    refused [pair_call {-device nfet_g5v0d10v5}] -device
+} -result 1
+
+test bad-width-text "a width that is not a number stops the generator" -body {
+    refused [pair_call {-w wide}] -w
+} -result 1
+
+test bad-grid "a width off the 5 nm grid stops the generator" -body {
+    refused [pair_call {-w 0.4231}] -w
+} -result 1
+
+test bad-option "an unknown option stops the generator" -body {
+    refused [pair_call {-fingers 4}] -fingers
+} -result 1
+
+test bad-ring-kind "a ring of an unknown kind stops the generator" -body {
+    refused [run_magic {modmatch::ring ring_probe -kind ndiff} $build] -kind
+} -result 1
+
+test bad-ring-box "a ring around an empty box stops the generator" -body {
+    refused [run_magic {modmatch::ring ring_probe -box {5 5 1 1}} $build] -box
+} -result 1
+
+test bad-ring-width "a ring too narrow for its contacts stops the generator" -body {
+    refused [run_magic {modmatch::ring ring_probe -width 0.4} $build] -width
+} -result 1
+
+test bad-dummies "zero dummies stop the generator" -body {
+    refused [pair_call {-dummies 0}] -dummies
+} -result 1
+
+test bad-reach "a row of 31.0 um, wider than the ring's taps reach, stops the generator" -body {
+    refused [pair_call {-nf 11}] -nf
+} -result 1
+
+test limit-reach "a row of 28.5 um, just inside the ring's reach, is drawn" -body {
+    lassign [pair_call {-nf 10} wide] status errors
+    list $status $errors
+} -result {0 {}}
+
+test limit-width "the smallest width and length are drawn" -body {
+    lassign [pair_call {-w 0.42 -l 0.15 -nf 2} small] status errors
+    list $status [file exists [file join $build mag small.mag]]
+} -result {0 1}
+
+test limit-cc "a common-centroid pair with two fingers each is drawn" -body {
+    lassign [pair_call {-style cc -nf 2} smallcc] status errors
+    list $status [file exists [file join $build mag smallcc.mag]]
+} -result {0 1}
+
+test ring-cells "both ring kinds are drawn with their views" -body {
+    set results {}
+    foreach kind {ptap nwell} {
+        lassign [run_magic "modmatch::ring ring_$kind -kind $kind -box {0 0 4 3}" $build] status errors
+        lappend results $status [netlist_ports [file join $build netlist ring_$kind.spice]]
+    }
+    set results
+} -result {0 VSS 0 VDD}
+
+# A refused run must leave the views of an earlier good run as they were
+test failed-run-keeps-views "a refused run leaves existing views unchanged" -body {
+    lassign [pair_call {} keep] status errors
+    set before {}
+    foreach path [list mag/keep.mag xschem/keep.sym netlist/keep.spice] {
+        lappend before [read_file [file join $build $path]]
+    }
+    lassign [pair_call {-w 0.3} keep] failed errors
+    set after {}
+    foreach path [list mag/keep.mag xschem/keep.sym netlist/keep.spice] {
+        lappend after [read_file [file join $build $path]]
+    }
+    list $status [expr {$failed != 0}] [expr {$before eq $after}]
+} -result {0 1 1}
+
+# Block the netlist's temporary name so that writing fails half-way through
+test write-failure-keeps-views "a run that fails while writing leaves existing views unchanged" -body {
+    set before [read_file [file join $build netlist keep.spice]]
+    file mkdir [file join $build netlist .keep.spice.tmp]
+    lassign [pair_call {-nf 2} keep] status errors
+    file delete -force [file join $build netlist .keep.spice.tmp]
+    list [expr {$status != 0}] [llength $errors] [expr {$before eq [read_file [file join $build netlist keep.spice]]}]
+} -result {1 1 1}
+
+test symbol-pins "symbol pins equal netlist ports, in order, for every built cell" -body {
+    set mismatched {}
+    set checked 0
+    foreach symbol [glob -nocomplain [file join $build xschem *.sym]] {
+        set cell [file rootname [file tail $symbol]]
+        set netlist [file join $build netlist $cell.spice]
+        incr checked
+        if {[symbol_pins $symbol] ne [netlist_ports $netlist]} {
+            lappend mismatched $cell
+        }
+    }
+    list [expr {$checked >= 4}] $mismatched
+} -result {1 {}}
+
+test symbol-pins-order "a symbol with two pins swapped is told apart from its netlist" -body {
+    set text [modmatch::symbol_text probe {DA DB GA GB S B} test]
+    set text [string map {sim_pinnumber=1 sim_pinnumber=X sim_pinnumber=2 sim_pinnumber=1} $text]
+    set text [string map {sim_pinnumber=X sim_pinnumber=2} $text]
+    set path [file join [tcltest::temporaryDirectory] swapped.sym]
+    modmatch::write_text $path $text
+    symbol_pins $path
+} -result {DB DA GA GB S B}
+
+test netlist-missing "a netlist with no subcircuit fails the port reader" -body {
+    set path [file join [tcltest::temporaryDirectory] empty.spice]
+    modmatch::write_text $path "* nothing\n"
+    netlist_ports $path
+} -cleanup {
+    file delete [file join [tcltest::temporaryDirectory] empty.spice] [file join [tcltest::temporaryDirectory] swapped.sym]
+} -returnCodes error -match glob -result {no .subckt*}
+
+file delete -force $build
+cleanupTests
