@@ -102,9 +102,9 @@ proc modmatch::draw::gate_contact_span {} {
 # Draw one row of fingers with its straps
 #
 # The row is drawn with its strips' straps on the local upper side and its gate
-# straps below. dir -1 mirrors it about y0. Returns the straps drawn, as
-# {net y1 y2} in global nm.
-proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order} {
+# straps below. dir -1 mirrors it about y0. The straps run over the row, or over
+# span where that is given. Returns the straps drawn, as {net y1 y2} in global nm.
+proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span {}}} {
     variable strap_width
     set names [layers $type]
     set letters [dict get $parsed fingers]
@@ -121,6 +121,9 @@ proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order} {
     set mcon [modmatch::rules::nm ct.1]
 
     set map [list apply {{y0 dir y} {expr {$y0 + $dir * $y}}} $y0 $dir]
+    if {$span eq {}} {
+        set span [list $x0 [expr {$x0 + $width}]]
+    }
 
     # diffusion
     rect [dict get $names diff] $x0 [{*}$map 0] [expr {$x0 + $width}] [{*}$map $w]
@@ -158,7 +161,7 @@ proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order} {
         set padleft [expr {min($fx, $cx - [modmatch::rules::nm licon.8])}]
         set padright [expr {max($fx + $l, $cx + $contact + [modmatch::rules::nm licon.8])}]
         rect poly $fx [{*}$map $padbottom] [expr {$fx + $l}] [{*}$map [expr {$w + [modmatch::rules::nm poly.8]}]]
-        rect poly $padleft [{*}$map $padbottom] $padright [{*}$map $pctop]
+        rect poly $padleft [{*}$map $padbottom] $padright [{*}$map [expr {$pctop + [modmatch::rules::nm licon.8a]}]]
         rect pc $cx [{*}$map $pcbottom] [expr {$cx + $contact}] [{*}$map $pctop]
         set letter [lindex $letters $i]
         set net [expr {$letter eq "d" ? "B" : "G$letter"}]
@@ -188,13 +191,33 @@ proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order} {
             set ya [{*}$map [expr {$sense * $near}]]
             set yb [{*}$map [expr {$sense * $far}]]
             if {$net ne "B"} {
-                rect metal1 $x0 $ya [expr {$x0 + $width}] $yb
+                rect metal1 [lindex $span 0] $ya [lindex $span 1] $yb
             }
             lappend straps [list $net [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]]
             incr k
         }
     }
     return $straps
+}
+
+# Greatest distance from any diffusion to the nearest side of a ring's inner box
+#
+# Taps on all four sides are used, so the worst point of each diffusion is found
+# separately along x and y.
+proc modmatch::draw::tap_reach {inner} {
+    variable shapes
+    lassign $inner bx1 by1 bx2 by2
+    set worst 0
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ni {ndiff pdiff}} continue
+        set across [expr {min(max(($bx1 + $bx2) / 2.0, $x1), $x2)}]
+        set along [expr {min(max(($by1 + $by2) / 2.0, $y1), $y2)}]
+        set dx [expr {min($across - $bx1, $bx2 - $across)}]
+        set dy [expr {min($along - $by1, $by2 - $along)}]
+        set worst [expr {max($worst, min($dx, $dy))}]
+    }
+    return [expr {int(ceil($worst))}]
 }
 
 # Join the straps of one net that lie in several groups with a metal2 line

@@ -73,12 +73,6 @@ proc modmatch::pair {cell args} {
                 fail -pattern "row [dict get $row row] must start and end with a dummy"
             }
         }
-        set width [dict get [draw::row_geometry [string length [lindex $rows 0]] $w $l] width]
-        set reach [expr {2 * [rules::nm lu.2]}]
-        if {$ring && $width > $reach} {
-            fail -nf "rows of [um $width] um are wider than the [um $reach] um that the ring's taps reach (lu.2)"
-        }
-
         set type [dict get $device type]
         set ports {DA DB GA GB S B}
         set devices [pattern::devices $parsed B]
@@ -86,45 +80,55 @@ proc modmatch::pair {cell args} {
         set symbol [symbol_text $cell $ports $command]
 
         draw::reset
-        lassign [draw_pair $parsed $type $w $l $ring] straps
+        set inner [draw_pair $parsed $type $w $l $ring]
+        set reach [draw::tap_reach $inner]
+        if {$ring && $reach > [rules::nm lu.2]} {
+            fail -nf "diffusion lies [um $reach] um from the ring's taps, over the [dict get $rules::value lu.2] um that the kit allows (lu.2)"
+        }
         emit $cell $ports $netlist $symbol
         return $cell
     }
 }
 
-# Draw the rows, straps and ring of a pair
+# Draw the rows, straps and ring of a pair, and return the ring's inner box
 proc modmatch::draw_pair {parsed type w l ring} {
     set strip_order {S DA DB}
     set gate_order {GA GB B}
-    set straps {}
     set first [lindex $parsed 0]
+    set width [dict get [draw::row_geometry [llength [dict get $first fingers]] $w $l] width]
+
+    # place the metal2 joins of two rows about the centre, and run the straps past them
+    set joined {}
+    if {[llength $parsed] == 2} {
+        set joined {S DA DB GA GB}
+    }
+    set xs {}
+    set span [list 0 $width]
+    set half [expr {([modmatch::rules::nm via.1a] + 2 * [modmatch::rules::nm via.4a]) / 2 \
+        + [modmatch::rules::nm via.5a]}]
+    set index 0
+    foreach net $joined {
+        set x [draw::grid [expr {$width / 2.0 + ($index - ([llength $joined] - 1) / 2.0) * $draw::join_pitch}]]
+        lappend xs $x
+        set span [list [expr {min([lindex $span 0], $x - $half)}] [expr {max([lindex $span 1], $x + $half)}]]
+        incr index
+    }
+
     set straps [draw::row $first $type $w $l 0 0 1 \
-        [used_nets $first strip $strip_order] [used_nets $first gate $gate_order]]
+        [used_nets $first strip $strip_order] [used_nets $first gate $gate_order] $span]
     if {[llength $parsed] == 2} {
         set second [lindex $parsed 1]
         set depth [draw::strap_centre gate $w [expr {[llength [used_nets $first gate $gate_order]] - 1}]]
         lappend straps {*}[draw::row $second $type $w $l 0 [expr {-2 * $depth}] -1 \
-            [used_nets $second strip $strip_order] [used_nets $second gate $gate_order]]
+            [used_nets $second strip $strip_order] [used_nets $second gate $gate_order] $span]
     }
-
-    # join nets that have straps in both groups
-    set width [dict get [draw::row_geometry [llength [dict get $first fingers]] $w $l] width]
-    set nets {}
-    foreach strap $straps {
-        set net [lindex $strap 0]
-        if {$net eq "B"} continue
-        dict incr nets $net
-    }
-    set joined [dict keys [dict filter $nets value 2]]
-    set index 0
-    foreach net $joined {
-        set x [draw::grid [expr {$width / 2.0 + ($index - ([llength $joined] - 1) / 2.0) * $draw::join_pitch}]]
+    foreach net $joined x $xs {
         draw::join $net $x $straps
-        incr index
     }
 
     # ring and body strap
     set box [draw::bbox]
+    set inner $box
     set bstraps [lsearch -all -inline -index 0 $straps B]
     if {$ring} {
         set gap $draw::ring_gap
@@ -159,7 +163,7 @@ proc modmatch::draw_pair {parsed type w l ring} {
         lassign $strap name sy1 sy2
         draw::add_label $net metal1 100 $sy1 300 $sy2
     }
-    return [list $straps]
+    return $inner
 }
 
 # Nets of a row on one side, in the given order

@@ -75,12 +75,17 @@ test bad-dummies "zero dummies stop the generator" -body {
     refused [pair_call {-dummies 0}] -dummies
 } -result 1
 
-test bad-reach "a row of 31.0 um, wider than the ring's taps reach, stops the generator" -body {
-    refused [pair_call {-nf 11}] -nf
+test bad-reach "a 30 um wide row of 31.0 um, 16.0 um from the ring's taps, stops the generator" -body {
+    refused [pair_call {-w 30 -nf 11}] -nf
 } -result 1
 
-test limit-reach "a row of 28.5 um, just inside the ring's reach, is drawn" -body {
-    lassign [pair_call {-nf 10} wide] status errors
+test limit-reach "a 30 um wide row of 28.5 um, 14.7 um from the ring's taps, is drawn" -body {
+    lassign [pair_call {-w 30 -nf 10} wide] status errors
+    list $status $errors
+} -result {0 {}}
+
+test reach-short-row "a long row of short fingers is reached from the ring's long sides" -body {
+    lassign [pair_call {-w 2 -nf 11} long] status errors
     list $status $errors
 } -result {0 {}}
 

@@ -1,0 +1,60 @@
+# Drawing geometry without Magic
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+# Reach of diffusion rectangles inside a box, in nm
+proc reach_of {inner rects} {
+    modmatch::draw::reset
+    foreach rect $rects {
+        modmatch::draw::rect ndiff {*}$rect
+    }
+    modmatch::draw::tap_reach $inner
+}
+
+test reach-centre "a diffusion over the centre of a 30.01 um box is 15.005 um from the taps" -body {
+    reach_of {0 0 30010 30010} {{10000 10000 20000 20000}}
+} -result 15005
+
+test reach-limit "the same diffusion in a 30 um box is exactly 15 um from the taps" -body {
+    reach_of {0 0 30000 30000} {{10000 10000 20000 20000}}
+} -result 15000
+
+test reach-short-side "a diffusion near one side is reached from that side" -body {
+    reach_of {0 0 40000 40000} {{10000 1000 30000 3000}}
+} -result 3000
+
+test reach-worst-first "the worst of two diffusions is taken, worst first" -body {
+    reach_of {0 0 40000 40000} {{15000 15000 25000 25000} {10000 1000 30000 3000}}
+} -result 20000
+
+test reach-worst-last "the worst of two diffusions is taken, worst last" -body {
+    reach_of {0 0 40000 40000} {{10000 1000 30000 3000} {15000 15000 25000 25000}}
+} -result 20000
+
+test reach-no-diffusion "a box with no diffusion has no reach" -body {
+    reach_of {0 0 40000 40000} {}
+} -result 0
+
+test row-pitch "fingers of 1 um sit on a 1.28 um pitch, and 0.15 um ones on the 0.27 um gate pad plus 0.21 um poly space" -body {
+    list [dict get [modmatch::draw::row_geometry 4 2000 1000] pitch] \
+        [dict get [modmatch::draw::row_geometry 4 420 150] pitch]
+} -result {1280 480}
+
+test pair-straps "a common-centroid pair joins every net but the body across its two rows" -body {
+    set rows [lmap row [modmatch::pair_rows cc 4 1] {modmatch::pattern::parse $row}]
+    modmatch::draw::reset
+    modmatch::draw_pair $rows n 2000 1000 1
+    set metal2 0
+    foreach shape $modmatch::draw::shapes {
+        if {[lindex $shape 0] eq "metal2"} {
+            incr metal2
+        }
+    }
+    set metal2
+} -result 5
+
+test bad-rule "an unknown rule name is an error" -body {
+    modmatch::rules::nm poly.99
+} -returnCodes error -result {modmatch: no design rule named poly.99}
+
+cleanupTests
