@@ -8,6 +8,8 @@ namespace eval modmatch::draw {
 
     # drawing choices, not rules
     variable strap_width 400
+    variable strip_strap_width 400
+    variable current_density 1.0
     variable strap_space 300
     variable strap_gap 300
     variable ring_width 500
@@ -19,6 +21,23 @@ namespace eval modmatch::draw {
 proc modmatch::draw::reset {} {
     variable shapes {}
     variable labels {}
+    variable strip_strap_width $modmatch::draw::strap_width
+}
+
+# Widen the source and drain straps for a current in uA, at 1 mA per um of metal1
+proc modmatch::draw::set_strip_current {current} {
+    variable strap_width
+    variable strip_strap_width
+    variable current_density
+    set needed [expr {int(ceil($current / $current_density / 10.0)) * 10}]
+    set strip_strap_width [expr {max($strap_width, $needed)}]
+}
+
+# Width of the straps on one side of a row
+proc modmatch::draw::side_strap_width {side} {
+    variable strap_width
+    variable strip_strap_width
+    return [expr {$side eq "strip" ? $strip_strap_width : $strap_width}]
 }
 
 proc modmatch::draw::grid {value} {
@@ -77,9 +96,9 @@ proc modmatch::draw::row_geometry {count w l} {
 
 # Distance from the diffusion edge to the centre of strap k on either side
 proc modmatch::draw::strap_centre {side w k} {
-    variable strap_width
     variable strap_space
     variable strap_gap
+    set strap_width [side_strap_width $side]
     set step [expr {$strap_width + $strap_space}]
     if {$side eq "strip"} {
         return [expr {$w + [modmatch::rules::nm poly.8] + $strap_gap + $k * $step + $strap_width / 2}]
@@ -105,7 +124,6 @@ proc modmatch::draw::gate_contact_span {} {
 # straps below. dir -1 mirrors it about y0. The straps run over the row, or over
 # span where that is given. Returns the straps drawn, as {net y1 y2} in global nm.
 proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span {}}} {
-    variable strap_width
     set names [layers $type]
     set letters [dict get $parsed fingers]
     set strips [dict get $parsed strips]
@@ -175,6 +193,7 @@ proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span
         set k 0
         foreach net $order {
             set centre [strap_centre $side $w $k]
+            set strap_width [side_strap_width $side]
             set far [expr {$centre + $strap_width / 2}]
             set near [expr {$centre - $strap_width / 2}]
             set used 0

@@ -28,7 +28,7 @@ proc modmatch::pair {cell args} {
             set kit $::env(PDK)
         }
         set option [options [dict create -device nfet_01v8 -w 1 -l 0.15 -nf 2 -style id \
-            -dummies 1 -ring 1 -pattern {} -kit $kit] $args]
+            -dummies 1 -ring 1 -pattern {} -current 100 -kit $kit] $args]
         check_kit [dict get $option -kit]
         set device [check_device [dict get $option -device]]
         set w [check_length -w [dict get $option -w] difftap.2]
@@ -37,6 +37,10 @@ proc modmatch::pair {cell args} {
         set style [check_choice -style [dict get $option -style] {id cc}]
         set dummies [check_count -dummies [dict get $option -dummies] 1 4]
         set ring [check_choice -ring [dict get $option -ring] {0 1}]
+        set current [dict get $option -current]
+        if {![string is double -strict $current] || $current <= 0 || $current > 10000} {
+            fail -current "'$current' is not a current in uA from above 0 to 10000"
+        }
 
         # rows from the style or an explicit pattern
         if {[dict get $option -pattern] ne {}} {
@@ -80,6 +84,7 @@ proc modmatch::pair {cell args} {
         set symbol [symbol_text $cell $ports $command]
 
         draw::reset
+        draw::set_strip_current [expr {2.0 * $current}]
         set inner [draw_pair $parsed $type $w $l $ring]
         set reach [draw::tap_reach $inner]
         if {$ring && $reach > [rules::nm lu.2]} {

@@ -71,6 +71,10 @@ test bad-ring-width "a ring too narrow for its contacts stops the generator" -bo
     refused [run_magic {modmatch::ring ring_probe -width 0.4} $build] -width
 } -result 1
 
+test bad-current "a current that is not a positive number stops the generator" -body {
+    refused [pair_call {-current -5}] -current
+} -result 1
+
 test bad-dummies "zero dummies stop the generator" -body {
     refused [pair_call {-dummies 0}] -dummies
 } -result 1

@@ -53,6 +53,18 @@ test pair-straps "a common-centroid pair joins every net but the body across its
     set metal2
 } -result 5
 
+test strap-current "a pair for 1 mA a device gets 2 um source and drain straps, at 1 mA per um" -body {
+    modmatch::draw::reset
+    modmatch::draw::set_strip_current 2000
+    list [modmatch::draw::side_strap_width strip] [modmatch::draw::side_strap_width gate]
+} -result {2000 400}
+
+test strap-current-small "a small current keeps the 0.4 um strap" -body {
+    modmatch::draw::reset
+    modmatch::draw::set_strip_current 20
+    modmatch::draw::side_strap_width strip
+} -result 400
+
 test bad-rule "an unknown rule name is an error" -body {
     modmatch::rules::nm poly.99
 } -returnCodes error -result {modmatch: no design rule named poly.99}

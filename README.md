@@ -30,7 +30,7 @@ Each generator is a procedure of the package `modmatch`, run in batch Magic. A r
 
 | Generator | Draws | Options | Ports |
 |---|---|---|---|
-| `pair` | two equal nfets or pfets | `-device`, `-w` (finger width, um), `-l`, `-nf` (fingers of each device), `-style id` or `cc`, `-dummies` (1 to 4 at each row end), `-ring 1` or `0`, `-pattern` (rows of fingers) | DA DB GA GB S B |
+| `pair` | two equal nfets or pfets | `-device`, `-w` (finger width, um), `-l`, `-nf` (fingers of each device), `-style id` or `cc`, `-dummies` (1 to 4 at each row end), `-ring 1` or `0`, `-pattern` (rows of fingers), `-current` (uA in each device, default 100) | DA DB GA GB S B |
 | `ring` | a p-tap ring, or an n-tap ring in its n-well | `-kind ptap` or `nwell`, `-box {x1 y1 x2 y2}` (inner box, um), `-width`, `-net` | the ring's net |
 
 The views are written to `build/mag/CELL.mag`, `build/xschem/CELL.sym` and `build/netlist/CELL.spice`. They are written to temporary names and renamed only when all three are complete, so a failed run leaves earlier views as they were. The symbols and netlists of the reference cells are also kept in `views/` (`make views` renews them), and the sign-off holds them equal to the built ones.
@@ -44,11 +44,27 @@ A row of fingers is a string in which each capital letter is one gate finger of 
 | `id` (interdigitated) | `dAABBAABBd` |
 | `cc` (common centroid) | `dABBAd` over `dBAABd` |
 
-Every row starts and ends with a dummy. A dummy's outer strip is tied to the net of its inner strip and its gate to the body, which holds it off. Gates are joined by metal1 straps below the row and strips by metal1 straps above it. A net with straps above and below two rows is joined in metal2. A row may be at most 30 um wide, so that no diffusion lies farther than 15 um from the ring's taps (the kit's latch-up rule).
+Every row starts and ends with a dummy. A dummy's outer strip is tied to the net of its inner strip and its gate to the body, which holds it off. Gates are joined by metal1 straps below the row and strips by metal1 straps above it. A net with straps above and below two rows is joined in metal2. The source and drain straps are sized for twice `-current` at 1 mA per um of metal1, and are never narrower than 0.4 um.
+
+The ring is the body connection (B). The generator refuses a pair in which some diffusion lies more than 15 um from the ring's taps (rule lu.2). With `-ring 0` no ring is drawn and the body must be tapped by the cell that holds the pair, so such a cell passes DRC and LVS only inside that cell.
+
+### Reference cells
+
+| Cell | Device | W (um) | L (um) | Fingers of each device | Style | Dummies at each end |
+|---|---|---|---|---|---|---|
+| pair_n_id | nfet_01v8 | 2 | 1 | 4 | id | 1 |
+| pair_n_cc | nfet_01v8 | 2 | 1 | 4 | cc | 1 |
+| pair_p_id | pfet_01v8 | 2 | 1 | 4 | id | 1 |
+| pair_p_cc | pfet_01v8 | 2 | 1 | 4 | cc | 1 |
+| pair_n_min | nfet_01v8 | 0.42 | 0.15 | 2 | cc | 1 |
+| pair_p_min | pfet_01v8 | 0.42 | 0.15 | 3 | id | 2 |
+| pair_n_wide | nfet_01v8 | 10 | 4 | 4 | cc | 2 |
+
+pair_n_min and pair_p_min hold the smallest fingers the kit allows, and pair_n_wide holds rows 34.5 um wide, which its ring reaches from above and below.
 
 ### Bad input
 
-A width under 0.42 um, a length under 0.15 um, a value off the 5 nm grid, a finger count out of range, an unknown style, device or option, a pattern that can't be drawn and an unknown kit name each stop the generator with one line that names the parameter, for example
+A width under 0.42 um, a length under 0.15 um, a value off the 5 nm grid, a finger count out of range, diffusion out of the ring's reach, an unknown style, device or option, a pattern that can't be drawn and an unknown kit name each stop the generator with one line that names the parameter, for example
 
     modmatch: -w: 0.415 um is under the 0.42 um minimum (difftap.2)
 
