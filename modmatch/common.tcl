@@ -46,6 +46,17 @@ proc modmatch::options {defaults arguments} {
     return $result
 }
 
+# Parse a generator's options, with -kit from PDK by default, and check the kit
+proc modmatch::start_options {defaults arguments} {
+    set kit sky130A
+    if {[info exists ::env(PDK)]} {
+        set kit $::env(PDK)
+    }
+    set option [options [dict merge $defaults [dict create -kit $kit]] $arguments]
+    check_kit [dict get $option -kit]
+    return $option
+}
+
 proc modmatch::check_cell_name {name} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         fail cell "'$name' is not a cell name (a letter, then letters, digits and _)"

@@ -23,13 +23,8 @@ proc modmatch::pair {cell args} {
     guard {
         set command [concat [list modmatch::pair $cell] $args]
         check_cell_name $cell
-        set kit sky130A
-        if {[info exists ::env(PDK)]} {
-            set kit $::env(PDK)
-        }
-        set option [options [dict create -device nfet_01v8 -w 1 -l 0.15 -nf 2 -style id \
-            -dummies 1 -ring 1 -pattern {} -current 100 -kit $kit] $args]
-        check_kit [dict get $option -kit]
+        set option [start_options [dict create -device nfet_01v8 -w 1 -l 0.15 -nf 2 -style id \
+            -dummies 1 -ring 1 -pattern {} -current 100] $args]
         set device [check_device [dict get $option -device]]
         set w [check_length -w [dict get $option -w] difftap.2]
         set l [check_length -l [dict get $option -l] poly.1a]

@@ -4,12 +4,7 @@ proc modmatch::ring {cell args} {
     guard {
         set command [concat [list modmatch::ring $cell] $args]
         check_cell_name $cell
-        set kit sky130A
-        if {[info exists ::env(PDK)]} {
-            set kit $::env(PDK)
-        }
-        set option [options [dict create -kind ptap -box {0 0 10 10} -width 0.5 -net {} -kit $kit] $args]
-        check_kit [dict get $option -kit]
+        set option [start_options [dict create -kind ptap -box {0 0 10 10} -width 0.5 -net {}] $args]
         set kind [check_choice -kind [dict get $option -kind] {ptap nwell}]
         set box [dict get $option -box]
         if {[llength $box] != 4} {
