@@ -21,7 +21,8 @@ namespace eval modmatch::draw {
 proc modmatch::draw::reset {} {
     variable shapes {}
     variable labels {}
-    variable strip_strap_width $modmatch::draw::strap_width
+    variable strap_width
+    variable strip_strap_width $strap_width
 }
 
 # Widen the source and drain straps for a current in uA, at 1 mA per um of metal1
@@ -244,16 +245,18 @@ proc modmatch::draw::join {net x straps} {
     variable join_width
     set via [expr {[modmatch::rules::nm via.1a] + 2 * [modmatch::rules::nm via.4a]}]
     set extra [expr {[modmatch::rules::nm m2.5] - [modmatch::rules::nm m2.4]}]
+    set mine [lsearch -all -inline -index 0 $straps $net]
+    if {[llength $mine] < 2} {
+        error "modmatch: net $net has [llength $mine] strap, and a join needs two"
+    }
     set ys {}
-    foreach strap $straps {
+    foreach strap $mine {
         lassign $strap name y1 y2
-        if {$name ne $net} continue
         set centre [expr {($y1 + $y2) / 2}]
         set vx [expr {$x - $via / 2}]
         rect via1 $vx [expr {$centre - $via / 2}] [expr {$vx + $via}] [expr {$centre + $via / 2}]
         lappend ys [expr {$centre - $via / 2 - $extra}] [expr {$centre + $via / 2 + $extra}]
     }
-    if {[llength $ys] < 4} return
     set ys [lsort -integer $ys]
     set half [expr {$join_width / 2}]
     rect metal2 [expr {$x - $half}] [lindex $ys 0] [expr {$x + $half}] [lindex $ys end]

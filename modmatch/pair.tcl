@@ -100,7 +100,15 @@ proc modmatch::draw_pair {parsed type w l ring} {
     # place the metal2 joins of two rows about the centre, and run the straps past them
     set joined {}
     if {[llength $parsed] == 2} {
-        set joined {S DA DB GA GB}
+        set second [lindex $parsed 1]
+        foreach side {strip gate} order [list $strip_order $gate_order] {
+            set both [used_nets $second $side $order]
+            foreach net [used_nets $first $side $order] {
+                if {$net ne "B" && $net in $both} {
+                    lappend joined $net
+                }
+            }
+        }
     }
     set xs {}
     set span [list 0 $width]

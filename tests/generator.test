@@ -71,9 +71,23 @@ test bad-ring-width "a ring too narrow for its contacts stops the generator" -bo
     refused [run_magic {modmatch::ring ring_probe -width 0.4} $build] -width
 } -result 1
 
-test bad-current "a current that is not a positive number stops the generator" -body {
-    refused [pair_call {-current -5}] -current
+test bad-current-zero "a current of 0 uA stops the generator" -body {
+    refused [pair_call {-current 0}] -current
 } -result 1
+
+test bad-current-high "a current just over 10 mA stops the generator" -body {
+    refused [pair_call {-current 10000.5}] -current
+} -result 1
+
+test limit-current "a current of 10 mA is drawn" -body {
+    lassign [pair_call {-current 10000} heavy] status errors
+    list $status $errors
+} -result {0 {}}
+
+test pattern-one-row-net "two rows that hold one device each are drawn, joined by their source only" -body {
+    lassign [pair_call {-pattern {dAAAAd dBBBBd}} stacked] status errors
+    list $status $errors
+} -result {0 {}}
 
 test bad-dummies "zero dummies stop the generator" -body {
     refused [pair_call {-dummies 0}] -dummies

@@ -65,6 +65,19 @@ test strap-current-small "a small current keeps the 0.4 um strap" -body {
     modmatch::draw::side_strap_width strip
 } -result 400
 
+test pair-joins-shared "a two-row pattern joins only the nets that both rows hold" -body {
+    set rows [list [modmatch::pattern::parse dAAAAd] [modmatch::pattern::parse dBBBBd]]
+    modmatch::draw::reset
+    modmatch::draw_pair $rows n 2000 1000 1
+    set metal2 0
+    foreach shape $modmatch::draw::shapes {
+        if {[lindex $shape 0] eq "metal2"} {
+            incr metal2
+        }
+    }
+    set metal2
+} -result 1
+
 test bad-rule "an unknown rule name is an error" -body {
     modmatch::rules::nm poly.99
 } -returnCodes error -result {modmatch: no design rule named poly.99}
