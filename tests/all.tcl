@@ -2,7 +2,10 @@
 
 package require tcltest
 namespace import tcltest::*
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose {start error}
+set scratch [file join [pwd] build tests]
+file delete -force $scratch
+file mkdir $scratch
+configure -testdir [file dirname [file normalize [info script]]] -tmpdir $scratch -singleproc 1 -verbose {start error}
 
 # keep the counts of the last report, which runAllTests totals over every file
 set totals [dict create Passed 0 Failed 0 Skipped 0]

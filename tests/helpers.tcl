@@ -14,14 +14,13 @@ proc run_magic {script {build {}}} {
     puts $channel "package require modmatch\n$script\nquit -noprompt"
     close $channel
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set saved [array get ::env]
-    set ::env(TCLLIBPATH) $root
+
+    # set the child's variables on its own command line, so this process keeps its own
+    set variables [list -u MODMATCH_BUILD TCLLIBPATH=$root]
     if {$build ne {}} {
-        set ::env(MODMATCH_BUILD) $build
+        lappend variables MODMATCH_BUILD=$build
     }
-    set code [catch {exec magic -dnull -noconsole -rcfile $rc $path </dev/null 2>@1} output options]
-    array unset ::env
-    array set ::env $saved
+    set code [catch {exec env {*}$variables magic -dnull -noconsole -rcfile $rc $path </dev/null 2>@1} output options]
     file delete -force $folder
     set status 0
     if {$code} {
