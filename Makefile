@@ -2,10 +2,10 @@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := TCLLIBPATH=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := pair_n_id pair_n_cc pair_p_id pair_p_cc pair_n_min pair_p_min pair_n_wide
+CELLS := pair_n_id pair_n_cc pair_p_id pair_p_cc pair_n_min pair_p_min pair_n_wide mirror_n mirror_p
 SOURCES := $(wildcard modmatch/*.tcl)
 
-.PHONY: all cells views check test signoff clean
+.PHONY: all cells views check check-layout hand-check test signoff clean
 
 all: cells
 
@@ -31,10 +31,22 @@ views: cells
 check:
 	tclsh tests/all.tcl
 
+# check the dummies and guard ring of every cell, and fail once all are checked
+check-layout: cells
+	@status=0; for cell in $(CELLS); do \
+		output=$$(MATCHING_CELL=build/mag/$$cell.mag $(MAGIC) checks/matching.tcl </dev/null 2>&1) || status=1; \
+		printf '%s\n' "$$output" | grep '^matching: ' || { echo "matching: $$cell: the check printed no result"; status=1; }; \
+	done; exit $$status
+
+# simulate the extracted mirror_n against the ratio worked out by hand
+hand-check: build/mag/mirror_n.mag
+	signoff extract signoff/modmatch.toml mirror_n
+	tclsh tests/mirror_hand.tcl
+
 signoff: cells
 	signoff run signoff/modmatch.toml
 
-test: check signoff
+test: check check-layout hand-check signoff
 
 clean:
 	rm -rf build

@@ -123,8 +123,10 @@ proc modmatch::draw::gate_contact_span {} {
 #
 # The row is drawn with its strips' straps on the local upper side and its gate
 # straps below. dir -1 mirrors it about y0. The straps run over the row, or over
-# span where that is given. Returns the straps drawn, as {net y1 y2} in global nm.
-proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span {}}} {
+# span where that is given. A row that is one of several diffusions under the same
+# straps passes partial 1, so a net it does not hold still gets its strap. Returns
+# the straps drawn, as {net y1 y2} in global nm.
+proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span {}} {partial 0}} {
     set names [layers $type]
     set letters [dict get $parsed fingers]
     set strips [dict get $parsed strips]
@@ -182,9 +184,7 @@ proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span
         rect poly $fx [{*}$map $padbottom] [expr {$fx + $l}] [{*}$map [expr {$w + [modmatch::rules::nm poly.8]}]]
         rect poly $padleft [{*}$map $padbottom] $padright [{*}$map [expr {$pctop + [modmatch::rules::nm licon.8a]}]]
         rect pc $cx [{*}$map $pcbottom] [expr {$cx + $contact}] [{*}$map $pctop]
-        set letter [lindex $letters $i]
-        set net [expr {$letter eq "d" ? "B" : "G$letter"}]
-        lappend columns gate $net $cx [expr {-($pctop + $liext)}]
+        lappend columns gate [gate_net $parsed $i] $cx [expr {-($pctop + $liext)}]
     }
 
     # straps and the columns that reach them
@@ -205,7 +205,7 @@ proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span
                 set mx [expr {$cx + ($contact - $mcon) / 2}]
                 rect mcon $mx [{*}$map [expr {$sense * ($centre - $mcon / 2)}]] [expr {$mx + $mcon}] [{*}$map [expr {$sense * ($centre + $mcon / 2)}]]
             }
-            if {!$used} {
+            if {!$used && !$partial} {
                 error "modmatch: row [dict get $parsed row] has no column on net $net"
             }
             set ya [{*}$map [expr {$sense * $near}]]
@@ -218,6 +218,15 @@ proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span
         }
     }
     return $straps
+}
+
+# Gate net of finger i: a dummy's is the body, an active finger's GX or the row's own list
+proc modmatch::draw::gate_net {parsed i} {
+    if {[dict exists $parsed gates]} {
+        return [lindex [dict get $parsed gates] $i]
+    }
+    set letter [lindex [dict get $parsed fingers] $i]
+    return [expr {$letter eq "d" ? "B" : "G$letter"}]
 }
 
 # Greatest distance from any diffusion to the nearest side of a ring's inner box

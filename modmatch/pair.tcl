@@ -110,17 +110,7 @@ proc modmatch::draw_pair {parsed type w l ring} {
             }
         }
     }
-    set xs {}
-    set span [list 0 $width]
-    set half [expr {([modmatch::rules::nm via.1a] + 2 * [modmatch::rules::nm via.4a]) / 2 \
-        + [modmatch::rules::nm via.5a]}]
-    set index 0
-    foreach net $joined {
-        set x [draw::grid [expr {$width / 2.0 + ($index - ([llength $joined] - 1) / 2.0) * $draw::join_pitch}]]
-        lappend xs $x
-        set span [list [expr {min([lindex $span 0], $x - $half)}] [expr {max([lindex $span 1], $x + $half)}]]
-        incr index
-    }
+    lassign [join_places $joined $width] xs span
 
     set straps [draw::row $first $type $w $l 0 0 1 \
         [used_nets $first strip $strip_order] [used_nets $first gate $gate_order] $span]
@@ -134,36 +124,7 @@ proc modmatch::draw_pair {parsed type w l ring} {
         draw::join $net $x $straps
     }
 
-    # ring and body strap
-    set box [draw::bbox]
-    set inner $box
-    set bstraps [lsearch -all -inline -index 0 $straps B]
-    if {$ring} {
-        set gap $draw::ring_gap
-        lassign $box x1 y1 x2 y2
-        set inner [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]
-        set outer [draw::ring [expr {$type eq "n" ? "ptap" : "nwell"}] $inner $draw::ring_width]
-        lassign $outer ox1 oy1 ox2 oy2
-        foreach strap $bstraps {
-            lassign $strap net sy1 sy2
-            draw::rect metal1 $ox1 $sy1 $ox2 $sy2
-        }
-        draw::add_label B metal1 $ox1 [expr {$oy1 + 100}] [expr {$ox1 + $draw::ring_width}] [expr {$oy1 + 300}]
-    } else {
-        foreach strap $bstraps {
-            lassign $strap net sy1 sy2
-            draw::rect metal1 0 $sy1 $width $sy2
-        }
-
-        # pfets still need their well, which the level above taps
-        if {$type eq "p"} {
-            set well [rules::nm difftap.8]
-            lassign [draw::bbox {pdiff}] x1 y1 x2 y2
-            draw::rect nwell [expr {$x1 - $well}] [expr {$y1 - $well}] [expr {$x2 + $well}] [expr {$y2 + $well}]
-        }
-        lassign [lindex $bstraps 0] net sy1 sy2
-        draw::add_label B metal1 0 $sy1 200 $sy2
-    }
+    set inner [enclose $type $ring $straps [list 0 $width]]
 
     # labels on the first strap of each net
     foreach net {DA DB GA GB S} {
@@ -180,9 +141,62 @@ proc modmatch::used_nets {parsed side order} {
     if {$side eq "strip"} {
         set present [dict get $parsed strips]
     } else {
-        foreach letter [dict get $parsed fingers] {
-            lappend present [expr {$letter eq "d" ? "B" : "G$letter"}]
+        for {set i 0} {$i < [llength [dict get $parsed fingers]]} {incr i} {
+            lappend present [draw::gate_net $parsed $i]
         }
     }
     return [lmap net $order {expr {$net in $present ? $net : [continue]}}]
+}
+
+# Place metal2 joins about the middle of a row of the given width
+#
+# Returns the joins' x and the span that the straps must cover to reach them.
+proc modmatch::join_places {nets width} {
+    set xs {}
+    set span [list 0 $width]
+    set half [expr {([rules::nm via.1a] + 2 * [rules::nm via.4a]) / 2 + [rules::nm via.5a]}]
+    set index 0
+    foreach net $nets {
+        set x [draw::grid [expr {$width / 2.0 + ($index - ([llength $nets] - 1) / 2.0) * $draw::join_pitch}]]
+        lappend xs $x
+        set span [list [expr {min([lindex $span 0], $x - $half)}] [expr {max([lindex $span 1], $x + $half)}]]
+        incr index
+    }
+    return [list $xs $span]
+}
+
+# Draw the ring around everything drawn so far, or the bare well, and the body straps
+#
+# Returns the ring's inner box, or the bounding box where no ring is drawn.
+proc modmatch::enclose {type ring straps span} {
+    set box [draw::bbox]
+    set inner $box
+    set bstraps [lsearch -all -inline -index 0 $straps B]
+    if {$ring} {
+        set gap $draw::ring_gap
+        lassign $box x1 y1 x2 y2
+        set inner [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]
+        set outer [draw::ring [expr {$type eq "n" ? "ptap" : "nwell"}] $inner $draw::ring_width]
+        lassign $outer ox1 oy1 ox2 oy2
+        foreach strap $bstraps {
+            lassign $strap net sy1 sy2
+            draw::rect metal1 $ox1 $sy1 $ox2 $sy2
+        }
+        draw::add_label B metal1 $ox1 [expr {$oy1 + 100}] [expr {$ox1 + $draw::ring_width}] [expr {$oy1 + 300}]
+        return $inner
+    }
+    foreach strap $bstraps {
+        lassign $strap net sy1 sy2
+        draw::rect metal1 [lindex $span 0] $sy1 [lindex $span 1] $sy2
+    }
+
+    # pfets still need their well, which the level above taps
+    if {$type eq "p"} {
+        set well [rules::nm difftap.8]
+        lassign [draw::bbox {pdiff}] x1 y1 x2 y2
+        draw::rect nwell [expr {$x1 - $well}] [expr {$y1 - $well}] [expr {$x2 + $well}] [expr {$y2 + $well}]
+    }
+    lassign [lindex $bstraps 0] net sy1 sy2
+    draw::add_label B metal1 [lindex $span 0] $sy1 [expr {[lindex $span 0] + 200}] $sy2
+    return $inner
 }

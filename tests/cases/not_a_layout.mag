@@ -1,0 +1,2 @@
+This file holds a note, not a layout.
+rect 0 0 100 100

@@ -1,0 +1,108 @@
+# Hand check of one simulated figure
+#
+#   tclsh tests/hand.tcl DECK NETLIST FIGURE EXPECTED TOLERANCE_PCT
+#
+# The deck's @KIT@ and @NETLIST@ are filled in, ngspice runs it in its own folder
+# under build/hand, and the figure it prints must lie within the tolerance of the
+# value worked out by hand.
+
+namespace eval hand {}
+
+# Read one figure printed as "name = number" from simulator output
+proc hand::figure {output name} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        error "hand: $name was not printed"
+    }
+    if {[llength $values] > 1} {
+        error "hand: $name was printed [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![string is double -strict $value]} {
+        error "hand: $name = '$value' is not a number"
+    }
+    return $value
+}
+
+# Judge a figure against the hand value, and return the line that says so
+proc hand::judge {name value expected tolerance} {
+    foreach {label number} [list expected $expected tolerance $tolerance] {
+        if {![string is double -strict $number] || $number <= 0} {
+            error "hand: the $label '$number' is not a positive number"
+        }
+    }
+    set error [expr {100.0 * ($value - $expected) / $expected}]
+    set verdict [expr {abs($error) <= $tolerance ? "pass" : "FAIL"}]
+    return [format "hand: %s %s: %.6g against %.6g by hand, %+.3f %% (limit %g %%)" \
+        $verdict $name $value $expected $error $tolerance]
+}
+
+# Fail on an ngspice error line, even where ngspice exits 0
+proc hand::errors {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            error "hand: ngspice: [string trim $line]"
+        }
+    }
+}
+
+proc hand::run {deck netlist name expected tolerance} {
+    foreach path [list $deck $netlist] {
+        if {![file readable $path]} {
+            error "hand: $path can't be read"
+        }
+    }
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
+        error "hand: no sky130A kit under PDK_ROOT"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "hand: ngspice is not on PATH"
+    }
+
+    # write the run folder
+    set folder [file join build hand [file rootname [file tail $deck]]]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set text [string map [list @KIT@ [file join $::env(PDK_ROOT) sky130A] \
+        @NETLIST@ [file normalize $netlist]] $text]
+    set channel [open [file join $folder deck.spice] w]
+    puts -nonewline $channel $text
+    close $channel
+
+    # the kit's spinit lines, because HOME may be empty
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+
+    puts "hand: running ngspice on [file tail $deck]"
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.spice 2>@1} output]
+    cd $here
+    if {$status} {
+        error "hand: ngspice failed: [lindex [split [string trim $output] \n] end]"
+    }
+    errors $output
+    return [judge $name [figure $output $name] $expected $tolerance]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "hand.tcl"} {
+    if {[llength $argv] != 5} {
+        puts stderr "usage: tclsh tests/hand.tcl DECK NETLIST FIGURE EXPECTED TOLERANCE_PCT"
+        exit 2
+    }
+    if {[catch {hand::run {*}$argv} line]} {
+        puts stderr $line
+        exit 1
+    }
+    puts $line
+    exit [string match "hand: FAIL*" $line]
+}

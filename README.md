@@ -12,7 +12,7 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
+`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`) and the hand check of mirror_n (`make hand-check`), and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
@@ -31,6 +31,7 @@ Each generator is a procedure of the package `modmatch`, run in batch Magic. A r
 | Generator | Draws | Options | Ports |
 |---|---|---|---|
 | `pair` | two equal nfets or pfets | `-device`, `-w` (finger width, um), `-l`, `-nf` (fingers of each device), `-style id` or `cc`, `-dummies` (1 to 4 at each row end), `-ring 1` or `0`, `-pattern` (rows of fingers), `-current` (uA in each device, default 100) | DA DB GA GB S B |
+| `mirror` | a cascoded m:n current mirror of nfets or pfets | `-device`, `-w` (width of one source unit, um), `-l`, `-wc` (width of one cascode unit), `-lc`, `-m` (input units), `-n` (output units), `-nf` (fingers of each unit, even, default 2), `-dummies`, `-ring 1` or `0`, `-current` (uA in each unit, default 10) | IN OUT VB VC S B |
 | `ring` | a p-tap ring, or an n-tap ring in its n-well | `-kind ptap` or `nwell`, `-box {x1 y1 x2 y2}` (inner box, um), `-width`, `-net` | the ring's net |
 
 The views are written to `build/mag/CELL.mag`, `build/xschem/CELL.sym` and `build/netlist/CELL.spice`. They are written to temporary names and renamed only when all three are complete, so a failed run leaves earlier views as they were. The symbols and netlists of the reference cells are also kept in `views/` (`make views` renews them), and the sign-off holds them equal to the built ones.
@@ -48,6 +49,12 @@ Every row starts and ends with a dummy. A dummy's outer strip is tied to the net
 
 The ring is the body connection (B). The generator refuses a pair in which some diffusion lies more than 15 um from the ring's taps (rule lu.2). With `-ring 0` no ring is drawn and the body must be tapped by the cell that holds the pair, so such a cell passes DRC and LVS only inside that cell.
 
+### Mirrors
+
+A mirror unit is one source (W from `-w`, L from `-l`) under one cascode (`-wc`, `-lc`), each drawn as `-nf` fingers that share their drain. The input side A has m units and the output side B has n, so OUT carries n/m times the current into IN. The sources of both sides stand in one row, in a sequence of units that reads the same from both ends, so both centroids fall on the middle of the row. For 1:4 the sequence is `BBABB`, and for 2:3 it is `BABAB`. Such a sequence exists unless m and n are both odd, and the generator refuses those ratios (for example 1:3), because a mirror of 2:6 draws the same ratio.
+
+The cascodes stand in a second row directly above the sources. Each run of units of one side gets its own diffusion with its own end dummies, centred over the sources that it cascodes, so the node between a source and its cascode (XA or XB inside the cell) runs straight up and is joined in metal2. The sources' gates are VB and the cascodes' gates VC. The diode that sets VB is left to the level above. You tie VB to IN for a low-voltage cascode mirror, and VC must then sit far enough above VB that the input source stays in saturation.
+
 ### Reference cells
 
 | Cell | Device | W (um) | L (um) | Fingers of each device | Style | Dummies at each end |
@@ -60,6 +67,13 @@ The ring is the body connection (B). The generator refuses a pair in which some 
 | pair_p_min | pfet_01v8 | 0.42 | 0.15 | 3 | id | 2 |
 | pair_n_wide | nfet_01v8 | 10 | 4 | 4 | cc | 2 |
 
+| Mirror | Device | m:n | Unit W, L (um) | Cascode W, L (um) | Fingers of each unit |
+|---|---|---|---|---|---|
+| mirror_n | nfet_01v8 | 1:4 | 1, 2 | 4, 0.5 | 2 |
+| mirror_p | pfet_01v8 | 2:3 | 1, 2 | 4, 0.5 | 2 |
+
+The mirrors' cascodes are four times as wide as their units, because a cascode as wide as its 1 um unit leaves mirror_n short of its compliance row at ss_hot at every VC (design review, finding R12).
+
 pair_n_min and pair_p_min hold the smallest fingers the kit allows, and pair_n_wide holds rows 34.5 um wide, which its ring reaches from above and below.
 
 ### Bad input
@@ -70,6 +84,47 @@ A width under 0.42 um, a length under 0.15 um, a value off the 5 nm grid, a fing
 
 and Magic exits with status 1.
 
+## Matching rule check
+
+`checks/matching.tcl` checks the matching rules that DRC and LVS can't see. It runs in batch Magic on one cell:
+
+    MATCHING_CELL=build/mag/pair_n_cc.mag TCLLIBPATH=$PWD magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/matching.tcl </dev/null
+
+It flattens the cell in a scratch folder, extracts it, and reads every transistor back from the extraction with its position and terminals, so it judges the layout and not the generator's intent. Two rules are checked:
+
+| Rule | A violation is |
+|---|---|
+| end dummies | a row (one connected diffusion, its gates ordered along the axis on which they are disjoint) whose first or last device is not a dummy. A dummy has both diffusion terminals on one net and its gate on its body, the rail that holds it off. |
+| guard ring | an nfet that no closed loop of p-tap encloses, or a pfet that no closed loop of n-tap encloses. A ring with a gap encloses nothing. |
+
+The check prints one line for each violation, such as
+
+    matching: pair_n_id: sky130_fd_pr__nfet_01v8 at (10.525, 0) um (gate GB, diffusion DB and S, body B) ends its row on the right and is not a dummy
+    matching: pair_n_id: 10 sky130_fd_pr__nfet_01v8 devices are not enclosed by a closed loop of p-tap, the first at (0.285, 0) um
+
+and a clean cell prints one line with its count of devices and rows. It exits 0 for a clean cell, 1 for a violation or a cell with no transistor, and 2 for a cell that can't be checked (a missing or garbled .mag, a failed flatten or extraction, or an .ext line it can't read). `make check-layout` checks every reference cell and fails once all are checked if any failed.
+
+A cell drawn with `-ring 0` fails the guard-ring rule on its own, like it fails DRC on its own, because its ring belongs to the cell that holds it.
+
+## Hand check of the mirror
+
+`make hand-check` extracts mirror_n with `signoff extract` and simulates it at tt with the kit's continuous models (`tests/cases/mirror_n_hand.spice`). IN takes 10 uA from an ideal source and is tied to VB, VC is held at 1.3 V and OUT at 1.0 V. mirror_n is 1:4, so the output must carry 40 uA within 2 %. The same deck then runs on two broken copies of the extracted netlist, which must fail: one with IN and OUT swapped, and one whose output cascode is shorted. On 2026-12-20 the `make hand-check` run gave these currents:
+
+| Netlist | I(OUT) (uA) | Against 40 uA |
+|---|---|---|
+| mirror_n as extracted | 39.9997 | -0.001 % |
+| IN and OUT swapped | 2.50067 | -93.7 % |
+| output cascode shorted | 42.0229 | +5.06 % |
+
+## Planted faults
+
+Two faults are planted by the sign-off in a copy of the project, each from a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. After `make cells`, `make check-layout` must fail with the check's own line.
+
+| Fault | What the patch changes | Line caught |
+|---|---|---|
+| missing_dummy | the pair generator drops the last finger of every row, a right-hand dummy | `... is not a dummy` |
+| broken_guard_ring | the ring generator cuts a gap of one contact pitch across the top side of every ring | `... not enclosed by a closed loop of p-tap` (or n-tap) |
+
 ## Layout
 
 | Folder | Contents |
@@ -77,7 +132,8 @@ and Magic exits with status 1.
 | `modmatch/` | the package: design rules, patterns, drawing core, generators, views |
 | `cells/` | one file for each reference cell |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | tcltest suites |
+| `checks/` | the matching rule check, in Magic Tcl |
+| `tests/` | tcltest suites and the hand check, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `views/` | committed symbols and netlists of the reference cells |
 | `doc/` | design review |
 
