@@ -31,6 +31,24 @@ proc matching::run {path} {
         return [{*}$said "$path is drawn for [dict get $layout tech], and Magic runs [magic::tech name]"]
     }
 
+    # find every subcell beside the cell, because Magic puts an empty cell in place of a missing one
+    set folder [file dirname $path]
+    set pending [dict get $layout uses]
+    set seen {}
+    while {[llength $pending]} {
+        set pending [lassign $pending name]
+        if {$name in $seen} continue
+        lappend seen $name
+        set child [file join $folder $name.mag]
+        if {![file isfile $child]} {
+            return [{*}$said "$path uses the subcell $name, and $child does not exist"]
+        }
+        if {[catch {parse_mag [read_text $child] 1} parsed]} {
+            return [{*}$said "its subcell $child $parsed"]
+        }
+        lappend pending {*}[dict get $parsed uses]
+    }
+
     # flatten into a scratch folder, never next to the input
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     set index 0
@@ -42,7 +60,13 @@ proc matching::run {path} {
     file mkdir $scratch
     try {
         foreach {step script} [list \
-            load [list magic::load [file normalize $path]] \
+            load [list apply {{path} {
+                # expand the subcells, because flatten copies an unread one only inside its stored box
+                magic::load $path
+                magic::select top cell
+                magic::expand
+                magic::select clear
+            }} [file normalize $path]] \
             flatten [list magic::flatten $flat] \
             save [list apply {{flat scratch} {
                 magic::load $flat

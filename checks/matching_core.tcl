@@ -24,7 +24,7 @@ proc matching::parse_mag {text {subcells 0}} {
     if {[lindex $lines end] ne "<< end >>"} {
         fail "does not end with '<< end >>', so it is cut off"
     }
-    set result [dict create tech {} magscale {1 1} rects 0 subcells 0]
+    set result [dict create tech {} magscale {1 1} rects 0 subcells 0 uses {}]
     set layers [dict create]
     set section {}
     set number 0
@@ -71,10 +71,13 @@ proc matching::parse_mag {text {subcells 0}} {
             {^string \S+ .*$} {
                 set understood [expr {$section eq "properties"}]
             }
-            {^use \S+ \S+( \S+)?$} {
+            {^use (\S+) \S+( \S+)?$} {
                 if {$subcells && $section ni {properties end}} {
                     set section subcell
                     dict incr result subcells
+                    if {[lindex $match 1] ni [dict get $result uses]} {
+                        dict lappend result uses [lindex $match 1]
+                    }
                     set understood 1
                 }
             }

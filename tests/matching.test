@@ -170,6 +170,34 @@ test file-empty "a layout with a header and no geometry fails with its line" -bo
     check_layout $path
 } -result [list 2 [list "matching: empty: [file join $scratch empty.mag] holds no geometry once loaded"]]
 
+# Write a parent cell that places the named subcells side by side
+proc parent_cell {path children} {
+    set lines {magic {tech sky130A} {magscale 1 2} {timestamp 1}}
+    set x 0
+    foreach child $children {
+        lappend lines "use $child ${child}_0" {timestamp 1} "transform 1 0 $x 0 1 0" {box 0 0 100 100}
+        incr x 20000
+    }
+    lappend lines {<< end >>}
+    write_lines $path $lines
+}
+
+test file-subcell "a parent whose subcell lies beside it is checked through the subcell" -body {
+    set folder [file join $scratch hierarchy]
+    file mkdir $folder
+    file copy -force [built pair_n_id] [file join $folder pair_n_id.mag]
+    parent_cell [file join $folder parent.mag] pair_n_id
+    check_layout [file join $folder parent.mag]
+} -result {0 {{matching: parent: 10 devices in 1 row, no violation}}}
+
+test file-subcell-missing "a parent whose subcell is missing fails, where Magic would draw it empty" -body {
+    set folder [file join $scratch orphan]
+    file mkdir $folder
+    file copy -force [built pair_n_id] [file join $folder pair_n_id.mag]
+    parent_cell [file join $folder parent.mag] {pair_n_id ghost}
+    check_layout [file join $folder parent.mag]
+} -result [list 2 [list "matching: parent: [file join $scratch orphan parent.mag] uses the subcell ghost, and [file join $scratch orphan ghost.mag] does not exist"]]
+
 test file-no-device "a ring alone holds no transistor and fails" -body {
     magic_script {modmatch::ring ring_alone -kind ptap -box {0 0 4 3}}
     check_layout [file join $build mag ring_alone.mag]

@@ -102,7 +102,7 @@ The check prints one line for each violation, such as
     matching: pair_n_id: sky130_fd_pr__nfet_01v8 at (10.525, 0) um (gate GB, diffusion DB and S, body B) ends its row on the right and is not a dummy
     matching: pair_n_id: 10 sky130_fd_pr__nfet_01v8 devices are not enclosed by a closed loop of p-tap, the first at (0.285, 0) um
 
-and a clean cell prints one line with its count of devices and rows. It exits 0 for a clean cell, 1 for a violation or a cell with no transistor, and 2 for a cell that can't be checked (a missing or garbled .mag, a failed flatten or extraction, or an .ext line it can't read). `make check-layout` checks every reference cell and fails once all are checked if any failed.
+and a clean cell prints one line with its count of devices and rows. It exits 0 for a clean cell, 1 for a violation or a cell with no transistor, and 2 for a cell that can't be checked (a missing or garbled .mag, a subcell that is not beside it, a failed flatten or extraction, or an .ext line it can't read). `make check-layout` checks every reference cell and fails once all are checked if any failed.
 
 A cell drawn with `-ring 0` fails the guard-ring rule on its own, like it fails DRC on its own, because its ring belongs to the cell that holds it.
 
