@@ -115,6 +115,14 @@ proc modmatch::check_choice {parameter value choices} {
     return $value
 }
 
+# Refuse a cell in which some diffusion lies out of the ring's reach (lu.2)
+proc modmatch::check_reach {parameter inner} {
+    set reach [draw::tap_reach $inner]
+    if {$reach > [rules::nm lu.2]} {
+        fail $parameter "diffusion lies [um $reach] um from the ring's taps, over the [dict get $rules::value lu.2] um that the kit allows (lu.2)"
+    }
+}
+
 proc modmatch::build_dir {} {
     if {[info exists ::env(MODMATCH_BUILD)]} {
         return $::env(MODMATCH_BUILD)

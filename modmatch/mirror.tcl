@@ -86,8 +86,9 @@ proc modmatch::mirror {cell args} {
         set ends [string repeat d $dummies]
         set core [join [lmap unit [split $units ""] {string repeat $unit $nf}] ""]
         set source [mirror_row $ends$core$ends {DA XA DB XB} VB]
+        set runs [mirror_runs $units]
         set islands {}
-        foreach run [mirror_runs $units] {
+        foreach run $runs {
             lassign $run letter first count
             set nets [expr {$letter eq "A" ? {S XA DA IN} : {S XB DB OUT}}]
             set row $ends[string repeat $letter [expr {$count * $nf}]]$ends
@@ -102,7 +103,7 @@ proc modmatch::mirror {cell args} {
             [dict create name CB drain OUT gate VC source XB body B fingers [expr {$n * $nf}] w $wc l $lc] \
             [dict create name DUMMY_S drain S gate B source S body B fingers [expr {2 * $dummies}] w $w l $l]]
         foreach letter {A B} {
-            set count [llength [lsearch -all -index 0 [mirror_runs $units] $letter]]
+            set count [llength [lsearch -all -index 0 $runs $letter]]
             lappend devices [dict create name DUMMY_X$letter drain X$letter gate B source X$letter body B \
                 fingers [expr {2 * $dummies * $count}] w $wc l $lc]
         }
@@ -112,9 +113,8 @@ proc modmatch::mirror {cell args} {
         draw::reset
         draw::set_strip_current [expr {max($m, $n) * $current}]
         set inner [draw_mirror $source $islands $type $w $l $wc $lc $ring]
-        set reach [draw::tap_reach $inner]
-        if {$ring && $reach > [rules::nm lu.2]} {
-            fail -m "diffusion lies [um $reach] um from the ring's taps, over the [dict get $rules::value lu.2] um that the kit allows (lu.2)"
+        if {$ring} {
+            check_reach -m $inner
         }
         emit $cell $ports $netlist $symbol
         return $cell

@@ -81,9 +81,8 @@ proc modmatch::pair {cell args} {
         draw::reset
         draw::set_strip_current [expr {2.0 * $current}]
         set inner [draw_pair $parsed $type $w $l $ring]
-        set reach [draw::tap_reach $inner]
-        if {$ring && $reach > [rules::nm lu.2]} {
-            fail -nf "diffusion lies [um $reach] um from the ring's taps, over the [dict get $rules::value lu.2] um that the kit allows (lu.2)"
+        if {$ring} {
+            check_reach -nf $inner
         }
         emit $cell $ports $netlist $symbol
         return $cell

@@ -13,12 +13,6 @@ proc pair_call {changes {cell probe}} {
     return [run_magic [list modmatch::pair $cell {*}$options] $build]
 }
 
-# Check a refusal: non-zero exit, one modmatch line, naming the parameter
-proc refused {result parameter} {
-    lassign $result status errors
-    expr {$status != 0 && [llength $errors] == 1 && [string match "modmatch: $parameter: *" [lindex $errors 0]]}
-}
-
 test bad-width "a width just under 0.42 um stops the generator" -body {
     refused [pair_call {-w 0.415}] -w
 } -result 1

@@ -4,24 +4,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require modmatch
 
-# Run a Tcl script in batch Magic with the sky130A setup
-proc run_magic {script {build {}}} {
+# Run a Tcl file in batch Magic with the sky130A setup, and return its exit status and output
+#
+# Each VAR=value goes on the child's command line, so this process keeps its own
+# environment, and MODMATCH_BUILD is set only where one is given.
+proc magic_file {path args} {
     global root
-    set folder [file join [tcltest::temporaryDirectory] magic_[clock clicks]]
-    file mkdir $folder
-    set path [file join $folder run.tcl]
-    set channel [open $path w]
-    puts $channel "package require modmatch\n$script\nquit -noprompt"
-    close $channel
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-
-    # set the child's variables on its own command line, so this process keeps its own
-    set variables [list -u MODMATCH_BUILD TCLLIBPATH=$root]
-    if {$build ne {}} {
-        lappend variables MODMATCH_BUILD=$build
-    }
-    set code [catch {exec env {*}$variables magic -dnull -noconsole -rcfile $rc $path </dev/null 2>@1} output options]
-    file delete -force $folder
+    set code [catch {exec env -u MODMATCH_BUILD TCLLIBPATH=$root {*}$args \
+        magic -dnull -noconsole -rcfile $rc $path </dev/null 2>@1} output options]
     set status 0
     if {$code} {
         set status [lindex [dict get $options -errorcode] 2]
@@ -29,8 +20,31 @@ proc run_magic {script {build {}}} {
             set status 1
         }
     }
+    return [list $status $output]
+}
+
+# Run a script with the package in batch Magic, and return its status and modmatch lines
+proc run_magic {script {build {}}} {
+    set folder [file join [tcltest::temporaryDirectory] magic_[clock clicks]]
+    file mkdir $folder
+    set path [file join $folder run.tcl]
+    set channel [open $path w]
+    puts $channel "package require modmatch\n$script\nquit -noprompt"
+    close $channel
+    set variables {}
+    if {$build ne {}} {
+        lappend variables MODMATCH_BUILD=$build
+    }
+    lassign [magic_file $path {*}$variables] status output
+    file delete -force $folder
     set errors [lmap line [split $output \n] {expr {[string match modmatch:* $line] ? $line : [continue]}}]
     return [list $status $errors]
+}
+
+# Check a refusal: non-zero exit, one modmatch line, naming the parameter
+proc refused {result parameter} {
+    lassign $result status errors
+    expr {$status != 0 && [llength $errors] == 1 && [string match "modmatch: $parameter: *" [lindex $errors 0]]}
 }
 
 proc read_file {path} {

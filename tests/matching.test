@@ -9,22 +9,6 @@ file mkdir $scratch
 set build [file join $scratch build]
 set cases [file join $root tests cases]
 
-# Run a Tcl file in batch Magic and return its exit status and output
-proc magic_file {path args} {
-    global root
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set code [catch {exec env TCLLIBPATH=$root {*}$args magic -dnull -noconsole -rcfile $rc $path \
-        </dev/null 2>@1} output options]
-    set status 0
-    if {$code} {
-        set status [lindex [dict get $options -errorcode] 2]
-        if {$status eq {}} {
-            set status 1
-        }
-    }
-    return [list $status $output]
-}
-
 # Run the check on one layout and return its status and report lines
 proc check_layout {path} {
     global root
@@ -54,8 +38,7 @@ proc write_lines {path lines} {
 # Run a script with the package in batch Magic, and fail on any error
 #
 # The script runs inside modmatch::guard, because Magic carries on after an error
-# in a sourced file and exits 0. The environment goes to exec on its command line
-# rather than through ::env, which run_magic leaves unlinked from the process.
+# in a sourced file and exits 0.
 proc magic_script {script} {
     global scratch build
     set path [file join $scratch script.tcl]

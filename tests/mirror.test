@@ -11,11 +11,6 @@ proc mirror_call {changes {cell probe}} {
     return [run_magic [list modmatch::mirror $cell {*}[dict merge $good $changes]] $build]
 }
 
-proc refused {result parameter} {
-    lassign $result status errors
-    expr {$status != 0 && [llength $errors] == 1 && [string match "modmatch: $parameter: *" [lindex $errors 0]]}
-}
-
 # Centroid of one letter's fingers in a row of units, in finger pitches
 proc centroid {units letter nf} {
     set row [join [lmap unit [split $units ""] {string repeat $unit $nf}] ""]
