@@ -146,7 +146,7 @@ proc matching::parse_ext {text} {
         }
 
         # body, gate and diffusion terminals, each terminal a name, length and attributes
-        if {[llength $rest] < 7 || ([llength $rest] - 1) % 3} {
+        if {[llength $rest] < 7 || ([llength $rest] - 1) % 3 || ![string is integer -strict [lindex $rest 2]]} {
             fail "line $number can't be parsed: '$line'"
         }
         dict set device body [ext_name [lindex $rest 0]]

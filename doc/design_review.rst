@@ -34,9 +34,11 @@ Findings
        that run, with the kit's own width and length factors at the unit's W
        and L. The centroid fill gives every group the same mean u^2 + v^2 in
        each quadrant.
-     - Not built yet. The study's yield-link run with the gradient (step 5)
-       and a test that the centroid order keeps the gradient-only INL of the
-       dac8 groups at or below 0.06 LSB (step 3) will cover it.
+     - In part. ``make gradient-check`` builds the dac8 groups on 17 x 17 in
+       the centroid order and fails if their gradient-only INL, read back from
+       the extracted layout, exceeds 0.06 LSB. It gave 0.0066 LSB on
+       2026-12-20 (doc/gradient.md). The study's yield-link run with the
+       gradient (step 7) will cover the rest.
    * - R2. ``dac8_bias`` cannot make the cascode gate voltage
      - A bias of stacked diodes puts VC near 1.63 V. The drain of the source
        then sits at 0.72 to 0.81 V, compliance reads 0.52 to 0.79 LSB at all
@@ -48,8 +50,8 @@ Findings
        into an nfet diode whose VGS is VGS(Mc) plus 0.30 V, which puts VC near
        1.0 to 1.1 V.
      - Not built yet. The compliance row at every corner and a DC check that
-       the drain of the source sits within 50 mV of 0.30 V (step 6), and the
-       compliance row at the crossings (step 8), will cover it.
+       the drain of the source sits within 50 mV of 0.30 V (step 8), and the
+       compliance row at the crossings (step 10), will cover it.
    * - R3. Wildcard pending rows hide a regression
      - With ``dac8:spec:*`` pending because linearity is not written, a change
        that pushes compliance to 0.6 LSB still prints SIGNOFF OPEN, and CI
@@ -77,7 +79,7 @@ Findings
        1 um and more, and sizes the unit with the kit's own factors.
      - Not built yet. The hand check at W = 2 um, L = 1 um and a test that
        feeds the fit a synthetic curve with known threshold and current-factor
-       terms (step 4) will cover it.
+       terms (step 6) will cover it.
    * - R5. Short study cannot resolve its own 10 % tests
      - A sigma from 100 pairs has a standard error of 7.1 %. A correct fit then
        misses a 10 % band for about one seed in six, and about 3.5 of 44
@@ -87,8 +89,8 @@ Findings
      - The hand-check geometry runs 1000 pairs in the short form too, with a
        limit of three standard errors (6.7 %). Departures are named only from
        the full run, at three standard errors.
-     - Not built yet. The study's tests and the hand check in CI (step 4), and
-       the minimum-size report from the full run (step 5), will cover it.
+     - Not built yet. The study's tests and the hand check in CI (step 6), and
+       the minimum-size report from the full run (step 7), will cover it.
    * - R6. CI time budget left out the study and undercounted linearity
      - 60 study netlists with a model load of 8 to 9 s each take 9 to 13
        minutes. 46 linearity runs of 50 separate operating points take about
@@ -98,7 +100,7 @@ Findings
        sweeps its codes in one DC sweep. The planted faults are aimed at the
        nominal rows, the budget has a line for the study, and the sign-off of
        dac8 is timed on 2 cores before the budget is trusted.
-     - Not built yet. The timed sign-off of dac8 on 2 cores (step 6) will
+     - Not built yet. The timed sign-off of dac8 on 2 cores (step 8) will
        cover it, and after that the CI time of each run is compared with the
        budget.
    * - R7. Settling budget left out the drain buses
@@ -110,7 +112,7 @@ Findings
        cascode drains and switch sources must stay under 0.6 pF, measured on
        the extracted netlist at ff_cold.
      - Not built yet. The settling row at ff_cold and the bus capacitance
-       from the extracted netlist in the dac8 report (step 6) will cover it.
+       from the extracted netlist in the dac8 report (step 8) will cover it.
    * - R8. Centroid order cannot hold the dac8 groups
      - Groups of 1 and 2 cells, ten reference cells and 265 active cells
        cannot be split into four mirrored quadrants. The generator refuses the
@@ -120,8 +122,9 @@ Findings
        the centre, groups of two and the reference cells take point-symmetric
        pairs on the centre lines, and only groups of 4k cells are split into
        quadrants.
-     - Not built yet. A generator test with the dac8 group list (step 3) will
-       cover it.
+     - The generator tests ``centroid-dac8`` and ``centroid-balance`` in
+       tests/array.test, and ``make gradient-check``, which draws, extracts
+       and evaluates the dac8 groups in the centroid order.
    * - R9. The ``half_width_msb`` fault cannot be drawn
      - A unit near W = 0.6 to 1 um drawn as two fingers leaves half-width
        fingers under the kit's 0.42 um minimum. The planted copy then stops
@@ -130,8 +133,10 @@ Findings
      - The unit source has an even number of fingers, each at least 0.42 um
        wide. The patch turns half of the fingers of one unary unit's 16
        sources into dummies, in both layout and netlist.
-     - Not built yet. The ``half_width_msb`` planted fault, run on every
-       sign-off (step 7), will cover it.
+     - In part. The ``array`` generator refuses an odd finger count and a
+       finger under 0.42 um (tests ``unit-odd`` and ``unit-narrow`` in
+       tests/array.test). The ``half_width_msb`` planted fault, run on every
+       sign-off (step 9), will cover the rest.
    * - R10. Library sign-off errors with no specification row
      - An analog configuration without a ``[[spec]]`` row makes the spec check
        stop with an error on the item ``run``. The command
@@ -156,6 +161,6 @@ Findings
      - The cascode of the ``dac8_bias`` copy is gated from VDD instead of VC.
        A power-up transient from zero, with the source of IREF limited to
        VDD, is run at every corner and at ss, -40 C.
-     - Not built yet, because ``dac8_bias`` comes in step 6. The power-up
+     - Not built yet, because ``dac8_bias`` comes in step 8. The power-up
        transient will cover it, and until then the case is kept on the
        pending list under the ``dac8_bias`` rows.

@@ -123,6 +123,17 @@ proc modmatch::check_reach {parameter inner} {
     }
 }
 
+# Refuse a cell in which some diffusion lies out of reach of every tap of its kind (lu.2)
+proc modmatch::check_tap_distance {parameter} {
+    set distance [draw::tap_distance]
+    if {$distance < 0} {
+        fail $parameter "some diffusion has no tap of its kind in the cell"
+    }
+    if {$distance > [rules::nm lu.2]} {
+        fail $parameter "diffusion lies [um $distance] um from the nearest tap, over the [dict get $rules::value lu.2] um that the kit allows (lu.2)"
+    }
+}
+
 proc modmatch::build_dir {} {
     if {[info exists ::env(MODMATCH_BUILD)]} {
         return $::env(MODMATCH_BUILD)

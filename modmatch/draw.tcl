@@ -16,6 +16,9 @@ namespace eval modmatch::draw {
     variable ring_gap 500
     variable join_width 300
     variable join_pitch 600
+    variable track_width 300
+    variable track_space 200
+    variable bus_gap 800
 }
 
 proc modmatch::draw::reset {} {
@@ -247,6 +250,71 @@ proc modmatch::draw::tap_reach {inner} {
         set worst [expr {max($worst, min($dx, $dy))}]
     }
     return [expr {int(ceil($worst))}]
+}
+
+# Greatest distance from any diffusion to the nearest tap of the kind that serves it
+#
+# Points are taken along every diffusion edge at most half a micron apart, and the
+# distance to a tap rectangle is measured in a straight line. Returns -1 where a
+# diffusion has no tap of its kind at all.
+proc modmatch::draw::tap_distance {} {
+    variable shapes
+    set taps [dict create ndiff {} pdiff {}]
+    set serves [dict create psd ndiff nsd pdiff]
+    foreach shape $shapes {
+        set layer [lindex $shape 0]
+        if {[dict exists $serves $layer]} {
+            dict lappend taps [dict get $serves $layer] [lrange $shape 1 4]
+        }
+    }
+    set worst 0
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {![dict exists $taps $layer]} continue
+        set mine [dict get $taps $layer]
+        if {![llength $mine]} {
+            return -1
+        }
+        set points {}
+        set nx [expr {int(ceil(($x2 - $x1) / 500.0))}]
+        set ny [expr {int(ceil(($y2 - $y1) / 500.0))}]
+        for {set k 0} {$k <= $nx} {incr k} {
+            set x [expr {$x1 + ($x2 - $x1) * $k / double($nx)}]
+            lappend points $x $y1 $x $y2
+        }
+        for {set k 1} {$k < $ny} {incr k} {
+            set y [expr {$y1 + ($y2 - $y1) * $k / double($ny)}]
+            lappend points $x1 $y $x2 $y
+        }
+        foreach {x y} $points {
+            set best {}
+            foreach tap $mine {
+                lassign $tap tx1 ty1 tx2 ty2
+                set dx [expr {max($tx1 - $x, 0, $x - $tx2)}]
+                set dy [expr {max($ty1 - $y, 0, $y - $ty2)}]
+                set distance [expr {hypot($dx, $dy)}]
+                if {$best eq {} || $distance < $best} {
+                    set best $distance
+                }
+            }
+            set worst [expr {max($worst, $best)}]
+        }
+    }
+    return [expr {int(ceil($worst))}]
+}
+
+# Draw a horizontal tap strip with its contacts, local interconnect and metal1
+proc modmatch::draw::tap_strip {type x1 x2 yc width} {
+    set names [layers [expr {$type eq "n" ? "n" : "p"}]]
+    set y1 [expr {$yc - $width / 2}]
+    set y2 [expr {$y1 + $width}]
+    foreach layer [list [dict get $names tap] locali metal1] {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    foreach {layer size} [list [dict get $names tapc] [modmatch::rules::nm licon.1] mcon [modmatch::rules::nm ct.1]] {
+        set inset [expr {($width - $size) / 2}]
+        rect $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
 }
 
 # Join the straps of one net that lie in several groups with a metal2 line

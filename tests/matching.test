@@ -363,5 +363,9 @@ test parse-ext-unknown "an unknown .ext line fails" -body {
     matching::parse_ext "tech sky130A\nfet nfet 0 0 1 1 4 4 \"B\" \"G\" 2 0 \"S\" 2 0 \"D\" 2 0\n"
 } -returnCodes error -match glob -result {line 2 can't be parsed: *}
 
+test ext-gate-length "a device line whose gate length is not a number is refused" -body {
+    matching::parse_ext "tech sky130A\ndevice msubckt sky130_fd_pr__nfet_01v8 2361 0 2362 1 l=200 w=400 \"B\" \"B\" four 0 \"S\" 0 0 \"S\" 800 0\n"
+} -returnCodes error -match glob -result {line 2 can't be parsed: *}
+
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,50 @@
+# Flat extraction of one cell in batch Magic
+
+source [file join [file dirname [file normalize [info script]]] flatten.tcl]
+
+# Flatten and extract into a scratch folder, then move both files into place
+#
+# The files are renamed only once both exist, so a failed run leaves an earlier
+# extraction as it was.
+proc matching::extract_to {path folder} {
+    set cell [file rootname [file tail $path]]
+    set folder [file normalize $folder]
+    set scratch [file join $folder .extract_[pid]]
+    file delete -force $scratch
+    file mkdir $scratch
+    try {
+        lassign [flatten $path $scratch ${cell}_flat extract] status result
+        if {$status} {
+            return [list $status $result]
+        }
+        foreach suffix {mag ext} {
+            file rename -force [file join $scratch ${cell}_flat.$suffix] [file join $folder ${cell}_flat.$suffix]
+        }
+        set devices [llength [lindex $result 1]]
+        return [list 0 [list "extract: $cell: $devices devices in [file join $folder ${cell}_flat.ext]"]]
+    } finally {
+        file delete -force $scratch
+    }
+}
+
+foreach name {EXTRACT_CELL EXTRACT_DIR} {
+    if {![info exists ::env($name)]} {
+        puts "extract: set EXTRACT_CELL to the .mag file and EXTRACT_DIR to the folder for the results"
+        exit 2
+    }
+}
+
+# turn an error of the script itself into one line, because Magic would carry on and exit 0
+magic::drc off
+if {[catch {
+    file mkdir $::env(EXTRACT_DIR)
+    matching::extract_to $::env(EXTRACT_CELL) $::env(EXTRACT_DIR)
+} result]} {
+    set cell [file rootname [file tail $::env(EXTRACT_CELL)]]
+    set result [list 2 [list "extract: $cell: internal error: [lindex [split $result \n] 0]"]]
+}
+lassign $result status lines
+foreach line $lines {
+    puts $line
+}
+exit $status

@@ -1,0 +1,68 @@
+# Gradient-only linearity of an extracted array
+
+source [file join [file dirname [file normalize [info script]]] gradient_core.tcl]
+
+proc gradient::read_text {path} {
+    if {![file isfile $path]} {
+        fail "$path does not exist"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read a flattened layout and its extraction, and return the report lines
+proc gradient::main {arguments} {
+    if {[llength $arguments] < 2 || [llength $arguments] % 2} {
+        fail "give FLAT.mag FLAT.ext and then -unary, -binary, -reference, -bias, -g1, -g2 or -step with a value each"
+    }
+    set arguments [lassign $arguments magfile extfile]
+    set option [dict create -unary {} -binary {} -reference REF -bias VB -g1 0.02 -g2 0.01 -step 15]
+    foreach {name value} $arguments {
+        if {![dict exists $option $name]} {
+            fail "$name is not an option; the options are [join [dict keys $option] {, }]"
+        }
+        dict set option $name $value
+    }
+    set magtext [read_text $magfile]
+    if {[catch {matching::parse_mag $magtext} layout]} {
+        fail "$magfile $layout"
+    }
+    set text [read_text $extfile]
+    if {[catch {matching::parse_ext $text} devices]} {
+        fail "$extfile $devices"
+    }
+    if {[catch {ports $text} ports]} {
+        fail "$extfile $ports"
+    }
+    set fingers [trace $layout $devices $ports [dict get $option -bias]]
+    set angles [evaluate $fingers [dict get $option -unary] [dict get $option -binary] \
+        [dict get $option -reference] [dict get $option -g1] [dict get $option -g2] [dict get $option -step]]
+
+    set nodes [lsort -unique [lmap finger $fingers {lindex $finger 0}]]
+    set lines [list "[llength $fingers] unit-source fingers in [llength $nodes] units,\
+        unary [expr {[llength [dict get $option -unary]] ? [dict get $option -unary] : "none"}],\
+        binary [expr {[llength [dict get $option -binary]] ? [dict get $option -binary] : "none"}],\
+        g1 [dict get $option -g1] g2 [dict get $option -g2], worst angle first"]
+    foreach angle $angles {
+        lassign $angle degrees inl dnl
+        lappend lines [format "angle %g inl_lsb %.4f dnl_lsb %.4f" $degrees $inl $dnl]
+    }
+    set worstdnl [worst_dnl $angles]
+    lappend lines [format "inl_lsb %.4f at %g degrees, dnl_lsb %.4f at %g degrees" \
+        [lindex $angles 0 1] [lindex $angles 0 0] [lindex $worstdnl 2] [lindex $worstdnl 0]]
+    return $lines
+}
+
+set cell [regsub {_flat$} [file rootname [file tail [lindex $argv 0]]] {}]
+if {[catch {gradient::main $argv} lines options]} {
+    if {[dict get $options -errorcode] ne "GRADIENT"} {
+        set lines "internal error: [lindex [split $lines \n] 0]"
+    }
+    puts "gradient: $cell: $lines"
+    exit 2
+}
+foreach line $lines {
+    puts "gradient: $cell: $line"
+}

@@ -1,0 +1,685 @@
+# Unit-source array generator
+
+# Return the slots of a rows x cols matrix in a switching order
+#
+# Slots run row by row from the lower left. Each holds a group number (1 up), R for
+# a reference cell, or an empty string for a dummy cell.
+proc modmatch::array_slots {rows cols groups reference order} {
+    set total [expr {$rows * $cols}]
+    set used [expr {$reference + [tcl::mathop::+ {*}$groups]}]
+    if {$used > $total} {
+        fail -groups "[join $groups {, }] cells and $reference reference cells need $used slots, and $rows x $cols holds $total"
+    }
+    switch -- $order {
+        sequential {
+            return [array_sequential $total $groups $reference]
+        }
+        symmetric {
+            return [array_symmetric $total $groups $reference]
+        }
+        centroid {
+            return [array_centroid $rows $cols $groups $reference]
+        }
+    }
+    if {[llength $order] != $total} {
+        fail -order "'[string range $order 0 40]' is not sequential, symmetric, centroid or a list of $total slots"
+    }
+    return [array_explicit $order $groups $reference]
+}
+
+# Fill the slots row by row, group after group, reference cells last
+proc modmatch::array_sequential {total groups reference} {
+    set slots {}
+    set index 0
+    foreach count $groups {
+        incr index
+        lappend slots {*}[lrepeat $count $index]
+    }
+    lappend slots {*}[lrepeat $reference R] {*}[lrepeat [expr {$total - [llength $slots] - $reference}] {}]
+    return $slots
+}
+
+# Give each group point-symmetric pairs of slots, taken row by row from the lower left
+#
+# A group with an odd count takes the centre slot, which only one group can have.
+proc modmatch::array_symmetric {total groups reference} {
+    set slots [lrepeat $total {}]
+    set names {}
+    for {set index 1} {$index <= [llength $groups]} {incr index} {
+        lappend names $index
+    }
+    lappend names R
+    set counts [concat $groups $reference]
+    set centre {}
+    set next 0
+    foreach name $names count $counts {
+        if {$count % 2} {
+            if {$total % 2 == 0} {
+                fail -order "symmetric can't place [array_item $name], which holds an odd count, because $total slots have no centre"
+            }
+            if {$centre ne {}} {
+                fail -order "symmetric can place only one odd count in the centre, and [array_item $centre] and [array_item $name] are both odd"
+            }
+            set centre $name
+            lset slots [expr {$total / 2}] $name
+        }
+        for {set pair 0} {$pair < $count / 2} {incr pair} {
+            lset slots $next $name
+            lset slots [expr {$total - 1 - $next}] $name
+            incr next
+        }
+    }
+    return $slots
+}
+
+proc modmatch::array_item {name} {
+    return [expr {$name eq "R" ? "the reference cells" : "group $name"}]
+}
+
+# Check an explicit slot list against the groups, and return it with dots as empty slots
+proc modmatch::array_explicit {order groups reference} {
+    set slots {}
+    set found [dict create R 0]
+    foreach item $order {
+        if {$item eq "."} {
+            lappend slots {}
+            continue
+        }
+        if {$item ne "R" && !([string is integer -strict $item] && $item >= 1 && $item <= [llength $groups])} {
+            fail -order "slot '$item' is not a group from 1 to [llength $groups], R or ."
+        }
+        dict incr found $item
+        lappend slots [expr {$item eq "R" ? "R" : int($item)}]
+    }
+    set index 0
+    foreach count $groups {
+        incr index
+        set have [expr {[dict exists $found $index] ? [dict get $found $index] : 0}]
+        if {$have != $count} {
+            fail -order "gives group $index $have slots, and it holds $count cells"
+        }
+    }
+    if {[dict get $found R] != $reference} {
+        fail -order "gives [dict get $found R] reference slots, and there are $reference reference cells"
+    }
+    return $slots
+}
+
+# Place groups in a common-centroid order on an odd matrix
+#
+# A group of 4k cells is split into four quadrants mirrored about both axes. A
+# group with an odd count puts one cell in the centre, and a count of 4k + 2 puts
+# two cells in a point-symmetric pair on the centre row or column, as do the
+# reference cells. The quadrant fill gives each group the same mean u^2 + v^2 as
+# nearly as it can, which cancels the quadratic part of the gradient as well.
+proc modmatch::array_centroid {rows cols groups reference} {
+    if {$rows % 2 == 0 || $cols % 2 == 0} {
+        fail -order "centroid needs an odd number of rows and columns, and the matrix is $rows x $cols"
+    }
+    if {$reference % 2} {
+        fail -reference "centroid places reference cells in point-symmetric pairs, and $reference is odd"
+    }
+    set hr [expr {($rows - 1) / 2}]
+    set hc [expr {($cols - 1) / 2}]
+    set radius [list apply {{hr hc a b} {
+        expr {pow($a / ($hr + 0.5), 2) + pow($b / ($hc + 0.5), 2)}
+    }} $hr $hc]
+
+    # split each count into the centre, pairs on the centre lines and quadrant cells
+    set centre {}
+    set pairs {}
+    set quarters {}
+    set index 0
+    foreach count $groups {
+        incr index
+        if {$count % 2} {
+            if {$centre ne {}} {
+                fail -groups "groups $centre and $index both hold an odd count, and only one cell takes the centre"
+            }
+            set centre $index
+        }
+        set rest [expr {$count - $count % 2}]
+        if {$rest % 4} {
+            lappend pairs $index
+        }
+        lappend quarters [expr {$rest / 4}]
+    }
+    set quadrant [tcl::mathop::+ {*}$quarters]
+    if {$quadrant > $hr * $hc} {
+        fail -groups "centroid needs $quadrant cells in each quadrant, and a $rows x $cols quadrant holds [expr {$hr * $hc}]"
+    }
+    set needed [expr {[llength $pairs] + $reference / 2}]
+    if {$needed > $hr + $hc} {
+        fail -groups "centroid needs $needed pairs on the centre lines, and $rows x $cols has room for [expr {$hr + $hc}]"
+    }
+
+    # take the quadrant slots nearest the centre, and fill them
+    set places {}
+    for {set a 1} {$a <= $hr} {incr a} {
+        for {set b 1} {$b <= $hc} {incr b} {
+            lappend places [list $a $b [{*}$radius $a $b]]
+        }
+    }
+    set places [lrange [lsort -real -index 2 $places] 0 [expr {$quadrant - 1}]]
+    set owners [array_fill_quadrant $places $quarters]
+
+    set slots [lrepeat [expr {$rows * $cols}] {}]
+    set put [list apply {{cols hr hc slotsVar a b name} {
+        upvar 1 $slotsVar slots
+        lset slots [expr {($hr + $a) * $cols + $hc + $b}] $name
+    }} $cols $hr $hc]
+    foreach place $places owner $owners {
+        lassign $place a b
+        foreach sa {1 -1} {
+            foreach sb {1 -1} {
+                {*}$put slots [expr {$sa * $a}] [expr {$sb * $b}] $owner
+            }
+        }
+    }
+    if {$centre ne {}} {
+        {*}$put slots 0 0 $centre
+    }
+
+    # pairs on the centre lines: groups where u^2 + v^2 is nearest the quadrant mean, reference cells nearest the centre
+    set target 0.0
+    foreach place $places {
+        set target [expr {$target + [lindex $place 2] / max(1, [llength $places])}]
+    }
+    set lines {}
+    for {set d 1} {$d <= max($hr, $hc)} {incr d} {
+        if {$d <= $hc} {
+            lappend lines [list 0 $d [{*}$radius 0 $d]]
+        }
+        if {$d <= $hr} {
+            lappend lines [list $d 0 [{*}$radius $d 0]]
+        }
+    }
+    foreach name $pairs {
+        set best {}
+        set index 0
+        foreach line $lines {
+            set miss [expr {abs([lindex $line 2] - $target)}]
+            if {$best eq {} || $miss < $bestmiss - 1e-12} {
+                set best $index
+                set bestmiss $miss
+            }
+            incr index
+        }
+        lassign [lindex $lines $best] a b
+        {*}$put slots $a $b $name
+        {*}$put slots [expr {-$a}] [expr {-$b}] $name
+        set lines [lreplace $lines $best $best]
+    }
+    foreach line [lrange $lines 0 [expr {$reference / 2 - 1}]] {
+        lassign $line a b
+        {*}$put slots $a $b R
+        {*}$put slots [expr {-$a}] [expr {-$b}] R
+    }
+    return $slots
+}
+
+# Share quadrant places among groups so that each group's sum of u^2 + v^2 is its share
+#
+# places are {a b r2} in rising r2, quarters each group's cell count in the quadrant.
+# The first deal takes places from both ends of the list in turn, and swaps between
+# groups then lower the squared misses until none helps.
+proc modmatch::array_fill_quadrant {places quarters} {
+    set count [llength $places]
+    if {$count == 0} {
+        return {}
+    }
+    set radii [lmap place $places {lindex $place 2}]
+    set target [expr {[tcl::mathop::+ {*}$radii] / $count}]
+
+    # deal the largest groups first, alternately from the inside and the outside
+    set order [lsort -integer -decreasing -indices $quarters]
+    set owners [lrepeat $count {}]
+    set low 0
+    set high [expr {$count - 1}]
+    set inside 1
+    foreach group $order {
+        for {set k 0} {$k < [lindex $quarters $group]} {incr k} {
+            if {$inside} {
+                lset owners $low [expr {$group + 1}]
+                incr low
+            } else {
+                lset owners $high [expr {$group + 1}]
+                incr high -1
+            }
+            set inside [expr {!$inside}]
+        }
+    }
+
+    # swap places between groups while the total squared miss falls
+    set sums [dict create]
+    foreach owner $owners radius $radii {
+        if {![dict exists $sums $owner]} {
+            dict set sums $owner 0.0
+        }
+        dict set sums $owner [expr {[dict get $sums $owner] + $radius}]
+    }
+    set share [list apply {{quarters target owner} {
+        expr {[lindex $quarters [expr {$owner - 1}]] * $target}
+    }} $quarters $target]
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set changed 0
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set gi [lindex $owners $i]
+                set gj [lindex $owners $j]
+                if {$gi eq $gj} continue
+                set delta [expr {[lindex $radii $j] - [lindex $radii $i]}]
+                set mi [expr {[dict get $sums $gi] - [{*}$share $gi]}]
+                set mj [expr {[dict get $sums $gj] - [{*}$share $gj]}]
+                set before [expr {$mi * $mi + $mj * $mj}]
+                set after [expr {($mi + $delta) ** 2 + ($mj - $delta) ** 2}]
+                if {$after < $before - 1e-12} {
+                    lset owners $i $gj
+                    lset owners $j $gi
+                    dict set sums $gi [expr {[dict get $sums $gi] + $delta}]
+                    dict set sums $gj [expr {[dict get $sums $gj] - $delta}]
+                    set changed 1
+                }
+            }
+        }
+        if {!$changed} break
+    }
+    return $owners
+}
+
+# Check the unit option, and return its sizes with finger widths in nm
+proc modmatch::array_unit {unit} {
+    if {[llength $unit] % 2} {
+        fail -unit "'$unit' is not a list of names and values"
+    }
+    set sizes [dict create w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2]
+    foreach {name value} $unit {
+        if {![dict exists $sizes $name]} {
+            fail -unit "'$name' is not a unit size; the sizes are [join [dict keys $sizes] {, }]"
+        }
+        dict set sizes $name $value
+    }
+    set result [dict create]
+    foreach {fingers total length} {nf w l nfc wc lc} {
+        set count [dict get $sizes $fingers]
+        if {![string is integer -strict $count] || $count < 2 || $count > 16 || $count % 2} {
+            fail -unit "$fingers '$count' is not an even count of fingers from 2 to 16"
+        }
+        set width [dict get $sizes $total]
+        if {![string is double -strict $width]} {
+            fail -unit "$total '$width' is not a number of um"
+        }
+        set finger [expr {$width / double($count)}]
+        if {$finger < [dict get $rules::value difftap.2] - 1e-9} {
+            fail -unit "$total $width um over $count fingers gives [format %g $finger] um fingers, under the [dict get $rules::value difftap.2] um minimum (difftap.2)"
+        }
+        set nm [expr {round($finger * 1000.0)}]
+        if {abs($finger * 1000.0 - $nm) > 1e-6 || $nm % [rules::nm grid]} {
+            fail -unit "$total $width um over $count fingers gives [format %g $finger] um fingers, off the [dict get $rules::value grid] um grid"
+        }
+        if {[catch {check_length -unit [dict get $sizes $length] poly.1a} lnm]} {
+            regsub {^modmatch: -unit: } $lnm "$length " lnm
+            fail -unit $lnm
+        }
+        dict set result $fingers $count
+        dict set result $total $nm
+        dict set result $length $lnm
+    }
+    return $result
+}
+
+proc modmatch::array {cell args} {
+    guard {
+        set command [concat [list modmatch::array $cell] $args]
+        check_cell_name $cell
+        set option [start_options [dict create -device nfet_01v8 -unit {} -rows 3 -cols 3 \
+            -groups {1} -reference 0 -order sequential -dummy_ring 1 -ring 1 -current 1] $args]
+        set device [check_device [dict get $option -device]]
+        if {[dict get $device type] ne "n"} {
+            fail -device "the array draws nfet_01v8 sources under nfet_01v8 cascodes, not [dict get $option -device]"
+        }
+        set unit [array_unit [dict get $option -unit]]
+        set rows [check_count -rows [dict get $option -rows] 1 33]
+        set cols [check_count -cols [dict get $option -cols] 1 33]
+        set groups [dict get $option -groups]
+        if {![llength $groups]} {
+            fail -groups "is empty, and the array needs one group or more"
+        }
+        foreach count $groups {
+            check_count -groups $count 1 1024
+        }
+        set reference [check_count -reference [dict get $option -reference] 0 64]
+        set nd [check_count -dummy_ring [dict get $option -dummy_ring] 1 4]
+        set ring [check_choice -ring [dict get $option -ring] {0 1}]
+        set current [dict get $option -current]
+        if {![string is double -strict $current] || $current <= 0 || $current > 100} {
+            fail -current "'$current' is not a current in uA for each unit from above 0 to 100"
+        }
+        set slots [array_slots $rows $cols $groups $reference [dict get $option -order]]
+
+        # ports and the device list
+        set drains {}
+        for {set index 1} {$index <= [llength $groups]} {incr index} {
+            lappend drains D$index
+        }
+        if {$reference} {
+            lappend drains REF
+        }
+        set ports [concat $drains VB VC VSS]
+        set model [dict get $device model]
+        set devices [array_devices $slots $rows $cols $nd $unit]
+        set netlist [netlist_text $cell $ports $devices $model [dict get $unit w] [dict get $unit l] $command]
+        set symbol [symbol_text $cell $ports $command]
+
+        draw::reset
+        draw::set_strip_current [expr {($cols + 2 * $nd) * $current}]
+        array_draw $slots $rows $cols $nd $unit $drains $ring
+        check_tap_distance -unit
+        emit $cell $ports $netlist $symbol
+        return $cell
+    }
+}
+
+# Drain net of a slot
+proc modmatch::array_drain {slot} {
+    return [expr {$slot eq "R" ? "REF" : "D$slot"}]
+}
+
+# Device list of the array, one source, cascode and dummy pair for each active cell
+proc modmatch::array_devices {slots rows cols nd unit} {
+    set devices {}
+    set active 0
+    for {set i 0} {$i < $rows} {incr i} {
+        for {set j 0} {$j < $cols} {incr j} {
+            set slot [lindex $slots [expr {$i * $cols + $j}]]
+            if {$slot eq {}} continue
+            incr active
+            set node X_[expr {$i + 1}]_[expr {$j + 1}]
+            set tag [expr {$i + 1}]_[expr {$j + 1}]
+            lappend devices \
+                [dict create name S_$tag drain $node gate VB source VSS body VSS \
+                    fingers [dict get $unit nf] w [dict get $unit w] l [dict get $unit l]] \
+                [dict create name C_$tag drain [array_drain $slot] gate VC source $node body VSS \
+                    fingers [dict get $unit nfc] w [dict get $unit wc] l [dict get $unit lc]] \
+                [dict create name DX_$tag drain $node gate VSS source $node body VSS \
+                    fingers 2 w [dict get $unit wc] l [dict get $unit lc]]
+        }
+    }
+
+    # every finger of a dummy cell and the spacers between cells sit on VSS
+    set total [expr {($rows + 2 * $nd) * ($cols + 2 * $nd)}]
+    set spacers [dict get [array_pitch $unit] spacers]
+    set sources [expr {$total * ([dict get $unit nf] + 2 * $spacers) - $active * [dict get $unit nf]}]
+    set cascodes [expr {($total - $active) * ([dict get $unit nfc] + 2)}]
+    lappend devices \
+        [dict create name DUMMY_S drain VSS gate VSS source VSS body VSS fingers $sources \
+            w [dict get $unit w] l [dict get $unit l]] \
+        [dict create name DUMMY_C drain VSS gate VSS source VSS body VSS fingers $cascodes \
+            w [dict get $unit wc] l [dict get $unit lc]]
+    return $devices
+}
+
+# Horizontal pitch of a unit cell, with the spacer dummies that make room for its cascode
+#
+# Source fingers of neighbouring cells share their outer strips. Where the cascode's
+# own diffusion, with its end dummies, is wider than the cell, dummy fingers are
+# added at both sides of each cell's sources.
+proc modmatch::array_pitch {unit} {
+    set nf [dict get $unit nf]
+    set l [dict get $unit l]
+    set geometry [draw::row_geometry 2 1000 $l]
+    set finger [dict get $geometry pitch]
+    set island [dict get [draw::row_geometry [expr {[dict get $unit nfc] + 2}] [dict get $unit wc] [dict get $unit lc]] width]
+    set need [expr {$island + [rules::nm difftap.3]}]
+    set spacers 0
+    while {($nf + 2 * $spacers) * $finger < $need} {
+        incr spacers
+    }
+    return [dict create spacers $spacers finger $finger island $island \
+        pitch [expr {($nf + 2 * $spacers) * $finger}] fingers [expr {$nf + 2 * $spacers}]]
+}
+
+# Draw the cells, straps, tracks, buses and ring of an array
+#
+# Every matrix row holds one source diffusion across all its cells, with the
+# cascode of each cell on its own diffusion above. Each row has a p-tap strip
+# below its sources, a metal1 track for each drain it holds, and a metal2 stub
+# from each cascode drain to its track. Buses in metal2 left of the cells join
+# the rows.
+proc modmatch::array_draw {slots rows cols nd unit drains ring} {
+    foreach name {nf w l nfc wc lc} {
+        set $name [dict get $unit $name]
+    }
+    set pitch [array_pitch $unit]
+    set px [dict get $pitch pitch]
+    set per [dict get $pitch fingers]
+    set spacers [dict get $pitch spacers]
+    set iw [dict get $pitch island]
+    set fullrows [expr {$rows + 2 * $nd}]
+    set fullcols [expr {$cols + 2 * $nd}]
+    set geometry [draw::row_geometry [expr {$fullcols * $per}] $w $l]
+    set width [dict get $geometry width]
+    set outer [dict get $geometry outer]
+    set inner [dict get $geometry inner]
+    set fp [dict get $geometry pitch]
+    set contact [rules::nm licon.1]
+    set mcon [rules::nm ct.1]
+    set liext [rules::nm li.5]
+    set enclosure [rules::nm licon.5c]
+    set via [expr {[rules::nm via.1a] + 2 * [rules::nm via.4a]}]
+    set extra [expr {[rules::nm m2.5] - [rules::nm m2.4]}]
+    set margin [expr {$draw::strap_space / 3}]
+    set tw $draw::track_width
+    set ts $draw::track_space
+    set tapw $draw::ring_width
+    set space $draw::strap_space
+
+    # slot of each cell of the full matrix, empty for a dummy
+    set cells {}
+    for {set i 0} {$i < $fullrows} {incr i} {
+        set line {}
+        for {set j 0} {$j < $fullcols} {incr j} {
+            set slot {}
+            if {$i >= $nd && $i < $nd + $rows && $j >= $nd && $j < $nd + $cols} {
+                set slot [lindex $slots [expr {($i - $nd) * $cols + $j - $nd}]]
+            }
+            lappend line $slot
+        }
+        lappend cells $line
+    }
+
+    # heights within a row, from the bottom of its source diffusion
+    set sw [draw::side_strap_width strip]
+    set gw $draw::strap_width
+    set tapy [expr {-[draw::strap_centre gate $w 1]}]
+    set stop [expr {[draw::strap_centre strip $w 0] + $sw / 2}]
+    set base [expr {$stop + $space + [draw::strap_centre strip $wc 1] + $sw / 2}]
+    set gtop [expr {$base + [draw::strap_centre gate $wc 1] + $gw / 2}]
+    set tracks 0
+    foreach line $cells {
+        set tracks [expr {max($tracks, [llength [array_row_drains $line $drains]])}]
+    }
+    set top [expr {$tracks ? $gtop + $space + $tracks * $tw + ($tracks - 1) * $ts : $gtop}]
+    set height [expr {$top + $space - ($tapy - $tapw / 2)}]
+
+    # buses left of the cells, and the span of every strap that reaches them
+    set nets [concat $drains VC VB]
+    set buses [dict create]
+    set index 0
+    foreach net $nets {
+        dict set buses $net [expr {-$draw::bus_gap - $index * $draw::join_pitch}]
+        incr index
+    }
+    set span [list [expr {[dict get $buses VB] - $via / 2 - [rules::nm via.5a]}] $width]
+
+    set straps {}
+    set body {}
+    set taps {}
+    for {set i 0} {$i < $fullrows} {incr i} {
+        set y0 [expr {$i * $height}]
+        set line [lindex $cells $i]
+
+        # source row across every cell, its strips on B apart from each cell's drains
+        set fingers {}
+        set strips {}
+        set gates {}
+        foreach slot $line {
+            for {set k 0} {$k < $per} {incr k} {
+                set live [expr {$slot ne {} && $k >= $spacers && $k < $spacers + $nf}]
+                lappend fingers [expr {$live ? "A" : "d"}]
+                lappend gates [expr {$live ? "VB" : "B"}]
+                set drain [expr {$slot ne {} && $k > $spacers && $k < $spacers + $nf && ($k - $spacers) % 2}]
+                lappend strips [expr {$drain ? "X" : "B"}]
+            }
+        }
+        lappend strips B
+        set source [dict create row "source row [expr {$i + 1}]" fingers $fingers strips $strips gates $gates]
+        foreach strap [draw::row $source n $w $l 0 $y0 1 {B} {VB B} $span 1] {
+            lassign $strap net sy1 sy2
+            if {$net eq "VB"} {
+                lappend straps $strap
+            } elseif {$sy2 <= $y0} {
+                lappend taps [expr {($sy1 + $sy2) / 2}]
+            } else {
+                lappend body $strap
+                set sbottom $sy1
+            }
+        }
+
+        # metal1 tracks of the drains that this row holds
+        set trackat [dict create]
+        set ty [expr {$y0 + $gtop + $space}]
+        foreach net [array_row_drains $line $drains] {
+            draw::rect metal1 [lindex $span 0] $ty [lindex $span 1] [expr {$ty + $tw}]
+            lappend straps [list $net $ty [expr {$ty + $tw}]]
+            dict set trackat $net [expr {$ty + $tw / 2}]
+            incr ty [expr {$tw + $ts}]
+        }
+
+        # cascode of each cell, centred over its sources
+        set j 0
+        foreach slot $line {
+            set first [expr {$j * $per}]
+            set centre [draw::grid [expr {$outer + $first * $fp - $inner / 2.0 + $px / 2.0}]]
+            set xi [draw::grid [expr {$centre - $iw / 2.0}]]
+            set local [list $xi [expr {$xi + $iw}]]
+            set count [expr {$nfc + 2}]
+            set tag [expr {$i + 1}],[expr {$j + 1}]
+            if {$slot eq {}} {
+                set island [dict create row "dummy cascode $tag" fingers [lrepeat $count d] \
+                    strips [lrepeat [expr {$count + 1}] B] gates [lrepeat $count B]]
+                set order {B}
+            } else {
+                set node X_[expr {$i + 1}]_[expr {$j + 1}]
+                set drain [array_drain $slot]
+                set istrips [list $node]
+                for {set k 0} {$k <= $nfc} {incr k} {
+                    lappend istrips [expr {$k % 2 ? $drain : $node}]
+                }
+                lappend istrips $node
+                set island [dict create row "cascode $tag" fingers [concat d [lrepeat $nfc A] d] \
+                    strips $istrips gates [concat B [lrepeat $nfc VC] B]]
+                set order [list $drain $node]
+            }
+            set own [dict create]
+            foreach strap [draw::row $island n $wc $lc $xi [expr {$y0 + $base}] -1 $order {VC B} $local 1] {
+                lassign $strap net sy1 sy2
+                if {$net eq "VC"} {
+                    set vc $strap
+                } elseif {$net eq "B" && $sy1 > $y0 + $base} {
+                    set gateb $strap
+                } else {
+                    dict set own $net $strap
+                }
+            }
+
+            if {$slot eq {}} {
+                # tie the dummy cascode's strips down to the source strap
+                lassign [dict get $own B] net sy1 sy2
+                draw::rect metal1 [lindex $local 0] $sbottom [lindex $local 1] $sy2
+                incr j
+                continue
+            }
+
+            # run each source drain strip up to the cascode's source strap
+            lassign [dict get $own $node] net xy1 xy2
+            set xc [expr {($xy1 + $xy2) / 2}]
+            set left [lindex $local 0]
+            set right [lindex $local 1]
+            for {set k [expr {$spacers + 1}]} {$k < $spacers + $nf} {incr k 2} {
+                set cx [expr {$outer + ($first + $k - 1) * $fp + $l + ($inner - $contact) / 2}]
+                draw::rect locali $cx [expr {$y0 + $enclosure - $liext}] [expr {$cx + $contact}] $xy2
+                set mx [expr {$cx + ($contact - $mcon) / 2}]
+                draw::rect mcon $mx [expr {$xc - $mcon / 2}] [expr {$mx + $mcon}] [expr {$xc + $mcon / 2}]
+                set left [expr {min($left, $cx - $margin)}]
+                set right [expr {max($right, $cx + $contact + $margin)}]
+            }
+            draw::rect metal1 $left $xy1 $right $xy2
+
+            # stub from the cascode drain up to its track
+            lassign [dict get $own $drain] net dy1 dy2
+            set dc [expr {($dy1 + $dy2) / 2}]
+            set tc [dict get $trackat $drain]
+            foreach yc [list $dc $tc] {
+                draw::rect via1 [expr {$centre - $via / 2}] [expr {$yc - $via / 2}] \
+                    [expr {$centre + $via / 2}] [expr {$yc + $via / 2}]
+            }
+            draw::rect metal2 [expr {$centre - $draw::join_width / 2}] [expr {$dc - $via / 2 - $extra}] \
+                [expr {$centre + $draw::join_width / 2}] [expr {$tc + $via / 2 + $extra}]
+            incr j
+        }
+
+        # cascode gates and dummy gates across the row
+        lassign $vc net vy1 vy2
+        draw::rect metal1 [lindex $span 0] $vy1 [lindex $span 1] $vy2
+        lappend straps $vc
+        lappend body $gateb
+    }
+
+    # tap strips under the sources, long enough to meet the ring
+    foreach yc $taps {
+        draw::tap_strip n {*}$span $yc $tapw
+    }
+
+    # buses, each with a via on every strap of its net
+    foreach net $nets {
+        set x [dict get $buses $net]
+        set centres [lsort -integer [lmap strap [lsearch -all -inline -index 0 $straps $net] {
+            expr {([lindex $strap 1] + [lindex $strap 2]) / 2}
+        }]]
+        foreach yc $centres {
+            draw::rect via1 [expr {$x - $via / 2}] [expr {$yc - $via / 2}] [expr {$x + $via / 2}] [expr {$yc + $via / 2}]
+        }
+        set low [expr {[lindex $centres 0] - $via / 2 - $extra}]
+        draw::rect metal2 [expr {$x - $draw::join_width / 2}] $low \
+            [expr {$x + $draw::join_width / 2}] [expr {[lindex $centres end] + $via / 2 + $extra}]
+        draw::add_label $net metal2 [expr {$x - $via / 2}] [expr {$low + $extra}] [expr {$x + $via / 2}] [expr {$low + $extra + $via}]
+    }
+
+    # ring, with the body straps and tap strips run out to it
+    if {$ring} {
+        lassign [draw::bbox] x1 y1 x2 y2
+        set gap $draw::ring_gap
+        lassign [draw::ring ptap [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]] \
+            $draw::ring_width] ox1 oy1 ox2 oy2
+        set reach [list $ox1 $ox2]
+        draw::add_label VSS metal1 $ox1 [expr {$oy1 + 100}] [expr {$ox1 + $draw::ring_width}] [expr {$oy1 + 300}]
+    } else {
+        set reach $span
+        set yc [lindex $taps 0]
+        draw::add_label VSS metal1 [lindex $span 0] [expr {$yc - 100}] [expr {[lindex $span 0] + 200}] [expr {$yc + 100}]
+    }
+    foreach strap $body {
+        lassign $strap net sy1 sy2
+        draw::rect metal1 [lindex $reach 0] $sy1 [lindex $reach 1] $sy2
+    }
+    foreach yc $taps {
+        draw::tap_strip n {*}$reach $yc $tapw
+    }
+}
+
+# Drains of one matrix row's cells, in port order
+proc modmatch::array_row_drains {line drains} {
+    set present [lsort -unique [lmap slot $line {expr {$slot eq {} ? [continue] : [array_drain $slot]}}]]
+    return [lmap net $drains {expr {$net in $present ? $net : [continue]}}]
+}

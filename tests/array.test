@@ -1,0 +1,297 @@
+# Array generator and switching orders
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+set build [file join [tcltest::temporaryDirectory] build_array]
+file delete -force $build
+set dac8 [concat [lrepeat 15 16] 8 4 2 1]
+set good {-unit {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2} -rows 3 -cols 3 -groups {4 2 1} -reference 2 -order centroid}
+
+proc array_call {changes {cell probe}} {
+    global good build
+    return [run_magic [list modmatch::array $cell {*}[dict merge $good $changes]] $build]
+}
+
+# Slot of row i and column j, rows from the bottom
+proc slot {slots cols i j} {
+    lindex $slots [expr {$i * $cols + $j}]
+}
+
+# Count the slots of each name
+proc counts {slots} {
+    set result [dict create]
+    foreach slot $slots {
+        if {$slot ne {}} {
+            dict incr result $slot
+        }
+    }
+    return [lsort -stride 2 -index 0 $result]
+}
+
+# List what breaks the centroid rules in a slot map
+#
+# Every occupied slot must have its point-symmetric twin in the same group. Off
+# the centre lines it must also have both mirror images, and on them it must be
+# a single cell at the centre, a group with 4k + 2 cells or a reference cell.
+proc centroid_faults {slots rows cols groups} {
+    set faults {}
+    set hr [expr {($rows - 1) / 2}]
+    set hc [expr {($cols - 1) / 2}]
+    for {set i 0} {$i < $rows} {incr i} {
+        for {set j 0} {$j < $cols} {incr j} {
+            set name [slot $slots $cols $i $j]
+            if {$name eq {}} continue
+            set twin [slot $slots $cols [expr {$rows - 1 - $i}] [expr {$cols - 1 - $j}]]
+            if {$twin ne $name} {
+                lappend faults "$i,$j has no twin"
+            }
+            if {$i != $hr && $j != $hc} {
+                if {[slot $slots $cols [expr {$rows - 1 - $i}] $j] ne $name || [slot $slots $cols $i [expr {$cols - 1 - $j}]] ne $name} {
+                    lappend faults "$i,$j is not mirrored"
+                }
+            } elseif {$i == $hr && $j == $hc} {
+                if {$name eq "R" || [lindex $groups [expr {$name - 1}]] % 2 == 0} {
+                    lappend faults "centre holds $name"
+                }
+            } elseif {$name ne "R" && [lindex $groups [expr {$name - 1}]] % 4 < 2} {
+                lappend faults "$i,$j on a centre line holds $name"
+            }
+        }
+    }
+    return $faults
+}
+
+# Orders
+
+test sequential "sequential fills row by row, reference cells last" -body {
+    modmatch::array_slots 3 3 {2 1} 1 sequential
+} -result {1 1 2 R {} {} {} {} {}}
+
+test symmetric "symmetric gives each group point-symmetric pairs and an odd count the centre" -body {
+    modmatch::array_slots 3 3 {2 1} 2 symmetric
+} -result {1 R {} {} 2 {} {} R 1}
+
+test symmetric-even-odd "symmetric refuses an odd group on a matrix with no centre slot" -body {
+    catch {modmatch::array_slots 2 2 {3} 0 symmetric} message
+    set message
+} -match glob -result {modmatch: -order: symmetric can't place group 1, *}
+
+test symmetric-two-odd "symmetric refuses two odd groups" -body {
+    catch {modmatch::array_slots 3 3 {3 1} 0 symmetric} message
+    set message
+} -match glob -result {modmatch: -order: symmetric can place only one odd count *}
+
+test centroid-array_n "centroid places array_n's groups by the centroid rules" -body {
+    set slots [modmatch::array_slots 7 7 {16 8 4 2 1} 2 centroid]
+    list [counts $slots] [centroid_faults $slots 7 7 {16 8 4 2 1}]
+} -result {{1 16 2 8 3 4 4 2 5 1 R 2} {}}
+
+test centroid-dac8 "centroid holds the dac8 groups and ten reference cells on 17 x 17" -body {
+    set slots [modmatch::array_slots 17 17 $dac8 10 centroid]
+    list [dict get [counts $slots] R] [llength [dict keys [counts $slots]]] [centroid_faults $slots 17 17 $dac8]
+} -result {10 20 {}}
+
+test centroid-balance "centroid gives every unary group of the dac8 nearly the same mean u^2 + v^2" -body {
+    # u and v as the fill reckons them, from -1 to 1 across the cells. A group's sum
+    # moves in steps of 1 / 72.25 here, and a row-by-row fill of the same quadrant
+    # spreads the means of the unary groups over 1.16.
+    set slots [modmatch::array_slots 17 17 $dac8 10 centroid]
+    set sums [dict create]
+    for {set i 0} {$i < 17} {incr i} {
+        for {set j 0} {$j < 17} {incr j} {
+            set name [slot $slots 17 $i $j]
+            if {$name eq {} || $name eq "R" || $name > 15} continue
+            dict lappend sums $name [expr {pow(($i - 8) / 8.5, 2) + pow(($j - 8) / 8.5, 2)}]
+        }
+    }
+    set means [lmap {name values} $sums {expr {[tcl::mathop::+ {*}$values] / [llength $values]}}]
+    set spread [expr {[tcl::mathfunc::max {*}$means] - [tcl::mathfunc::min {*}$means]}]
+    expr {$spread < 0.02 ? "within 0.02" : "spread $spread"}
+} -result {within 0.02}
+
+test centroid-even "centroid refuses a matrix with an even side" -body {
+    catch {modmatch::array_slots 6 7 {4} 0 centroid} message
+    set message
+} -match glob -result {modmatch: -order: centroid needs an odd number of rows and columns*}
+
+test centroid-two-odd "centroid refuses two groups with odd counts" -body {
+    catch {modmatch::array_slots 7 7 {5 1} 0 centroid} message
+    set message
+} -match glob -result {modmatch: -groups: groups 1 and 2 both hold an odd count*}
+
+test centroid-odd-reference "centroid refuses an odd count of reference cells" -body {
+    catch {modmatch::array_slots 7 7 {4} 3 centroid} message
+    set message
+} -match glob -result {modmatch: -reference: *3 is odd}
+
+test centroid-quadrant-full "centroid refuses groups that overfill a quadrant" -body {
+    # 3 x 3 quadrants of 7 x 7 hold 9 cells each, and 40 cells need 10
+    catch {modmatch::array_slots 7 7 {40} 0 centroid} message
+    set message
+} -match glob -result {modmatch: -groups: centroid needs 10 cells in each quadrant*}
+
+test centroid-quadrant-just "centroid fills a quadrant exactly" -body {
+    counts [modmatch::array_slots 7 7 {36} 0 centroid]
+} -result {1 36}
+
+test centroid-lines-full "centroid refuses more pairs than the centre lines hold" -body {
+    # 7 x 7 has six pairs on its centre lines
+    catch {modmatch::array_slots 7 7 {2 2 2 2 2} 4 centroid} message
+    set message
+} -match glob -result {modmatch: -groups: centroid needs 7 pairs on the centre lines*}
+
+test too-many "groups that need more slots than the matrix holds are refused" -body {
+    catch {modmatch::array_slots 3 3 {8 1} 1 sequential} message
+    set message
+} -match glob -result {modmatch: -groups: * need 10 slots, and 3 x 3 holds 9}
+
+test explicit "an explicit slot list is taken as given" -body {
+    modmatch::array_slots 2 2 {2 1} 0 {1 . 2 1}
+} -result {1 {} 2 1}
+
+test explicit-count "an explicit list that gives a group too few slots is refused" -body {
+    catch {modmatch::array_slots 2 2 {2 1} 0 {1 . 2 .}} message
+    set message
+} -result {modmatch: -order: gives group 1 1 slots, and it holds 2 cells}
+
+test explicit-item "an explicit list with an unknown group is refused" -body {
+    catch {modmatch::array_slots 2 2 {2 1} 0 {1 1 3 .}} message
+    set message
+} -match glob -result {modmatch: -order: slot '3' is not a group *}
+
+test unknown-order "an order that is neither a name nor a full list is refused" -body {
+    catch {modmatch::array_slots 3 3 {2 1} 0 spiral} message
+    set message
+} -match glob -result {modmatch: -order: 'spiral' is not sequential, symmetric, centroid or a list of 9 slots}
+
+# Unit sizes
+
+test unit-default "the unit's finger widths are the totals over the fingers, in nm" -body {
+    modmatch::array_unit {w 2 nf 4}
+} -result {nf 4 w 500 l 2000 nfc 2 wc 500 lc 500}
+
+test unit-narrow "a source of 0.83 um in two fingers is refused" -body {
+    catch {modmatch::array_unit {w 0.83}} message
+    set message
+} -match glob -result {modmatch: -unit: w 0.83 um over 2 fingers gives 0.415 um fingers*}
+
+test unit-odd "an odd count of source fingers is refused" -body {
+    catch {modmatch::array_unit {nf 3}} message
+    set message
+} -match glob -result {modmatch: -unit: nf '3' is not an even count*}
+
+test unit-short "a cascode just under 0.15 um long is refused" -body {
+    catch {modmatch::array_unit {lc 0.145}} message
+    set message
+} -result {modmatch: -unit: lc 0.145 um is under the 0.150 um minimum (poly.1a)}
+
+test unit-name "an unknown unit size is refused" -body {
+    catch {modmatch::array_unit {width 1}} message
+    set message
+} -match glob -result {modmatch: -unit: 'width' is not a unit size*}
+
+test pitch-spacers "a short source gets spacer dummies so that its cascode fits" -body {
+    # at L 0.15 a finger's pitch is 0.48 um, and the cascode of L 0.5 um with its end
+    # dummies needs 3.68 um with its spacing, so each side gets three spacers (8 fingers)
+    dict get [modmatch::array_pitch [modmatch::array_unit {w 1 l 0.15}]] spacers
+} -result 3
+
+test pitch-none "array_n's unit needs no spacer dummies" -body {
+    dict get [modmatch::array_pitch [modmatch::array_unit {w 1 l 2}]] spacers
+} -result 0
+
+# Tap reach
+
+# Tap from x 0 to 0.5 um, and diffusion whose far edge lies gap nm beyond the tap
+proc reach_case {gap} {
+    modmatch::draw::reset
+    modmatch::draw::rect psd 0 0 500 1000
+    modmatch::draw::rect ndiff $gap 0 [expr {500 + $gap}] 1000
+    catch {modmatch::check_tap_distance -unit} message
+    return $message
+}
+
+test reach-at-limit "diffusion 15 um from its tap is accepted" -body {
+    reach_case 15000
+} -result {}
+
+test reach-past-limit "diffusion 15.005 um from its tap is refused" -body {
+    reach_case 15005
+} -match glob -result {modmatch: -unit: diffusion lies 15.005 um from the nearest tap*}
+
+test reach-no-tap "diffusion with no tap of its kind is refused" -body {
+    modmatch::draw::reset
+    modmatch::draw::rect nsd 0 0 500 1000
+    modmatch::draw::rect ndiff 600 0 1000 1000
+    catch {modmatch::check_tap_distance -unit} message
+    set message
+} -result {modmatch: -unit: some diffusion has no tap of its kind in the cell}
+
+# Generator in Magic
+
+test views "a 3 x 3 centroid array writes views with one drain for each group" -body {
+    lassign [array_call {} small] status errors
+    list $status $errors [symbol_pins [file join $build xschem small.sym]] \
+        [netlist_ports [file join $build netlist small.spice]]
+} -result {0 {} {D1 D2 D3 REF VB VC VSS} {D1 D2 D3 REF VB VC VSS}}
+
+test netlist-units "the netlist holds a source, a cascode and a dummy pair for each of the 9 cells" -body {
+    set names {}
+    foreach line [split [read_file [file join $build netlist small.spice]] \n] {
+        if {[regexp {^X(S|C|DX)_\d+_\d+ } $line -> kind]} {
+            dict incr names $kind
+        }
+    }
+    set names
+} -result {S 9 C 9 DX 9}
+
+test netlist-drains "each cascode drains to its group in the centroid map" -body {
+    set drains {}
+    foreach line [split [read_file [file join $build netlist small.spice]] \n] {
+        if {[regexp {^XC_(\d+)_(\d+) (\S+) } $line -> i j net]} {
+            lappend drains $i,$j $net
+        }
+    }
+    set drains
+} -result {1,1 D1 1,2 REF 1,3 D1 2,1 D2 2,2 D3 2,3 D2 3,1 D1 3,2 REF 3,3 D1}
+
+test no-ring "without a ring the array still draws, with VSS on its tap strips" -body {
+    lassign [array_call {-ring 0 -order sequential} bare] status errors
+    list $status $errors [netlist_ports [file join $build netlist bare.spice]] \
+        [regexp {\nrlabel metal1 (-?\d+) (-?\d+) (-?\d+) (-?\d+) 0 VSS\n} [read_file [file join $build mag bare.mag]] -> x1 y1 x2 y2] \
+        [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+} -result {0 {} {D1 D2 D3 REF VB VC VSS} 1 40 40}
+
+test bad-device "a pfet array is refused" -body {
+    refused [array_call {-device pfet_01v8}] -device
+} -result 1
+
+test bad-kit "the kit name nokit stops the generator" -body {
+    refused [array_call {-kit nokit}] -kit
+} -result 1
+
+test bad-groups "a group of no cells stops the generator" -body {
+    refused [array_call {-groups {4 0 1}}] -groups
+} -result 1
+
+test bad-order "an order that can't hold the groups stops the generator" -body {
+    refused [array_call {-groups {4 2 1} -order {1 1 1}}] -order
+} -result 1
+
+test bad-current "a current just over 100 uA for each unit stops the generator" -body {
+    refused [array_call {-current 100.5}] -current
+} -result 1
+
+test bad-reach "a cascode finger of 40 um puts diffusion out of its taps' reach" -body {
+    # nine columns keep the middle cells far from the ring's sides as well
+    refused [array_call {-unit {wc 80} -cols 9}] -unit
+} -result 1
+
+test failed-keeps-views "a refused call leaves the earlier views of the cell as they were" -body {
+    set before [read_file [file join $build netlist small.spice]]
+    lassign [array_call {-rows 4} small] status errors
+    list $status [expr {[read_file [file join $build netlist small.spice]] eq $before}]
+} -result {1 1}
+
+file delete -force $build
+cleanupTests

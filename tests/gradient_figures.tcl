@@ -1,0 +1,77 @@
+# Gradient figures of array_n and the dac8 groups
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build gradient]
+set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set unit {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2}
+set groups [concat [lrepeat 15 16] 8 4 2 1]
+set unary {}
+for {set index 1} {$index <= 15} {incr index} {
+    lappend unary D$index
+}
+set binary {D16 D17 D18 D19}
+
+# Run a command, and stop the script with its output if it fails
+proc run {what args} {
+    if {[catch {exec {*}$args 2>@1} output]} {
+        puts "gradient-check: $what failed: [join [lrange [split $output \n] 0 5] { / }]"
+        exit 1
+    }
+    return $output
+}
+
+# Extract a built cell flat, evaluate it, and return the worst INL and DNL with their angles
+proc figures {cell segmentation} {
+    global root out rc
+    run "extracting $cell" env EXTRACT_CELL=[file join $out mag $cell.mag] EXTRACT_DIR=$out \
+        magic -dnull -noconsole -rcfile $rc [file join $root checks extract.tcl] </dev/null
+    set output [run "evaluating $cell" tclsh [file join $root checks gradient.tcl] \
+        [file join $out ${cell}_flat.mag] [file join $out ${cell}_flat.ext] {*}$segmentation]
+    set last [lindex [split [string trimright $output \n] \n] end]
+    if {![regexp {inl_lsb (\S+) at (\S+) degrees, dnl_lsb (\S+) at (\S+) degrees$} $last -> inl ia dnl da]} {
+        puts "gradient-check: the evaluation of $cell printed no figures: $last"
+        exit 1
+    }
+    puts "gradient-check: $cell: inl_lsb $inl at $ia degrees, dnl_lsb $dnl at $da degrees"
+    return [list $inl $ia $dnl $da]
+}
+
+file delete -force $out
+file mkdir [file join $out mag]
+
+# array_n as the reference cell draws it
+puts "gradient-check: building array_n"
+run "building array_n" env TCLLIBPATH=$root MODMATCH_BUILD=$out \
+    magic -dnull -noconsole -rcfile $rc [file join $root cells array_n.tcl] </dev/null
+set results [dict create array_n [figures array_n [list -binary {D1 D2 D3 D4 D5}]]]
+
+# dac8 groups on 17 x 17 in each order
+foreach order {sequential symmetric centroid} {
+    set cell dac8_$order
+    puts "gradient-check: building $cell"
+    set script [file join $out $cell.tcl]
+    set channel [open $script w]
+    puts $channel "package require modmatch"
+    puts $channel [list modmatch::guard [list modmatch::array $cell -unit $unit -rows 17 -cols 17 \
+        -groups $groups -reference 10 -order $order]]
+    puts $channel "quit -noprompt"
+    close $channel
+    run "building $cell" env TCLLIBPATH=$root MODMATCH_BUILD=$out magic -dnull -noconsole -rcfile $rc $script </dev/null
+    dict set results $cell [figures $cell [list -unary $unary -binary $binary]]
+}
+
+# judge the orders that the plan names
+set status 0
+foreach {cell test limit text} {
+    dac8_sequential > 0.5 "sequential order must exceed 0.5 LSB of INL"
+    dac8_centroid <= 0.06 "centroid order must stay at 0.06 LSB of INL or less"
+} {
+    set inl [lindex [dict get $results $cell] 0]
+    if {[expr "$inl $test $limit"]} {
+        puts "gradient-check: pass: $text ($inl LSB)"
+    } else {
+        puts "gradient-check: FAIL: $text ($inl LSB)"
+        set status 1
+    }
+}
+exit $status

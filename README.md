@@ -12,7 +12,7 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`) and the hand check of mirror_n (`make hand-check`), and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
+`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand check of mirror_n (`make hand-check`) and the gradient evaluation of the arrays (`make gradient-check`), and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
@@ -32,6 +32,7 @@ Each generator is a procedure of the package `modmatch`, run in batch Magic. A r
 |---|---|---|---|
 | `pair` | two equal nfets or pfets | `-device`, `-w` (finger width, um), `-l`, `-nf` (fingers of each device), `-style id` or `cc`, `-dummies` (1 to 4 at each row end), `-ring 1` or `0`, `-pattern` (rows of fingers), `-current` (uA in each device, default 100) | DA DB GA GB S B |
 | `mirror` | a cascoded m:n current mirror of nfets or pfets | `-device`, `-w` (width of one source unit, um), `-l`, `-wc` (width of one cascode unit), `-lc`, `-m` (input units), `-n` (output units), `-nf` (fingers of each unit, even, default 2), `-dummies`, `-ring 1` or `0`, `-current` (uA in each unit, default 10) | IN OUT VB VC S B |
+| `array` | unit current sources, each an nfet source under an nfet cascode, in a matrix with a switching order | `-unit` (sizes, see below), `-rows`, `-cols`, `-groups` (cells in each group), `-reference` (reference cells), `-order`, `-dummy_ring` (rings of dummy cells, 1 to 4), `-ring 1` or `0`, `-current` (uA in each unit, default 1) | D1 to Dn (one for each group), REF, VB, VC, VSS |
 | `ring` | a p-tap ring, or an n-tap ring in its n-well | `-kind ptap` or `nwell`, `-box {x1 y1 x2 y2}` (inner box, um), `-width`, `-net` | the ring's net |
 
 The views are written to `build/mag/CELL.mag`, `build/xschem/CELL.sym` and `build/netlist/CELL.spice`. They are written to temporary names and renamed only when all three are complete, so a failed run leaves earlier views as they were. The symbols and netlists of the reference cells are also kept in `views/` (`make views` renews them), and the sign-off holds them equal to the built ones.
@@ -55,6 +56,25 @@ A mirror unit is one source (W from `-w`, L from `-l`) under one cascode (`-wc`,
 
 The cascodes stand in a second row directly above the sources. Each run of units of one side gets its own diffusion with its own end dummies, centred over the sources that it cascodes, so the node between a source and its cascode (XA or XB inside the cell) runs straight up and is joined in metal2. The sources' gates are VB and the cascodes' gates VC. The diode that sets VB is left to the level above. You tie VB to IN for a low-voltage cascode mirror, and VC must then sit far enough above VB that the input source stays in saturation.
 
+### Arrays
+
+A unit cell of `array` is one nfet source (W from `w`, L from `l`, in `nf` fingers that share their drain) under one nfet cascode (`wc`, `lc`, in `nfc` fingers). You give the sizes as a list, for example `-unit {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2}`, which are also the defaults. Both finger counts must be even, and every finger at least 0.42 um wide. The sources' gates are VB, the cascodes' gates VC, and every source and body is VSS. Each cascode drains to the port of its group (D1 for the first group of `-groups`, D2 for the second, and so on) or to REF for a reference cell.
+
+The sources of one matrix row stand on one diffusion across the whole row, dummy cells included, so neighbouring cells share their outer source strips. Each cascode has its own diffusion with an end dummy at each side, centred above its sources. Where that diffusion is wider than the cell, the generator adds dummy fingers at both sides of every cell's sources. Below each row of sources runs a p-tap strip, so no diffusion lies far from a tap however wide the array is. Each row has one metal1 track for each drain it holds, and a metal2 stub joins every cascode drain to its track. Metal2 buses left of the cells join the tracks, VB and VC of all rows, and carry the port labels.
+
+The matrix of `-rows` x `-cols` slots is surrounded by `-dummy_ring` rings of dummy cells, whose gates and diffusions all sit on VSS, and slots that no group takes are dummy cells as well. A reference cell is a unit cell like any other, with its cascode draining to REF. For the mirror that sets VB, tie REF to VB at the level above, as with VB and IN of `mirror`.
+
+| Order | Placement |
+|---|---|
+| `sequential` | slots row by row from the lower left, group after group, reference cells last |
+| `symmetric` | each group takes point-symmetric pairs of slots in the same row-by-row sequence, and one odd group takes the centre |
+| `centroid` | on an odd matrix, a group of 4k cells is split into four quadrants mirrored about both axes, filled so that every group has nearly the same mean u^2 + v^2. A group with an odd count puts one cell in the centre, and a count of 4k + 2, like the reference cells, takes point-symmetric pairs on the centre row and column |
+| a list | one entry for each slot, row by row from the lower left: a group number, R for a reference cell or . for a dummy cell |
+
+The generator refuses counts that the matrix or the order can't hold, with one line such as
+
+    modmatch: -groups: groups 1 and 2 both hold an odd count, and only one cell takes the centre
+
 ### Reference cells
 
 | Cell | Device | W (um) | L (um) | Fingers of each device | Style | Dummies at each end |
@@ -71,6 +91,10 @@ The cascodes stand in a second row directly above the sources. Each run of units
 |---|---|---|---|---|---|
 | mirror_n | nfet_01v8 | 1:4 | 1, 2 | 4, 0.5 | 2 |
 | mirror_p | pfet_01v8 | 2:3 | 1, 2 | 4, 0.5 | 2 |
+
+| Array | Matrix | Groups (cells) | Reference cells | Order | Unit W, L (um) | Cascode W, L (um) | Fingers |
+|---|---|---|---|---|---|---|---|
+| array_n | 7 x 7 in one ring of dummy cells | 16, 8, 4, 2, 1 | 2 | centroid | 1, 2 | 1, 0.5 | 2 and 2 |
 
 The mirrors' cascodes are four times as wide as their units, because a cascode as wide as its 1 um unit leaves mirror_n short of its compliance row at ss_hot at every VC (design review, finding R12).
 
@@ -106,6 +130,10 @@ and a clean cell prints one line with its count of devices and rows. It exits 0 
 
 A cell drawn with `-ring 0` fails the guard-ring rule on its own, like it fails DRC on its own, because its ring belongs to the cell that holds it.
 
+## Gradient evaluation
+
+`checks/gradient.tcl` judges an array's switching order against the die gradient of the dac8 specification. It reads the unit sources back from Magic's extraction, so the positions are those drawn and the groups those wired. doc/gradient.md tells how to run it and gives the figures of array_n and of the dac8 groups.
+
 ## Hand check of the mirror
 
 `make hand-check` extracts mirror_n with `signoff extract` and simulates it at tt with the kit's continuous models (`tests/cases/mirror_n_hand.spice`). IN takes 10 uA from an ideal source and is tied to VB, VC is held at 1.3 V and OUT at 1.0 V. mirror_n is 1:4, so the output must carry 40 uA within 2 %. The same deck then runs on two broken copies of the extracted netlist, which must fail: one with IN and OUT swapped, and one whose output cascode is shorted. On 2026-12-20 the `make hand-check` run gave these currents:
@@ -132,10 +160,10 @@ Two faults are planted by the sign-off in a copy of the project, each from a pat
 | `modmatch/` | the package: design rules, patterns, drawing core, generators, views |
 | `cells/` | one file for each reference cell |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `checks/` | the matching rule check, in Magic Tcl |
+| `checks/` | the matching rule check and the flat extraction, in Magic Tcl, and the gradient evaluation |
 | `tests/` | tcltest suites and the hand check, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `views/` | committed symbols and netlists of the reference cells |
-| `doc/` | design review |
+| `doc/` | design review, gradient evaluation |
 
 Every design-rule value the generators use is in `modmatch/rules.tcl` under the kit's rule name.
 
