@@ -34,17 +34,7 @@ foreach name {EXTRACT_CELL EXTRACT_DIR} {
     }
 }
 
-# turn an error of the script itself into one line, because Magic would carry on and exit 0
-magic::drc off
-if {[catch {
+matching::finish extract $::env(EXTRACT_CELL) {
     file mkdir $::env(EXTRACT_DIR)
     matching::extract_to $::env(EXTRACT_CELL) $::env(EXTRACT_DIR)
-} result]} {
-    set cell [file rootname [file tail $::env(EXTRACT_CELL)]]
-    set result [list 2 [list "extract: $cell: internal error: [lindex [split $result \n] 0]"]]
 }
-lassign $result status lines
-foreach line $lines {
-    puts $line
-}
-exit $status

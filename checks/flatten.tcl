@@ -9,6 +9,23 @@ proc matching::read_text {path} {
     return $text
 }
 
+# Run a script that returns a status and report lines, print them, and exit with the status
+#
+# An error of the script itself becomes one line with status 2, because Magic would
+# carry on after it and exit 0.
+proc matching::finish {prefix path script} {
+    magic::drc off
+    if {[catch {uplevel #0 $script} result]} {
+        set cell [file rootname [file tail $path]]
+        set result [list 2 [list "$prefix: $cell: internal error: [lindex [split $result \n] 0]"]]
+    }
+    lassign $result status lines
+    foreach line $lines {
+        puts $line
+    }
+    exit $status
+}
+
 # Flatten one .mag file into a folder as the cell flat, and extract it there
 #
 # Returns 0 with the parsed flattened layout and its devices, or 2 with one

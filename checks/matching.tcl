@@ -28,14 +28,4 @@ if {![info exists ::env(MATCHING_CELL)]} {
     exit 2
 }
 
-# turn an error of the check itself into one line, because Magic would carry on and exit 0
-magic::drc off
-if {[catch {matching::run $::env(MATCHING_CELL)} result]} {
-    set cell [file rootname [file tail $::env(MATCHING_CELL)]]
-    set result [list 2 [list "matching: $cell: internal error: [lindex [split $result \n] 0]"]]
-}
-lassign $result status lines
-foreach line $lines {
-    puts $line
-}
-exit $status
+matching::finish matching $::env(MATCHING_CELL) {matching::run $::env(MATCHING_CELL)}

@@ -254,9 +254,9 @@ proc modmatch::draw::tap_reach {inner} {
 
 # Greatest distance from any diffusion to the nearest tap of the kind that serves it
 #
-# Points are taken along every diffusion edge at most half a micron apart, and the
-# distance to a tap rectangle is measured in a straight line. Returns -1 where a
-# diffusion has no tap of its kind at all.
+# Points are taken over every diffusion on a grid at most half a micron apart, its
+# edges included, and the distance to a tap rectangle is measured in a straight
+# line. Returns -1 where a diffusion has no tap of its kind at all.
 proc modmatch::draw::tap_distance {} {
     variable shapes
     set taps [dict create ndiff {} pdiff {}]
@@ -278,13 +278,10 @@ proc modmatch::draw::tap_distance {} {
         set points {}
         set nx [expr {int(ceil(($x2 - $x1) / 500.0))}]
         set ny [expr {int(ceil(($y2 - $y1) / 500.0))}]
-        for {set k 0} {$k <= $nx} {incr k} {
-            set x [expr {$x1 + ($x2 - $x1) * $k / double($nx)}]
-            lappend points $x $y1 $x $y2
-        }
-        for {set k 1} {$k < $ny} {incr k} {
-            set y [expr {$y1 + ($y2 - $y1) * $k / double($ny)}]
-            lappend points $x1 $y $x2 $y
+        for {set i 0} {$i <= $nx} {incr i} {
+            for {set j 0} {$j <= $ny} {incr j} {
+                lappend points [expr {$x1 + ($x2 - $x1) * $i / double($nx)}] [expr {$y1 + ($y2 - $y1) * $j / double($ny)}]
+            }
         }
         foreach {x y} $points {
             set best {}
@@ -305,7 +302,7 @@ proc modmatch::draw::tap_distance {} {
 
 # Draw a horizontal tap strip with its contacts, local interconnect and metal1
 proc modmatch::draw::tap_strip {type x1 x2 yc width} {
-    set names [layers [expr {$type eq "n" ? "n" : "p"}]]
+    set names [layers $type]
     set y1 [expr {$yc - $width / 2}]
     set y2 [expr {$y1 + $width}]
     foreach layer [list [dict get $names tap] locali metal1] {

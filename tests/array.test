@@ -219,6 +219,17 @@ test reach-past-limit "diffusion 15.005 um from its tap is refused" -body {
     reach_case 15005
 } -match glob -result {modmatch: -unit: diffusion lies 15.005 um from the nearest tap*}
 
+test reach-inside "the middle of a wide diffusion inside a ring of tap is measured, not only its edges" -body {
+    # a 40 um square inside taps on all four sides lies 20 um from them at its centre
+    modmatch::draw::reset
+    foreach {x1 y1 x2 y2} {-500 -500 40500 0  -500 40000 40500 40500  -500 0 0 40000  40000 0 40500 40000} {
+        modmatch::draw::rect psd $x1 $y1 $x2 $y2
+    }
+    modmatch::draw::rect ndiff 0 0 40000 40000
+    catch {modmatch::check_tap_distance -unit} message
+    set message
+} -match glob -result {modmatch: -unit: diffusion lies 20 um from the nearest tap*}
+
 test reach-no-tap "diffusion with no tap of its kind is refused" -body {
     modmatch::draw::reset
     modmatch::draw::rect nsd 0 0 500 1000

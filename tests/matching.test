@@ -186,6 +186,29 @@ test file-no-device "a ring alone holds no transistor and fails" -body {
     check_layout [file join $build mag ring_alone.mag]
 } -result {1 {{matching: ring_alone: holds no transistor, and a checked cell must hold some}}}
 
+# Flat extraction for the gradient evaluation
+
+proc extract_cell {path folder} {
+    global root
+    lassign [magic_file [file join $root checks extract.tcl] EXTRACT_CELL=$path EXTRACT_DIR=$folder] status output
+    return [list $status [lmap line [split $output \n] {expr {[string match "extract: *" $line] ? $line : [continue]}}]]
+}
+
+test extract-files "the extraction writes the flattened layout and its .ext" -body {
+    set folder [file join $scratch extracted]
+    lassign [extract_cell [built array_n] $folder] status lines
+    list $status [string match "extract: array_n: * devices in *array_n_flat.ext" [lindex $lines 0]] \
+        [file exists [file join $folder array_n_flat.mag]] [file exists [file join $folder array_n_flat.ext]]
+} -result {0 1 1 1}
+
+test extract-missing "a missing .mag fails with one line and leaves the earlier extraction as it was" -body {
+    set folder [file join $scratch extracted]
+    set before [file mtime [file join $folder array_n_flat.ext]]
+    set path [file join $scratch missing array_n.mag]
+    lassign [extract_cell $path $folder] status lines
+    list $status $lines [expr {[file mtime [file join $folder array_n_flat.ext]] == $before}]
+} -result [list 2 [list "extract: array_n: [file join $scratch missing array_n.mag] does not exist"] 1]
+
 # Core on small inputs, in units of 5 nm
 
 set unit 0.005
