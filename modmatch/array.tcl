@@ -88,8 +88,9 @@ proc modmatch::array_explicit {order groups reference} {
         if {$item ne "R" && !([string is integer -strict $item] && $item >= 1 && $item <= [llength $groups])} {
             fail -order "slot '$item' is not a group from 1 to [llength $groups], R or ."
         }
-        dict incr found $item
-        lappend slots [expr {$item eq "R" ? "R" : int($item)}]
+        set name [expr {$item eq "R" ? "R" : int($item)}]
+        dict incr found $name
+        lappend slots $name
     }
     set index 0
     foreach count $groups {
@@ -121,9 +122,6 @@ proc modmatch::array_centroid {rows cols groups reference} {
     }
     set hr [expr {($rows - 1) / 2}]
     set hc [expr {($cols - 1) / 2}]
-    set radius [list apply {{hr hc a b} {
-        expr {pow($a / ($hr + 0.5), 2) + pow($b / ($hc + 0.5), 2)}
-    }} $hr $hc]
 
     # split each count into the centre, pairs on the centre lines and quadrant cells
     set centre {}
@@ -157,41 +155,37 @@ proc modmatch::array_centroid {rows cols groups reference} {
     set places {}
     for {set a 1} {$a <= $hr} {incr a} {
         for {set b 1} {$b <= $hc} {incr b} {
-            lappend places [list $a $b [{*}$radius $a $b]]
+            lappend places [list $a $b [array_radius $hr $hc $a $b]]
         }
     }
     set places [lrange [lsort -real -index 2 $places] 0 [expr {$quadrant - 1}]]
     set owners [array_fill_quadrant $places $quarters]
 
     set slots [lrepeat [expr {$rows * $cols}] {}]
-    set put [list apply {{cols hr hc slotsVar a b name} {
-        upvar 1 $slotsVar slots
-        lset slots [expr {($hr + $a) * $cols + $hc + $b}] $name
-    }} $cols $hr $hc]
     foreach place $places owner $owners {
         lassign $place a b
         foreach sa {1 -1} {
             foreach sb {1 -1} {
-                {*}$put slots [expr {$sa * $a}] [expr {$sb * $b}] $owner
+                lset slots [expr {($hr + $sa * $a) * $cols + $hc + $sb * $b}] $owner
             }
         }
     }
     if {$centre ne {}} {
-        {*}$put slots 0 0 $centre
+        lset slots [expr {$hr * $cols + $hc}] $centre
     }
 
     # pairs on the centre lines: groups where u^2 + v^2 is nearest the quadrant mean, reference cells nearest the centre
     set target 0.0
-    foreach place $places {
-        set target [expr {$target + [lindex $place 2] / max(1, [llength $places])}]
+    if {[llength $places]} {
+        set target [expr {[tcl::mathop::+ {*}[lmap place $places {lindex $place 2}]] / [llength $places]}]
     }
     set lines {}
     for {set d 1} {$d <= max($hr, $hc)} {incr d} {
         if {$d <= $hc} {
-            lappend lines [list 0 $d [{*}$radius 0 $d]]
+            lappend lines [list 0 $d [array_radius $hr $hc 0 $d]]
         }
         if {$d <= $hr} {
-            lappend lines [list $d 0 [{*}$radius $d 0]]
+            lappend lines [list $d 0 [array_radius $hr $hc $d 0]]
         }
     }
     foreach name $pairs {
@@ -206,16 +200,21 @@ proc modmatch::array_centroid {rows cols groups reference} {
             incr index
         }
         lassign [lindex $lines $best] a b
-        {*}$put slots $a $b $name
-        {*}$put slots [expr {-$a}] [expr {-$b}] $name
+        lset slots [expr {($hr + $a) * $cols + $hc + $b}] $name
+        lset slots [expr {($hr - $a) * $cols + $hc - $b}] $name
         set lines [lreplace $lines $best $best]
     }
     foreach line [lrange $lines 0 [expr {$reference / 2 - 1}]] {
         lassign $line a b
-        {*}$put slots $a $b R
-        {*}$put slots [expr {-$a}] [expr {-$b}] R
+        lset slots [expr {($hr + $a) * $cols + $hc + $b}] R
+        lset slots [expr {($hr - $a) * $cols + $hc - $b}] R
     }
     return $slots
+}
+
+# u^2 + v^2 of the slot a rows and b columns from the centre, with u and v from -1 to 1
+proc modmatch::array_radius {hr hc a b} {
+    expr {pow($a / ($hr + 0.5), 2) + pow($b / ($hc + 0.5), 2)}
 }
 
 # Share quadrant places among groups so that each group's sum of u^2 + v^2 is its share

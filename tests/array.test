@@ -149,6 +149,10 @@ test explicit "an explicit slot list is taken as given" -body {
     modmatch::array_slots 2 2 {2 1} 0 {1 . 2 1}
 } -result {1 {} 2 1}
 
+test explicit-zero "a group written with a leading zero counts as that group" -body {
+    modmatch::array_slots 2 2 {2 1} 0 {01 . 2 1}
+} -result {1 {} 2 1}
+
 test explicit-count "an explicit list that gives a group too few slots is refused" -body {
     catch {modmatch::array_slots 2 2 {2 1} 0 {1 . 2 .}} message
     set message
