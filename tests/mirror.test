@@ -100,16 +100,16 @@ test limit-w "a unit of 0.84 um in two fingers of 0.42 um is drawn" -body {
     list $status $errors [file exists [file join $build mag small.mag]]
 } -result {0 {} 1}
 
-test netlist-ratio "the netlist holds m and n units of sources and cascodes" -body {
+test netlist-ratio "the netlist holds m and n units of sources and cascodes, with mult beside m" -body {
     lassign [mirror_call {-device pfet_01v8 -m 2 -n 3} ratio] status errors
     set fingers {}
     foreach line [split [read_file [file join $build netlist ratio.spice]] \n] {
-        if {[regexp {^X(S[AB]|C[AB]) .* L=(\S+) W=(\S+) nf=1 m=(\d+)$} $line -> name l w m]} {
-            lappend fingers $name $l $w $m
+        if {[regexp {^X(S[AB]|C[AB]) .* L=(\S+) W=(\S+) nf=1 mult=(\d+) m=(\d+)$} $line -> name l w mult m]} {
+            lappend fingers $name $l $w $mult $m
         }
     }
     list $status $fingers
-} -result {0 {SA 2 0.5 4 SB 2 0.5 6 CA 0.5 2 4 CB 0.5 2 6}}
+} -result {0 {SA 2 0.5 4 4 SB 2 0.5 6 6 CA 0.5 2 4 4 CB 0.5 2 6 6}}
 
 test symbol-ports "the symbol's pins are the netlist's ports, in order" -body {
     list [symbol_pins [file join $build xschem ratio.sym]] [netlist_ports [file join $build netlist ratio.spice]]
