@@ -223,6 +223,15 @@ proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span
     return $straps
 }
 
+# Add a half-turn of the shapes from index first on, about the point (sx / 2, sy / 2)
+proc modmatch::draw::turn {first sx sy} {
+    variable shapes
+    foreach shape [lrange $shapes $first end] {
+        lassign $shape layer x1 y1 x2 y2
+        lappend shapes [list $layer [expr {$sx - $x2}] [expr {$sy - $y2}] [expr {$sx - $x1}] [expr {$sy - $y1}]]
+    }
+}
+
 # Gate net of finger i: a dummy's is the body, an active finger's GX or the row's own list
 proc modmatch::draw::gate_net {parsed i} {
     if {[dict exists $parsed gates]} {

@@ -91,6 +91,93 @@ proc modmatch::pair {cell args} {
 
 # Draw the rows, straps and ring of a pair, and return the ring's inner box
 proc modmatch::draw_pair {parsed type w l ring} {
+    if {[llength $parsed] == 2 && [half_turn [lindex $parsed 0] [lindex $parsed 1]]} {
+        set straps [draw_turned $parsed $type $w $l]
+    } else {
+        set straps [draw_mirrored $parsed $type $w $l]
+    }
+    set width [dict get [draw::row_geometry [llength [dict get [lindex $parsed 0] fingers]] $w $l] width]
+    return [enclose $type $ring $straps [list 0 $width]]
+}
+
+# Tell whether a half-turn maps the first row onto the second with A and B exchanged
+proc modmatch::half_turn {first second} {
+    set turned [lmap letter [lreverse [dict get $first fingers]] {string map {A B B A} $letter}]
+    if {$turned ne [dict get $second fingers] || [dict exists $first gates] || [dict exists $second gates]} {
+        return 0
+    }
+    return 1
+}
+
+# Draw two rows as one row and its half-turn about the cell's centre
+#
+# The turn maps every shape of device A onto one of device B, straps, columns, joins
+# and labels alike, so the matched nets see the same wiring. The body strap lies on
+# the centre line and maps onto itself.
+proc modmatch::draw_turned {parsed type w l} {
+    set first [lindex $parsed 0]
+    set width [dict get [draw::row_geometry [llength [dict get $first fingers]] $w $l] width]
+    set strip_order [used_nets $first strip {S DA DB}]
+    set gate_order [used_nets $first gate {GA GB B}]
+    set depth [draw::strap_centre gate $w [expr {[llength $gate_order] - 1}]]
+
+    # joins in mirrored places, the source on the centre line
+    set nets [concat $strip_order $gate_order]
+    set joined {}
+    foreach net $nets {
+        if {$net ne "B" && [string map {A B B A} $net] in $nets} {
+            lappend joined $net
+        }
+    }
+    set xs [dict create]
+    set half [expr {([rules::nm via.1a] + 2 * [rules::nm via.4a]) / 2 + [rules::nm via.5a]}]
+    set span [list 0 $width]
+    set step 0
+    foreach net $joined {
+        if {[dict exists $xs $net]} continue
+        if {$net eq "S"} {
+            set offset 0
+        } else {
+            incr step
+            set offset [expr {$step * $draw::join_pitch}]
+        }
+        set x [expr {$width / 2 - $offset}]
+        dict set xs $net $x
+        dict set xs [string map {A B B A} $net] [expr {$width - $x}]
+        set span [list [expr {min([lindex $span 0], $x - $half)}] [expr {max([lindex $span 1], $width - $x + $half)}]]
+    }
+
+    # one row, then its turn
+    set before [llength $draw::shapes]
+    set straps [draw::row $first $type $w $l 0 0 1 $strip_order $gate_order $span]
+    draw::turn $before $width [expr {-2 * $depth}]
+    foreach strap $straps {
+        lassign $strap net y1 y2
+        if {$net eq "B"} continue
+        lappend straps [list [string map {A B B A} $net] \
+            [expr {-2 * $depth - $y2}] [expr {-2 * $depth - $y1}]]
+    }
+    dict for {net x} $xs {
+        if {$net in $joined} {
+            draw::join $net $x $straps
+        }
+    }
+
+    # labels on the first row for A and the source, turned for B
+    foreach net {DA GA S} {
+        lassign [lsearch -inline -index 0 $straps $net] name sy1 sy2
+        draw::add_label $net metal1 100 $sy1 300 $sy2
+        if {$net ne "S"} {
+            set turned [string map {A B} $net]
+            draw::add_label $turned metal1 [expr {$width - 300}] [expr {-2 * $depth - $sy2}] \
+                [expr {$width - 100}] [expr {-2 * $depth - $sy1}]
+        }
+    }
+    return $straps
+}
+
+# Draw one row, or two rows mirrored about their shared body strap
+proc modmatch::draw_mirrored {parsed type w l} {
     set strip_order {S DA DB}
     set gate_order {GA GB B}
     set first [lindex $parsed 0]
@@ -123,15 +210,13 @@ proc modmatch::draw_pair {parsed type w l ring} {
         draw::join $net $x $straps
     }
 
-    set inner [enclose $type $ring $straps [list 0 $width]]
-
     # labels on the first strap of each net
     foreach net {DA DB GA GB S} {
         set strap [lsearch -inline -index 0 $straps $net]
         lassign $strap name sy1 sy2
         draw::add_label $net metal1 100 $sy1 300 $sy2
     }
-    return $inner
+    return $straps
 }
 
 # Nets of a row on one side, in the given order

@@ -78,6 +78,50 @@ test pair-joins-shared "a two-row pattern joins only the nets that both rows hol
     set metal2
 } -result 1
 
+# Tell whether the drawn shapes and labels map onto themselves under a half-turn, A onto B
+proc half_turn_symmetric {} {
+    lassign [modmatch::draw::bbox] x1 y1 x2 y2
+    set sx [expr {$x1 + $x2}]
+    set sy [expr {$y1 + $y2}]
+    set shapes [lsort -unique $modmatch::draw::shapes]
+    set turned [lsort -unique [lmap shape $shapes {
+        lassign $shape layer a b c d
+        list $layer [expr {$sx - $c}] [expr {$sy - $d}] [expr {$sx - $a}] [expr {$sy - $b}]
+    }]]
+    set labels [lsort [lmap label $modmatch::draw::labels {
+        lassign $label net layer a b c d
+        expr {$net in {S B} ? [continue] : [list $net $layer $a $b $c $d]}
+    }]]
+    set turned_labels [lsort [lmap label $labels {
+        lassign $label net layer a b c d
+        list [string map {A B B A} $net] $layer [expr {$sx - $c}] [expr {$sy - $d}] [expr {$sx - $a}] [expr {$sy - $b}]
+    }]]
+    expr {$shapes eq $turned && $labels eq $turned_labels}
+}
+
+test pair-half-turn "a common-centroid pair of four fingers maps onto itself under a half-turn" -body {
+    set rows [lmap row [modmatch::pair_rows cc 4 1] {modmatch::pattern::parse $row}]
+    modmatch::draw::reset
+    modmatch::draw_pair $rows n 2000 1000 1
+    half_turn_symmetric
+} -result 1
+
+test pair-half-turn-eight "eight fingers of L 0.355 um with two dummies map onto themselves too" -body {
+    set rows [lmap row [modmatch::pair_rows cc 8 2] {modmatch::pattern::parse $row}]
+    modmatch::draw::reset
+    modmatch::draw_pair $rows p 1000 355 1
+    half_turn_symmetric
+} -result 1
+
+test pair-half-turn-two "two fingers can't be drawn as a half-turn, and are mirrored instead" -body {
+    set rows [lmap row [modmatch::pair_rows cc 2 1] {modmatch::pattern::parse $row}]
+    list [modmatch::half_turn {*}$rows] [apply {{rows} {
+        modmatch::draw::reset
+        modmatch::draw_pair $rows n 420 150 1
+        half_turn_symmetric
+    }} $rows]
+} -result {0 0}
+
 test bad-rule "an unknown rule name is an error" -body {
     modmatch::rules::nm poly.99
 } -returnCodes error -result {modmatch: no design rule named poly.99}
