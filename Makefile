@@ -5,7 +5,7 @@ MAGIC := TCLLIBPATH=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := pair_n_id pair_n_cc pair_p_id pair_p_cc pair_n_min pair_p_min pair_n_wide mirror_n mirror_p array_n
 SOURCES := $(wildcard modmatch/*.tcl)
 
-.PHONY: all cells views check check-layout hand-check gradient-check test signoff clean
+.PHONY: all cells views check check-layout hand-check balance-check gradient-check test signoff clean
 
 all: cells
 
@@ -43,6 +43,11 @@ hand-check: build/mag/mirror_n.mag
 	signoff extract signoff/modmatch.toml mirror_n
 	tclsh tests/mirror_hand.tcl
 
+# check the pair balance bench on known capacitors and on the extracted pair_n_cc
+balance-check: build/mag/pair_n_cc.mag
+	signoff extract signoff/modmatch.toml pair_n_cc
+	tclsh tests/balance_hand.tcl
+
 # evaluate the gradient on array_n and on the dac8 groups in three orders
 gradient-check:
 	tclsh tests/gradient_figures.tcl
@@ -50,7 +55,7 @@ gradient-check:
 signoff: cells
 	signoff run signoff/modmatch.toml
 
-test: check check-layout hand-check gradient-check signoff
+test: check check-layout hand-check balance-check gradient-check signoff
 
 clean:
 	rm -rf build

@@ -8,6 +8,11 @@
 
 namespace eval hand {}
 
+# Tell whether a text is a finite decimal number, which nan and inf are not
+proc hand::number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 # Read one figure printed as "name = number" from simulator output
 proc hand::figure {output name} {
     set values {}
@@ -23,7 +28,7 @@ proc hand::figure {output name} {
         error "hand: $name was printed [llength $values] times"
     }
     set value [lindex $values 0]
-    if {![string is double -strict $value]} {
+    if {![number $value]} {
         error "hand: $name = '$value' is not a number"
     }
     return $value
@@ -51,28 +56,32 @@ proc hand::errors {output} {
     }
 }
 
-proc hand::run {deck netlist name expected tolerance} {
-    foreach path [list $deck $netlist] {
-        if {![file readable $path]} {
-            error "hand: $path can't be read"
-        }
-    }
+# Check that the kit and ngspice are there
+proc hand::tools {} {
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
         error "hand: no sky130A kit under PDK_ROOT"
     }
     if {[auto_execok ngspice] eq ""} {
         error "hand: ngspice is not on PATH"
     }
+}
 
-    # write the run folder
-    set folder [file join build hand [file rootname [file tail $deck]]]
+proc hand::read {path} {
+    if {![file readable $path]} {
+        error "hand: $path can't be read"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# Run a deck's text in its own folder under build/hand, and return ngspice's output
+proc hand::simulate {name text} {
+    tools
+    set folder [file join build hand $name]
     file delete -force $folder
     file mkdir $folder
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
-    set text [string map [list @KIT@ [file join $::env(PDK_ROOT) sky130A] \
-        @NETLIST@ [file normalize $netlist]] $text]
     set channel [open [file join $folder deck.spice] w]
     puts -nonewline $channel $text
     close $channel
@@ -82,7 +91,7 @@ proc hand::run {deck netlist name expected tolerance} {
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $channel
 
-    puts "hand: running ngspice on [file tail $deck]"
+    puts "hand: running ngspice on $name"
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b deck.spice 2>@1} output]
@@ -91,6 +100,27 @@ proc hand::run {deck netlist name expected tolerance} {
         error "hand: ngspice failed: [lindex [split [string trim $output] \n] end]"
     }
     errors $output
+    return $output
+}
+
+# Text of a sign-off bench deck with the lines that sign-off would add after its title
+proc hand::bench {deck netlist {corner tt} {vdd 1.8}} {
+    set lines [split [read $deck] \n]
+    read $netlist
+    set header [list ".param vdd=$vdd" \
+        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $corner" \
+        ".include [file normalize $netlist]"]
+    set text [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
+    return [string map [list {$ROOT} [pwd]] $text]
+}
+
+proc hand::run {deck netlist name expected tolerance} {
+    set text [read $deck]
+    read $netlist
+    tools
+    set text [string map [list @KIT@ [file join $::env(PDK_ROOT) sky130A] \
+        @NETLIST@ [file normalize $netlist]] $text]
+    set output [simulate [file rootname [file tail $deck]] $text]
     return [judge $name [figure $output $name] $expected $tolerance]
 }
 

@@ -47,6 +47,10 @@ test hand-figure-garbled "a figure that is not a number fails" -body {
     hand::figure "iout_ua = 4.0e+0x1\n" iout_ua
 } -returnCodes error -result {hand: iout_ua = '4.0e+0x1' is not a number}
 
+test hand-figure-nan "a figure printed as nan fails" -body {
+    hand::figure "iout_ua = nan\n" iout_ua
+} -returnCodes error -result {hand: iout_ua = 'nan' is not a number}
+
 test hand-error-line "an ngspice error line fails the run" -body {
     hand::errors "Circuit: x\nError: unknown subckt: xdut in out\n"
 } -returnCodes error -match glob -result {hand: ngspice: Error: unknown subckt*}
