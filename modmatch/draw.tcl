@@ -93,6 +93,13 @@ proc modmatch::draw::row_geometry {count w l} {
     set pad [expr {max($l, $contact + 2 * [modmatch::rules::nm licon.8])}]
     set inner [expr {max(2 * $to_gate + $contact, $pad + [modmatch::rules::nm poly.2] - $l)}]
     set inner [expr {int(ceil($inner / 10.0)) * 10}]
+
+    # widen a gap between gate contacts' NPC that Magic leaves open under npc.2
+    set npc [expr {$l + $inner - $contact - 2 * [modmatch::rules::nm licon.15]}]
+    set merged [expr {2 * [modmatch::rules::nm magic.npc_close]}]
+    if {$npc > $merged && $npc < [modmatch::rules::nm npc.2]} {
+        incr inner [expr {int(ceil(([modmatch::rules::nm npc.2] - $npc) / 10.0)) * 10}]
+    }
     set outer [expr {max([modmatch::rules::nm poly.7], $to_gate + $contact + [modmatch::rules::nm licon.5c])}]
     set width [expr {2 * $outer + $count * $l + ($count - 1) * $inner}]
     return [dict create inner $inner outer $outer pitch [expr {$l + $inner}] width $width pad $pad]
@@ -298,6 +305,60 @@ proc modmatch::draw::tap_distance {} {
         }
     }
     return [expr {int(ceil($worst))}]
+}
+
+# Least gap under npc.2 that Magic leaves open between the NPC of gate contacts
+#
+# Magic grows each pc by licon.15 for its NPC and merges two NPC shapes that face
+# each other across a gap of up to twice magic.npc_close. Other pairs count at their
+# straight-line distance, diagonal ones too, although Magic may bridge some of those.
+# Returns {} where no gap under npc.2 stays open.
+proc modmatch::draw::npc_gap {shapes} {
+    set grow [modmatch::rules::nm licon.15]
+    set merged [expr {2 * [modmatch::rules::nm magic.npc_close]}]
+    set limit [modmatch::rules::nm npc.2]
+
+    # NPC around each gate contact
+    set npc {}
+    foreach shape $shapes {
+        if {[lindex $shape 0] ne "pc"} continue
+        lassign $shape layer x1 y1 x2 y2
+        set valid [expr {[llength $shape] == 5}]
+        foreach value [lrange $shape 1 end] {
+            set valid [expr {$valid && [string is integer -strict $value]}]
+        }
+        if {!$valid || $x1 >= $x2 || $y1 >= $y2} {
+            error "modmatch: pc shape '$shape' is not {pc x1 y1 x2 y2} in nm"
+        }
+        lappend npc [list [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]]
+    }
+
+    # pairs in order of their left edges, up to npc.2 apart along x
+    set npc [lsort -integer -index 0 $npc]
+    set count [llength $npc]
+    set least {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $npc $i] ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $npc $j] bx1 by1 bx2 by2
+            if {$bx1 - $ax2 >= $limit} break
+            set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+            set facex [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+            set facey [expr {min($ay2, $by2) - max($ay1, $by1)}]
+            if {($dx == 0 && $dy == 0) || ($facey > 0 && $dx <= $merged) || ($facex > 0 && $dy <= $merged)} {
+                continue
+            }
+            set gap [expr {hypot($dx, $dy)}]
+            if {$gap < $limit && ($least eq {} || $gap < $least)} {
+                set least $gap
+            }
+        }
+    }
+    if {$least ne {} && $least == int($least)} {
+        set least [expr {int($least)}]
+    }
+    return $least
 }
 
 # Draw a horizontal tap strip with its contacts, local interconnect and metal1

@@ -24,6 +24,7 @@ namespace eval modmatch::rules {
         licon.8a    0.080 \
         licon.11    0.055 \
         licon.14    0.190 \
+        licon.15    0.100 \
         li.1        0.170 \
         li.3        0.170 \
         li.5        0.080 \
@@ -41,11 +42,16 @@ namespace eval modmatch::rules {
         m2.2        0.140 \
         m2.4        0.055 \
         m2.5        0.085 \
+        npc.2       0.270 \
         nwell.1     0.840 \
         nwell.2a    1.270 \
         grid        0.005 \
         lu.2       15.000 \
     ]
+
+    # Magic grows NPC by this and shrinks it back when it writes GDS, which merges NPC
+    # gaps of up to twice the value. It comes from the kit's Magic tech file, not its rules.
+    dict set value magic.npc_close 0.130
 }
 
 # Return a rule in nm

@@ -78,6 +78,118 @@ test pair-joins-shared "a two-row pattern joins only the nets that both rows hol
     set metal2
 } -result 1
 
+# Least open NPC gap of hand-made gate contacts, each {x y} the lower left of a 0.17 um pc
+proc npc_gap_of {corners} {
+    set shapes {}
+    foreach corner $corners {
+        lassign $corner x y
+        lappend shapes [list pc $x $y [expr {$x + 170}] [expr {$y + 170}]]
+    }
+    modmatch::draw::npc_gap $shapes
+}
+
+# Lengths in nm from 0.15 to 1 um at which a pair leaves an NPC gap under npc.2 open
+proc npc_sweep {type style} {
+    set failed {}
+    for {set l 150} {$l <= 1000} {incr l 5} {
+        set rows [lmap row [modmatch::pair_rows $style 4 1] {modmatch::pattern::parse $row}]
+        modmatch::draw::reset
+        modmatch::draw_pair $rows $type 740 $l 1
+        set gap [modmatch::draw::npc_gap $modmatch::draw::shapes]
+        if {$gap ne {}} {
+            lappend failed "$l:$gap"
+        }
+    }
+    puts "npc sweep $type $style: [llength $failed] of 171 lengths leave a gap under npc.2"
+    return $failed
+}
+
+test npc-tech "licon.15 and magic.npc_close are the grow and closing of NPC from pc in the kit's Magic tech file" -body {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+    set lines [split [read_file $path] \n]
+    set start [lsearch -regexp $lines {^\s*layer\s+NPC\s+pc\s*$}]
+    if {$start < 0} {
+        error "no 'layer NPC pc' in $path"
+    }
+    set steps {}
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[regexp {^\s*(layer|templayer)\s} $line] || [string trim $line] eq {}} break
+        if {[regexp {^\s*(grow|shrink)\s+(\d+)\s*$} $line -> step amount]} {
+            lappend steps $step $amount
+        }
+    }
+    list $steps [list grow [modmatch::rules::nm licon.15] \
+        grow [modmatch::rules::nm magic.npc_close] shrink [modmatch::rules::nm magic.npc_close]]
+} -result {{grow 100 grow 130 shrink 130} {grow 100 grow 130 shrink 130}}
+
+test npc-row-pitch "at L 0.355 um the inner strip widens to 0.29 um, so the gate contacts' NPC keeps 0.275 um, and 0.35 and 0.36 um keep 0.28 um" -body {
+    lmap l {350 355 360} {dict get [modmatch::draw::row_geometry 4 740 $l] inner}
+} -result {280 290 280}
+
+test npc-sweep-n-id "an interdigitated nfet pair leaves no NPC gap under npc.2 from L 0.15 to 1 um" -body {
+    npc_sweep n id
+} -result {}
+
+test npc-sweep-p-id "an interdigitated pfet pair leaves no NPC gap under npc.2 from L 0.15 to 1 um" -body {
+    npc_sweep p id
+} -result {}
+
+test npc-sweep-n-cc "a common-centroid nfet pair leaves no NPC gap under npc.2 from L 0.15 to 1 um" -body {
+    npc_sweep n cc
+} -result {}
+
+test npc-sweep-p-cc "a common-centroid pfet pair leaves no NPC gap under npc.2 from L 0.15 to 1 um" -body {
+    npc_sweep p cc
+} -result {}
+
+test npc-gap-open "gate contacts 0.635 um apart leave an NPC gap of 0.265 um open" -body {
+    npc_gap_of {{0 0} {635 0}}
+} -result 265
+
+test npc-gap-limit "an NPC gap of exactly 0.27 um passes" -body {
+    npc_gap_of {{0 0} {640 0}}
+} -result {}
+
+test npc-gap-merged "an NPC gap of 0.26 um is merged by Magic and passes" -body {
+    npc_gap_of {{0 0} {630 0}}
+} -result {}
+
+test npc-gap-touch "NPC shapes that touch pass" -body {
+    npc_gap_of {{0 0} {370 0}}
+} -result {}
+
+test npc-gap-vertical "gate contacts stacked 0.635 um apart leave an NPC gap of 0.265 um open" -body {
+    npc_gap_of {{0 0} {0 635}}
+} -result 265
+
+test npc-gap-diagonal "diagonal NPC shapes count at their straight-line distance" -body {
+    npc_gap_of {{0 0} {520 570}}
+} -result 250
+
+test npc-gap-least-left "the least of two open gaps is taken, least on the left" -body {
+    npc_gap_of {{0 0} {635 0} {10000 0} {10638 0}}
+} -result 265
+
+test npc-gap-least-right "the least of two open gaps is taken, least on the right" -body {
+    npc_gap_of {{0 0} {638 0} {10000 0} {10635 0}}
+} -result 265
+
+test npc-gap-least-reversed "the least of two open gaps is taken from shapes listed right to left" -body {
+    npc_gap_of {{10635 0} {10000 0} {638 0} {0 0}}
+} -result 265
+
+test npc-gap-none "shapes with no gate contact leave no gap" -body {
+    modmatch::draw::npc_gap {{ndiff 0 0 1000 1000} {poly 0 0 150 2000}}
+} -result {}
+
+test npc-gap-garbled "a pc shape with a garbled coordinate is an error" -body {
+    modmatch::draw::npc_gap {{pc 0 0 abc 170}}
+} -returnCodes error -result {modmatch: pc shape 'pc 0 0 abc 170' is not {pc x1 y1 x2 y2} in nm}
+
+test npc-gap-short "a pc shape with a missing coordinate is an error" -body {
+    modmatch::draw::npc_gap {{pc 0 0 170}}
+} -returnCodes error -result {modmatch: pc shape 'pc 0 0 170' is not {pc x1 y1 x2 y2} in nm}
+
 test bad-rule "an unknown rule name is an error" -body {
     modmatch::rules::nm poly.99
 } -returnCodes error -result {modmatch: no design rule named poly.99}

@@ -48,6 +48,8 @@ A row of fingers is a string in which each capital letter is one gate finger of 
 
 Every row starts and ends with a dummy. A dummy's outer strip is tied to the net of its inner strip and its gate to the body, which holds it off. Gates are joined by metal1 straps below the row and strips by metal1 straps above it. A net with straps above and below two rows is joined in metal2. The source and drain straps are sized for twice `-current` at 1 mA per um of metal1, and are never narrower than 0.4 um.
 
+Each gate contact (a 0.17 um `pc`) is placed below the diffusion. When Magic writes GDS, it draws NPC around each one 0.1 um wider on every side (licon.15) and merges NPC shapes that stand 0.26 um apart or less. A gap that Magic leaves open must be at least 0.27 um (npc.2). On the usual 0.28 um strip between fingers this fails at L 0.355 um alone, where the gap is 0.265 um, so the generator widens that strip to 0.29 um and the gap becomes 0.275 um.
+
 The ring is the body connection (B). The generator refuses a pair in which some diffusion lies more than 15 um from the ring's taps (rule lu.2). With `-ring 0` no ring is drawn and the body must be tapped by the cell that holds the pair, so such a cell passes DRC and LVS only inside that cell.
 
 ### Mirrors
@@ -165,7 +167,7 @@ Two faults are planted by the sign-off in a copy of the project, each from a pat
 | `views/` | committed symbols and netlists of the reference cells |
 | `doc/` | design review, gradient evaluation |
 
-Every design-rule value the generators use is in `modmatch/rules.tcl` under the kit's rule name.
+Every design-rule value the generators use is in `modmatch/rules.tcl` under the kit's rule name, beside the NPC merge width of the kit's Magic tech file (magic.npc_close).
 
 ## Sign-off files
 
