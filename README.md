@@ -88,6 +88,7 @@ The generator refuses counts that the matrix or the order can't hold, with one l
 | pair_n_min | nfet_01v8 | 0.42 | 0.15 | 2 | cc | 1 |
 | pair_p_min | pfet_01v8 | 0.42 | 0.15 | 3 | id | 2 |
 | pair_n_wide | nfet_01v8 | 10 | 4 | 4 | cc | 2 |
+| pair_n_l355 | nfet_01v8 | 0.74 | 0.355 | 4 | id | 1 |
 
 | Mirror | Device | m:n | Unit W, L (um) | Cascode W, L (um) | Fingers of each unit |
 |---|---|---|---|---|---|
@@ -101,6 +102,8 @@ The generator refuses counts that the matrix or the order can't hold, with one l
 The mirrors' cascodes are four times as wide as their units, because a cascode as wide as its 1 um unit leaves mirror_n short of its compliance row at ss_hot at every VC (design review, finding R12).
 
 pair_n_min and pair_p_min hold the smallest fingers the kit allows, and pair_n_wide holds rows 34.5 um wide, which its ring reaches from above and below.
+
+pair_n_l355 holds the one length at which the NPC of neighbouring gate contacts would otherwise stand 0.265 um apart (see Patterns above).
 
 ### Bad input
 
