@@ -12,7 +12,7 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand check of mirror_n (`make hand-check`) and the gradient evaluation of the arrays (`make gradient-check`), and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
+`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of mirror_n (`make hand-check`) and of the pair balance bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
@@ -45,6 +45,8 @@ A row of fingers is a string in which each capital letter is one gate finger of 
 |---|---|
 | `id` (interdigitated) | `dAABBAABBd` |
 | `cc` (common centroid) | `dABBAd` over `dBAABd` |
+
+In the `cc` style, when the second row is the first read backwards with A and B exchanged (as for 4, 8, 12 and more fingers of each device), the second row is drawn as the first turned by half a turn about the cell's centre. The turn maps every shape of device A onto one of device B, so straps, contact columns, metal2 joins and labels of DA and DB (and of GA and GB) lie in matching places, and the matched nets carry equal capacitance by construction. The shared body strap lies on the centre line. With 2, 6 or 10 fingers, no two rows of equal length give both devices their centroid at the centre and a half-turn from A to B, so those cells are drawn with the second row mirrored about the body strap, and their matched nets are not balanced by construction (pair_n_min is one).
 
 Every row starts and ends with a dummy. A dummy's outer strip is tied to the net of its inner strip and its gate to the body, which holds it off. Gates are joined by metal1 straps below the row and strips by metal1 straps above it. A net with straps above and below two rows is joined in metal2. The source and drain straps are sized for twice `-current` at 1 mA per um of metal1, and are never narrower than 0.4 um.
 
@@ -139,6 +141,28 @@ A cell drawn with `-ring 0` fails the guard-ring rule on its own, like it fails 
 
 `checks/gradient.tcl` judges an array's switching order against the die gradient of the dac8 specification. It reads the unit sources back from Magic's extraction, so the positions are those drawn and the groups those wired. doc/gradient.md tells how to run it and gives the figures of array_n and of the dac8 groups.
 
+## Capacitance balance of the pairs
+
+Each pair reference cell with a row in the specification has a bench in `benches/` that sign-off runs on the extracted cell at every corner: pair_n_cc, pair_p_cc, pair_n_id and pair_p_id. The decks hold only the cell, and their sources and measurement are in `benches/pair_balance.inc`. The drains sit at vdd/2, and one gate voltage for both devices is found by a DC sweep where device A carries 10 uA. Each matched net is then driven alone with 10 mV at 1 MHz while every other net is held, and its capacitance is read as Im(I) / (2 pi f V). A drain's output conductance would swamp the magnitude of I, so the imaginary part is used. The bench prints the four capacitances in fF and balance_pct, the larger of |C(DA) - C(DB)| and |C(GA) - C(GB)| over their mean.
+
+You can run one bench with
+
+    signoff extract signoff/modmatch.toml pair_n_cc
+    signoff sim signoff/modmatch.toml pair_n_cc --corner tt
+
+These figures come from `signoff sim` on 2026-12-20 at tt:
+
+| Cell | C(DA), C(DB) (fF) | C(GA), C(GB) (fF) | balance_pct | Row |
+|---|---|---|---|---|
+| pair_n_cc | 18.743, 18.743 | 49.574, 49.574 | 0 | binding, at most 1 % |
+| pair_p_cc | 15.420, 15.420 | 48.615, 48.615 | 0 | binding, at most 1 % |
+| pair_n_id | 7.555, 7.467 | 47.356, 48.296 | 1.97 | stretch, not met |
+| pair_p_id | 5.957, 5.868 | 46.397, 47.337 | 2.01 | stretch, not met |
+
+The common-centroid cells are balanced exactly at all three corners, because their extraction is symmetric. An interdigitated cell has one row, and its straps lie in one order (DA nearer the diffusion than DB, GA nearer than GB), so its nets differ by about 2 %.
+
+`make balance-check` checks the bench by hand (`tests/balance_hand.tcl`). It runs the bench as sign-off runs it on two stand-ins for pair_n_cc built from known capacitors (`tests/cases/balance_drains.spice` and `balance_gates.spice`), each drain with 1 Mohm of output resistance. Every capacitance must read within 1 % of its capacitor, and balance_pct within 1 % of its hand value, once with the larger difference on the drains (22.22 %) and once on the gates (40 %). It then runs the bench on the extracted pair_n_cc, and sums by hand the capacitors on DA in the extracted netlist and the capacitances of the devices on DA at the bench's operating point (junction, overlap and intrinsic, printed by ngspice for each device). The drain's figure must agree with the sum within 10 %. On 2026-12-20 the sum was 7.106 fF of wiring and 11.637 fF of devices, 18.743 fF in all, against 18.743 fF from the bench.
+
 ## Hand check of the mirror
 
 `make hand-check` extracts mirror_n with `signoff extract` and simulates it at tt with the kit's continuous models (`tests/cases/mirror_n_hand.spice`). IN takes 10 uA from an ideal source and is tied to VB, VC is held at 1.3 V and OUT at 1.0 V. mirror_n is 1:4, so the output must carry 40 uA within 2 %. The same deck then runs on two broken copies of the extracted netlist, which must fail: one with IN and OUT swapped, and one whose output cascode is shorted. On 2026-12-20 the `make hand-check` run gave these currents:
@@ -151,12 +175,13 @@ A cell drawn with `-ring 0` fails the guard-ring rule on its own, like it fails 
 
 ## Planted faults
 
-Two faults are planted by the sign-off in a copy of the project, each from a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. After `make cells`, `make check-layout` must fail with the check's own line.
+Three faults are planted by the sign-off in a copy of the project, each from a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. After `make cells`, `make check-layout` must fail with the check's own line for the first two, and `make balance-check` for the third.
 
 | Fault | What the patch changes | Line caught |
 |---|---|---|
 | missing_dummy | the pair generator drops the last finger of every row, a right-hand dummy | `... is not a dummy` |
 | broken_guard_ring | the ring generator cuts a gap of one contact pitch across the top side of every ring | `... not enclosed by a closed loop of p-tap` (or n-tap) |
+| balance_magnitude | the balance bench reads capacitance from the magnitude of the current, so `make balance-check` must fail | `MISS balance_drains: c_da_ff` |
 
 ## Layout
 
@@ -164,6 +189,7 @@ Two faults are planted by the sign-off in a copy of the project, each from a pat
 |---|---|
 | `modmatch/` | the package: design rules, patterns, drawing core, generators, views |
 | `cells/` | one file for each reference cell |
+| `benches/` | sign-off benches of the reference cells |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `checks/` | the matching rule check and the flat extraction, in Magic Tcl, and the gradient evaluation |
 | `tests/` | tcltest suites and the hand check, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
