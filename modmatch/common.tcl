@@ -168,7 +168,15 @@ proc modmatch::netlist_text {cell ports devices model w l command} {
 }
 
 # xschem symbol text with the ports as pins, in order
+#
+# The symbol includes the netlist that lies beside it, found from its own path, so a
+# testbench gets the cell's devices wherever the symbol is placed from. CACE turns the
+# symbol into a primitive, which drops the include and leaves it to CACE's own netlist.
 proc modmatch::symbol_text {cell ports command} {
+    set lookup [string map [list CELL $cell] \
+        {[lsearch -inline -index 1 -regexp [xschem symbols] (^|/)CELL.sym$]}]
+    set definition [string map [list CELL $cell LOOKUP $lookup] \
+        {tcleval(.include [file join [file dirname [abs_sym_path [lindex LOOKUP 1]]] CELL.spice])}]
     set count [llength $ports]
     set left [expr {($count + 1) / 2}]
     set right [expr {$count - $left}]
@@ -181,6 +189,7 @@ proc modmatch::symbol_text {cell ports command} {
         "K {type=subcircuit" \
         "format=\"@name @pinlist @symname\"" \
         "template=\"name=x1\"" \
+        "spice_sym_def=\"$definition\"" \
         "}" \
         "V {}" "S {}" "E {}" \
         "L 4 -60 -20 60 -20 {}" \
@@ -216,7 +225,8 @@ proc modmatch::write_text {path text} {
 # Write the three views of a cell through temporary names
 #
 # A view is renamed into place only once all three are complete, so a failed run
-# leaves the previous views as they were.
+# leaves the previous views as they were. A copy of the netlist goes beside the
+# symbol, because the symbol includes the netlist from its own folder.
 proc modmatch::emit {cell ports netlist symbol} {
     set build [build_dir]
     set folders [dict create mag [file join $build mag] xschem [file join $build xschem] \
@@ -227,10 +237,12 @@ proc modmatch::emit {cell ports netlist symbol} {
     set scratch [file join $build mag .tmp_$cell]
     file delete -force $scratch
     file mkdir $scratch
-    set temporary [list [file join $build xschem .$cell.sym.tmp] [file join $build netlist .$cell.spice.tmp]]
+    set temporary [list [file join $build xschem .$cell.sym.tmp] [file join $build netlist .$cell.spice.tmp] \
+        [file join $build xschem .$cell.spice.tmp]]
     if {[catch {
         write_text [lindex $temporary 0] $symbol
         write_text [lindex $temporary 1] $netlist
+        write_text [lindex $temporary 2] $netlist
         draw::paint_cell $cell [file join $scratch $cell] $ports
         if {![file exists [file join $scratch $cell.mag]]} {
             error "modmatch: Magic wrote no layout for $cell"
@@ -242,5 +254,6 @@ proc modmatch::emit {cell ports netlist symbol} {
     file rename -force [file join $scratch $cell.mag] [file join $build mag $cell.mag]
     file rename -force [lindex $temporary 0] [file join $build xschem $cell.sym]
     file rename -force [lindex $temporary 1] [file join $build netlist $cell.spice]
+    file rename -force [lindex $temporary 2] [file join $build xschem $cell.spice]
     file delete -force $scratch
 }

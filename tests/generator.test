@@ -124,12 +124,12 @@ test ring-cells "both ring kinds are drawn with their views" -body {
 test failed-run-keeps-views "a refused run leaves existing views unchanged" -body {
     lassign [pair_call {} keep] status errors
     set before {}
-    foreach path [list mag/keep.mag xschem/keep.sym netlist/keep.spice] {
+    foreach path [list mag/keep.mag xschem/keep.sym xschem/keep.spice netlist/keep.spice] {
         lappend before [read_file [file join $build $path]]
     }
     lassign [pair_call {-w 0.3} keep] failed errors
     set after {}
-    foreach path [list mag/keep.mag xschem/keep.sym netlist/keep.spice] {
+    foreach path [list mag/keep.mag xschem/keep.sym xschem/keep.spice netlist/keep.spice] {
         lappend after [read_file [file join $build $path]]
     }
     list $status [expr {$failed != 0}] [expr {$before eq $after}]
@@ -143,6 +143,18 @@ test write-failure-keeps-views "a run that fails while writing leaves existing v
     file delete -force [file join $build netlist .keep.spice.tmp]
     list [expr {$status != 0}] [llength $errors] [expr {$before eq [read_file [file join $build netlist keep.spice]]}]
 } -result {1 1 1}
+
+# Block the temporary name of the copy beside the symbol, the last view written
+test copy-failure-keeps-views "a run that fails on the copy beside the symbol leaves every view unchanged" -body {
+    set paths [list xschem/keep.sym xschem/keep.spice netlist/keep.spice]
+    set before [lmap path $paths {read_file [file join $build $path]}]
+    file mkdir [file join $build xschem .keep.spice.tmp]
+    lassign [pair_call {-nf 2} keep] status errors
+    file delete -force [file join $build xschem .keep.spice.tmp]
+    set after [lmap path $paths {read_file [file join $build $path]}]
+    set left [glob -nocomplain -directory $build -types f */.keep.*.tmp]
+    list [expr {$status != 0}] [llength $errors] [expr {$before eq $after}] $left
+} -result {1 1 1 {}}
 
 test symbol-pins "symbol pins equal netlist ports, in order, for every built cell" -body {
     set mismatched {}
