@@ -16,7 +16,7 @@ and run the unit tests and the sign-off with
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
-You also need Magic, netgen, KLayout, ngspice and the sky130A kit under `$PDK_ROOT`.
+You also need Magic, netgen, KLayout, ngspice, xschem and the sky130A kit under `$PDK_ROOT`.
 
 ## Generators
 
@@ -35,7 +35,9 @@ Each generator is a procedure of the package `modmatch`, run in batch Magic. A r
 | `array` | unit current sources, each an nfet source under an nfet cascode, in a matrix with a switching order | `-unit` (sizes, see below), `-rows`, `-cols`, `-groups` (cells in each group), `-reference` (reference cells), `-order`, `-dummy_ring` (rings of dummy cells, 1 to 4), `-ring 1` or `0`, `-current` (uA in each unit, default 1) | D1 to Dn (one for each group), REF, VB, VC, VSS |
 | `ring` | a p-tap ring, or an n-tap ring in its n-well | `-kind ptap` or `nwell`, `-box {x1 y1 x2 y2}` (inner box, um), `-width`, `-net` | the ring's net |
 
-The views are written to `build/mag/CELL.mag`, `build/xschem/CELL.sym` and `build/netlist/CELL.spice`. They are written to temporary names and renamed only when all three are complete, so a failed run leaves earlier views as they were. The symbols and netlists of the reference cells are also kept in `views/` (`make views` renews them), and the sign-off holds them equal to the built ones.
+The views are written to `build/mag/CELL.mag`, `build/xschem/CELL.sym` and `build/netlist/CELL.spice`, and a copy of the netlist is written beside the symbol as `build/xschem/CELL.spice`. They are written to temporary names and renamed only when all are complete, so a failed run leaves earlier views as they were. The symbols and netlists of the reference cells are also kept in `views/` (`make views` renews them), and the sign-off holds them equal to the built ones.
+
+A symbol has no schematic behind it. Its `spice_sym_def` attribute includes the netlist that lies in the symbol's own folder, so xschem writes `.include /full/path/CELL.spice` where it would otherwise write an empty `.subckt`. To use a cell in a testbench, you add `views/` (or `build/xschem/`) to `XSCHEM_LIBRARY_PATH` in your xschemrc and place `CELL.sym`, or you place the symbol by its full path. Keep the symbol and its netlist together, because xschem netlists a symbol whose netlist is missing without an error and only the simulator fails. CACE turns the symbol into a primitive, which drops the include, and supplies its own netlist of the cell. `tests/symbols.test` netlists a testbench of every reference cell in batch xschem (`xschem -n -s -q -x`, which needs no display) and checks that the netlist holds the cell's devices.
 
 ### Patterns
 
