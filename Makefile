@@ -5,7 +5,7 @@ MAGIC := TCLLIBPATH=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := pair_n_id pair_n_cc pair_p_id pair_p_cc pair_n_min pair_p_min pair_n_wide mirror_n mirror_p array_n
 SOURCES := $(wildcard modmatch/*.tcl)
 
-.PHONY: all cells views check check-layout hand-check gradient-check test signoff clean
+.PHONY: all cells views check check-layout hand-check gradient-check mismatch-check test signoff clean
 
 all: cells
 
@@ -47,10 +47,15 @@ hand-check: build/mag/mirror_n.mag
 gradient-check:
 	tclsh tests/gradient_figures.tcl
 
+# compare the Monte Carlo mismatch of pair_n_cc's netlist view with its extracted layout
+mismatch-check: build/mag/pair_n_cc.mag
+	signoff extract signoff/modmatch.toml pair_n_cc
+	tclsh tests/mismatch_check.tcl
+
 signoff: cells
 	signoff run signoff/modmatch.toml
 
-test: check check-layout hand-check gradient-check signoff
+test: check check-layout hand-check gradient-check mismatch-check signoff
 
 clean:
 	rm -rf build

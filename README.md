@@ -12,7 +12,7 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand check of mirror_n (`make hand-check`) and the gradient evaluation of the arrays (`make gradient-check`), and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
+`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand check of mirror_n (`make hand-check`), the gradient evaluation of the arrays (`make gradient-check`) and the mismatch check of pair_n_cc (`make mismatch-check`), and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
@@ -144,9 +144,41 @@ A cell drawn with `-ring 0` fails the guard-ring rule on its own, like it fails 
 | IN and OUT swapped | 2.50067 | -93.7 % |
 | output cascode shorted | 42.0229 | +5.06 % |
 
+## Mismatch check
+
+`make mismatch-check` tells you whether the netlist view of pair_n_cc draws the same random mismatch as its extracted layout. The kit's continuous models scale the threshold shift of a device by 1/sqrt(w l mult), and an instance's `m` does not set `mult`. The netlist view therefore writes each device as `nf=1 mult=4 m=4`, while the extracted netlist holds one device for each finger, each with its own shift. A netlist view without `mult` would draw the spread of one finger for the whole device, twice that of the layout.
+
+The target extracts pair_n_cc with `signoff extract` and runs `tests/mismatch_check.tcl`. Its decks are written by `checks/mismatch.tcl`, and ngspice runs each one with one thread in its own folder under `build/mismatch/`, which holds a `.spiceinit` with the kit's two settings. Each Monte Carlo deck holds 200 instances of one view on `tt_mm`, and every instance draws its own shift for every device. The seeds are fixed (1 for the netlist view, 2 for the extracted netlist) and set by `.option seed` in the deck, because `rndseed` in `.spiceinit` left the draws changing from run to run. S and B are at 0 V, both drains at 1.0 V and both gates at 0.67 V, where each device carries 10.0 uA at tt. One `op` gives I(DA) and I(DB) of every instance, and dI/I = (IA - IB) / ((IA + IB) / 2) is taken for each instance. A third deck runs the extracted netlist at tt with the gates 5 mV below, at and above 0.67 V, and gives the device current and gm/I.
+
+| Verdict | Passes when |
+|---|---|
+| bias | each device carries 10 uA within 10 % at tt |
+| ratio | sigma(dI/I) of the netlist view over that of the extracted netlist lies within 0.8 to 1.25 |
+| hand | the sigma(dI/I) of each view lies within 25 % of the hand figure |
+
+The hand figure comes from the model files. For nfet_01v8 the kit draws a threshold shift of sw_mm_vth0 / sqrt(w l mult), with sw_mm_vth0 = 3.356 mV um (`continuous/models_global.spice`), and scales it by the length and width factors of the delvto line (`continuous/models_fet.spice`). One finger of W 2 um and L 1 um then has a sigma of 2.80 mV, and two such fingers differ by 3.96 mV. A device of four fingers averages four shifts, so the two devices of the pair differ by 3.96 mV / 2 = 1.98 mV, and sigma(dI/I) = (gm/I) x 1.98 mV.
+
+With 200 instances each sigma carries a standard error of about 5 % and the ratio about 7 %, so both ratio limits lie about three standard errors from 1 and a factor of 2 lies about ten away. The extracted deck needs about 1.9 GB, which is why the count is not higher.
+
+The same run also plants the fault `dropped_mult`. It copies `modmatch/` into `build/mismatch/dropped_mult`, applies `tests/faults/dropped_mult.patch` (the netlist view writes `m` without `mult`), builds pair_n_cc from the copy and runs its netlist against the same extracted results. It uses the seed of the netlist view, so it draws the same numbers scaled by 2. The check must fail its ratio and the hand figure of the netlist view.
+
+The run of `taskset -c 0,1 make mismatch-check` on 2026-12-20 gave these figures, with 15.60 /V of gm/I at tt and 3.088 % by hand:
+
+| Netlist | Mean current (uA) | sigma(dI/I) (%) | Against the hand figure | Ratio to the extracted netlist |
+|---|---|---|---|---|
+| netlist view | 10.003 | 3.312 | +7.3 % | 1.117 |
+| extracted netlist | 10.014 | 2.965 | -4.0 % | |
+| netlist view without mult (dropped_mult) | 9.997 | 6.621 | +114.4 % | 2.233 |
+
+It took 38 s on two cores, of which ngspice took 34 s. You can also run the check alone on two netlists:
+
+    tclsh checks/mismatch.tcl build/netlist/pair_n_cc.spice build/extracted/pair_n_cc.spice
+
+Its options are `-count` (instances in each deck, 200 by default and at least 100), `-seed` (1), `-jobs` (ngspice runs at a time, 2) and `-folder` (`build/mismatch`). It prints one line for each figure and verdict and exits 0 when every verdict passes and 1 when one fails. It stops with one line and exit status 2 when a netlist is missing, lacks pair_n_cc or holds its ports in another order than DA DB GA GB S B, when ngspice or the kit is missing, when ngspice prints an error line, when a line between its result markers can't be read, or when an instance's current is missing or too few instances are left. The tests of the check itself are in `tests/mismatch.test` and run without ngspice.
+
 ## Planted faults
 
-Two faults are planted by the sign-off in a copy of the project, each from a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. After `make cells`, `make check-layout` must fail with the check's own line.
+Two faults are planted by the sign-off in a copy of the project, each from a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. After `make cells`, `make check-layout` must fail with the check's own line. A third patch in that folder, `dropped_mult.patch`, is planted by `make mismatch-check` itself, as described under Mismatch check.
 
 | Fault | What the patch changes | Line caught |
 |---|---|---|
@@ -160,7 +192,7 @@ Two faults are planted by the sign-off in a copy of the project, each from a pat
 | `modmatch/` | the package: design rules, patterns, drawing core, generators, views |
 | `cells/` | one file for each reference cell |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `checks/` | the matching rule check and the flat extraction, in Magic Tcl, and the gradient evaluation |
+| `checks/` | the matching rule check and the flat extraction, in Magic Tcl, the gradient evaluation and the mismatch check |
 | `tests/` | tcltest suites and the hand check, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `views/` | committed symbols and netlists of the reference cells |
 | `doc/` | design review, gradient evaluation |
