@@ -5,7 +5,10 @@ The plan went through a design review before any design work began. The review
 worked from the requirements and the plan alone, and every fault it found is
 shown by a failing case with numbers. Each fault was fixed in the plan, and no
 requirement was eased. A second review of the plan and the specification raised
-one more case, which is given in the last row.
+one more case, and a later pass raised R11 on the balance bench. Four faults of
+the pair cells, found by simulation, by netlisting and by a random draw of
+parameters when the library core was looked at again, follow as the pair
+repairs.
 
 Where the cover for a finding is not built yet, the table names the step that
 will build it, numbered as in modmatch architecture, section Order of work.
@@ -164,3 +167,82 @@ Findings
      - Not built yet, because ``dac8_bias`` comes in step 8. The power-up
        transient will cover it, and until then the case is kept on the
        pending list under the ``dac8_bias`` rows.
+   * - R11. The balance figure could not see the drains
+     - A bench that reads capacitance as abs(I) / (2 pi f V) sees a drain's
+       output conductance of 0.92 uS at 10 uA as 147 fF, against 3.1 fF of
+       real capacitance. Adding 2 fF to DB (49 % imbalance) moved the figure
+       by 0.04 %, so a strap-order fault on the drains would pass.
+     - High
+     - The balance benches read the capacitance from Im(I). Each bench is
+       checked against known capacitors and against the extracted capacitors
+       and device capacitances of one net.
+     - ``make balance-check`` (tests/balance_hand.tcl): each capacitor of two
+       stand-ins reads within 1 % (50, 40, 30, 29 fF and 50, 49, 30, 20 fF,
+       each drain with 1 Mohm beside it), and the extracted DA of pair_n_cc
+       agreed with its hand sum to 0.002 % on 2026-12-20. The planted fault
+       ``balance_magnitude`` reads abs(I) and must make that check fail, and
+       the sign-off run in CI plants it.
+   * - Pair repair 1. Netlist views draw too much mismatch
+     - The kit scales a device's threshold shift by 1/sqrt(w l mult), and an
+       instance's ``m`` does not set ``mult``. A device written as ``m=4``
+       drew the spread of a single finger. In a fixed-seed trial (tt_mm of the
+       micro-binned library, W 2 um, L 1 um, 100 instances) ``m=4`` gave
+       sigma(I)/I of 1.74 %, ``mult=4 m=4`` 0.87 % and four separate
+       instances 0.92 %.
+     - High
+     - Every netlist view writes ``mult`` beside ``m``, as the kit's own
+       xschem symbols do. signoff's LVS accepts it on every reference cell.
+     - ``make mismatch-check`` runs a fixed-seed Monte Carlo of 200 instances
+       of pair_n_cc's netlist view and 200 of its extracted netlist on the
+       continuous models (tt_mm), and requires the ratio of their
+       sigma(dI/I) within 0.8 to 1.25 and each within 25 % of the figure
+       from the kit's constants. On 2026-12-20 it gave 3.312 % and 2.965 %,
+       a ratio of 1.117, against 3.088 % by hand. It also plants
+       ``dropped_mult`` (``m`` without ``mult``), which gave 6.621 %, a
+       ratio of 2.233, and must fail.
+   * - Pair repair 2. Matched nets carry unequal capacitance
+     - The straps of every row lay in one order (S, DA, DB above, GA, GB, B
+       below), and the metal2 joins of DA and DB stood at unequal places. The
+       balance bench on the extracted cells gave 1.60 to 1.65 % for pair_n_cc
+       (C(DA) 19.23 fF against C(DB) 18.94 fF at tt) and 1.75 to 1.93 % for
+       pair_p_cc over the three corners, against a limit of 1 %.
+     - High
+     - The second row of a common-centroid pair is drawn as the first turned
+       by half a turn about the cell's centre, with A and B exchanged, so
+       every strap, column, join and label of A maps onto one of B. The
+       cells with 2, 6 or 10 fingers of each device can't be drawn so and
+       stay mirrored.
+     - The rows pair_n_cc_balance and pair_p_cc_balance at every corner
+       (0 % at all three on 2026-12-20), and the tests ``pair-half-turn``,
+       ``pair-half-turn-eight`` and ``pair-half-turn-two`` in
+       tests/geometry.test, which turn every drawn shape and label.
+   * - Pair repair 3. The symbols netlist as empty subcircuits
+     - xschem 3.4.7 in batch (``-n -s -q -x``) netlisted a testbench that
+       places a generated symbol with ``.subckt pair_n_cc DA DB GA GB S B``
+       and an empty body, because the symbol is a subcircuit with no
+       schematic behind it. A CACE testbench would simulate nothing.
+     - High
+     - Each symbol's ``spice_sym_def`` includes the netlist that lies in the
+       symbol's own folder, so xschem writes ``.include .../CELL.spice`` in
+       place of an empty subcircuit. The generator writes a copy of the
+       netlist beside the built symbol, and ``views/`` holds both.
+     - tests/symbols.test netlists a testbench of every symbol in ``views/``
+       in batch xschem and requires the cell's devices, one definition and no
+       empty subcircuit. A symbol whose netlist is missing, and the old symbol
+       without the attribute, must fail it.
+   * - Pair repair 4. One gate length fails DRC
+     - In a draw of 200 random pairs, one failed KLayout's npc.2. Magic draws
+       NPC 0.1 um around each gate contact and merges shapes up to 0.26 um
+       apart, and npc.2 asks for 0.27 um between those it leaves apart. On
+       the 0.28 um strip between fingers the gap is L - 0.09 um, so L
+       0.355 um alone leaves 0.265 um (9 errors in a 10-finger row, nfet and
+       pfet).
+     - Medium
+     - The drawing core widens the strip between fingers to 0.29 um where the
+       gap would fall between 0.26 and 0.27 um, so at L 0.355 um it becomes
+       0.275 um. No other length changes.
+     - The reference cell pair_n_l355 (nfet, W 0.74 um, L 0.355 um, 4
+       fingers, id) in the modmatch sign-off, and the NPC sweeps of L from
+       0.15 to 1.0 um in 5 nm steps in tests/geometry.test. An L sweep of
+       0.335 to 0.375 um through signoff's DRC, LVS and PEX passed all 18
+       cells on 2026-12-20.
