@@ -5,22 +5,10 @@
 
 source [file join [file dirname [info script]] hand.tcl]
 source [file join [file dirname [info script]] balance.tcl]
+source [file join [file dirname [info script]] report.tcl]
 
 set bench benches/pair_n_cc.sp
 set extracted build/extracted/pair_n_cc.spice
-set passed 0
-set failed 0
-
-proc report {ok text} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $text"
-    } else {
-        incr failed
-        puts "MISS $text"
-    }
-}
 
 # Judge one figure and report it
 proc expect {output name value tolerance what} {
@@ -73,5 +61,4 @@ if {[catch {
     report [string match "hand: pass*" $line] "extracted DA agrees with its capacitors and devices within 10 %"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

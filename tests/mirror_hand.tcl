@@ -4,22 +4,10 @@
 # 10 uA into IN gives 40 uA out of OUT by hand.
 
 source [file join [file dirname [info script]] hand.tcl]
+source [file join [file dirname [info script]] report.tcl]
 
 set deck tests/cases/mirror_n_hand.spice
 set extracted build/extracted/mirror_n.spice
-set passed 0
-set failed 0
-
-proc report {ok text} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $text"
-    } else {
-        incr failed
-        puts "MISS $text"
-    }
-}
 
 # Write a copy of the extracted netlist with a change made to its text
 proc broken_copy {name pattern replacement} {
@@ -59,5 +47,4 @@ catch {hand::run $deck $copy iout_ua 40 2} line
 puts $line
 report [string match "hand: FAIL*" $line] "a dropped output cascode is caught"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

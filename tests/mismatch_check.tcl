@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root checks mismatch.tcl]
+source [file join $root tests report.tcl]
 cd $root
 
 set netlist build/netlist/pair_n_cc.spice
@@ -12,19 +13,6 @@ set folder build/mismatch
 set fault [file join $folder dropped_mult]
 set count 200
 set seed 1
-set passed 0
-set failed 0
-
-proc report {ok text} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $text"
-    } else {
-        incr failed
-        puts "MISS $text"
-    }
-}
 
 # Stop with one line when the check can't run
 proc stop {message} {
@@ -99,5 +87,4 @@ foreach line $lines {
 report [expr {[lsearch -glob $lines "mismatch: FAIL ratio: *"] >= 0}] "a netlist without mult fails the ratio"
 report [expr {[lsearch -glob $lines "mismatch: FAIL hand netlist: *"] >= 0}] "a netlist without mult fails the hand figure"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
