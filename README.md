@@ -48,7 +48,7 @@ A row of fingers is a string in which each capital letter is one gate finger of 
 | `id` (interdigitated) | `dAABBAABBd` |
 | `cc` (common centroid) | `dABBAd` over `dBAABd` |
 
-In the `cc` style, when the second row is the first read backwards with A and B exchanged (as for 4, 8, 12 and more fingers of each device), the second row is drawn as the first turned by half a turn about the cell's centre. The turn maps every shape of device A onto one of device B, so straps, contact columns, metal2 joins and labels of DA and DB (and of GA and GB) lie in matching places, and the matched nets carry equal capacitance by construction. The shared body strap lies on the centre line. With 2, 6 or 10 fingers, no two rows of equal length give both devices their centroid at the centre and a half-turn from A to B, so those cells are drawn with the second row mirrored about the body strap, and their matched nets are not balanced by construction (pair_n_min is one).
+In the `cc` style, when the second row is the first read backwards with A and B exchanged (as for 4, 8, 12 and more fingers of each device), the second row is drawn as the first turned by half a turn about the cell's centre. The turn maps every shape of device A onto one of device B, so straps, contact columns, metal2 joins and labels of DA and DB (and of GA and GB) lie in matching places, and the matched nets carry equal capacitance by construction. The shared body strap lies on the centre line. With 2, 6 or 10 fingers, no two rows of equal length give both devices their centroid at the centre and a half-turn from A to B, so those cells are drawn with the second row mirrored about the body strap, and their matched nets are not balanced by construction. pair_n_min is one, and the balance bench run on it by hand at tt on 2026-12-20 gave 3.43 %, with gates of 3.71 and 3.84 fF.
 
 Every row starts and ends with a dummy. A dummy's outer strip is tied to the net of its inner strip and its gate to the body, which holds it off. Gates are joined by metal1 straps below the row and strips by metal1 straps above it. A net with straps above and below two rows is joined in metal2. The source and drain straps are sized for twice `-current` at 1 mA per um of metal1, and are never narrower than 0.4 um.
 
