@@ -1,5 +1,7 @@
 # Monte Carlo mismatch of two views of pair_n_cc
 
+source [file join [file dirname [info script]] ngspice.tcl]
+
 namespace eval mismatch {
     variable cell pair_n_cc
     variable ports {DA DB GA GB S B}
@@ -123,14 +125,7 @@ proc mismatch::simulate {runs {jobs 2}} {
     # write the run folders
     foreach run $runs {
         lassign $run name folder text
-        file delete -force $folder
-        file mkdir $folder
-        set channel [open [file join $folder deck.spice] w]
-        puts -nonewline $channel $text
-        close $channel
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-        close $channel
+        ngspice::folder $folder $text
     }
 
     # run them, jobs at a time

@@ -6,6 +6,8 @@
 # under build/hand, and the figure it prints must lie within the tolerance of the
 # value worked out by hand.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks ngspice.tcl]
+
 namespace eval hand {}
 
 # Tell whether a text is a finite decimal number, which nan and inf are not
@@ -80,16 +82,7 @@ proc hand::read {path} {
 proc hand::simulate {name text} {
     tools
     set folder [file join build hand $name]
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder deck.spice] w]
-    puts -nonewline $channel $text
-    close $channel
-
-    # the kit's spinit lines, because HOME may be empty
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
+    ngspice::folder $folder $text
 
     puts "hand: running ngspice on $name"
     set here [pwd]
