@@ -113,6 +113,13 @@ test pair-half-turn-eight "eight fingers of L 0.355 um with two dummies map onto
     half_turn_symmetric
 } -result 1
 
+test pair-half-turn-b-first "a first row of B alone is turned into a second row of A, and every net gets a label" -body {
+    set rows [list [modmatch::pattern::parse dBBBBd] [modmatch::pattern::parse dAAAAd]]
+    modmatch::draw::reset
+    modmatch::draw_pair $rows n 2000 1000 1
+    list [half_turn_symmetric] [lsort [lmap label $modmatch::draw::labels {lindex $label 0}]]
+} -result {1 {B DA DB GA GB S}}
+
 test pair-half-turn-two "two fingers can't be drawn as a half-turn, and are mirrored instead" -body {
     set rows [lmap row [modmatch::pair_rows cc 2 1] {modmatch::pattern::parse $row}]
     list [modmatch::half_turn {*}$rows] [apply {{rows} {
