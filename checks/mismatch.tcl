@@ -188,10 +188,9 @@ proc mismatch::collect {name channel started} {
 # line anywhere fails the run even where ngspice exits 0.
 proc mismatch::currents {output count} {
     set lines [split $output \n]
-    foreach line $lines {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            fail "ngspice: [string trim $line]"
-        }
+    set error [ngspice::error_line $output]
+    if {$error ne {}} {
+        fail "ngspice: $error"
     }
     set begin [lsearch -exact $lines mismatch-begin]
     if {$begin < 0} {
@@ -201,13 +200,12 @@ proc mismatch::currents {output count} {
     if {$end < 0} {
         fail "the currents end early, with no mismatch-end line"
     }
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set values [dict create]
     foreach line [lrange $lines $begin+1 $end-1] {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {![regexp "^i\\(v(\[ab\])(\[0-9\]+)\\) = ($number)\$" [string trim $line] -> side index value]} {
+        if {![regexp "^i\\(v(\[ab\])(\[0-9\]+)\\) = ($ngspice::number)\$" [string trim $line] -> side index value]} {
             fail "can't read the line '$line'"
         }
         if {$index < 1 || $index > $count} {

@@ -1,6 +1,6 @@
 # Capacitance of one net by hand, from an extracted netlist and an operating point
 #
-# Needs hand.tcl.
+# Needs checks/ngspice.tcl, which hand.tcl sources.
 
 namespace eval balance {
     variable matrix {cgg cgd cgs cgb cdg cdd cds cdb csg csd css csb cbg cbd cbs cbb}
@@ -12,7 +12,7 @@ proc balance::wiring {text net} {
     set total 0.0
     foreach line [split $text \n] {
         if {![string match {[Cc]*} $line]} continue
-        if {![regexp {^\S+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value] || ![hand::number $value]} {
+        if {![regexp {^\S+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value] || ![ngspice::number $value]} {
             error "balance: can't read the capacitor line '$line'"
         }
         if {($a eq $net) != ($b eq $net)} {
@@ -60,7 +60,7 @@ proc balance::op_values {output devices} {
     set values [dict create]
     foreach line [split $output \n] {
         if {[regexp {^@m\.xdut\.(\S+?)\.m\S+\[(\w+)\]\s*=\s*(\S+)\s*$} $line -> name figure value]} {
-            if {![hand::number $value]} {
+            if {![ngspice::number $value]} {
                 error "balance: $name $figure = '$value' is not a number"
             }
             dict set values $name $figure $value

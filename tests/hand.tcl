@@ -10,11 +10,6 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 namespace eval hand {}
 
-# Tell whether a text is a finite decimal number, which nan and inf are not
-proc hand::number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 # Read one figure printed as "name = number" from simulator output
 proc hand::figure {output name} {
     set values {}
@@ -30,7 +25,7 @@ proc hand::figure {output name} {
         error "hand: $name was printed [llength $values] times"
     }
     set value [lindex $values 0]
-    if {![number $value]} {
+    if {![ngspice::number $value]} {
         error "hand: $name = '$value' is not a number"
     }
     return $value
@@ -51,10 +46,9 @@ proc hand::judge {name value expected tolerance} {
 
 # Fail on an ngspice error line, even where ngspice exits 0
 proc hand::errors {output} {
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "hand: ngspice: [string trim $line]"
-        }
+    set line [ngspice::error_line $output]
+    if {$line ne {}} {
+        error "hand: ngspice: $line"
     }
 }
 
