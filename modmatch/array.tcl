@@ -581,6 +581,7 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
                 set order [list $drain $node]
             }
             set own [dict create]
+            set drawn [llength $draw::shapes]
             foreach strap [draw::row $island n $wc $lc $xi [expr {$y0 + $base}] -1 $order {VC B} $local 1] {
                 lassign $strap net sy1 sy2
                 if {$net eq "VC"} {
@@ -605,11 +606,20 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
             set xc [expr {($xy1 + $xy2) / 2}]
             set left [lindex $local 0]
             set right [lindex $local 1]
+            set columns [array_node_columns [lrange $draw::shapes $drawn end] $xy1 $xy2]
             for {set k [expr {$spacers + 1}]} {$k < $spacers + $nf} {incr k 2} {
                 set cx [expr {$outer + ($first + $k - 1) * $fp + $l + ($inner - $contact) / 2}]
                 draw::rect locali $cx [expr {$y0 + $enclosure - $liext}] [expr {$cx + $contact}] $xy2
-                set mx [expr {$cx + ($contact - $mcon) / 2}]
-                draw::rect mcon $mx [expr {$xc - $mcon / 2}] [expr {$mx + $mcon}] [expr {$xc + $mcon / 2}]
+
+                # bridge to a cascode column that stands too close for a contact of its own
+                set near [array_near_columns $columns $cx [expr {$cx + $contact}]]
+                if {[llength $near]} {
+                    draw::rect locali [tcl::mathfunc::min $cx {*}[lmap column $near {lindex $column 0}]] $xy1 \
+                        [tcl::mathfunc::max [expr {$cx + $contact}] {*}[lmap column $near {lindex $column 1}]] $xy2
+                } else {
+                    set mx [expr {$cx + ($contact - $mcon) / 2}]
+                    draw::rect mcon $mx [expr {$xc - $mcon / 2}] [expr {$mx + $mcon}] [expr {$xc + $mcon / 2}]
+                }
                 set left [expr {min($left, $cx - $margin)}]
                 set right [expr {max($right, $cx + $contact + $margin)}]
             }
@@ -675,6 +685,37 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
     foreach yc $taps {
         draw::tap_strip n {*}$reach $yc $tapw
     }
+}
+
+# Local interconnect columns of a cascode that run down through its source strap
+#
+# Returns each column as {x1 x2}, from the shapes that the cascode's row drew.
+proc modmatch::array_node_columns {shapes y1 y2} {
+    set columns {}
+    foreach shape $shapes {
+        lassign $shape layer sx1 sy1 sx2 sy2
+        if {$layer eq "locali" && $sy1 <= $y1 && $sy2 >= $y2} {
+            lappend columns [list $sx1 $sx2]
+        }
+    }
+    return $columns
+}
+
+# Columns that stand apart from x1 to x2 by less than the contact spacing
+#
+# A gap under ct.2 leaves the two contacts too close, and one under li.3 the local
+# interconnect as well. Columns that touch or overlap merge, and need nothing.
+proc modmatch::array_near_columns {columns x1 x2} {
+    set limit [expr {max([rules::nm ct.2], [rules::nm li.3])}]
+    set near {}
+    foreach column $columns {
+        lassign $column cx1 cx2
+        set gap [expr {max($cx1 - $x2, $x1 - $cx2)}]
+        if {$gap > 0 && $gap < $limit} {
+            lappend near $column
+        }
+    }
+    return $near
 }
 
 # Drains of one matrix row's cells, in port order

@@ -370,6 +370,72 @@ proc modmatch::draw::npc_gap {shapes} {
     return $least
 }
 
+# Least gap under a limit between shapes of one layer
+#
+# Shapes that touch or overlap are one piece. A gap between two facing shapes that
+# a third shape of the layer covers whole is filled, as a bridge between two columns
+# is. Other pairs count at their straight-line distance. Returns {} where no gap
+# under the limit is left.
+proc modmatch::draw::space_gap {shapes layer limit} {
+    set rects {}
+    foreach shape $shapes {
+        if {[lindex $shape 0] ne $layer} continue
+        lassign $shape name x1 y1 x2 y2
+        set valid [expr {[llength $shape] == 5}]
+        foreach value [lrange $shape 1 end] {
+            set valid [expr {$valid && [string is integer -strict $value]}]
+        }
+        if {!$valid || $x1 >= $x2 || $y1 >= $y2} {
+            error "modmatch: $layer shape '$shape' is not {$layer x1 y1 x2 y2} in nm"
+        }
+        lappend rects [list $x1 $y1 $x2 $y2]
+    }
+
+    # pairs in order of their left edges, up to the limit apart along x
+    set rects [lsort -integer -index 0 $rects]
+    set count [llength $rects]
+    set least {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $rects $i] ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $rects $j] bx1 by1 bx2 by2
+            if {$bx1 - $ax2 >= $limit} break
+            set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+            if {$dx == 0 && $dy == 0} continue
+            set gap [expr {hypot($dx, $dy)}]
+            if {$gap >= $limit || ($least ne {} && $gap >= $least)} continue
+
+            # the gap between facing edges, and whether one shape fills it
+            if {$dy == 0} {
+                set hole [list [expr {min($ax2, $bx2)}] [expr {max($ay1, $by1)}] [expr {max($ax1, $bx1)}] [expr {min($ay2, $by2)}]]
+            } elseif {$dx == 0} {
+                set hole [list [expr {max($ax1, $bx1)}] [expr {min($ay2, $by2)}] [expr {min($ax2, $bx2)}] [expr {max($ay1, $by1)}]]
+            } else {
+                set hole {}
+            }
+            if {$hole ne {} && [covered $rects $hole]} continue
+            set least $gap
+        }
+    }
+    if {$least ne {} && $least == int($least)} {
+        set least [expr {int($least)}]
+    }
+    return $least
+}
+
+# Tell whether one of the rectangles covers a box whole
+proc modmatch::draw::covered {rects box} {
+    lassign $box x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect rx1 ry1 rx2 ry2
+        if {$rx1 <= $x1 && $ry1 <= $y1 && $rx2 >= $x2 && $ry2 >= $y2} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Draw a horizontal tap strip with its contacts, local interconnect and metal1
 proc modmatch::draw::tap_strip {type x1 x2 yc width} {
     set names [layers $type]

@@ -240,6 +240,132 @@ test npc-gap-short "a pc shape with a missing coordinate is an error" -body {
     modmatch::draw::npc_gap {{pc 0 0 170}}
 } -returnCodes error -result {modmatch: pc shape 'pc 0 0 170' is not {pc x1 y1 x2 y2} in nm}
 
+# Least open gap between hand-made shapes of one layer, each {x1 y1 x2 y2}
+proc space_gap_of {layer limit rects} {
+    modmatch::draw::space_gap [lmap rect $rects {list $layer {*}$rect}] $layer $limit
+}
+
+test space-gap-open "local interconnect 0.165 um apart is under li.3" -body {
+    space_gap_of locali 170 {{0 0 170 1000} {335 0 505 1000}}
+} -result 165
+
+test space-gap-limit "local interconnect exactly 0.17 um apart passes" -body {
+    space_gap_of locali 170 {{0 0 170 1000} {340 0 510 1000}}
+} -result {}
+
+test space-gap-touch "shapes that touch or overlap are one piece" -body {
+    space_gap_of locali 170 {{0 0 170 1000} {170 0 340 1000} {300 500 600 700}}
+} -result {}
+
+test space-gap-filled "a gap that one shape of the layer covers whole is filled" -body {
+    space_gap_of locali 170 {{0 400 170 2000} {210 0 380 800} {0 400 380 800}}
+} -result {}
+
+test space-gap-part-filled "a gap covered over only part of its height stays open" -body {
+    space_gap_of locali 170 {{0 0 170 2000} {210 0 380 2000} {0 400 380 800}}
+} -result 40
+
+test space-gap-vertical "shapes stacked 0.04 um apart leave a gap" -body {
+    space_gap_of mcon 190 {{0 0 170 170} {0 210 170 380}}
+} -result 40
+
+test space-gap-diagonal "diagonal shapes count at their straight-line distance" -body {
+    space_gap_of mcon 190 {{0 0 170 170} {260 290 430 460}}
+} -result 150
+
+test space-gap-least-left "the least of two open gaps is taken, least on the left" -body {
+    space_gap_of mcon 190 {{0 0 170 170} {210 0 380 170} {10000 0 10170 170} {10250 0 10420 170}}
+} -result 40
+
+test space-gap-least-right "the least of two open gaps is taken, least on the right" -body {
+    space_gap_of mcon 190 {{0 0 170 170} {250 0 420 170} {10000 0 10170 170} {10210 0 10380 170}}
+} -result 40
+
+test space-gap-other-layer "shapes of other layers are not measured" -body {
+    modmatch::draw::space_gap {{locali 0 0 170 170} {mcon 200 0 370 170}} locali 170
+} -result {}
+
+test space-gap-garbled "a shape with a garbled coordinate is an error" -body {
+    modmatch::draw::space_gap {{mcon 0 0 abc 170}} mcon 190
+} -returnCodes error -result {modmatch: mcon shape 'mcon 0 0 abc 170' is not {mcon x1 y1 x2 y2} in nm}
+
+test space-gap-empty "a shape with no area is an error" -body {
+    modmatch::draw::space_gap {{mcon 0 0 0 170}} mcon 190
+} -returnCodes error -result {modmatch: mcon shape 'mcon 0 0 0 170' is not {mcon x1 y1 x2 y2} in nm}
+
+# Local interconnect and contact gaps of one array unit cell, as {li mcon}
+proc unit_gaps {unit} {
+    set sizes [modmatch::array_unit $unit]
+    modmatch::draw::reset
+    modmatch::array_draw {1} 1 1 0 $sizes {D1} 0
+    set shapes $modmatch::draw::shapes
+    list [modmatch::draw::space_gap $shapes locali [modmatch::rules::nm li.3]] \
+        [modmatch::draw::space_gap $shapes mcon [modmatch::rules::nm ct.2]]
+}
+
+# Sweep one size of an array unit in 5 nm steps, and return each value that leaves a gap
+proc unit_sweep {name from to sizes} {
+    set failed {}
+    set count 0
+    for {set value $from} {$value <= $to} {incr value 5} {
+        set unit [dict merge $sizes [dict create $name [expr {$value / 1000.0}]]]
+        set gaps [unit_gaps $unit]
+        if {$gaps ne {{} {}}} {
+            lappend failed "$unit: $gaps"
+        }
+        incr count
+    }
+    puts "unit sweep of $name with [dict remove $sizes $name]: [llength $failed] of $count leave a gap"
+    return $failed
+}
+
+test unit-space-cases "the array units that failed li.3 and ct.2 leave no gap" -body {
+    lmap unit {
+        {w 5.1 l 2 nf 4 wc 5.1 lc 0.55 nfc 4}
+        {w 5.1 l 1.135 nf 4 wc 5.14 lc 0.55 nfc 4}
+        {w 3.42 l 1.135 nf 4 wc 2.2 lc 0.27 nfc 2}
+        {w 2.38 l 0.925 nf 4 wc 2.52 lc 0.435 nfc 4}
+        {w 5.96 l 0.62 nf 4 wc 0.93 lc 0.37 nfc 2}
+    } {unit_gaps $unit}
+} -result {{{} {}} {{} {}} {{} {}} {{} {}} {{} {}}}
+
+test unit-space-l "an array unit leaves no gap from L 0.15 to 2.5 um at four cascode lengths" -body {
+    set failed {}
+    foreach lc {0.27 0.37 0.435 0.55} {
+        foreach nfc {2 4} {
+            lappend failed {*}[unit_sweep l 150 2500 [dict create w 4 nf 4 wc 4 lc $lc nfc $nfc]]
+        }
+    }
+    set failed
+} -result {}
+
+test unit-space-lc "an array unit leaves no gap from cascode L 0.15 to 0.6 um at four source lengths" -body {
+    set failed {}
+    foreach l {0.62 0.925 1.135 2} {
+        foreach nfc {2 4} {
+            lappend failed {*}[unit_sweep lc 150 600 [dict create w 4 l $l nf 4 wc 4 nfc $nfc]]
+        }
+    }
+    set failed
+} -result {}
+
+test unit-space-width "an array unit leaves no gap for fingers of 0.42 to 1.6 um in either device" -body {
+    set failed {}
+    foreach {l lc nfc} {2 0.55 4  1.135 0.27 2  0.925 0.435 4  0.62 0.37 2} {
+        for {set finger 420} {$finger <= 1600} {incr finger 20} {
+            foreach name {w wc} fingers [list 4 $nfc] {
+                set unit [dict create w 4 l $l nf 4 wc [expr {2 * $nfc}] lc $lc nfc $nfc]
+                dict set unit $name [expr {$finger * $fingers / 1000.0}]
+                set gaps [unit_gaps $unit]
+                if {$gaps ne {{} {}}} {
+                    lappend failed "$unit: $gaps"
+                }
+            }
+        }
+    }
+    set failed
+} -result {}
+
 test bad-rule "an unknown rule name is an error" -body {
     modmatch::rules::nm poly.99
 } -returnCodes error -result {modmatch: no design rule named poly.99}

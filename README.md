@@ -66,7 +66,7 @@ The cascodes stand in a second row directly above the sources. Each run of units
 
 A unit cell of `array` is one nfet source (W from `w`, L from `l`, in `nf` fingers that share their drain) under one nfet cascode (`wc`, `lc`, in `nfc` fingers). You give the sizes as a list, for example `-unit {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2}`, which are also the defaults. Both finger counts must be even, and every finger at least 0.42 um wide. The sources' gates are VB, the cascodes' gates VC, and every source and body is VSS. Each cascode drains to the port of its group (D1 for the first group of `-groups`, D2 for the second, and so on) or to REF for a reference cell.
 
-The sources of one matrix row stand on one diffusion across the whole row, dummy cells included, so neighbouring cells share their outer source strips. Each cascode has its own diffusion with an end dummy at each side, centred above its sources. Where that diffusion is wider than the cell, the generator adds dummy fingers at both sides of every cell's sources. Below each row of sources runs a p-tap strip, so no diffusion lies far from a tap however wide the array is. Each row has one metal1 track for each drain it holds, and a metal2 stub joins every cascode drain to its track. Metal2 buses left of the cells join the tracks, VB and VC of all rows, and carry the port labels.
+The sources of one matrix row stand on one diffusion across the whole row, dummy cells included, so neighbouring cells share their outer source strips. Each cascode has its own diffusion with an end dummy at each side, centred above its sources. Where that diffusion is wider than the cell, the generator adds dummy fingers at both sides of every cell's sources. Below each row of sources runs a p-tap strip, so no diffusion lies far from a tap however wide the array is. Each source drain strip runs up in local interconnect to its cascode's source strap. Where that column would stand closer than 0.19 um (ct.2) to one of the cascode's own columns on the same node, the generator joins the two in local interconnect across the strap and leaves out the second contact, because two contacts that close break ct.2 and li.3. Each row has one metal1 track for each drain it holds, and a metal2 stub joins every cascode drain to its track. Metal2 buses left of the cells join the tracks, VB and VC of all rows, and carry the port labels.
 
 The matrix of `-rows` x `-cols` slots is surrounded by `-dummy_ring` rings of dummy cells, whose gates and diffusions all sit on VSS, and slots that no group takes are dummy cells as well. A reference cell is a unit cell like any other, with its cascode draining to REF. For the mirror that sets VB, tie REF to VB at the level above, as with VB and IN of `mirror`.
 
@@ -102,12 +102,15 @@ The generator refuses counts that the matrix or the order can't hold, with one l
 | Array | Matrix | Groups (cells) | Reference cells | Order | Unit W, L (um) | Cascode W, L (um) | Fingers |
 |---|---|---|---|---|---|---|---|
 | array_n | 7 x 7 in one ring of dummy cells | 16, 8, 4, 2, 1 | 2 | centroid | 1, 2 | 1, 0.5 | 2 and 2 |
+| array_n_lc550 | 3 x 3 in one ring of dummy cells | 1 | 0 | sequential | 5.1, 2 | 5.1, 0.55 | 4 and 4 |
 
 The mirrors' cascodes are four times as wide as their units, because a cascode as wide as its 1 um unit leaves mirror_n short of its compliance row at ss_hot at every VC (design review, finding R12).
 
 pair_n_min and pair_p_min hold the smallest fingers the kit allows, and pair_n_wide holds rows 34.5 um wide, which its ring reaches from above and below.
 
 pair_n_l355 holds the one length at which the NPC of neighbouring gate contacts would otherwise stand 0.265 um apart (see Patterns above).
+
+array_n_lc550 holds a unit whose source drain columns stand 0.04 um from its cascode's node columns, the smallest array that failed li.3 and ct.2 before those columns were joined (see Arrays above).
 
 ### Bad input
 
