@@ -8,7 +8,9 @@ requirement was eased. A second review of the plan and the specification raised
 one more case, and a later pass raised R11 on the balance bench. Four faults of
 the pair cells, found by simulation, by netlisting and by a random draw of
 parameters when the library core was looked at again, follow as the pair
-repairs.
+repairs. Later random draws of generator parameters found an array and a pair
+that the kit's DRC refused, and a class of pairs that the generator refused,
+which follow as array repair 1 and pair repairs 5 and 6.
 
 Where the cover for a finding is not built yet, the table names the step that
 will build it, numbered as in modmatch architecture, section Order of work.
@@ -246,3 +248,68 @@ Findings
        0.15 to 1.0 um in 5 nm steps in tests/geometry.test. An L sweep of
        0.335 to 0.375 um through signoff's DRC, LVS and PEX passed all 18
        cells on 2026-12-20.
+   * - Array repair 1. Source and cascode columns stand too close
+     - Of 124 random arrays, 4 failed li.3, mcon.2, ct.2 and li.c2 in both
+       Magic and KLayout, the smallest being a 3 x 3 array of one cell at
+       ``{w 5.1 l 2 nf 4 wc 5.1 lc 0.55 nfc 4}``. Each source drain strip runs
+       up in local interconnect to its cascode's source strap, and there it
+       stood 0.04 um from one of the cascode's own columns on the same node,
+       with a contact in each. Both columns' places follow the finger pitches
+       of the two devices, so the gap falls under 0.19 um wherever the source
+       pitch comes within a contact and a space of a multiple of the cascode
+       pitch. A sweep of source L over 0.15 to 2.5 um at seven cascode
+       lengths found it at 1,769 of 6,594 units with four source fingers,
+       and at none of 6,594 with two.
+     - High
+     - Where the gap between the two columns is over zero and under ct.2, the
+       generator joins them in local interconnect across the strap and leaves
+       out the source column's contact. No other geometry changes, and the
+       layouts of the eleven earlier reference cells are the same.
+     - The reference cell array_n_lc550 in the modmatch sign-off, and the
+       tests ``unit-space-*`` in tests/geometry.test, which sweep source L
+       from 0.15 to 2.5 um and cascode L from 0.15 to 0.6 um in 5 nm steps,
+       and the finger widths of both devices from 0.42 to 1.6 um, and hold
+       every local interconnect and contact gap of the unit cell to li.3 and
+       ct.2. The two length sweeps find 1,237 units with a gap in the earlier
+       generator.
+   * - Pair repair 5. The reach check was more lenient than LU.2
+     - Of 583 random pairs drawn, one failed Magic's LU.2 with 2 errors at
+       x = 14.46 um: ``-device nfet_01v8 -w 1.5 -l 1.765 -nf 8 -style cc
+       -dummies 3 -current 2000``. The generator measured from the inner edge
+       of the ring's tap diffusion and the array's check in a straight line
+       from the edge of a tap strip. Magic grows each tap contact by
+       14.915 um in square steps, which is 15 um from the contact's centre
+       line along x or y. A contact sits 0.165 um inside its tap diffusion,
+       so both checks let through diffusion up to 0.25 um too far. The
+       generator read this pair at about 14.96 um, and the kit at 15.21 um.
+     - High
+     - The generator and the array measure every diffusion from the tap
+       contacts they drew, as the larger of its x and y distance to the
+       nearest contact's edge plus half a contact, and refuse more than
+       15 um. The measure is exact, with no sampling grid.
+     - tests/reach.test runs Magic's full rules on diffusion 15.000 and
+       15.005 um from p-tap and n-tap contacts, and on a corner 15 um along
+       x and y (21 um in a straight line) from a lone contact. Magic flags
+       exactly the cases past 15 um, and the generator's measure reads each
+       case to the nanometre. The test also reads the growth of 14.915 um
+       from the kit's Magic tech file. The LU.2 pair is the reference cell
+       pair_n_tap.
+   * - Pair repair 6. Tall common-centroid pairs were refused
+     - Of 600 random pairs, 17 common-centroid pairs were refused with the
+       lu.2 line although a designer would use them, for example
+       ``-device pfet_01v8 -w 4.055 -l 2.965 -nf 6 -style cc -dummies 3
+       -current 2000`` (17.585 um from the ring's taps). Straps sized for
+       2 mA push the rows away from the ring, while the body strap on the
+       centre line already lies next to both rows.
+     - Medium
+     - Where the ring can't reach the rows of a two-row pair, the generator
+       draws the shared body strap as a tap strip of the body's kind that
+       runs into the ring at both sides. The cell keeps its size, and a
+       half-turn still maps A onto B. A mirror out of reach gets a tap strip
+       between its source straps and its cascode straps. A cell still out of
+       reach is refused with the same line as before.
+     - The reference cells pair_p_tap, pair_n_tap and mirror_n_tap in the
+       modmatch sign-off and in the matching check, and the tests
+       ``pair-tap-*`` in tests/geometry.test and ``tap-*`` in
+       tests/mirror.test, which include the half-turn of a tapped pair and
+       refusals of cells out of reach of the strip as well.

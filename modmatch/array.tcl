@@ -373,7 +373,7 @@ proc modmatch::array {cell args} {
         draw::reset
         draw::set_strip_current [expr {($cols + 2 * $nd) * $current}]
         array_draw $slots $rows $cols $nd $unit $drains $ring
-        check_tap_distance -unit
+        check_reach -unit "the nearest tap"
         emit $cell $ports $netlist $symbol
         return $cell
     }

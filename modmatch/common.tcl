@@ -115,22 +115,14 @@ proc modmatch::check_choice {parameter value choices} {
     return $value
 }
 
-# Refuse a cell in which some diffusion lies out of the ring's reach (lu.2)
-proc modmatch::check_reach {parameter inner} {
-    set reach [draw::tap_reach $inner]
-    if {$reach > [rules::nm lu.2]} {
-        fail $parameter "diffusion lies [um $reach] um from the ring's taps, over the [dict get $rules::value lu.2] um that the kit allows (lu.2)"
-    }
-}
-
-# Refuse a cell in which some diffusion lies out of reach of every tap of its kind (lu.2)
-proc modmatch::check_tap_distance {parameter} {
-    set distance [draw::tap_distance]
-    if {$distance < 0} {
+# Refuse a cell in which some diffusion lies out of its taps' reach (lu.2)
+proc modmatch::check_reach {parameter {taps "the ring's taps"}} {
+    set reach [draw::tap_reach]
+    if {$reach < 0} {
         fail $parameter "some diffusion has no tap of its kind in the cell"
     }
-    if {$distance > [rules::nm lu.2]} {
-        fail $parameter "diffusion lies [um $distance] um from the nearest tap, over the [dict get $rules::value lu.2] um that the kit allows (lu.2)"
+    if {$reach > [rules::nm lu.2]} {
+        fail $parameter "diffusion lies [um $reach] um from $taps, over the [dict get $rules::value lu.2] um that the kit allows (lu.2)"
     }
 }
 

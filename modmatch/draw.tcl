@@ -248,72 +248,98 @@ proc modmatch::draw::gate_net {parsed i} {
     return [expr {$letter eq "d" ? "B" : "G$letter"}]
 }
 
-# Greatest distance from any diffusion to the nearest side of a ring's inner box
+# Greatest distance from any diffusion to the tap contacts of its kind, as the kit measures it
 #
-# Taps on all four sides are used, so the worst point of each diffusion is found
-# separately along x and y.
-proc modmatch::draw::tap_reach {inner} {
+# Magic's LU.2 and LU.3 grow every tap contact (psc for n-diffusion, nsc for
+# p-diffusion) in square steps to 15 um from the contact's centre line, and flag
+# diffusion left outside. The distance is therefore the larger of the x and y
+# distances to the nearest contact's edge, plus half a contact. Returns -1 where a
+# diffusion has no tap contact of its kind at all.
+proc modmatch::draw::tap_reach {} {
     variable shapes
-    lassign $inner bx1 by1 bx2 by2
-    set worst 0
-    foreach shape $shapes {
-        lassign $shape layer x1 y1 x2 y2
-        if {$layer ni {ndiff pdiff}} continue
-        set across [expr {min(max(($bx1 + $bx2) / 2.0, $x1), $x2)}]
-        set along [expr {min(max(($by1 + $by2) / 2.0, $y1), $y2)}]
-        set dx [expr {min($across - $bx1, $bx2 - $across)}]
-        set dy [expr {min($along - $by1, $by2 - $along)}]
-        set worst [expr {max($worst, min($dx, $dy))}]
-    }
-    return [expr {int(ceil($worst))}]
-}
-
-# Greatest distance from any diffusion to the nearest tap of the kind that serves it
-#
-# Points are taken over every diffusion on a grid at most half a micron apart, its
-# edges included, and the distance to a tap rectangle is measured in a straight
-# line. Returns -1 where a diffusion has no tap of its kind at all.
-proc modmatch::draw::tap_distance {} {
-    variable shapes
-    set taps [dict create ndiff {} pdiff {}]
-    set serves [dict create psd ndiff nsd pdiff]
+    set serves [dict create psc ndiff nsc pdiff]
+    set contacts [dict create ndiff {} pdiff {}]
     foreach shape $shapes {
         set layer [lindex $shape 0]
         if {[dict exists $serves $layer]} {
-            dict lappend taps [dict get $serves $layer] [lrange $shape 1 4]
+            dict lappend contacts [dict get $serves $layer] [lrange $shape 1 4]
         }
     }
+    set half [expr {[modmatch::rules::nm licon.1] / 2}]
     set worst 0
     foreach shape $shapes {
         lassign $shape layer x1 y1 x2 y2
-        if {![dict exists $taps $layer]} continue
-        set mine [dict get $taps $layer]
+        if {![dict exists $contacts $layer]} continue
+        set mine [dict get $contacts $layer]
         if {![llength $mine]} {
             return -1
         }
-        set points {}
-        set nx [expr {int(ceil(($x2 - $x1) / 500.0))}]
-        set ny [expr {int(ceil(($y2 - $y1) / 500.0))}]
-        for {set i 0} {$i <= $nx} {incr i} {
-            for {set j 0} {$j <= $ny} {incr j} {
-                lappend points [expr {$x1 + ($x2 - $x1) * $i / double($nx)}] [expr {$y1 + ($y2 - $y1) * $j / double($ny)}]
+        set box [list $x1 $y1 $x2 $y2]
+        set low [expr {max(0, $worst - $half)}]
+        if {[reached $box $mine $low]} continue
+
+        # bisect for the least growth that covers this diffusion
+        lassign [lindex $mine 0] cx1 cy1 cx2 cy2
+        set high [expr {max($cx1 - $x1, $x2 - $cx2, $cy1 - $y1, $y2 - $cy2, $low + 1)}]
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            if {[reached $box $mine $middle]} {
+                set high $middle
+            } else {
+                set low $middle
             }
         }
-        foreach {x y} $points {
-            set best {}
-            foreach tap $mine {
-                lassign $tap tx1 ty1 tx2 ty2
-                set dx [expr {max($tx1 - $x, 0, $x - $tx2)}]
-                set dy [expr {max($ty1 - $y, 0, $y - $ty2)}]
-                set distance [expr {hypot($dx, $dy)}]
-                if {$best eq {} || $distance < $best} {
-                    set best $distance
-                }
+        set worst [expr {$high + $half}]
+    }
+    return $worst
+}
+
+# Tell whether contacts grown by the given amount cover a box whole
+#
+# The box is cut at every grown edge that crosses it, and each piece must lie in
+# one grown contact.
+proc modmatch::draw::reached {box contacts grow} {
+    lassign $box x1 y1 x2 y2
+    set grown {}
+    set xs [list $x1 $x2]
+    set ys [list $y1 $y2]
+    foreach contact $contacts {
+        lassign $contact cx1 cy1 cx2 cy2
+        set g [list [expr {$cx1 - $grow}] [expr {$cy1 - $grow}] [expr {$cx2 + $grow}] [expr {$cy2 + $grow}]]
+        lassign $g gx1 gy1 gx2 gy2
+        if {$gx2 <= $x1 || $gx1 >= $x2 || $gy2 <= $y1 || $gy1 >= $y2} continue
+        lappend grown $g
+        foreach x [list $gx1 $gx2] {
+            if {$x > $x1 && $x < $x2} {
+                lappend xs $x
             }
-            set worst [expr {max($worst, $best)}]
+        }
+        foreach y [list $gy1 $gy2] {
+            if {$y > $y1 && $y < $y2} {
+                lappend ys $y
+            }
         }
     }
-    return [expr {int(ceil($worst))}]
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        set x [expr {($xa + $xb) / 2.0}]
+        foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+            set y [expr {($ya + $yb) / 2.0}]
+            set inside 0
+            foreach g $grown {
+                lassign $g gx1 gy1 gx2 gy2
+                if {$x > $gx1 && $x < $gx2 && $y > $gy1 && $y < $gy2} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
 
 # Least gap under npc.2 that Magic leaves open between the NPC of gate contacts

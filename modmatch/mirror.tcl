@@ -82,18 +82,8 @@ proc modmatch::mirror {cell args} {
         set wc $widths(-wc)
 
         # rows and devices
-        set units [mirror_units $m $n]
-        set ends [string repeat d $dummies]
-        set core [join [lmap unit [split $units ""] {string repeat $unit $nf}] ""]
-        set source [mirror_row $ends$core$ends {DA XA DB XB} VB]
-        set runs [mirror_runs $units]
-        set islands {}
-        foreach run $runs {
-            lassign $run letter first count
-            set nets [expr {$letter eq "A" ? {S XA DA IN} : {S XB DB OUT}}]
-            set row $ends[string repeat $letter [expr {$count * $nf}]]$ends
-            lappend islands [list [mirror_row $row $nets VC] [expr {$first * $nf + $dummies}] [expr {$count * $nf}]]
-        }
+        lassign [mirror_rows $m $n $nf $dummies] source islands
+        set runs [mirror_runs [mirror_units $m $n]]
         set type [dict get $device type]
         set ports {IN OUT VB VC S B}
         set devices [list \
@@ -110,22 +100,52 @@ proc modmatch::mirror {cell args} {
         set netlist [netlist_text $cell $ports $devices [dict get $device model] $w $l $command]
         set symbol [symbol_text $cell $ports $command]
 
-        draw::reset
-        draw::set_strip_current [expr {max($m, $n) * $current}]
-        set inner [draw_mirror $source $islands $type $w $l $wc $lc $ring]
-        if {$ring} {
-            check_reach -m $inner
-        }
+        mirror_layout $source $islands $type $w $l $wc $lc $ring [expr {max($m, $n) * $current}]
         emit $cell $ports $netlist $symbol
         return $cell
+    }
+}
+
+# Return the source row of an m:n mirror and its cascode islands, each {row first fingers}
+proc modmatch::mirror_rows {m n nf dummies} {
+    set units [mirror_units $m $n]
+    set ends [string repeat d $dummies]
+    set core [join [lmap unit [split $units ""] {string repeat $unit $nf}] ""]
+    set source [mirror_row $ends$core$ends {DA XA DB XB} VB]
+    set islands {}
+    foreach run [mirror_runs $units] {
+        lassign $run letter first count
+        set nets [expr {$letter eq "A" ? {S XA DA IN} : {S XB DB OUT}}]
+        set row $ends[string repeat $letter [expr {$count * $nf}]]$ends
+        lappend islands [list [mirror_row $row $nets VC] [expr {$first * $nf + $dummies}] [expr {$count * $nf}]]
+    }
+    return [list $source $islands]
+}
+
+# Draw a mirror whose straps carry the given current in uA, and refuse it where its ring can't reach the rows
+#
+# A mirror that the ring can't reach is drawn again with a tap strip between its rows.
+proc modmatch::mirror_layout {source islands type w l wc lc ring current} {
+    draw::reset
+    draw::set_strip_current $current
+    draw_mirror $source $islands $type $w $l $wc $lc $ring
+    if {$ring && [draw::tap_reach] > [rules::nm lu.2]} {
+        draw::reset
+        draw::set_strip_current $current
+        draw_mirror $source $islands $type $w $l $wc $lc $ring 1
+    }
+    if {$ring} {
+        check_reach -m
     }
 }
 
 # Draw the source row, the cascode islands above it, the joins and the ring
 #
 # Each island holds the cascodes of one run of units and sits over that run, so the
-# node between a source and its cascode runs straight up. Returns the ring's inner box.
-proc modmatch::draw_mirror {source islands type w l wc lc ring} {
+# node between a source and its cascode runs straight up. With tap 1 and a ring, a tap
+# strip runs across the ring between the sources' straps and the cascodes' straps.
+# Returns the ring's inner box.
+proc modmatch::draw_mirror {source islands type w l wc lc ring {tap 0}} {
     set count [llength [dict get $source fingers]]
     set geometry [draw::row_geometry $count $w $l]
     set width [dict get $geometry width]
@@ -164,6 +184,10 @@ proc modmatch::draw_mirror {source islands type w l wc lc ring} {
         + [draw::side_strap_width strip] / 2}]
     set base [expr {$top + $draw::strap_space + [draw::strap_centre strip $wc [expr {[llength $cascode_order] - 1}]] \
         + [draw::side_strap_width strip] / 2}]
+    set middle [expr {$top + $draw::strap_space + $draw::ring_width / 2}]
+    if {$tap && $ring} {
+        incr base [expr {$draw::ring_width + $draw::strap_space}]
+    }
     foreach island $islands x $places {
         lappend straps {*}[draw::row [lindex $island 0] $type $wc $lc $x $base -1 $cascode_order {VC B} $span 1]
     }
@@ -173,6 +197,10 @@ proc modmatch::draw_mirror {source islands type w l wc lc ring} {
     }
 
     set inner [enclose $type $ring $straps $span]
+    if {$tap && $ring} {
+        lassign $inner x1 y1 x2 y2
+        draw::tap_strip $type [expr {$x1 - $draw::ring_width}] [expr {$x2 + $draw::ring_width}] $middle $draw::ring_width
+    }
 
     # labels on the first strap of each port
     foreach net {IN OUT VB VC S} {

@@ -78,26 +78,41 @@ proc modmatch::pair {cell args} {
         set netlist [netlist_text $cell $ports $devices [dict get $device model] $w $l $command]
         set symbol [symbol_text $cell $ports $command]
 
-        draw::reset
-        draw::set_strip_current [expr {2.0 * $current}]
-        set inner [draw_pair $parsed $type $w $l $ring]
-        if {$ring} {
-            check_reach -nf $inner
-        }
+        pair_layout $parsed $type $w $l $ring $current
         emit $cell $ports $netlist $symbol
         return $cell
     }
 }
 
+# Draw a pair for a current in uA, and refuse it where its ring can't reach the rows
+#
+# Two rows that the ring can't reach are drawn again with their shared body strap
+# made a tap strip. The strap lies on the centre line, so the cell keeps its size.
+proc modmatch::pair_layout {parsed type w l ring current} {
+    draw::reset
+    draw::set_strip_current [expr {2.0 * $current}]
+    draw_pair $parsed $type $w $l $ring
+    if {$ring && [llength $parsed] == 2 && [draw::tap_reach] > [rules::nm lu.2]} {
+        draw::reset
+        draw::set_strip_current [expr {2.0 * $current}]
+        draw_pair $parsed $type $w $l $ring 1
+    }
+    if {$ring} {
+        check_reach -nf
+    }
+}
+
 # Draw the rows, straps and ring of a pair, and return the ring's inner box
-proc modmatch::draw_pair {parsed type w l ring} {
+#
+# With tap 1, the body strap between two rows is drawn as a tap strip across the ring.
+proc modmatch::draw_pair {parsed type w l ring {tap 0}} {
     if {[llength $parsed] == 2 && [half_turn [lindex $parsed 0] [lindex $parsed 1]]} {
         set straps [draw_turned $parsed $type $w $l]
     } else {
         set straps [draw_mirrored $parsed $type $w $l]
     }
     set width [dict get [draw::row_geometry [llength [dict get [lindex $parsed 0] fingers]] $w $l] width]
-    return [enclose $type $ring $straps [list 0 $width]]
+    return [enclose $type $ring $straps [list 0 $width] $tap]
 }
 
 # Tell whether a half-turn maps the first row onto the second with A and B exchanged
@@ -251,8 +266,10 @@ proc modmatch::join_places {nets width} {
 
 # Draw the ring around everything drawn so far, or the bare well, and the body straps
 #
-# Returns the ring's inner box, or the bounding box where no ring is drawn.
-proc modmatch::enclose {type ring straps span} {
+# With tap 1 and a ring, every body strap also becomes a tap strip of the body's kind
+# that runs into the ring at both sides. Returns the ring's inner box, or the bounding
+# box where no ring is drawn.
+proc modmatch::enclose {type ring straps span {tap 0}} {
     set box [draw::bbox]
     set inner $box
     set bstraps [lsearch -all -inline -index 0 $straps B]
@@ -262,9 +279,12 @@ proc modmatch::enclose {type ring straps span} {
         set inner [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]
         set outer [draw::ring [expr {$type eq "n" ? "ptap" : "nwell"}] $inner $draw::ring_width]
         lassign $outer ox1 oy1 ox2 oy2
-        foreach strap $bstraps {
+        foreach strap [lsort -unique $bstraps] {
             lassign $strap net sy1 sy2
             draw::rect metal1 $ox1 $sy1 $ox2 $sy2
+            if {$tap} {
+                draw::tap_strip $type $ox1 $ox2 [expr {($sy1 + $sy2) / 2}] $draw::ring_width
+            }
         }
         draw::add_label B metal1 $ox1 [expr {$oy1 + 100}] [expr {$ox1 + $draw::ring_width}] [expr {$oy1 + 300}]
         return $inner

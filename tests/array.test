@@ -206,39 +206,37 @@ test pitch-none "array_n's unit needs no spacer dummies" -body {
 
 # Tap reach
 
-# Tap from x 0 to 0.5 um, and diffusion whose far edge lies gap nm beyond the tap
+# A p-tap strip along x, and n-diffusion whose far edge lies gap nm from its contacts' centre line
 proc reach_case {gap} {
     modmatch::draw::reset
-    modmatch::draw::rect psd 0 0 500 1000
-    modmatch::draw::rect ndiff $gap 0 [expr {500 + $gap}] 1000
-    catch {modmatch::check_tap_distance -unit} message
+    modmatch::draw::tap_strip n 0 20000 250 500
+    modmatch::draw::rect ndiff 2000 1500 18000 [expr {250 + $gap}]
+    catch {modmatch::check_reach -unit "the nearest tap"} message
     return $message
 }
 
-test reach-at-limit "diffusion 15 um from its tap is accepted" -body {
+test reach-at-limit "diffusion 15 um from its tap's contacts is accepted" -body {
     reach_case 15000
 } -result {}
 
-test reach-past-limit "diffusion 15.005 um from its tap is refused" -body {
+test reach-past-limit "diffusion 15.005 um from its tap's contacts is refused" -body {
     reach_case 15005
-} -match glob -result {modmatch: -unit: diffusion lies 15.005 um from the nearest tap*}
+} -result {modmatch: -unit: diffusion lies 15.005 um from the nearest tap, over the 15.000 um that the kit allows (lu.2)}
 
 test reach-inside "the middle of a wide diffusion inside a ring of tap is measured, not only its edges" -body {
-    # a 40 um square inside taps on all four sides lies 20 um from them at its centre
+    # a 40 um square inside contact bars on all four sides lies 20 um from them at its centre
     modmatch::draw::reset
-    foreach {x1 y1 x2 y2} {-500 -500 40500 0  -500 40000 40500 40500  -500 0 0 40000  40000 0 40500 40000} {
-        modmatch::draw::rect psd $x1 $y1 $x2 $y2
-    }
-    modmatch::draw::rect ndiff 0 0 40000 40000
-    catch {modmatch::check_tap_distance -unit} message
+    modmatch::draw::ring ptap {0 0 40000 40000} 500
+    modmatch::draw::rect ndiff 250 250 39750 39750
+    catch {modmatch::check_reach -unit "the nearest tap"} message
     set message
-} -match glob -result {modmatch: -unit: diffusion lies 20 um from the nearest tap*}
+} -match glob -result {modmatch: -unit: diffusion lies 20.25 um from the nearest tap*}
 
 test reach-no-tap "diffusion with no tap of its kind is refused" -body {
     modmatch::draw::reset
-    modmatch::draw::rect nsd 0 0 500 1000
-    modmatch::draw::rect ndiff 600 0 1000 1000
-    catch {modmatch::check_tap_distance -unit} message
+    modmatch::draw::tap_strip p 0 20000 250 500
+    modmatch::draw::rect ndiff 2000 1500 18000 2000
+    catch {modmatch::check_reach -unit "the nearest tap"} message
     set message
 } -result {modmatch: -unit: some diffusion has no tap of its kind in the cell}
 

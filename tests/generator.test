@@ -87,11 +87,11 @@ test bad-dummies "zero dummies stop the generator" -body {
     refused [pair_call {-dummies 0}] -dummies
 } -result 1
 
-test bad-reach "a 30 um wide row of 31.0 um, 16.0 um from the ring's taps, stops the generator" -body {
+test bad-reach "a row of 31.01 um with 30 um fingers, 16.255 um from the contacts of the ring's taps, stops the generator" -body {
     refused [pair_call {-w 30 -nf 11}] -nf
 } -result 1
 
-test limit-reach "a 30 um wide row of 28.5 um, 14.7 um from the ring's taps, is drawn" -body {
+test limit-reach "a row of 28.45 um with 30 um fingers, 14.975 um from the contacts of the ring's taps, is drawn" -body {
     lassign [pair_call {-w 30 -nf 10} wide] status errors
     list $status $errors
 } -result {0 {}}

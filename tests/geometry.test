@@ -2,37 +2,69 @@
 
 source [file join [file dirname [info script]] helpers.tcl]
 
-# Reach of diffusion rectangles inside a box, in nm
-proc reach_of {inner rects} {
+# Reach of n-diffusion rectangles from p-tap contact rectangles, in nm
+proc reach_of {contacts rects} {
     modmatch::draw::reset
+    foreach rect $contacts {
+        modmatch::draw::rect psc {*}$rect
+    }
     foreach rect $rects {
         modmatch::draw::rect ndiff {*}$rect
     }
-    modmatch::draw::tap_reach $inner
+    modmatch::draw::tap_reach
 }
 
-test reach-centre "a diffusion over the centre of a 30.01 um box is 15.005 um from the taps" -body {
-    reach_of {0 0 30010 30010} {{10000 10000 20000 20000}}
+# Contact bars of a ring whose bars' centre lines bound the box {0 0 size size}
+proc ring_bars {size} {
+    list [list -85 -85 [expr {$size + 85}] 85] [list -85 [expr {$size - 85}] [expr {$size + 85}] [expr {$size + 85}]] \
+        [list -85 -85 85 [expr {$size + 85}]] [list [expr {$size - 85}] -85 [expr {$size + 85}] [expr {$size + 85}]]
+}
+
+test reach-centre "a diffusion over the centre of a 30.01 um ring is 15.005 um from the bars' centre lines" -body {
+    reach_of [ring_bars 30010] {{10000 10000 20000 20000}}
 } -result 15005
 
-test reach-limit "the same diffusion in a 30 um box is exactly 15 um from the taps" -body {
-    reach_of {0 0 30000 30000} {{10000 10000 20000 20000}}
+test reach-limit "the same diffusion in a 30 um ring is exactly 15 um from them" -body {
+    reach_of [ring_bars 30000] {{10000 10000 20000 20000}}
 } -result 15000
 
 test reach-short-side "a diffusion near one side is reached from that side" -body {
-    reach_of {0 0 40000 40000} {{10000 1000 30000 3000}}
+    reach_of [ring_bars 40000] {{10000 1000 30000 3000}}
 } -result 3000
 
+test reach-square "a corner 5 um along x and 3 um along y from a lone contact is 5 um from it" -body {
+    reach_of {{-85 -85 85 85}} {{1000 1000 5000 3000}}
+} -result 5000
+
 test reach-worst-first "the worst of two diffusions is taken, worst first" -body {
-    reach_of {0 0 40000 40000} {{15000 15000 25000 25000} {10000 1000 30000 3000}}
+    reach_of [ring_bars 40000] {{15000 15000 25000 25000} {10000 1000 30000 3000}}
 } -result 20000
 
 test reach-worst-last "the worst of two diffusions is taken, worst last" -body {
-    reach_of {0 0 40000 40000} {{10000 1000 30000 3000} {15000 15000 25000 25000}}
+    reach_of [ring_bars 40000] {{10000 1000 30000 3000} {15000 15000 25000 25000}}
 } -result 20000
 
-test reach-no-diffusion "a box with no diffusion has no reach" -body {
-    reach_of {0 0 40000 40000} {}
+test reach-nearest-first "the nearer of two contacts counts, nearer first" -body {
+    reach_of {{-85 -85 85 85} {19915 -85 20085 85}} {{18000 0 19000 1000}}
+} -result 2000
+
+test reach-nearest-last "the nearer of two contacts counts, nearer last" -body {
+    reach_of {{19915 -85 20085 85} {-85 -85 85 85}} {{18000 0 19000 1000}}
+} -result 2000
+
+test reach-between "a diffusion between two bars is measured at its point farthest from both" -body {
+    reach_of {{-85 -85 30085 85} {-85 19915 30085 20085}} {{1000 2000 2000 18000}}
+} -result 10000
+
+test reach-other-kind "an n-tap contact does not reach n-diffusion" -body {
+    modmatch::draw::reset
+    modmatch::draw::rect nsc -85 -85 85 85
+    modmatch::draw::rect ndiff 1000 1000 2000 2000
+    modmatch::draw::tap_reach
+} -result -1
+
+test reach-no-diffusion "a cell with no diffusion has no reach" -body {
+    reach_of [ring_bars 40000] {}
 } -result 0
 
 test row-pitch "fingers of 1 um sit on a 1.28 um pitch, and 0.15 um ones on the 0.27 um gate pad plus 0.21 um poly space" -body {
@@ -128,6 +160,61 @@ test pair-half-turn-two "two fingers can't be drawn as a half-turn, and are mirr
         half_turn_symmetric
     }} $rows]
 } -result {0 0}
+# Tap contact strips that run across a cell between its top and bottom, as {y1 y2}
+proc inner_tap_strips {} {
+    set contacts [lmap shape $modmatch::draw::shapes {
+        expr {[lindex $shape 0] in {psc nsc} ? [lrange $shape 0 4] : [continue]}
+    }]
+    set low [tcl::mathfunc::min {*}[lmap contact $contacts {lindex $contact 2}]]
+    set high [tcl::mathfunc::max {*}[lmap contact $contacts {lindex $contact 4}]]
+    lmap contact $contacts {
+        lassign $contact layer x1 y1 x2 y2
+        expr {$y1 > $low && $y2 < $high && $x2 - $x1 > 1000 ? [list $layer $y1 $y2] : [continue]}
+    }
+}
+
+# Draw a pair as the generator does, and return {reach strips bbox}, or the refusal
+proc pair_taps {type w l nf style dummies current} {
+    set rows [lmap row [modmatch::pair_rows $style $nf $dummies] {modmatch::pattern::parse $row}]
+    if {[catch {modmatch::pair_layout $rows $type $w $l 1 $current} message]} {
+        return $message
+    }
+    list [modmatch::draw::tap_reach] [inner_tap_strips] [modmatch::draw::bbox]
+}
+
+test pair-tap-lu2-fault "the pair that failed Magic's LU.2 lies 15.21 um from its ring's contacts without a centre tap" -body {
+    set rows [lmap row [modmatch::pair_rows cc 8 3] {modmatch::pattern::parse $row}]
+    modmatch::draw::reset
+    modmatch::draw::set_strip_current 4000
+    modmatch::draw_pair $rows n 1500 1765 1
+    list [modmatch::draw::tap_reach] [modmatch::draw::bbox]
+} -result {15210 {-1000 -20370 29920 15530}}
+
+test pair-tap-lu2 "that pair gets a p-tap on its centre line, in the same box, and reaches every diffusion" -body {
+    pair_taps n 1500 1765 8 cc 3 2000
+} -result {3920 {{psc -2505 -2335}} {-1000 -20370 29920 15530}}
+
+test pair-tap-half-turn "the tapped pair still maps onto itself under a half-turn, A onto B" -body {
+    pair_taps n 1500 1765 8 cc 3 2000
+    half_turn_symmetric
+} -result 1
+
+test pair-tap-pfet "the refused pfet pair gets an n-tap on its centre line and reaches every diffusion" -body {
+    pair_taps p 4055 2965 6 cc 3 2000
+} -result {6475 {{nsc -2505 -2335}} {-1180 -23105 40410 18265}}
+
+test pair-tap-none "a pair that its ring reaches gets no centre tap" -body {
+    lrange [pair_taps n 2000 1000 4 cc 1 100] 0 1
+} -result {4735 {}}
+
+test pair-tap-still-out "rows out of reach of the centre tap too are refused with the lu.2 line" -body {
+    pair_taps n 14000 2000 16 cc 1 2000
+} -match glob -result {modmatch: -nf: diffusion lies * um from the ring's taps, over the 15.000 um that the kit allows (lu.2)}
+
+test pair-tap-one-row "a single row out of its ring's reach can't take a centre tap and is refused" -body {
+    pair_taps p 16000 2000 6 id 3 2000
+} -match glob -result {modmatch: -nf: diffusion lies * um from the ring's taps*}
+
 # Least open NPC gap of hand-made gate contacts, each {x y} the lower left of a 0.17 um pc
 proc npc_gap_of {corners} {
     set shapes {}

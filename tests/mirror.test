@@ -115,5 +115,59 @@ test symbol-ports "the symbol's pins are the netlist's ports, in order" -body {
     list [symbol_pins [file join $build xschem ratio.sym]] [netlist_ports [file join $build netlist ratio.spice]]
 } -result {{IN OUT VB VC S B} {IN OUT VB VC S B}}
 
+# Draw a mirror as the generator does, and return {reach strips}, or the refusal
+#
+# Widths are of one finger, in nm, and the strips are the tap contacts that run across
+# the cell between its top and bottom, as {layer y1 y2}.
+proc mirror_taps {type m n nf w l wc lc current} {
+    lassign [modmatch::mirror_rows $m $n $nf 1] source islands
+    if {[catch {modmatch::mirror_layout $source $islands $type $w $l $wc $lc 1 [expr {max($m, $n) * $current}]} message]} {
+        return $message
+    }
+    set contacts [lmap shape $modmatch::draw::shapes {
+        expr {[lindex $shape 0] in {psc nsc} ? [lrange $shape 0 4] : [continue]}
+    }]
+    set low [tcl::mathfunc::min {*}[lmap contact $contacts {lindex $contact 2}]]
+    set high [tcl::mathfunc::max {*}[lmap contact $contacts {lindex $contact 4}]]
+    set strips [lmap contact $contacts {
+        lassign $contact layer x1 y1 x2 y2
+        expr {$y1 > $low && $y2 < $high && $x2 - $x1 > 1000 ? [list $layer $y1 $y2] : [continue]}
+    }]
+    list [modmatch::draw::tap_reach] $strips
+}
+
+test tap-none "mirror_n's ring reaches every diffusion, and it gets no tap strip" -body {
+    mirror_taps n 1 4 2 500 2000 2000 500 10
+} -result {4670 {}}
+
+test tap-wide-fingers "a 2:4 mirror of 18 um fingers gets a p-tap strip between its rows" -body {
+    mirror_taps n 2 4 2 18000 2000 18000 500 10
+} -match glob -result {* {{psc * *}}}
+
+test tap-wide-fingers-reach "with the strip every diffusion of that mirror is within reach" -body {
+    expr {[lindex [mirror_taps n 2 4 2 18000 2000 18000 500 10] 0] <= 15000}
+} -result 1
+
+test tap-wide-fingers-untapped "without the strip that mirror would lie out of its ring's reach" -body {
+    lassign [modmatch::mirror_rows 2 4 2 1] source islands
+    modmatch::draw::reset
+    modmatch::draw::set_strip_current 40
+    modmatch::draw_mirror $source $islands n 18000 2000 18000 500 1
+    expr {[modmatch::draw::tap_reach] > 15000}
+} -result 1
+
+test tap-pfet "the pfet mirror of the same size gets an n-tap strip" -body {
+    lindex [mirror_taps p 2 4 2 18000 2000 18000 500 10] 1
+} -match glob -result {{nsc * *}}
+
+test tap-still-out "fingers of 40 um lie out of reach of the strip too, and are refused with the lu.2 line" -body {
+    mirror_taps n 2 4 2 40000 2000 40000 500 10
+} -match glob -result {modmatch: -m: diffusion lies * um from the ring's taps, over the 15.000 um that the kit allows (lu.2)}
+
+test tap-drawn "the tapped mirror is drawn in Magic" -body {
+    lassign [mirror_call {-w 36 -wc 36 -m 2 -n 4} tapped] status errors
+    list $status $errors [file exists [file join $build mag tapped.mag]]
+} -result {0 {} 1}
+
 file delete -force $build
 cleanupTests

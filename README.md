@@ -54,13 +54,13 @@ Every row starts and ends with a dummy. A dummy's outer strip is tied to the net
 
 Each gate contact (a 0.17 um `pc`) is placed below the diffusion. When Magic writes GDS, it draws NPC around each one 0.1 um wider on every side (licon.15) and merges NPC shapes that stand 0.26 um apart or less. A gap that Magic leaves open must be at least 0.27 um (npc.2). On the usual 0.28 um strip between fingers this fails at L 0.355 um alone, where the gap is 0.265 um, so the generator widens that strip to 0.29 um and the gap becomes 0.275 um.
 
-The ring is the body connection (B). The generator refuses a pair in which some diffusion lies more than 15 um from the ring's taps (rule lu.2). With `-ring 0` no ring is drawn and the body must be tapped by the cell that holds the pair, so such a cell passes DRC and LVS only inside that cell.
+The ring is the body connection (B). The kit's latch-up rules allow no diffusion farther than 15 um from the centre line of a tap contact of its kind (LU.2 for n-diffusion and a p-tap, LU.3 for p-diffusion and an n-tap). Magic grows every tap contact by 14.915 um in square steps, so the distance counts along x or y, whichever is greater, and not in a straight line. The generator measures every diffusion of the cell the same way, from every tap contact it has drawn. Where the rows of a common-centroid pair lie out of the ring's reach, the body strap that the two rows share on the centre line is drawn as a tap strip of the body's kind, which runs into the ring at both sides. The strap is already there, so the cell keeps its size, and a half-turn still maps A onto B. A pair that is still out of reach, such as a single row of tall fingers, is refused with one line (rule lu.2). With `-ring 0` no ring is drawn and the body must be tapped by the cell that holds the pair, so such a cell passes DRC and LVS only inside that cell.
 
 ### Mirrors
 
 A mirror unit is one source (W from `-w`, L from `-l`) under one cascode (`-wc`, `-lc`), each drawn as `-nf` fingers that share their drain. The input side A has m units and the output side B has n, so OUT carries n/m times the current into IN. The sources of both sides stand in one row, in a sequence of units that reads the same from both ends, so both centroids fall on the middle of the row. For 1:4 the sequence is `BBABB`, and for 2:3 it is `BABAB`. Such a sequence exists unless m and n are both odd, and the generator refuses those ratios (for example 1:3), because a mirror of 2:6 draws the same ratio.
 
-The cascodes stand in a second row directly above the sources. Each run of units of one side gets its own diffusion with its own end dummies, centred over the sources that it cascodes, so the node between a source and its cascode (XA or XB inside the cell) runs straight up and is joined in metal2. The sources' gates are VB and the cascodes' gates VC. The diode that sets VB is left to the level above. You tie VB to IN for a low-voltage cascode mirror, and VC must then sit far enough above VB that the input source stays in saturation.
+The cascodes stand in a second row directly above the sources. Each run of units of one side gets its own diffusion with its own end dummies, centred over the sources that it cascodes, so the node between a source and its cascode (XA or XB inside the cell) runs straight up and is joined in metal2. The sources' gates are VB and the cascodes' gates VC. Where the ring can't reach the rows, the generator draws a tap strip across the ring between the sources' straps and the cascodes' straps, which makes the cell 0.8 um taller, and refuses a mirror that is still out of reach. The diode that sets VB is left to the level above. You tie VB to IN for a low-voltage cascode mirror, and VC must then sit far enough above VB that the input source stays in saturation.
 
 ### Arrays
 
@@ -93,11 +93,14 @@ The generator refuses counts that the matrix or the order can't hold, with one l
 | pair_p_min | pfet_01v8 | 0.42 | 0.15 | 3 | id | 2 |
 | pair_n_wide | nfet_01v8 | 10 | 4 | 4 | cc | 2 |
 | pair_n_l355 | nfet_01v8 | 0.74 | 0.355 | 4 | id | 1 |
+| pair_n_tap | nfet_01v8 | 1.5 | 1.765 | 8 | cc | 3 |
+| pair_p_tap | pfet_01v8 | 4.055 | 2.965 | 6 | cc | 3 |
 
 | Mirror | Device | m:n | Unit W, L (um) | Cascode W, L (um) | Fingers of each unit |
 |---|---|---|---|---|---|
 | mirror_n | nfet_01v8 | 1:4 | 1, 2 | 4, 0.5 | 2 |
 | mirror_p | pfet_01v8 | 2:3 | 1, 2 | 4, 0.5 | 2 |
+| mirror_n_tap | nfet_01v8 | 2:4 | 36, 2 | 36, 0.5 | 2 |
 
 | Array | Matrix | Groups (cells) | Reference cells | Order | Unit W, L (um) | Cascode W, L (um) | Fingers |
 |---|---|---|---|---|---|---|---|
@@ -110,6 +113,8 @@ pair_n_min and pair_p_min hold the smallest fingers the kit allows, and pair_n_w
 
 pair_n_l355 holds the one length at which the NPC of neighbouring gate contacts would otherwise stand 0.265 um apart (see Patterns above).
 
+pair_n_tap and pair_p_tap are drawn for 2 mA in each device, so their source and drain straps are 4 um wide and push the rows 15 um or more from the ring. Each has a tap strip on its centre line. pair_n_tap is the pair that passed the generator's former reach check and failed Magic's LU.2, and pair_p_tap was refused before the centre strap became a tap. mirror_n_tap holds fingers of 18 um, which only the tap strip between its rows reaches.
+
 array_n_lc550 holds a unit whose source drain columns stand 0.04 um from its cascode's node columns, the smallest array that failed li.3 and ct.2 before those columns were joined (see Arrays above).
 
 ### Bad input
@@ -119,6 +124,10 @@ A width under 0.42 um, a length under 0.15 um, a value off the 5 nm grid, a fing
     modmatch: -w: 0.415 um is under the 0.42 um minimum (difftap.2)
 
 and Magic exits with status 1.
+
+### Rule sweeps
+
+The drawing core builds its shapes in Tcl before Magic paints them, so `make check` can sweep a generator's sizes without Magic and hold the shapes against the kit's rules. `tests/geometry.test` sweeps a pair's gate length from 0.15 to 1 um against npc.2, and an array unit's source length from 0.15 to 2.5 um, its cascode length from 0.15 to 0.6 um and the finger widths of both from 0.42 to 1.6 um against li.3 and ct.2, all in 5 nm steps. `tests/reach.test` draws diffusion 15.000 and 15.005 um from tap contacts, along one axis and diagonally, runs Magic's full rules on them, and requires Magic's LU.2 and LU.3 and the generator's reach measure to agree on every case.
 
 ## Matching rule check
 
@@ -163,6 +172,8 @@ These figures come from `signoff sim` on 2026-12-20 at tt:
 | pair_p_cc | 15.420, 15.420 | 48.615, 48.615 | 0 | binding, at most 1 % |
 | pair_n_id | 7.555, 7.467 | 47.356, 48.296 | 1.97 | stretch, not met |
 | pair_p_id | 5.957, 5.868 | 46.397, 47.337 | 2.01 | stretch, not met |
+
+The same bench was also run by hand with `signoff sim` on 2026-12-20 on pair_n_tap, which has no row. Its tap strip on the centre line maps onto itself under the half-turn, and it read 56.153 fF on both drains and 132.49 fF on both gates at tt, and a balance_pct of 0 at tt, ss_hot and ff_cold.
 
 The common-centroid cells are balanced exactly at all three corners, because their extraction is symmetric. An interdigitated cell has one row, and its straps lie in one order (DA nearer the diffusion than DB, GA nearer than GB), so its nets differ by about 2 %.
 
