@@ -355,16 +355,8 @@ proc modmatch::draw::npc_gap {shapes} {
 
     # NPC around each gate contact
     set npc {}
-    foreach shape $shapes {
-        if {[lindex $shape 0] ne "pc"} continue
-        lassign $shape layer x1 y1 x2 y2
-        set valid [expr {[llength $shape] == 5}]
-        foreach value [lrange $shape 1 end] {
-            set valid [expr {$valid && [string is integer -strict $value]}]
-        }
-        if {!$valid || $x1 >= $x2 || $y1 >= $y2} {
-            error "modmatch: pc shape '$shape' is not {pc x1 y1 x2 y2} in nm"
-        }
+    foreach rect [layer_rects $shapes pc] {
+        lassign $rect x1 y1 x2 y2
         lappend npc [list [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]]
     }
 
@@ -403,19 +395,7 @@ proc modmatch::draw::npc_gap {shapes} {
 # is. Other pairs count at their straight-line distance. Returns {} where no gap
 # under the limit is left.
 proc modmatch::draw::space_gap {shapes layer limit} {
-    set rects {}
-    foreach shape $shapes {
-        if {[lindex $shape 0] ne $layer} continue
-        lassign $shape name x1 y1 x2 y2
-        set valid [expr {[llength $shape] == 5}]
-        foreach value [lrange $shape 1 end] {
-            set valid [expr {$valid && [string is integer -strict $value]}]
-        }
-        if {!$valid || $x1 >= $x2 || $y1 >= $y2} {
-            error "modmatch: $layer shape '$shape' is not {$layer x1 y1 x2 y2} in nm"
-        }
-        lappend rects [list $x1 $y1 $x2 $y2]
-    }
+    set rects [layer_rects $shapes $layer]
 
     # pairs in order of their left edges, up to the limit apart along x
     set rects [lsort -integer -index 0 $rects]
@@ -448,6 +428,24 @@ proc modmatch::draw::space_gap {shapes layer limit} {
         set least [expr {int($least)}]
     }
     return $least
+}
+
+# Rectangles of one layer as {x1 y1 x2 y2}, refusing a shape that is not one in nm
+proc modmatch::draw::layer_rects {shapes layer} {
+    set rects {}
+    foreach shape $shapes {
+        if {[lindex $shape 0] ne $layer} continue
+        lassign $shape name x1 y1 x2 y2
+        set valid [expr {[llength $shape] == 5}]
+        foreach value [lrange $shape 1 end] {
+            set valid [expr {$valid && [string is integer -strict $value]}]
+        }
+        if {!$valid || $x1 >= $x2 || $y1 >= $y2} {
+            error "modmatch: $layer shape '$shape' is not {$layer x1 y1 x2 y2} in nm"
+        }
+        lappend rects [list $x1 $y1 $x2 $y2]
+    }
+    return $rects
 }
 
 # Tell whether one of the rectangles covers a box whole
