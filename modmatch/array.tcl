@@ -304,18 +304,7 @@ proc modmatch::array_unit {unit} {
         if {![string is integer -strict $count] || $count < 2 || $count > 16 || $count % 2} {
             fail -unit "$fingers '$count' is not an even count of fingers from 2 to 16"
         }
-        set width [dict get $sizes $total]
-        if {![string is double -strict $width]} {
-            fail -unit "$total '$width' is not a number of um"
-        }
-        set finger [expr {$width / double($count)}]
-        if {$finger < [dict get $rules::value difftap.2] - 1e-9} {
-            fail -unit "$total $width um over $count fingers gives [format %g $finger] um fingers, under the [dict get $rules::value difftap.2] um minimum (difftap.2)"
-        }
-        set nm [expr {round($finger * 1000.0)}]
-        if {abs($finger * 1000.0 - $nm) > 1e-6 || $nm % [rules::nm grid]} {
-            fail -unit "$total $width um over $count fingers gives [format %g $finger] um fingers, off the [dict get $rules::value grid] um grid"
-        }
+        set nm [check_finger -unit $total [dict get $sizes $total] $count]
         if {[catch {check_length -unit [dict get $sizes $length] poly.1a} lnm]} {
             regsub {^modmatch: -unit: } $lnm "$length " lnm
             fail -unit $lnm
@@ -373,7 +362,7 @@ proc modmatch::array {cell args} {
         draw::reset
         draw::set_strip_current [expr {($cols + 2 * $nd) * $current}]
         array_draw $slots $rows $cols $nd $unit $drains $ring
-        check_reach -unit "the nearest tap"
+        check_reach -unit [draw::tap_reach] "the nearest tap"
         emit $cell $ports $netlist $symbol
         return $cell
     }

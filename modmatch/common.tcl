@@ -98,6 +98,25 @@ proc modmatch::check_length {parameter value rule} {
     return $nm
 }
 
+# Check a width in um split over a count of fingers, and return one finger's width in nm
+#
+# name is the size's own name where one option holds several sizes, as -unit does.
+proc modmatch::check_finger {parameter name total count} {
+    set label [expr {$name eq {} ? {} : "$name "}]
+    if {![string is double -strict $total]} {
+        fail $parameter "$label'$total' is not a number of um"
+    }
+    set finger [expr {$total / double($count)}]
+    if {$finger < [dict get $rules::value difftap.2] - 1e-9} {
+        fail $parameter "$label$total um over $count fingers gives [format %g $finger] um fingers, under the [dict get $rules::value difftap.2] um minimum (difftap.2)"
+    }
+    set nm [expr {round($finger * 1000.0)}]
+    if {abs($finger * 1000.0 - $nm) > 1e-6 || $nm % [rules::nm grid]} {
+        fail $parameter "$label$total um over $count fingers gives [format %g $finger] um fingers, off the [dict get $rules::value grid] um grid"
+    }
+    return $nm
+}
+
 proc modmatch::check_count {parameter value minimum maximum} {
     if {![string is integer -strict $value]} {
         fail $parameter "'$value' is not a whole number"
@@ -115,9 +134,8 @@ proc modmatch::check_choice {parameter value choices} {
     return $value
 }
 
-# Refuse a cell in which some diffusion lies out of its taps' reach (lu.2)
-proc modmatch::check_reach {parameter {taps "the ring's taps"}} {
-    set reach [draw::tap_reach]
+# Refuse a cell whose reach from draw::tap_reach puts some diffusion out of its taps' reach (lu.2)
+proc modmatch::check_reach {parameter reach {taps "the ring's taps"}} {
     if {$reach < 0} {
         fail $parameter "some diffusion has no tap of its kind in the cell"
     }

@@ -360,32 +360,18 @@ proc modmatch::draw::npc_gap {shapes} {
         lappend npc [list [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]]
     }
 
-    # pairs in order of their left edges, up to npc.2 apart along x
-    set npc [lsort -integer -index 0 $npc]
-    set count [llength $npc]
-    set least {}
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $npc $i] ax1 ay1 ax2 ay2
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $npc $j] bx1 by1 bx2 by2
-            if {$bx1 - $ax2 >= $limit} break
-            set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
-            set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
-            set facex [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-            set facey [expr {min($ay2, $by2) - max($ay1, $by1)}]
-            if {($dx == 0 && $dy == 0) || ($facey > 0 && $dx <= $merged) || ($facex > 0 && $dy <= $merged)} {
-                continue
-            }
-            set gap [expr {hypot($dx, $dy)}]
-            if {$gap < $limit && ($least eq {} || $gap < $least)} {
-                set least $gap
-            }
-        }
+    # pairs facing across a gap that Magic merges are closed
+    set gaps {}
+    foreach pair [open_pairs $npc $limit] {
+        lassign $pair a b dx dy gap
+        lassign $a ax1 ay1 ax2 ay2
+        lassign $b bx1 by1 bx2 by2
+        set facex [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+        set facey [expr {min($ay2, $by2) - max($ay1, $by1)}]
+        if {($facey > 0 && $dx <= $merged) || ($facex > 0 && $dy <= $merged)} continue
+        lappend gaps $gap
     }
-    if {$least ne {} && $least == int($least)} {
-        set least [expr {int($least)}]
-    }
-    return $least
+    return [least_gap $gaps]
 }
 
 # Least gap under a limit between shapes of one layer
@@ -396,35 +382,58 @@ proc modmatch::draw::npc_gap {shapes} {
 # under the limit is left.
 proc modmatch::draw::space_gap {shapes layer limit} {
     set rects [layer_rects $shapes $layer]
+    set gaps {}
+    foreach pair [open_pairs $rects $limit] {
+        lassign $pair a b dx dy gap
+        lassign $a ax1 ay1 ax2 ay2
+        lassign $b bx1 by1 bx2 by2
 
-    # pairs in order of their left edges, up to the limit apart along x
+        # the gap between facing edges, and whether one shape fills it
+        if {$dy == 0} {
+            set hole [list [expr {min($ax2, $bx2)}] [expr {max($ay1, $by1)}] [expr {max($ax1, $bx1)}] [expr {min($ay2, $by2)}]]
+        } elseif {$dx == 0} {
+            set hole [list [expr {max($ax1, $bx1)}] [expr {min($ay2, $by2)}] [expr {min($ax2, $bx2)}] [expr {max($ay1, $by1)}]]
+        } else {
+            set hole {}
+        }
+        if {$hole ne {} && [covered $rects $hole]} continue
+        lappend gaps $gap
+    }
+    return [least_gap $gaps]
+}
+
+# Pairs of rectangles that neither touch nor overlap and stand under a limit apart
+#
+# Rectangles are taken in order of their left edges, so the search along x stops at
+# the limit. Returns each pair as {a b dx dy gap}, with the gap in a straight line.
+proc modmatch::draw::open_pairs {rects limit} {
     set rects [lsort -integer -index 0 $rects]
     set count [llength $rects]
-    set least {}
+    set pairs {}
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $rects $i] ax1 ay1 ax2 ay2
+        set a [lindex $rects $i]
+        lassign $a ax1 ay1 ax2 ay2
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $rects $j] bx1 by1 bx2 by2
+            set b [lindex $rects $j]
+            lassign $b bx1 by1 bx2 by2
             if {$bx1 - $ax2 >= $limit} break
             set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
             set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
-            if {$dx == 0 && $dy == 0} continue
             set gap [expr {hypot($dx, $dy)}]
-            if {$gap >= $limit || ($least ne {} && $gap >= $least)} continue
-
-            # the gap between facing edges, and whether one shape fills it
-            if {$dy == 0} {
-                set hole [list [expr {min($ax2, $bx2)}] [expr {max($ay1, $by1)}] [expr {max($ax1, $bx1)}] [expr {min($ay2, $by2)}]]
-            } elseif {$dx == 0} {
-                set hole [list [expr {max($ax1, $bx1)}] [expr {min($ay2, $by2)}] [expr {min($ax2, $bx2)}] [expr {max($ay1, $by1)}]]
-            } else {
-                set hole {}
-            }
-            if {$hole ne {} && [covered $rects $hole]} continue
-            set least $gap
+            if {($dx == 0 && $dy == 0) || $gap >= $limit} continue
+            lappend pairs [list $a $b $dx $dy $gap]
         }
     }
-    if {$least ne {} && $least == int($least)} {
+    return $pairs
+}
+
+# Least of the gaps in nm, as a whole number where it is one, or {} where there is none
+proc modmatch::draw::least_gap {gaps} {
+    if {![llength $gaps]} {
+        return {}
+    }
+    set least [tcl::mathfunc::min {*}$gaps]
+    if {$least == int($least)} {
         set least [expr {int($least)}]
     }
     return $least

@@ -63,23 +63,8 @@ proc modmatch::mirror {cell args} {
         }
 
         # finger widths of the source and the cascode
-        foreach name {-w -wc} {
-            set total [dict get $option $name]
-            if {![string is double -strict $total]} {
-                fail $name "'$total' is not a number of um"
-            }
-            set finger [expr {$total / double($nf)}]
-            if {$finger < [dict get $rules::value difftap.2] - 1e-9} {
-                fail $name "$total um over $nf fingers gives [format %g $finger] um fingers, under the [dict get $rules::value difftap.2] um minimum (difftap.2)"
-            }
-            set nm [expr {round($finger * 1000.0)}]
-            if {abs($finger * 1000.0 - $nm) > 1e-6 || $nm % [rules::nm grid]} {
-                fail $name "$total um over $nf fingers gives [format %g $finger] um fingers, off the [dict get $rules::value grid] um grid"
-            }
-            set widths($name) $nm
-        }
-        set w $widths(-w)
-        set wc $widths(-wc)
+        set w [check_finger -w {} [dict get $option -w] $nf]
+        set wc [check_finger -wc {} [dict get $option -wc] $nf]
 
         # rows and devices
         lassign [mirror_rows $m $n $nf $dummies] source islands
@@ -129,14 +114,17 @@ proc modmatch::mirror_layout {source islands type w l wc lc ring current} {
     draw::reset
     draw::set_strip_current $current
     draw_mirror $source $islands $type $w $l $wc $lc $ring
-    if {$ring && [draw::tap_reach] > [rules::nm lu.2]} {
+    if {!$ring} {
+        return
+    }
+    set reach [draw::tap_reach]
+    if {$reach > [rules::nm lu.2]} {
         draw::reset
         draw::set_strip_current $current
         draw_mirror $source $islands $type $w $l $wc $lc $ring 1
+        set reach [draw::tap_reach]
     }
-    if {$ring} {
-        check_reach -m
-    }
+    check_reach -m $reach
 }
 
 # Draw the source row, the cascode islands above it, the joins and the ring

@@ -92,14 +92,17 @@ proc modmatch::pair_layout {parsed type w l ring current} {
     draw::reset
     draw::set_strip_current [expr {2.0 * $current}]
     draw_pair $parsed $type $w $l $ring
-    if {$ring && [llength $parsed] == 2 && [draw::tap_reach] > [rules::nm lu.2]} {
+    if {!$ring} {
+        return
+    }
+    set reach [draw::tap_reach]
+    if {[llength $parsed] == 2 && $reach > [rules::nm lu.2]} {
         draw::reset
         draw::set_strip_current [expr {2.0 * $current}]
         draw_pair $parsed $type $w $l $ring 1
+        set reach [draw::tap_reach]
     }
-    if {$ring} {
-        check_reach -nf
-    }
+    check_reach -nf $reach
 }
 
 # Draw the rows, straps and ring of a pair, and return the ring's inner box

@@ -211,7 +211,7 @@ proc reach_case {gap} {
     modmatch::draw::reset
     modmatch::draw::tap_strip n 0 20000 250 500
     modmatch::draw::rect ndiff 2000 1500 18000 [expr {250 + $gap}]
-    catch {modmatch::check_reach -unit "the nearest tap"} message
+    catch {modmatch::check_reach -unit [modmatch::draw::tap_reach] "the nearest tap"} message
     return $message
 }
 
@@ -228,7 +228,7 @@ test reach-inside "the middle of a wide diffusion inside a ring of tap is measur
     modmatch::draw::reset
     modmatch::draw::ring ptap {0 0 40000 40000} 500
     modmatch::draw::rect ndiff 250 250 39750 39750
-    catch {modmatch::check_reach -unit "the nearest tap"} message
+    catch {modmatch::check_reach -unit [modmatch::draw::tap_reach] "the nearest tap"} message
     set message
 } -match glob -result {modmatch: -unit: diffusion lies 20.25 um from the nearest tap*}
 
@@ -236,7 +236,7 @@ test reach-no-tap "diffusion with no tap of its kind is refused" -body {
     modmatch::draw::reset
     modmatch::draw::tap_strip p 0 20000 250 500
     modmatch::draw::rect ndiff 2000 1500 18000 2000
-    catch {modmatch::check_reach -unit "the nearest tap"} message
+    catch {modmatch::check_reach -unit [modmatch::draw::tap_reach] "the nearest tap"} message
     set message
 } -result {modmatch: -unit: some diffusion has no tap of its kind in the cell}
 

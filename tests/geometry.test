@@ -160,19 +160,6 @@ test pair-half-turn-two "two fingers can't be drawn as a half-turn, and are mirr
         half_turn_symmetric
     }} $rows]
 } -result {0 0}
-# Tap contact strips that run across a cell between its top and bottom, as {y1 y2}
-proc inner_tap_strips {} {
-    set contacts [lmap shape $modmatch::draw::shapes {
-        expr {[lindex $shape 0] in {psc nsc} ? [lrange $shape 0 4] : [continue]}
-    }]
-    set low [tcl::mathfunc::min {*}[lmap contact $contacts {lindex $contact 2}]]
-    set high [tcl::mathfunc::max {*}[lmap contact $contacts {lindex $contact 4}]]
-    lmap contact $contacts {
-        lassign $contact layer x1 y1 x2 y2
-        expr {$y1 > $low && $y2 < $high && $x2 - $x1 > 1000 ? [list $layer $y1 $y2] : [continue]}
-    }
-}
-
 # Draw a pair as the generator does, and return {reach strips bbox}, or the refusal
 proc pair_taps {type w l nf style dummies current} {
     set rows [lmap row [modmatch::pair_rows $style $nf $dummies] {modmatch::pattern::parse $row}]

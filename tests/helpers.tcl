@@ -74,3 +74,16 @@ proc netlist_ports {path} {
     }
     error "no .subckt in $path"
 }
+
+# Tap contact strips that run across a cell between its top and bottom, as {layer y1 y2}
+proc inner_tap_strips {} {
+    set contacts [lmap shape $modmatch::draw::shapes {
+        expr {[lindex $shape 0] in {psc nsc} ? [lrange $shape 0 4] : [continue]}
+    }]
+    set low [tcl::mathfunc::min {*}[lmap contact $contacts {lindex $contact 2}]]
+    set high [tcl::mathfunc::max {*}[lmap contact $contacts {lindex $contact 4}]]
+    lmap contact $contacts {
+        lassign $contact layer x1 y1 x2 y2
+        expr {$y1 > $low && $y2 < $high && $x2 - $x1 > 1000 ? [list $layer $y1 $y2] : [continue]}
+    }
+}

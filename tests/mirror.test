@@ -117,23 +117,13 @@ test symbol-ports "the symbol's pins are the netlist's ports, in order" -body {
 
 # Draw a mirror as the generator does, and return {reach strips}, or the refusal
 #
-# Widths are of one finger, in nm, and the strips are the tap contacts that run across
-# the cell between its top and bottom, as {layer y1 y2}.
+# Widths are of one finger, in nm.
 proc mirror_taps {type m n nf w l wc lc current} {
     lassign [modmatch::mirror_rows $m $n $nf 1] source islands
     if {[catch {modmatch::mirror_layout $source $islands $type $w $l $wc $lc 1 [expr {max($m, $n) * $current}]} message]} {
         return $message
     }
-    set contacts [lmap shape $modmatch::draw::shapes {
-        expr {[lindex $shape 0] in {psc nsc} ? [lrange $shape 0 4] : [continue]}
-    }]
-    set low [tcl::mathfunc::min {*}[lmap contact $contacts {lindex $contact 2}]]
-    set high [tcl::mathfunc::max {*}[lmap contact $contacts {lindex $contact 4}]]
-    set strips [lmap contact $contacts {
-        lassign $contact layer x1 y1 x2 y2
-        expr {$y1 > $low && $y2 < $high && $x2 - $x1 > 1000 ? [list $layer $y1 $y2] : [continue]}
-    }]
-    list [modmatch::draw::tap_reach] $strips
+    list [modmatch::draw::tap_reach] [inner_tap_strips]
 }
 
 test tap-none "mirror_n's ring reaches every diffusion, and it gets no tap strip" -body {
