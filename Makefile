@@ -38,7 +38,7 @@ check-layout: cells
 		printf '%s\n' "$$output" | grep '^matching: ' || { echo "matching: $$cell: the check printed no result"; status=1; }; \
 	done; exit $$status
 
-# simulate the extracted mirror_n against the ratio worked out by hand
+# run the mirror benches on stand-ins with known figures, and on the extracted mirror_n against the ratio worked out by hand
 hand-check: build/mag/mirror_n.mag
 	signoff extract signoff/modmatch.toml mirror_n
 	tclsh tests/mirror_hand.tcl

@@ -10,7 +10,9 @@ the pair cells, found by simulation, by netlisting and by a random draw of
 parameters when the library core was looked at again, follow as the pair
 repairs. Later random draws of generator parameters found an array and a pair
 that the kit's DRC refused, and a class of pairs that the generator refused,
-which follow as array repair 1 and pair repairs 5 and 6.
+which follow as array repair 1 and pair repairs 5 and 6. R12 and R13, from the
+review's second round, set the mirrors' sizes and come last, with the mirror
+benches that cover them.
 
 Where the cover for a finding is not built yet, the table names the step that
 will build it, numbered as in modmatch architecture, section Order of work.
@@ -313,3 +315,48 @@ Findings
        ``pair-tap-*`` in tests/geometry.test and ``tap-*`` in
        tests/mirror.test, which include the half-turn of a tapped pair and
        refusals of cells out of reach of the strip as well.
+   * - R12. mirror_n misses compliance at ss_hot with a narrow cascode
+     - With W 1 um, L 2 um units at 1:4 and 10 uA into each input unit, a
+       cascode as wide as its unit (1 um) gives compliance of 0.79 % or more
+       at ss_hot at every VC from 0.95 to 1.8 V. A 2 um cascode passes only
+       for VC of 1.2 to 1.4 V, and a 4 um one for 1.15 to 1.4 V.
+     - Medium
+     - mirror_n has 4 um cascodes. The bench's bias branch is a diode-wired
+       copy of two cascode units over a wide diode in weak inversion (eight
+       fingers of W 4 um, L 1 um), fed with 10 uA, so VC follows the
+       cascode's VGS at each corner and the sources' drains sit about 0.5 V
+       above ground.
+     - The rows mirror_n_ratio and mirror_n_compliance at every corner on
+       the extracted cell (bench mirror_n). On 2026-12-21 at tt, ss_hot and
+       ff_cold the branch gave VC of 1.380, 1.298 and 1.437 V, the sources'
+       drains 0.558, 0.508 and 0.591 V, ratio errors of 0.0002, 0.034 and
+       0.005 % and compliance of 0.079, 0.217 and 0.051 %. The bench
+       mirror_n_window, run with ``signoff sim`` on the extracted cell on the
+       same day, sweeps an ideal VC in 20 mV steps and met both rows for VC
+       of 1.08 to 1.54 V at tt, 1.14 to 1.44 V at ss_hot and 1.04 to 1.62 V
+       at ff_cold, so each corner's VC lies inside its window. ``make
+       hand-check`` runs the bench on the extracted cell at tt and requires
+       40 uA within 1 %, and a swapped copy (2.50 uA) and one with the output
+       cascode dropped (41.55 uA, +3.9 %) must fail it.
+   * - R13. mirror_p at the mirror_n sizes can't meet its rows
+     - With W 1 um, L 2 um units and OUT up to vdd - 0.7 V, ss_hot gives a
+       ratio error of 3.6 % and compliance of 1.9 % at VC 0.12 V, and the
+       input branch collapses at VC 0.32 V.
+     - Medium
+     - mirror_p has units of W 4 um, L 2 um and 8 um cascodes. The pfets'
+       threshold of about 1 V and the cascodes' body effect (their n-well is
+       at vdd) put the window of VC near ground, where no stack of diodes
+       can reach. The bench's bias branch is an nfet of W 1 um, L 2 um in
+       triode with its gate at vdd, carrying 10 uA, so VC follows the nfet's
+       corner and the supply.
+     - The rows mirror_p_ratio and mirror_p_compliance at every corner on
+       the extracted cell (bench mirror_p). On 2026-12-21 at tt, ss_hot and
+       ff_cold the branch gave VC of 0.083, 0.147 and 0.050 V, the sources'
+       drains 0.517, 0.428 and 0.623 V below vdd, ratio errors of 0.032,
+       0.152 and 0.017 % and compliance of 0.041, 0.179 and 0.041 %. The
+       bench mirror_p_window, run in the same way, met both rows from
+       -0.5 V (the sweep's start) up to 0.34 V at tt, 0.24 V at ss_hot and
+       0.46 V at ff_cold, so each corner's VC lies inside its window. The
+       window runs lower than the finding's 0.1 to 0.3 V: at ss_hot a VC of
+       0.26 V or more misses compliance. VC at tt and ff_cold sits under
+       0.1 V, inside the window measured here.

@@ -1,10 +1,7 @@
-# Hand check of one simulated figure
+# Hand checks of simulated figures
 #
-#   tclsh tests/hand.tcl DECK NETLIST FIGURE EXPECTED TOLERANCE_PCT
-#
-# The deck's @KIT@ and @NETLIST@ are filled in, ngspice runs it in its own folder
-# under build/hand, and the figure it prints must lie within the tolerance of the
-# value worked out by hand.
+# A deck runs in its own folder under build/hand, and a figure that it prints must
+# lie within a tolerance of the value worked out by hand.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] checks ngspice.tcl]
 
@@ -31,8 +28,8 @@ proc hand::figure {output name} {
     return $value
 }
 
-# Judge a figure against the hand value, and return the line that says so
-proc hand::judge {name value expected tolerance} {
+# Judge a figure against the hand value, or a second run's, and return the line that says so
+proc hand::judge {name value expected tolerance {source "by hand"}} {
     foreach {label number} [list expected $expected tolerance $tolerance] {
         if {![string is double -strict $number] || $number <= 0} {
             error "hand: the $label '$number' is not a positive number"
@@ -40,8 +37,24 @@ proc hand::judge {name value expected tolerance} {
     }
     set error [expr {100.0 * ($value - $expected) / $expected}]
     set verdict [expr {abs($error) <= $tolerance ? "pass" : "FAIL"}]
-    return [format "hand: %s %s: %.6g against %.6g by hand, %+.3f %% (limit %g %%)" \
-        $verdict $name $value $expected $error $tolerance]
+    return [format "hand: %s %s: %.6g against %.6g %s, %+.3f %% (limit %g %%)" \
+        $verdict $name $value $expected $source $error $tolerance]
+}
+
+# Judge a figure that may be near zero against the hand value, within an absolute tolerance
+proc hand::agree {name value expected tolerance} {
+    foreach {label number} [list value $value expected $expected] {
+        if {![string is double -strict $number]} {
+            error "hand: the $label '$number' is not a number"
+        }
+    }
+    if {![string is double -strict $tolerance] || $tolerance <= 0} {
+        error "hand: the tolerance '$tolerance' is not a positive number"
+    }
+    set difference [expr {$value - $expected}]
+    set verdict [expr {abs($difference) <= $tolerance ? "pass" : "FAIL"}]
+    return [format "hand: %s %s: %.6g against %.6g by hand, %+.6g (limit %g)" \
+        $verdict $name $value $expected $difference $tolerance]
 }
 
 # Fail on an ngspice error line, even where ngspice exits 0
@@ -99,27 +112,4 @@ proc hand::bench {deck netlist {corner tt} {vdd 1.8}} {
         ".include [file normalize $netlist]"]
     set text [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
     return [string map [list {$ROOT} [pwd]] $text]
-}
-
-proc hand::run {deck netlist name expected tolerance} {
-    set text [read $deck]
-    read $netlist
-    tools
-    set text [string map [list @KIT@ [file join $::env(PDK_ROOT) sky130A] \
-        @NETLIST@ [file normalize $netlist]] $text]
-    set output [simulate [file rootname [file tail $deck]] $text]
-    return [judge $name [figure $output $name] $expected $tolerance]
-}
-
-if {[info exists argv0] && [file tail $argv0] eq "hand.tcl"} {
-    if {[llength $argv] != 5} {
-        puts stderr "usage: tclsh tests/hand.tcl DECK NETLIST FIGURE EXPECTED TOLERANCE_PCT"
-        exit 2
-    }
-    if {[catch {hand::run {*}$argv} line]} {
-        puts stderr $line
-        exit 1
-    }
-    puts $line
-    exit [string match "hand: FAIL*" $line]
 }

@@ -56,11 +56,48 @@ test hand-error-line "an ngspice error line fails the run" -body {
 } -returnCodes error -match glob -result {hand: ngspice: Error: unknown subckt*}
 
 test hand-missing-netlist "a missing netlist fails before ngspice runs" -body {
-    hand::run [file join $root tests cases mirror_n_hand.spice] /nonexistent/mirror_n.spice iout_ua 40 2
+    hand::bench [file join $root benches mirror_n.sp] /nonexistent/mirror_n.spice
 } -returnCodes error -result {hand: /nonexistent/mirror_n.spice can't be read}
 
 test hand-missing-deck "a missing deck fails before ngspice runs" -body {
-    hand::run /nonexistent/deck.spice [file join $root tests cases mirror_n_hand.spice] iout_ua 40 2
-} -returnCodes error -result {hand: /nonexistent/deck.spice can't be read}
+    hand::bench /nonexistent/deck.sp [file join $root views mirror_n.spice]
+} -returnCodes error -result {hand: /nonexistent/deck.sp can't be read}
+
+test hand-second-run "a figure judged against a second run says so" -body {
+    hand::judge rout_mohm 19.1 19.2 5 "from a small-signal run"
+} -match glob -result {hand: pass rout_mohm: 19.1 against 19.2 from a small-signal run, *}
+
+# Absolute agreement of a figure near zero
+proc agreement {value expected} {
+    lindex [hand::agree ratio_error_pct $value $expected 0.001] 1
+}
+
+test agree-inside-high "0.0109 is within 0.001 of 0.01" -body {
+    agreement 0.0109 0.01
+} -result pass
+
+test agree-past-high "0.0111 is just past 0.001 above 0.01" -body {
+    agreement 0.0111 0.01
+} -result FAIL
+
+test agree-inside-low "0.0091 is within 0.001 of 0.01" -body {
+    agreement 0.0091 0.01
+} -result pass
+
+test agree-past-low "0.0089 is just past 0.001 below 0.01" -body {
+    agreement 0.0089 0.01
+} -result FAIL
+
+test agree-zero "a figure of zero agrees with a hand value of zero" -body {
+    agreement 0 0
+} -result pass
+
+test agree-garbled "a figure that is not a number fails" -body {
+    hand::agree ratio_error_pct 0.0x1 0.01 0.001
+} -returnCodes error -result {hand: the value '0.0x1' is not a number}
+
+test agree-bad-tolerance "a tolerance of zero is refused" -body {
+    hand::agree ratio_error_pct 0.01 0.01 0
+} -returnCodes error -result {hand: the tolerance '0' is not a positive number}
 
 cleanupTests

@@ -1,23 +1,60 @@
-# Hand check of mirror_n, and two broken copies that it must catch
+# Hand checks of the mirror benches, and two broken copies that they must catch
 #
-# Run after `signoff extract signoff/modmatch.toml mirror_n`. mirror_n is 1:4, so
-# 10 uA into IN gives 40 uA out of OUT by hand.
+# Run after `signoff extract signoff/modmatch.toml mirror_n`. The benches run at tt as
+# sign-off runs them. First they run on stand-ins with known figures. Then the mirror_n
+# bench runs on the extracted cell: mirror_n is 1:4, so 10 uA into IN gives 40 uA out
+# of OUT by hand, and the bench's ratio error must be |I(OUT) / 40 uA - 1| of the
+# current it printed. Its output resistance, a chord over 100 mV of OUT, must agree
+# with a small-signal run of the same circuit at 10 Hz.
 
 source [file join [file dirname [info script]] hand.tcl]
 source [file join [file dirname [info script]] report.tcl]
 
-set deck tests/cases/mirror_n_hand.spice
+set bench benches/mirror_n.sp
 set extracted build/extracted/mirror_n.spice
 
-# Write a copy of the extracted netlist with a change made to its text
-proc broken_copy {name pattern replacement} {
+# stand-ins with known figures, each figure judged within 0.1 %, or within 0.001 where it is 0
+foreach {case deck figures} {
+    mirror_n_high benches/mirror_n.sp
+        {iout_ua 40.2 ratio_error_pct 0.5 source_vds_v 0.5 compliance_pct 0.0746269 rout_mohm 20}
+    mirror_n_low benches/mirror_n.sp
+        {iout_ua 40 ratio_error_pct 0 source_vds_v 0.5 compliance_pct 0.15 rout_mohm 9.09091}
+    mirror_p_linear benches/mirror_p.sp
+        {iout_ua 30.3 ratio_error_pct 1 source_vds_v 0.6 compliance_pct 0.264026 rout_mohm 10}
+    mirror_n_window benches/mirror_n_window.sp
+        {vc_low_v 0.96 vc_high_v 1.44 window_holes 1}
+    mirror_n_window_reversed benches/mirror_n_window.sp
+        {vc_low_v 0.96 vc_high_v 1.58 window_holes 0}
+} {
+    if {[catch {hand::simulate $case [hand::bench $deck tests/cases/$case.spice]} output]} {
+        report 0 "$case: $output"
+        continue
+    }
+    foreach {name value} $figures {
+        if {[catch {
+            set figure [hand::figure $output $name]
+            if {$value == 0} {
+                set line [hand::agree $name $figure 0 0.001]
+            } else {
+                set line [hand::judge $name $figure $value 0.1]
+            }
+        } line]} {
+            report 0 "$case: $line"
+            continue
+        }
+        puts $line
+        report [string match "hand: pass*" $line] "$case: $name reads $value"
+    }
+}
+
+# Write a copy of the extracted netlist with changes made to its text, each a pattern and its replacement
+proc broken_copy {name changes} {
     global extracted
-    set channel [open $extracted]
-    set text [read $channel]
-    close $channel
-    set changed [regsub -all -line $pattern $text $replacement text]
-    if {$changed == 0} {
-        error "hand: the $name copy changed nothing"
+    set text [hand::read $extracted]
+    foreach {pattern replacement} $changes {
+        if {[regsub -all -line $pattern $text $replacement text] == 0} {
+            error "hand: the $name copy changed nothing at '$pattern'"
+        }
     }
     set path [file join build hand $name.spice]
     file mkdir [file dirname $path]
@@ -27,23 +64,68 @@ proc broken_copy {name pattern replacement} {
     return $path
 }
 
+# Judge the output current that the bench printed, and its ratio error
+proc judge_current {output} {
+    set current [hand::figure $output iout_ua]
+    set line [hand::agree ratio_error_pct [hand::figure $output ratio_error_pct] \
+        [expr {100.0 * abs($current / 40.0 - 1)}] 0.001]
+    if {![string match "hand: pass*" $line]} {
+        error $line
+    }
+    return [hand::judge iout_ua $current 40 1]
+}
+
+# Run the bench on a copy of the netlist, and judge its output current
+proc judge_copy {name netlist} {
+    judge_current [hand::simulate mirror_n_$name [hand::bench $::bench $netlist]]
+}
+
+# Output resistance of the bench's circuit from a small-signal run, in Mohm
+proc small_signal_rout {netlist} {
+    set lines {}
+    foreach line [split [hand::bench $::bench $netlist] \n] {
+        if {[regexp {^\.include .*/mirror\.inc$} $line]} {
+            lappend lines .control op "alter vout acmag = 1" "ac lin 1 10 10" \
+                {let rout_ac_mohm = 1 / abs(i(vout)) / 1e6} {echo "rout_ac_mohm = $&rout_ac_mohm"} .endc
+        } else {
+            lappend lines $line
+        }
+    }
+    set output [hand::simulate mirror_n_ac [join $lines \n]]
+    return [hand::figure $output rout_ac_mohm]
+}
+
 # the cell as extracted
-if {[catch {hand::run $deck $extracted iout_ua 40 2} line]} {
+if {[catch {hand::simulate mirror_n_extracted [hand::bench $bench $extracted]} output]} {
+    report 0 $output
+    set output {}
+}
+if {[catch {judge_current $output} line]} {
     report 0 $line
 } else {
     puts $line
-    report [string match "hand: pass*" $line] "mirror_n gives 40 uA within 2 %"
+    report [string match "hand: pass*" $line] "mirror_n gives 40 uA within 1 %, and its ratio error agrees"
+}
+
+# the bench's output resistance against a small-signal run
+if {[catch {
+    set line [hand::judge rout_mohm [hand::figure $output rout_mohm] [small_signal_rout $extracted] 5 \
+        "from a small-signal run"]
+} message]} {
+    report 0 "output resistance: $message"
+} else {
+    puts $line
+    report [string match "hand: pass*" $line] "the bench's output resistance is within 5 % of a small-signal run"
 }
 
 # input and output swapped, so the ratio is 4:1
-set copy [broken_copy swapped {^(\.subckt mirror_n) IN OUT} {\1 OUT IN}]
-catch {hand::run $deck $copy iout_ua 40 2} line
+catch {judge_copy swapped [broken_copy swapped {{^(\.subckt mirror_n) IN OUT} {\1 OUT IN}}]} line
 puts $line
 report [string match "hand: FAIL*" $line] "a swapped ratio is caught"
 
-# output cascode dropped, so the output source's drain sits at OUT
-set copy [broken_copy dropped {\mxb\M} OUT]
-catch {hand::run $deck $copy iout_ua 40 2} line
+# output cascode dropped, so the output source's drain sits at OUT, which a 1 Ohm
+# resistor joins to a stub named xb for the bench's probe
+catch {judge_copy dropped [broken_copy dropped {{\mxb\M} OUT {^(\.ends)} "Rxb OUT xb 1\n\\1"}]} line
 puts $line
 report [string match "hand: FAIL*" $line] "a dropped output cascode is caught"
 

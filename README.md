@@ -12,7 +12,7 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of mirror_n (`make hand-check`) and of the pair balance bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`) and the mismatch check of pair_n_cc (`make mismatch-check`), and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
+`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror benches (`make hand-check`) and of the pair balance bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`) and the mismatch check of pair_n_cc (`make mismatch-check`), and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
@@ -99,7 +99,7 @@ The generator refuses counts that the matrix or the order can't hold, with one l
 | Mirror | Device | m:n | Unit W, L (um) | Cascode W, L (um) | Fingers of each unit |
 |---|---|---|---|---|---|
 | mirror_n | nfet_01v8 | 1:4 | 1, 2 | 4, 0.5 | 2 |
-| mirror_p | pfet_01v8 | 2:3 | 1, 2 | 4, 0.5 | 2 |
+| mirror_p | pfet_01v8 | 2:3 | 4, 2 | 8, 0.5 | 2 |
 | mirror_n_tap | nfet_01v8 | 2:4 | 36, 2 | 36, 0.5 | 2 |
 
 | Array | Matrix | Groups (cells) | Reference cells | Order | Unit W, L (um) | Cascode W, L (um) | Fingers |
@@ -107,7 +107,7 @@ The generator refuses counts that the matrix or the order can't hold, with one l
 | array_n | 7 x 7 in one ring of dummy cells | 16, 8, 4, 2, 1 | 2 | centroid | 1, 2 | 1, 0.5 | 2 and 2 |
 | array_n_lc550 | 3 x 3 in one ring of dummy cells | 1 | 0 | sequential | 5.1, 2 | 5.1, 0.55 | 4 and 4 |
 
-The mirrors' cascodes are four times as wide as their units, because a cascode as wide as its 1 um unit leaves mirror_n short of its compliance row at ss_hot at every VC (design review, finding R12).
+mirror_n's cascodes are four times as wide as its units, because a cascode as wide as its 1 um unit leaves mirror_n short of its compliance row at ss_hot at every VC (design review, finding R12). mirror_p has units of W 4 um with cascodes twice as wide, because at the mirror_n sizes it can't meet its rows with 0.7 V of headroom (finding R13).
 
 pair_n_min and pair_p_min hold the smallest fingers the kit allows, and pair_n_wide holds rows 34.5 um wide, which its ring reaches from above and below.
 
@@ -179,15 +179,80 @@ The common-centroid cells are balanced exactly at all three corners, because the
 
 `make balance-check` checks the bench by hand (`tests/balance_hand.tcl`). It runs the bench as sign-off runs it on two stand-ins for pair_n_cc built from known capacitors (`tests/cases/balance_drains.spice` and `balance_gates.spice`), each drain with 1 Mohm of output resistance. Every capacitance must read within 1 % of its capacitor, and balance_pct within 1 % of its hand value, once with the larger difference on the drains (22.22 %) and once on the gates (40 %). It then runs the bench on the extracted pair_n_cc, and sums by hand the capacitors on DA in the extracted netlist and the capacitances of the devices on DA at the bench's operating point (junction, overlap and intrinsic, printed by ngspice for each device). The drain's figure must agree with the sum within 10 %. On 2026-12-20 the sum was 7.106 fF of wiring and 11.637 fF of devices, 18.743 fF in all, against 18.743 fF from the bench.
 
-## Hand check of the mirror
+## Mirror benches
 
-`make hand-check` extracts mirror_n with `signoff extract` and simulates it at tt with the kit's continuous models (`tests/cases/mirror_n_hand.spice`). IN takes 10 uA from an ideal source and is tied to VB, VC is held at 1.3 V and OUT at 1.0 V. mirror_n is 1:4, so the output must carry 40 uA within 2 %. The same deck then runs on two broken copies of the extracted netlist, which must fail: one with IN and OUT swapped, and one whose output cascode is shorted. On 2026-12-20 the `make hand-check` run gave these currents:
+mirror_n and mirror_p each have a bench in `benches/` that sign-off runs on the extracted cell at every corner, for the rows mirror_n_ratio, mirror_n_compliance, mirror_p_ratio and mirror_p_compliance. IN takes 10 uA for each input unit from an ideal source and is tied to VB, so the input side is a low-voltage cascode diode. OUT is held at 1.0 V (mirror_n) or vdd - 0.8 V (mirror_p). VC comes from a bias branch of kit devices in the bench, so it moves with the corner. Those devices are simulated from the schematic, and sign-off notes that they are in no layout. The measurement is in `benches/mirror.inc`. The bench prints:
+
+| Figure | Meaning |
+|---|---|
+| iout_ua | I(OUT) at the bias point, in uA |
+| ratio_error_pct | \|I(OUT) / (n/m I(IN)) - 1\| at the bias point, in % |
+| compliance_pct | the largest change of I(OUT) over OUT's range (0.7 to 1.6 V, or 0.2 V to vdd - 0.7 V) against I(OUT) at the bias point, in %, from a DC sweep in 10 mV steps |
+| rout_mohm | output resistance at the bias point, from OUT 50 mV either side, in Mohm |
+| vc_v | VC that the bias branch made |
+| source_vds_v | the output sources' drain-source voltage (node XB), in V |
+
+The bias branches:
+
+| Bench | Branch, fed with 10 uA from an ideal source | Why |
+|---|---|---|
+| mirror_n | a diode-wired copy of two cascode units (W 8 um, L 0.5 um) over a wide diode in weak inversion (eight fingers of W 4 um, L 1 um) | VC follows the cascode's VGS at each corner, and the sources' drains sit one weak-inversion VGS, about 0.5 V, above ground |
+| mirror_p | an nfet of W 1 um, L 2 um in triode, its gate at vdd | the pfets' threshold of about 1 V and the cascodes' body effect put VC's window near ground, where no stack of diodes reaches; the branch holds VC 50 to 150 mV above ground |
+
+You can run one bench with
+
+    signoff extract signoff/modmatch.toml mirror_n
+    signoff sim signoff/modmatch.toml mirror_n
+
+These figures come from `signoff sim` on the extracted cells on 2026-12-21:
+
+| Cell | Corner | VC (V) | Source VDS (V) | Ratio error (%) | Compliance (%) | Rout (Mohm) |
+|---|---|---|---|---|---|---|
+| mirror_n | tt | 1.380 | 0.558 | 0.0002 | 0.079 | 19.1 |
+| mirror_n | ss_hot | 1.298 | 0.508 | 0.034 | 0.217 | 6.30 |
+| mirror_n | ff_cold | 1.437 | 0.591 | 0.005 | 0.051 | 32.3 |
+| mirror_p | tt | 0.083 | 0.517 | 0.032 | 0.041 | 33.9 |
+| mirror_p | ss_hot | 0.147 | 0.428 | 0.152 | 0.179 | 7.57 |
+| mirror_p | ff_cold | 0.050 | 0.623 | 0.017 | 0.041 | 26.0 |
+
+The rows allow 1 % of ratio error and 0.5 % of compliance.
+
+### Window of VC
+
+The benches mirror_n_window and mirror_p_window run the same circuit with VC from an ideal source, swept in 20 mV steps (0.8 V to vdd for mirror_n, -0.5 to 0.8 V for mirror_p), and print the lowest and highest VC at which the ratio error is at most 1 % and the compliance at most 0.5 % (vc_low_v, vc_high_v), and the count of failing points between them (window_holes). An edge printed at the end of the sweep lies at that end or past it. The measurement is in `benches/mirror_window.inc`. No row uses these benches, so `signoff run` does not run them, and you run them with `signoff sim`. On the extracted cells on 2026-12-21 they gave:
+
+| Cell | Corner | Window of VC (V) | VC of the bias branch (V) |
+|---|---|---|---|
+| mirror_n | tt | 1.08 to 1.54 | 1.380 |
+| mirror_n | ss_hot | 1.14 to 1.44 | 1.298 |
+| mirror_n | ff_cold | 1.04 to 1.62 | 1.437 |
+| mirror_p | tt | -0.5 or lower to 0.34 | 0.083 |
+| mirror_p | ss_hot | -0.5 or lower to 0.24 | 0.147 |
+| mirror_p | ff_cold | -0.5 or lower to 0.46 | 0.050 |
+
+None had a hole. mirror_p's window lies lower than the 0.1 to 0.3 V of finding R13: at ss_hot a VC of 0.26 V or more misses compliance, and the bias branch puts VC under 0.1 V at tt and ff_cold, where the window reaches below ground.
+
+### Hand check
+
+`make hand-check` (`tests/mirror_hand.tcl`) runs the benches at tt as sign-off runs them. First it runs them on stand-ins for the cells with known figures (`tests/cases/mirror_*.spice`), built from a resistor on IN and a behavioural current source on OUT:
+
+| Stand-in | Bench | Figures by hand |
+|---|---|---|
+| mirror_n_high | mirror_n | 40.2 uA, ratio error 0.5 %, compliance 0.0746 % at the top of OUT's range, 20 Mohm |
+| mirror_n_low | mirror_n | 40 uA, ratio error 0, compliance 0.15 % at the bottom of OUT's range, 9.0909 Mohm |
+| mirror_p_linear | mirror_p | 30.3 uA, ratio error 1 %, compliance 0.264 %, 10 Mohm |
+| mirror_n_window | mirror_n_window | window 0.96 to 1.44 V, low edge from the ratio error, high edge from the compliance, one hole |
+| mirror_n_window_reversed | mirror_n_window | window 0.96 to 1.58 V, with the edges from the other figures, no hole |
+
+Every figure must read within 0.1 % of its hand value, or within 0.001 where that is 0. The window stand-ins put grid points 0.1 % on either side of each limit. Then the mirror_n bench runs on the extracted mirror_n. mirror_n is 1:4, so the output must carry 40 uA within 1 %, and the printed ratio error must agree with |I(OUT) / 40 uA - 1| within 0.001. Its output resistance must agree within 5 % with a small-signal run of the same circuit at 10 Hz. The bench then runs on two broken copies of the extracted netlist, which must fail the 40 uA check: one with IN and OUT swapped, and one whose output sources drain straight to OUT, as if the output cascode were dropped. The `make hand-check` run on 2026-12-21 gave:
 
 | Netlist | I(OUT) (uA) | Against 40 uA |
 |---|---|---|
-| mirror_n as extracted | 39.9997 | -0.001 % |
-| IN and OUT swapped | 2.50067 | -93.7 % |
-| output cascode shorted | 42.0229 | +5.06 % |
+| mirror_n as extracted | 39.9999 | -0.000 % |
+| IN and OUT swapped | 2.50083 | -93.7 % |
+| output cascode dropped | 41.5514 | +3.88 % |
+
+The output resistance read 19.13 Mohm against 19.23 Mohm from the small-signal run (-0.49 %).
 
 ## Mismatch check
 
@@ -240,7 +305,7 @@ Three faults are planted by the sign-off in a copy of the project, each from a p
 | `benches/` | sign-off benches of the reference cells |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `checks/` | the matching rule check and the flat extraction, in Magic Tcl, the gradient evaluation and the mismatch check |
-| `tests/` | tcltest suites and the hand check, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | tcltest suites and the hand checks, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `views/` | committed symbols and netlists of the reference cells |
 | `doc/` | design review, gradient evaluation |
 
