@@ -11,40 +11,29 @@
 .csparam rail={rail}
 
 .control
-* OUT's range and the points 50 mV either side of the bias point
-let below = at - 0.05
-let above = at + 0.05
-set lo = $&lo
-set hi = $&hi
-set below = $&below
-set above = $&above
-set sign = $&sign
-set rail = $&rail
-set iexp = $&iexp
-
 * the output current, VC and the output sources' drain at the bias point
 op
-let iout = $sign * i(vout)
+let iout = sign * i(vout)
 let iout_ua = iout * 1e6
-let ratio_error_pct = 100 * abs(iout / $iexp - 1)
+let ratio_error_pct = 100 * abs(iout / iexp - 1)
 let vc_v = v(vc)
-let source_vds_v = abs(v(xdut.xb) - $rail)
-set iout = $&iout
+let source_vds_v = abs(v(xdut.xb) - rail)
 echo "iout_ua = $&iout_ua"
 echo "ratio_error_pct = $&ratio_error_pct"
 echo "vc_v = $&vc_v"
 echo "source_vds_v = $&source_vds_v"
+set iout = $&iout
 
 * the largest change of I(OUT) over OUT's range, against the bias point
-dc vout $lo $hi 0.01
-let swing = $sign * i(vout)
-let compliance_pct = 100 * vecmax(abs(swing - $iout)) / $iout
+dc vout $&lo $&hi 0.01
+let compliance_pct = 100 * vecmax(abs(sign * i(vout) - $iout)) / $iout
 echo "compliance_pct = $&compliance_pct"
-destroy all
 
 * output resistance from OUT 50 mV either side of the bias point
-dc vout $below $above 0.1
-let step = $sign * i(vout)
+let below = at - 0.05
+let above = at + 0.05
+dc vout $&below $&above 0.1
+let step = sign * i(vout)
 let rout_mohm = 0.1 / abs(step[1] - step[0]) / 1e6
 echo "rout_mohm = $&rout_mohm"
 .endc

@@ -13,10 +13,6 @@
 .csparam vhi={vhi}
 
 .control
-set lo = $&lo
-set hi = $&hi
-set sign = $&sign
-set iexp = $&iexp
 let steps = floor((vhi - vlo) / 0.02 + 0.5)
 let vc_low_v = 1e9
 let vc_high_v = -1e9
@@ -26,12 +22,12 @@ while k <= steps
   let vcv = vlo + 0.02 * k
   alter vc dc = $&vcv
   op
-  let iout = $sign * i(vout)
+  let iout = sign * i(vout)
   set iout = $&iout
-  let ratio = 100 * abs(iout / $iexp - 1)
+  let ratio = 100 * abs(iout / iexp - 1)
   set ratio = $&ratio
-  dc vout $lo $hi 0.01
-  let compliance = 100 * vecmax(abs($sign * i(vout) - $iout)) / $iout
+  dc vout $&lo $&hi 0.01
+  let compliance = 100 * vecmax(abs(sign * i(vout) - $iout)) / $iout
   if $ratio <= 1 & compliance <= 0.5
     let vc_low_v = min(vc_low_v, vcv)
     let vc_high_v = max(vc_high_v, vcv)

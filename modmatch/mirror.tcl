@@ -111,20 +111,7 @@ proc modmatch::mirror_rows {m n nf dummies} {
 #
 # A mirror that the ring can't reach is drawn again with a tap strip between its rows.
 proc modmatch::mirror_layout {source islands type w l wc lc ring current} {
-    draw::reset
-    draw::set_strip_current $current
-    draw_mirror $source $islands $type $w $l $wc $lc $ring
-    if {!$ring} {
-        return
-    }
-    set reach [draw::tap_reach]
-    if {$reach > [rules::nm lu.2]} {
-        draw::reset
-        draw::set_strip_current $current
-        draw_mirror $source $islands $type $w $l $wc $lc $ring 1
-        set reach [draw::tap_reach]
-    }
-    check_reach -m $reach
+    draw_in_reach -m $current $ring 1 [list draw_mirror $source $islands $type $w $l $wc $lc $ring]
 }
 
 # Draw the source row, the cascode islands above it, the joins and the ring

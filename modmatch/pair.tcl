@@ -89,20 +89,27 @@ proc modmatch::pair {cell args} {
 # Two rows that the ring can't reach are drawn again with their shared body strap
 # made a tap strip. The strap lies on the centre line, so the cell keeps its size.
 proc modmatch::pair_layout {parsed type w l ring current} {
-    draw::reset
-    draw::set_strip_current [expr {2.0 * $current}]
-    draw_pair $parsed $type $w $l $ring
-    if {!$ring} {
-        return
-    }
-    set reach [draw::tap_reach]
-    if {[llength $parsed] == 2 && $reach > [rules::nm lu.2]} {
+    draw_in_reach -nf [expr {2.0 * $current}] $ring [expr {[llength $parsed] == 2}] \
+        [list draw_pair $parsed $type $w $l $ring]
+}
+
+# Draw a cell whose straps carry the given current in uA, and refuse it where its ring can't reach it
+#
+# draw is a command that takes one more argument, 1 for tap strips inside the ring.
+# Where tappable is 1 and the ring can't reach every diffusion, the cell is drawn
+# again with the strips.
+proc modmatch::draw_in_reach {parameter current ring tappable draw} {
+    foreach tap [expr {$ring && $tappable ? {0 1} : {0}}] {
         draw::reset
-        draw::set_strip_current [expr {2.0 * $current}]
-        draw_pair $parsed $type $w $l $ring 1
+        draw::set_strip_current $current
+        {*}$draw $tap
+        if {!$ring} {
+            return
+        }
         set reach [draw::tap_reach]
+        if {$reach <= [rules::nm lu.2]} break
     }
-    check_reach -nf $reach
+    check_reach $parameter $reach
 }
 
 # Draw the rows, straps and ring of a pair, and return the ring's inner box

@@ -10,16 +10,6 @@ source [file join [file dirname [info script]] report.tcl]
 set bench benches/pair_n_cc.sp
 set extracted build/extracted/pair_n_cc.spice
 
-# Judge one figure and report it
-proc expect {output name value tolerance what} {
-    if {[catch {hand::judge $name [hand::figure $output $name] $value $tolerance} line]} {
-        report 0 "$what: $line"
-        return
-    }
-    puts $line
-    report [string match "hand: pass*" $line] $what
-}
-
 # known capacitors, the larger difference on the drains and then on the gates
 foreach {case values} {
     balance_drains {50 40 30 29 22.2222}

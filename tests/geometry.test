@@ -160,6 +160,7 @@ test pair-half-turn-two "two fingers can't be drawn as a half-turn, and are mirr
         half_turn_symmetric
     }} $rows]
 } -result {0 0}
+
 # Draw a pair as the generator does, and return {reach strips bbox}, or the refusal
 proc pair_taps {type w l nf style dummies current} {
     set rows [lmap row [modmatch::pair_rows $style $nf $dummies] {modmatch::pattern::parse $row}]

@@ -31,19 +31,7 @@ foreach {case deck figures} {
         continue
     }
     foreach {name value} $figures {
-        if {[catch {
-            set figure [hand::figure $output $name]
-            if {$value == 0} {
-                set line [hand::agree $name $figure 0 0.001]
-            } else {
-                set line [hand::judge $name $figure $value 0.1]
-            }
-        } line]} {
-            report 0 "$case: $line"
-            continue
-        }
-        puts $line
-        report [string match "hand: pass*" $line] "$case: $name reads $value"
+        expect $output $name $value [expr {$value == 0 ? 0.001 : 0.1}] "$case: $name reads $value"
     }
 }
 
