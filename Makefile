@@ -4,8 +4,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := TCLLIBPATH=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := pair_n_id pair_n_cc pair_p_id pair_p_cc pair_n_min pair_p_min pair_n_wide pair_n_l355 pair_n_tap pair_p_tap mirror_n mirror_p mirror_n_tap array_n array_n_lc550
 SOURCES := $(wildcard modmatch/*.tcl)
+DATASHEET := tclsh cace/datasheet.tcl
+CACE_VERSION := 2.13.0
+SOURCE ?= extracted
+SAMPLES ?= 20
 
-.PHONY: all cells views check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
+.PHONY: all cells views benches cace datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
 
 all: cells
 
@@ -28,6 +32,29 @@ views: cells
 		cp build/xschem/$$cell.sym build/netlist/$$cell.spice views/; \
 	done
 
+# netlist each family's xschem testbench for every cell as a plain bench, into build/benches
+benches: cells
+	$(DATASHEET) benches build/benches
+
+# install the pinned CACE in a virtual environment of its own
+cace: build/venv/bin/cace
+
+build/venv/bin/cace: | build
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q cace==$(CACE_VERSION)
+
+# run every datasheet with CACE and write doc/datasheets/CELL.md
+datasheets: cells benches cace
+	$(DATASHEET) cace $(CELLS)
+
+# write the same pages from the plain benches, without CACE (SOURCE=schematic for the netlist views)
+datasheets-fallback: cells benches
+	$(DATASHEET) fallback $(SOURCE) $(SAMPLES) $(CELLS)
+
+# run mirror_n's CACE parameter at tt and compare it with the plain bench
+cace-check: cells benches cace
+	tclsh tests/cace_check.tcl
+
 check:
 	tclsh tests/all.tcl
 
@@ -42,6 +69,7 @@ check-layout: cells
 hand-check: build/mag/mirror_n.mag
 	signoff extract signoff/modmatch.toml mirror_n
 	tclsh tests/mirror_hand.tcl
+	tclsh tests/array_hand.tcl
 
 # check the pair balance bench on known capacitors and on the extracted pair_n_cc
 balance-check: build/mag/pair_n_cc.mag
@@ -57,10 +85,10 @@ mismatch-check: build/mag/pair_n_cc.mag
 	signoff extract signoff/modmatch.toml pair_n_cc
 	tclsh tests/mismatch_check.tcl
 
-signoff: cells
+signoff: cells benches
 	signoff run signoff/modmatch.toml
 
-test: check check-layout hand-check balance-check gradient-check mismatch-check signoff
+test: check check-layout hand-check balance-check gradient-check mismatch-check cace-check signoff
 
 clean:
 	rm -rf build

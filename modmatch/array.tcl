@@ -357,7 +357,8 @@ proc modmatch::array {cell args} {
         set model [dict get $device model]
         set devices [array_devices $slots $rows $cols $nd $unit]
         set netlist [netlist_text $cell $ports $devices $model [dict get $unit w] [dict get $unit l] $command]
-        set symbol [symbol_text $cell $ports $command]
+        set symbol [symbol_text $cell $ports $command \
+            [lmap port {VB VC VSS REF} {expr {$port in $ports ? $port : [continue]}}]]
 
         draw::reset
         draw::set_strip_current [expr {($cols + 2 * $nd) * $current}]

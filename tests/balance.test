@@ -67,7 +67,7 @@ test bench-header "a bench gets the supply, the models and the netlist after its
     set lines [split [hand::bench [file join $root benches pair_n_cc.sp] [file join $root tests cases balance_drains.spice]] \n]
     list [lindex $lines 0] [lindex $lines 1] [string match {.lib *combined/sky130.lib.spice tt} [lindex $lines 2]] \
         [string match {.include */balance_drains.spice} [lindex $lines 3]]
-} -result {{pair_n_cc capacitance balance} {.param vdd=1.8} 1 1}
+} -result {{pair_n_cc pair testbench} {.param vdd=1.8} 1 1}
 
 test bench-missing "a missing stand-in netlist fails" -body {
     hand::bench [file join $root benches pair_n_cc.sp] /nonexistent/pair.spice

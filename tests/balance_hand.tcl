@@ -1,7 +1,4 @@
-# Hand checks of the pair balance bench
-#
-# Run after `signoff extract signoff/modmatch.toml pair_n_cc`. The bench runs as
-# sign-off runs it, on stand-ins with known capacitors and on the extracted cell.
+# Hand checks of the pair bench
 
 source [file join [file dirname [info script]] hand.tcl]
 source [file join [file dirname [info script]] balance.tcl]
@@ -21,6 +18,22 @@ foreach {case values} {
     }
     foreach name {c_da_ff c_db_ff c_ga_ff c_gb_ff balance_pct} value $values {
         expect $output $name $value 1 "$case: $name reads $value within 1 %"
+    }
+}
+
+# operating point and offset of stand-ins whose devices carry 20 uA/V of their gate
+# voltage (19 uA/V for B in pair_offset) and 0.9 uA through 1 Mohm at vdd/2: A carries
+# 10 uA at a gate of 0.455 V, where gm/ID is 2 /V and the output conductance 1 uS
+foreach {case figures} {
+    balance_gates {vgs_v 0.455 gm_id 2 gds_us 1 offset_mv 0}
+    pair_offset {vgs_v 0.455 gm_id 2 gds_us 1 offset_mv 22.75 balance_pct 0}
+} {
+    if {[catch {hand::simulate $case [hand::bench $bench tests/cases/$case.spice]} output]} {
+        report 0 "$case: $output"
+        continue
+    }
+    foreach {name value} $figures {
+        expect $output $name $value [expr {$value == 0 ? 0.001 : 0.1}] "$case: $name reads $value"
     }
 }
 

@@ -1,11 +1,4 @@
-# Hand checks of the mirror benches, and two broken copies that they must catch
-#
-# Run after `signoff extract signoff/modmatch.toml mirror_n`. The benches run at tt as
-# sign-off runs them. First they run on stand-ins with known figures. Then the mirror_n
-# bench runs on the extracted cell: mirror_n is 1:4, so 10 uA into IN gives 40 uA out
-# of OUT by hand, and the bench's ratio error must be |I(OUT) / 40 uA - 1| of the
-# current it printed. Its output resistance, a chord over 100 mV of OUT, must agree
-# with a small-signal run of the same circuit at 10 Hz.
+# Hand checks of the mirror benches
 
 source [file join [file dirname [info script]] hand.tcl]
 source [file join [file dirname [info script]] report.tcl]
@@ -21,9 +14,9 @@ foreach {case deck figures} {
         {iout_ua 40 ratio_error_pct 0 source_vds_v 0.5 compliance_pct 0.15 rout_mohm 9.09091}
     mirror_p_linear benches/mirror_p.sp
         {iout_ua 30.3 ratio_error_pct 1 source_vds_v 0.6 compliance_pct 0.264026 rout_mohm 10}
-    mirror_n_window benches/mirror_n_window.sp
+    mirror_n_window benches/window/mirror_n_window.sp
         {vc_low_v 0.96 vc_high_v 1.44 window_holes 1}
-    mirror_n_window_reversed benches/mirror_n_window.sp
+    mirror_n_window_reversed benches/window/mirror_n_window.sp
         {vc_low_v 0.96 vc_high_v 1.58 window_holes 0}
 } {
     if {[catch {hand::simulate $case [hand::bench $deck tests/cases/$case.spice]} output]} {

@@ -6,5 +6,5 @@ Vdd vdd 0 dc {vdd}
 Iin vdd in dc 10u
 Vout out 0 dc {at}
 Vc vc 0 dc {vlo}
-.include $ROOT/benches/mirror_window.inc
+.include $ROOT/benches/window/mirror_window.inc
 .end

@@ -12,11 +12,11 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror benches (`make hand-check`) and of the pair balance bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`) and the mismatch check of pair_n_cc (`make mismatch-check`), and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use and prints `signoff/pending` at the end.
+`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror and array benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`) and the comparison of CACE with the plain bench of mirror_n (`make cace-check`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
-You also need Magic, netgen, KLayout, ngspice, xschem and the sky130A kit under `$PDK_ROOT`.
+You also need Magic, netgen, KLayout, ngspice, xschem and the sky130A kit under `$PDK_ROOT`, and Python 3 with venv and pip for CACE, which `make cace` installs.
 
 ## Generators
 
@@ -155,9 +155,76 @@ A cell drawn with `-ring 0` fails the guard-ring rule on its own, like it fails 
 
 `checks/gradient.tcl` judges an array's switching order against the die gradient of the dac8 specification. It reads the unit sources back from Magic's extraction, so the positions are those drawn and the groups those wired. doc/gradient.md tells how to run it and gives the figures of array_n and of the dac8 groups.
 
+## Testbenches and datasheets
+
+Each family of cells has one xschem testbench in `xschem/`: `tb_pair.sch`, `tb_mirror.sch` and `tb_array.sch`. A testbench places the cell's generated symbol by a CACE placeholder (`CACE{DUT_name}.sym`) and its sources, and two code blocks. The block named bench sets the conditions from placeholders and includes the family's measurement in `benches/` (`pair.inc`, `mirror.inc` or `array.inc`). The block named cace loads the corner, the seed and the cell's netlist and writes the figures to CACE's data file.
+
+The condition values of every reference cell are in one table, `cace/cells.tcl`. From it, `cace/datasheet.tcl` writes two things:
+
+| Output | How |
+|---|---|
+| `benches/CELL.sp`, the plain ngspice bench of each cell | the family's testbench with the cell's values, netlisted by xschem in batch, with the symbol copied as a primitive and the cace block cut out |
+| `cace/CELL.yaml`, the CACE datasheet of each cell | written from the table, with the rows of the specification as limits |
+
+The decks that sign-off runs are these plain benches, so a figure has one definition. `make benches` writes them to `build/benches/`, and sign-off holds the committed copies equal to them. You renew the datasheets with `tclsh cace/datasheet.tcl yaml cace`. Both are generated, so you change the table, the testbench or the measurement and never the outputs.
+
+The conditions of each family:
+
+| Family | Conditions |
+|---|---|
+| pair | vs, the sources' and body's rail (0 or vdd). The drains sit at vdd/2, and one gate voltage for both devices is found where device A carries 10 uA |
+| mirror | iin into IN (negative where IN sources current), at and the range lo to hi of OUT, iexp (the output current that the ratio gives), sign, rail and bias, the cell's bias branch in `benches/mirror_bias.inc` |
+| array | vd (every drain and REF), vcas (VC), iunit, and count1 to count5 and countref (cells in each group, 0 for a group the cell lacks). VB is found where the cells carry iunit each on average |
+
+The corners are those of the sign-off table. `cace/datasheet.tcl` writes each as a small file in `build/datasheets/corners/` with the kit's model section, temperature and vdd, and adds tt_mm, the tt corner with the kit's mismatch models. The kit's resistor and capacitor corners are not applied, because the cells hold only transistors and their extracted capacitance.
+
+### Datasheet commands
+
+    make datasheets             # CACE, every cell, pages in doc/datasheets/
+    make datasheets-fallback    # the plain benches in ngspice, the same pages without CACE
+
+`make cace` installs CACE 2.13.0 with pip in a virtual environment of its own in `build/venv`, and `make datasheets` runs it. Each cell is extracted with `signoff extract`, and CACE runs every parameter on that netlist (netlist source pex). CACE's own extraction of the layout names a net that carries a label inside the cell (XA, XB) by its position, such as a_2424_1192#, and the mirror bench reads the output sources' drain at XB. The extracted netlist from sign-off is therefore copied to `build/cace/netlist/pex/`, where CACE finds it newer than the layout and uses it. CACE prints three error lines about the missing schematic of the cell (`views/CELL.sch`), because the cells have a symbol and a netlist but no schematic. The run goes on, and the lines are harmless for the extracted source.
+
+`make datasheets-fallback` runs `benches/CELL.sp` at each corner in its own folder under `build/datasheets/fallback/`, with the corner file, the seed and the netlist put after the bench's title. `SOURCE=schematic` runs the benches on the cells' netlist views instead of the extracted netlists, and `SAMPLES=N` sets the count of Monte Carlo seeds (20 by default, 0 to leave the Monte Carlo out).
+
+Both commands write `doc/datasheets/CELL.md`, which names the command and the netlist that made its figures, and keep the figures in `build/datasheets/cace/CELL.csv` or `build/datasheets/fallback/CELL.csv`. With both sets present, `tclsh cace/datasheet.tcl compare 0.5 CELL...` lists every figure on which they differ by more than 0.5 %.
+
+| Family | Figures at each corner | Monte Carlo at tt_mm | Other |
+|---|---|---|---|
+| pair | VGS at 10 uA, gm/ID and output conductance of device A, the four capacitances and the balance | sigma of the input offset, (I(A) - I(B)) / gm at the gate found for A | |
+| mirror | I(OUT), ratio error, compliance, output resistance, VC of the bias branch, VDS of the output sources | sigma of the signed ratio deviation | |
+| array | VB, the mean unit current, each group's current and its error against its cell count, the largest error | none | worst INL and DNL under the gradient of the dac8 specification, from the gradient evaluation |
+
+The Monte Carlo runs the testbench once for each seed from 1 to 20, with `.option seed`. CACE collates the seeds of its parameter `FAMILY_mc` and `cace/spread.py` takes their sample standard deviation. The fallback does the same in Tcl, so both draw the same mismatch from the same netlist and seed.
+
+`make cace-check`, which `make test` runs, writes mirror_n's datasheet for tt alone, runs its parameter mirror with CACE, runs `benches/mirror_n.sp` on the same extracted netlist, and requires every figure to agree within 0.5 %.
+
+On 2026-12-21 a cell took CACE 4 minutes (mirrors) to 13 minutes (pairs) with two jobs, most of it in the Monte Carlo, and the fallback 4 to 5 minutes on one core. CACE ran each pair deck in about a minute, where the same deck took 13 s in ngspice alone, and the cause was not found. The arrays, which have no Monte Carlo, took about a minute each. Every figure that the two commands share agreed within 0.5 %, and the spreads agreed to CACE's three digits.
+
+### Figures of the Monte Carlo against the kit's mismatch
+
+The table holds the spreads of the runs of 2026-12-21 against a hand figure from the model files. For nfet_01v8 one finger draws sw_mm_vth0 / sqrt(w l) with sw_mm_vth0 = 3.356 mV um, scaled by the length and width factors of the delvto line, as the mismatch check computes it (`checks/mismatch.tcl`). For pfet_01v8 it is 5.856 mV um / sqrt(w l) with no factors. A pair of f fingers a device then differs by the finger's sigma times sqrt(2 / f). A mirror's ratio moves by gm/I of its sources times the threshold difference of its two sides, with gm/I read from the extracted mirror at tt (4.10 /V for mirror_n's source fingers, 4.94 /V for mirror_p's).
+
+| Cell | Figure | Hand (kit's mismatch) | 20 seeds | Against the hand figure |
+|---|---|---|---|---|
+| pair_n_id | sigma of the input offset (mV) | 1.98 | 1.82 | -8 % |
+| pair_n_cc | sigma of the input offset (mV) | 1.98 | 1.66 | -16 % |
+| pair_p_id | sigma of the input offset (mV) | 2.93 | 4.02 | +37 % |
+| pair_p_cc | sigma of the input offset (mV) | 2.93 | 2.89 | -1 % |
+| pair_n_min | sigma of the input offset (mV) | 55.4 | 69.2 | +25 % |
+| pair_p_min | sigma of the input offset (mV) | 19.0 | 20.3 | +7 % |
+| pair_n_wide | sigma of the input offset (mV) | 0.374 | 0.441 | +18 % |
+| pair_n_l355 | sigma of the input offset (mV) | 8.53 | 9.32 | +9 % |
+| pair_n_tap | sigma of the input offset (mV) | 1.22 | 1.38 | +13 % |
+| pair_p_tap | sigma of the input offset (mV) | 0.975 | 1.12 | +15 % |
+| mirror_n | sigma of the ratio (%) | 1.71 | 1.29 | -24 % |
+| mirror_p | sigma of the ratio (%) | 0.934 | 0.915 | -2 % |
+
+A sigma from 20 seeds carries a standard error of about 16 %, so a factor of 2 would lie six standard errors away. pair_p_id lies 2.3 standard errors high, and pair_p_cc, which holds the same devices in another order, lies on its hand figure. The mismatch check's 200 instances of pair_n_cc (Mismatch check, below) give 2.965 % of sigma(dI/I) at 15.60 /V, which is 1.90 mV of offset, a second simulation beside the 1.66 mV here.
+
 ## Capacitance balance of the pairs
 
-Each pair reference cell with a row in the specification has a bench in `benches/` that sign-off runs on the extracted cell at every corner: pair_n_cc, pair_p_cc, pair_n_id and pair_p_id. The decks hold only the cell, and their sources and measurement are in `benches/pair_balance.inc`. The drains sit at vdd/2, and one gate voltage for both devices is found by a DC sweep where device A carries 10 uA. Each matched net is then driven alone with 10 mV at 1 MHz while every other net is held, and its capacitance is read as Im(I) / (2 pi f V). A drain's output conductance would swamp the magnitude of I, so the imaginary part is used. The bench prints the four capacitances in fF and balance_pct, the larger of |C(DA) - C(DB)| and |C(GA) - C(GB)| over their mean.
+Each pair reference cell with a row in the specification has a bench in `benches/` that sign-off runs on the extracted cell at every corner: pair_n_cc, pair_p_cc, pair_n_id and pair_p_id. The decks are netlisted from `xschem/tb_pair.sch`, and their measurement is in `benches/pair.inc`. The drains sit at vdd/2, and one gate voltage for both devices is found by a DC sweep where device A carries 10 uA. Each matched net is then driven alone with 10 mV at 1 MHz while every other net is held, and its capacitance is read as Im(I) / (2 pi f V). A drain's output conductance would swamp the magnitude of I, so the imaginary part is used. The bench prints the four capacitances in fF and balance_pct, the larger of |C(DA) - C(DB)| and |C(GA) - C(GB)| over their mean.
 
 You can run one bench with
 
@@ -177,15 +244,16 @@ The same bench was also run by hand with `signoff sim` on 2026-12-20 on pair_n_t
 
 The common-centroid cells are balanced exactly at all three corners, because their extraction is symmetric. An interdigitated cell has one row, and its straps lie in one order (DA nearer the diffusion than DB, GA nearer than GB), so its nets differ by about 2 %.
 
-`make balance-check` checks the bench by hand (`tests/balance_hand.tcl`). It runs the bench as sign-off runs it on two stand-ins for pair_n_cc built from known capacitors (`tests/cases/balance_drains.spice` and `balance_gates.spice`), each drain with 1 Mohm of output resistance. Every capacitance must read within 1 % of its capacitor, and balance_pct within 1 % of its hand value, once with the larger difference on the drains (22.22 %) and once on the gates (40 %). It then runs the bench on the extracted pair_n_cc, and sums by hand the capacitors on DA in the extracted netlist and the capacitances of the devices on DA at the bench's operating point (junction, overlap and intrinsic, printed by ngspice for each device). The drain's figure must agree with the sum within 10 %. On 2026-12-20 the sum was 7.106 fF of wiring and 11.637 fF of devices, 18.743 fF in all, against 18.743 fF from the bench.
+`make balance-check` checks the bench by hand (`tests/balance_hand.tcl`). It runs the bench as sign-off runs it on two stand-ins for pair_n_cc built from known capacitors (`tests/cases/balance_drains.spice` and `balance_gates.spice`), each drain with 1 Mohm of output resistance. Every capacitance must read within 1 % of its capacitor, and balance_pct within 1 % of its hand value, once with the larger difference on the drains (22.22 %) and once on the gates (40 %). The operating point and the offset are checked on stand-ins whose devices carry 20 uA/V of their gate voltage and 0.9 uA through 1 Mohm at vdd/2. Device A then carries 10 uA at a gate of 0.455 V, where gm/ID is 2 /V and the output conductance 1 uS. On `tests/cases/balance_gates.spice` both devices are equal and the offset must read 0 within 0.001 mV. On `tests/cases/pair_offset.spice` device B carries 19 uA/V, and the offset must read (10 - 9.545) uA / 20 uA/V = 22.75 mV. Each figure must lie within 0.1 % of its hand value. It then runs the bench on the extracted pair_n_cc, and sums by hand the capacitors on DA in the extracted netlist and the capacitances of the devices on DA at the bench's operating point (junction, overlap and intrinsic, printed by ngspice for each device). The drain's figure must agree with the sum within 10 %. On 2026-12-20 the sum was 7.106 fF of wiring and 11.637 fF of devices, 18.743 fF in all, against 18.743 fF from the bench.
 
 ## Mirror benches
 
-mirror_n and mirror_p each have a bench in `benches/` that sign-off runs on the extracted cell at every corner, for the rows mirror_n_ratio, mirror_n_compliance, mirror_p_ratio and mirror_p_compliance. IN takes 10 uA for each input unit from an ideal source and is tied to VB, so the input side is a low-voltage cascode diode. OUT is held at 1.0 V (mirror_n) or vdd - 0.8 V (mirror_p). VC comes from a bias branch of kit devices in the bench, so it moves with the corner. Those devices are simulated from the schematic, and sign-off notes that they are in no layout. The measurement is in `benches/mirror.inc`. The bench prints:
+mirror_n and mirror_p each have a bench in `benches/`, netlisted from `xschem/tb_mirror.sch`, that sign-off runs on the extracted cell at every corner, for the rows mirror_n_ratio, mirror_n_compliance, mirror_p_ratio and mirror_p_compliance. IN takes 10 uA for each input unit from an ideal source and is tied to VB, so the input side is a low-voltage cascode diode. OUT is held at 1.0 V (mirror_n) or vdd - 0.8 V (mirror_p). VC comes from a bias branch of kit devices in the bench, so it moves with the corner. Those devices are simulated from the schematic, and sign-off notes that they are in no layout. The measurement is in `benches/mirror.inc`. The bench prints:
 
 | Figure | Meaning |
 |---|---|
 | iout_ua | I(OUT) at the bias point, in uA |
+| ratio_pct | I(OUT) / (n/m I(IN)) - 1 at the bias point, in %, with its sign |
 | ratio_error_pct | \|I(OUT) / (n/m I(IN)) - 1\| at the bias point, in % |
 | compliance_pct | the largest change of I(OUT) over OUT's range (0.7 to 1.6 V, or 0.2 V to vdd - 0.7 V) against I(OUT) at the bias point, in %, from a DC sweep in 10 mV steps |
 | rout_mohm | output resistance at the bias point, from OUT 50 mV either side, in Mohm |
@@ -197,7 +265,8 @@ The bias branches:
 | Bench | Branch, fed with 10 uA from an ideal source | Why |
 |---|---|---|
 | mirror_n | a diode-wired copy of two cascode units (W 8 um, L 0.5 um) over a wide diode in weak inversion (eight fingers of W 4 um, L 1 um) | VC follows the cascode's VGS at each corner, and the sources' drains sit one weak-inversion VGS, about 0.5 V, above ground |
-| mirror_p | an nfet of W 1 um, L 2 um in triode, its gate at vdd | the pfets' threshold of about 1 V and the cascodes' body effect put VC's window near ground, where no stack of diodes reaches; the branch holds VC 50 to 150 mV above ground |
+| mirror_p | an nfet of W 1 um, L 2 um in triode, its gate at vdd | the pfets' threshold of about 1 V and the cascodes' body effect put VC's window near ground, where no stack of diodes reaches. The branch holds VC 50 to 150 mV above ground |
+| mirror_n_tap (datasheet only) | a diode-wired copy of one of its cascode units (W 36 um, L 0.5 um) over the same wide diode | its cascodes run at a ninth of the current density of mirror_n's, so mirror_n's branch would lift its sources' drains and leave its cascodes too little VDS at the bottom of OUT's range |
 
 You can run one bench with
 
@@ -219,7 +288,7 @@ The rows allow 1 % of ratio error and 0.5 % of compliance.
 
 ### Window of VC
 
-The benches mirror_n_window and mirror_p_window run the same circuit with VC from an ideal source, swept in 20 mV steps (0.8 V to vdd for mirror_n, -0.5 to 0.8 V for mirror_p), and print the lowest and highest VC at which the ratio error is at most 1 % and the compliance at most 0.5 % (vc_low_v, vc_high_v), and the count of failing points between them (window_holes). An edge printed at the end of the sweep lies at that end or past it. The measurement is in `benches/mirror_window.inc`. No row uses these benches, so `signoff run` does not run them, and you run them with `signoff sim`. On the extracted cells on 2026-12-21 they gave:
+The benches mirror_n_window and mirror_p_window run the same circuit with VC from an ideal source, swept in 20 mV steps (0.8 V to vdd for mirror_n, -0.5 to 0.8 V for mirror_p), and print the lowest and highest VC at which the ratio error is at most 1 % and the compliance at most 0.5 % (vc_low_v, vc_high_v), and the count of failing points between them (window_holes). An edge printed at the end of the sweep lies at that end or past it. The benches and their measurement are in `benches/window/`. No row uses these benches, so `signoff run` does not run them, and you run them with `signoff sim`. On the extracted cells on 2026-12-21 they gave:
 
 | Cell | Corner | Window of VC (V) | VC of the bias branch (V) |
 |---|---|---|---|
@@ -253,6 +322,8 @@ Every figure must read within 0.1 % of its hand value, or within 0.001 where tha
 | output cascode dropped | 41.5514 | +3.88 % |
 
 The output resistance read 19.13 Mohm against 19.23 Mohm from the small-signal run (-0.49 %).
+
+`make hand-check` also runs `tests/array_hand.tcl`, which runs the array_n bench at tt on a stand-in (`tests/cases/array_groups.spice`) whose groups draw 2 uA/V of VB for each cell, with D3 drawn 2 % high. The bench must set VB to 33 uA / 66.16 uA/V = 0.498791 V, print a mean unit of 1 uA, put D1, D2, D4, D5 and REF at -0.2418 % and D3 at +1.7533 %, the worst. Every current must lie within 0.01 % of its hand value and every error within 0.0001 of a per cent.
 
 ## Mismatch check
 
@@ -294,7 +365,7 @@ Three faults are planted by the sign-off in a copy of the project, each from a p
 |---|---|---|
 | missing_dummy | the pair generator drops the last finger of every row, a right-hand dummy | `... is not a dummy` |
 | broken_guard_ring | the ring generator cuts a gap of one contact pitch across the top side of every ring | `... not enclosed by a closed loop of p-tap` (or n-tap) |
-| balance_magnitude | the balance bench reads capacitance from the magnitude of the current, so `make balance-check` must fail | `MISS balance_drains: c_da_ff` |
+| balance_magnitude | the pair bench reads capacitance from the magnitude of the current, so `make balance-check` must fail | `MISS balance_drains: c_da_ff` |
 
 ## Layout
 
@@ -302,12 +373,14 @@ Three faults are planted by the sign-off in a copy of the project, each from a p
 |---|---|
 | `modmatch/` | the package: design rules, patterns, drawing core, generators, views |
 | `cells/` | one file for each reference cell |
-| `benches/` | sign-off benches of the reference cells |
+| `benches/` | plain benches of the reference cells, netlisted from the testbenches, and the families' measurements (`window/` holds the benches of VC's window) |
+| `xschem/` | one testbench for each family |
+| `cace/` | the table of the cells' conditions, the CACE datasheets written from it, the script that writes benches, datasheets and pages, and CACE's spread script |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `checks/` | the matching rule check and the flat extraction, in Magic Tcl, the gradient evaluation and the mismatch check |
 | `tests/` | tcltest suites and the hand checks, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `views/` | committed symbols and netlists of the reference cells |
-| `doc/` | design review, gradient evaluation |
+| `doc/` | design review, gradient evaluation, and the datasheet pages in `doc/datasheets/` |
 
 Every design-rule value the generators use is in `modmatch/rules.tcl` under the kit's rule name, beside the NPC merge width of the kit's Magic tech file (magic.npc_close).
 
