@@ -266,7 +266,7 @@ proc datasheet::yaml {name {corners {}} {root ..}} {
         }
     }
     lappend lines "    tool:" "      ngspice:" "        template: tb_$family.sch" \
-        "        format: ascii" "        suffix: .data" \
+        "        format: ascii" "        suffix: .data" "        spiceinit_path: cace/spiceinit" \
         "        variables: \[[join [dict keys [dict get $definition figures]] {, }]\]" \
         "    conditions:" "      corner:" "        enumerate: \[[join $corners {, }]\]"
 
@@ -278,6 +278,7 @@ proc datasheet::yaml {name {corners {}} {root ..}} {
             "        typical:" "          value: any" \
             "    tool:" "      ngspice:" "        template: tb_$family.sch" \
             "        collate: seed" "        format: ascii" "        suffix: .data" \
+            "        spiceinit_path: cace/spiceinit" \
             "        variables: \[[join [dict keys [dict get $definition figures]] {, }]\]" \
             "        script: spread.py" "        script_variables: \[$sigma\]" \
             "    conditions:" "      corner:" "        enumerate: \[tt_mm\]" \

@@ -163,6 +163,11 @@ test datasheet-yaml-committed "the committed datasheets are those the table writ
     set stale
 } -result {}
 
+test datasheet-spiceinit "CACE's runs read a spiceinit that holds ngspice to one thread" -body {
+    list [regexp {spiceinit_path: cace/spiceinit} [datasheet::yaml mirror_n]] \
+        [regexp -line {^set num_threads=1$} [datasheet::read_file [file join $datasheet::root cace spiceinit]]]
+} -result {1 1}
+
 test datasheet-corners "the corners are read from the sign-off table, with tt_mm beside tt" -body {
     set folder [tcltest::makeDirectory corners]
     set names [datasheet::corners $folder]

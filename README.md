@@ -195,11 +195,13 @@ Both commands write `doc/datasheets/CELL.md`, which names the command and the ne
 | mirror | I(OUT), ratio error, compliance, output resistance, VC of the bias branch, VDS of the output sources | sigma of the signed ratio deviation | |
 | array | VB, the mean unit current, each group's current and its error against its cell count, the largest error | none | worst INL and DNL under the gradient of the dac8 specification, from the gradient evaluation |
 
+CACE has no tool that runs the gradient evaluation, so `cace/datasheet.tcl` runs it on the flat extraction of each array (`checks/extract.tcl` and `checks/gradient.tcl`, see Gradient evaluation) and adds its figures to the page after CACE or the fallback has run.
+
 The Monte Carlo runs the testbench once for each seed from 1 to 20, with `.option seed`. CACE collates the seeds of its parameter `FAMILY_mc` and `cace/spread.py` takes their sample standard deviation. The fallback does the same in Tcl, so both draw the same mismatch from the same netlist and seed.
 
 `make cace-check`, which `make test` runs, writes mirror_n's datasheet for tt alone, runs its parameter mirror with CACE, runs `benches/mirror_n.sp` on the same extracted netlist, and requires every figure to agree within 0.5 %.
 
-On 2026-12-21 a cell took CACE 4 minutes (mirrors) to 13 minutes (pairs) with two jobs, most of it in the Monte Carlo, and the fallback 4 to 5 minutes on one core. CACE ran each pair deck in about a minute, where the same deck took 13 s in ngspice alone, and the cause was not found. The arrays, which have no Monte Carlo, took about a minute each. Every figure that the two commands share agreed within 0.5 %, and the spreads agreed to CACE's three digits.
+CACE's ngspice runs read `cace/spiceinit`, which holds the kit's two settings and one thread a run. Without it two runs at once each spun two threads on the two cores, and a pair's datasheet took CACE 10 to 13 minutes. With it pair_n_cc took 1 min 55 s on 2026-12-21 with two jobs, and its figures were the same. The other pages of that day were made before the file existed. The fallback took 4 to 5 minutes a cell on one core, and an array about a minute. Every figure that the two commands share agreed within 0.5 %, and the spreads agreed to CACE's three digits.
 
 ### Figures of the Monte Carlo against the kit's mismatch
 
