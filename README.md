@@ -201,7 +201,7 @@ The Monte Carlo runs the testbench once for each seed from 1 to 20, with `.optio
 
 `make cace-check`, which `make test` runs, writes mirror_n's datasheet for tt alone, runs its parameter mirror with CACE, runs `benches/mirror_n.sp` on the same extracted netlist, and requires every figure to agree within 0.5 %.
 
-CACE's ngspice runs read `cace/spiceinit`, which holds the kit's two settings and one thread a run. Without it two runs at once each spun two threads on the two cores, and a pair's datasheet took CACE 10 to 13 minutes. With it pair_n_cc took 1 min 55 s on 2026-12-21 with two jobs, and its figures were the same. The other pages of that day were made before the file existed. The fallback took 4 to 5 minutes a cell on one core, and an array about a minute. Every figure that the two commands share agreed within 0.5 %, and the spreads agreed to CACE's three digits.
+CACE's ngspice runs read `cace/spiceinit`, which holds the kit's two settings and one thread a run. Without it two runs at once each spun two threads on the two cores, and a pair's datasheet took CACE 10 to 13 minutes. With it the whole `make datasheets` took 27 minutes on two cores on 2026-12-21, about 2 minutes a pair or mirror and under a minute and a half an array, and every figure was the same as without it. The fallback took 4 to 5 minutes a cell on one core, and an array about a minute. Every figure that the two commands share agreed within 0.5 %, and the spreads agreed to CACE's three digits.
 
 ### Figures of the Monte Carlo against the kit's mismatch
 
