@@ -2,7 +2,6 @@
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable corners {tt ss_hot ff_cold}
     variable samples 20
 
     # figures that each testbench writes, in the order of its data file, the one whose
@@ -87,6 +86,7 @@ namespace eval datasheet {
 
 source [file join $datasheet::root cace cells.tcl]
 source [file join $datasheet::root checks ngspice.tcl]
+source [file join $datasheet::root checks gradient_core.tcl]
 
 proc datasheet::fail {message} {
     return -code error "datasheet: $message"
@@ -106,13 +106,7 @@ proc datasheet::family {name} {
 }
 
 proc datasheet::read_file {path} {
-    if {![file readable $path]} {
-        fail "$path can't be read"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [ngspice::read_text $path "datasheet: "]
 }
 
 # Write a file through a temporary name, so a failed run leaves the old one
@@ -152,13 +146,8 @@ proc datasheet::bench {name folder} {
 
     set scratch [file join $root build datasheets xschem $name]
     file delete -force $scratch
-    file mkdir $scratch
-    set channel [open [file join $scratch $name.sym] w]
-    puts -nonewline $channel [string map {type=subcircuit type=primitive} [read_file $symbol]]
-    close $channel
-    set channel [open [file join $scratch tb_$family.sch] w]
-    puts -nonewline $channel [substitute [read_file $template] $values]
-    close $channel
+    write_file [file join $scratch $name.sym] [string map {type=subcircuit type=primitive} [read_file $symbol]]
+    write_file [file join $scratch tb_$family.sch] [substitute [read_file $template] $values]
 
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
     if {[catch {exec xschem -n -s -q -x --rcfile $rcfile \
@@ -208,7 +197,7 @@ proc datasheet::yaml {name {corners {}} {root ..}} {
     variable limits
     variable samples
     if {$corners eq {}} {
-        set corners $datasheet::corners
+        set corners [lmap corner [sign_off_corners] {dict get $corner name}]
     }
     set info [cell $name]
     set family [dict get $info family]
@@ -287,12 +276,9 @@ proc datasheet::yaml {name {corners {}} {root ..}} {
     return [join $lines \n]\n
 }
 
-# Corners of the sign-off, read from its specification table
-#
-# Each corner becomes a small file of models, temperature and vdd, written with the kit's
-# path in full because ngspice expands PDK_ROOT only in a deck's top file. tt_mm is the
-# tt corner with the kit's mismatch models.
-proc datasheet::corners {folder} {
+# Corners of the sign-off, read from its specification table, each a dict of name,
+# process, vdd and temp
+proc datasheet::sign_off_corners {} {
     variable root
     set path [file join $root signoff modmatch.limits.toml]
     set text [read_file $path]
@@ -313,6 +299,15 @@ proc datasheet::corners {folder} {
     if {$found eq {}} {
         fail "$path holds no corner"
     }
+    return $found
+}
+
+# Write each corner of the sign-off as a small file of models, temperature and vdd
+#
+# The kit's path is written in full because ngspice expands PDK_ROOT only in a deck's top
+# file. tt_mm is the tt corner with the kit's mismatch models.
+proc datasheet::corners {folder} {
+    set found [sign_off_corners]
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     foreach corner $found {
         dict with corner {
@@ -336,81 +331,37 @@ proc datasheet::deck {name corner seed netlist} {
     if {![file readable $corner_file]} {
         fail "no corner file for '$corner'"
     }
-    set lines [split [read_file [file join $root benches $name.sp]] \n]
+    set text [read_file [file join $root benches $name.sp]]
     read_file $netlist
     set header [list ".include $corner_file" ".option seed=$seed" ".include [file normalize $netlist]"]
-    set text [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
-    return [string map [list {$ROOT} $root] $text]
+    return [ngspice::after_title $text $header $root]
 }
 
 # Figures printed as "name = number", each once
 proc datasheet::figures {output names} {
     set values {}
     foreach name $names {
-        set found {}
-        foreach line [split $output \n] {
-            if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
-                lappend found $value
-            }
-        }
-        if {[llength $found] != 1} {
-            fail "$name was printed [llength $found] times"
-        }
-        set value [lindex $found 0]
-        if {![ngspice::number $value]} {
-            fail "$name = '$value' is not a number"
-        }
-        dict set values $name $value
+        dict set values $name [ngspice::figure $output $name "datasheet: "]
     }
     return $values
 }
 
 # Run one deck in its own folder and return its figures
 proc datasheet::simulate {folder text names} {
-    ngspice::folder $folder $text
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.spice 2>@1} output]
-    cd $here
-    set channel [open [file join $folder run.log] w]
-    puts -nonewline $channel $output
-    close $channel
-    if {$status} {
-        fail "ngspice failed in $folder: [lindex [split [string trim $output] \n] end]"
-    }
-    set line [ngspice::error_line $output]
-    if {$line ne {}} {
-        fail "ngspice in $folder: $line"
-    }
-    return [figures $output $names]
-}
-
-# Population standard deviation of a list, as the spread script gives it
-proc datasheet::sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        fail "a spread needs two values or more, not $count"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ($count - 1))}]
+    return [figures [ngspice::run $folder $text "datasheet: "] $names]
 }
 
 # Run the plain benches of one cell at every corner and the Monte Carlo, and keep the
 # figures as rows of figure, condition and value
 proc datasheet::fallback {name netlist {samples {}}} {
     variable root
-    variable corners
     if {$samples eq {}} {
         set samples $datasheet::samples
     }
     set definition [family $name]
     set names [dict keys [dict get $definition figures]]
     set rows {}
-    foreach corner $corners {
+    foreach corner [lmap corner [sign_off_corners] {dict get $corner name}] {
         puts "datasheet: $name at $corner"
         set folder [file join $root build datasheets fallback $name $corner]
         set values [simulate $folder [deck $name $corner 1 $netlist] $names]
@@ -428,7 +379,7 @@ proc datasheet::fallback {name netlist {samples {}}} {
             set values [simulate $folder [deck $name tt_mm $seed $netlist] $names]
             lappend draws [dict get $values $figure]
         }
-        lappend rows [list $sigma tt_mm [format %.6g [sigma $draws]]]
+        lappend rows [list $sigma tt_mm [format %.6g [ngspice::sigma $draws "datasheet: "]]]
         lappend rows [list samples tt_mm $samples]
     }
     return $rows
@@ -528,22 +479,12 @@ proc datasheet::gradient {name kind} {
     if {![dict exists $info segmentation]} {
         return {}
     }
-    set folder [file join $root build datasheets $kind gradient]
-    file mkdir $folder
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     puts "datasheet: $name under the gradient"
-    if {[catch {exec env EXTRACT_CELL=[file join $root build mag $name.mag] EXTRACT_DIR=$folder \
-            magic -dnull -noconsole -rcfile $rc [file join $root checks extract.tcl] </dev/null 2>@1} output]} {
-        fail "the flat extraction of $name failed: [lindex [split [string trim $output] \n] end]"
+    if {[catch {gradient::worst [file join $root build mag $name.mag] \
+            [file join $root build datasheets $kind gradient] [dict get $info segmentation]} figures]} {
+        fail $figures
     }
-    if {[catch {exec tclsh [file join $root checks gradient.tcl] [file join $folder ${name}_flat.mag] \
-            [file join $folder ${name}_flat.ext] {*}[dict get $info segmentation] 2>@1} output]} {
-        fail "the gradient evaluation of $name failed: [lindex [split [string trim $output] \n] end]"
-    }
-    set last [lindex [split [string trimright $output \n] \n] end]
-    if {![regexp {inl_lsb (\S+) at (\S+) degrees, dnl_lsb (\S+) at (\S+) degrees$} $last -> inl inl_angle dnl dnl_angle]} {
-        fail "the gradient evaluation of $name printed no figures: $last"
-    }
+    lassign $figures inl inl_angle dnl dnl_angle
     return [list [list inl_lsb gradient $inl] [list inl_angle gradient $inl_angle] \
         [list dnl_lsb gradient $dnl] [list dnl_angle gradient $dnl_angle]]
 }
@@ -709,31 +650,38 @@ proc datasheet::how {kind} {
     }
 }
 
-# Make one cell's page with CACE
+# Run CACE on one datasheet and return the folder of its run
 #
 # CACE's own extraction names the internal nets of a .mag by their position, which the
 # mirror bench can't probe, so CACE is handed sign-off's netlist. Copied after the
 # layout was built, it is newer than the layout, and CACE takes it as up to date.
-proc datasheet::with_cace {name cace} {
+proc datasheet::run_cace {cace yaml name runs log args} {
     variable root
-    cell $name
-    set netlist [extract $name]
+    if {![file executable $cace]} {
+        fail "CACE is not installed in build/venv (make cace)"
+    }
     set pex [file join $root build cace netlist pex $name.spice]
     file mkdir [file dirname $pex]
-    file copy -force $netlist $pex
-    set runs [file join $root build cace runs $name]
+    file copy -force [extract $name] $pex
     file delete -force $runs
-    set log [file join $root build datasheets cace $name.log]
     file mkdir [file dirname $log]
     puts "datasheet: $name with CACE"
-    if {[catch {exec $cace [file join $root cace $name.yaml] -s pex --run-path $runs \
-            --no-progress-bar --no-plot -j 2 >$log 2>@1}]} {
+    if {[catch {exec $cace $yaml -s pex --run-path $runs --no-progress-bar --no-plot {*}$args >$log 2>@1}]} {
         fail "CACE failed on $name, see $log"
     }
     set run [lindex [lsort [glob -nocomplain -directory $runs -type d RUN_*]] end]
     if {$run eq ""} {
         fail "CACE left no run of $name in $runs"
     }
+    return $run
+}
+
+# Make one cell's page with CACE
+proc datasheet::with_cace {name cace} {
+    variable root
+    cell $name
+    set run [run_cace $cace [file join $root cace $name.yaml] $name [file join $root build cace runs $name] \
+        [file join $root build datasheets cace $name.log] -j 2]
     set rows [concat [from_cace $name $run] [gradient $name cace]]
     write_file [file join $root build datasheets cace $name.csv] [rows_text $rows]
     write_file [file join $root doc datasheets $name.md] [page $name $rows [how cace]]
@@ -833,9 +781,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             cace {
                 set cace [file join $datasheet::root build venv bin cace]
-                if {![file executable $cace]} {
-                    datasheet::fail "CACE is not installed in build/venv (make cace)"
-                }
                 datasheet::corners [file join $datasheet::root build datasheets corners]
                 foreach name $arguments {
                     datasheet::with_cace $name $cace

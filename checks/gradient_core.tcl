@@ -2,7 +2,9 @@
 
 source [file join [file dirname [file normalize [info script]]] matching_core.tcl]
 
-namespace eval gradient {}
+namespace eval gradient {
+    variable checks [file dirname [file normalize [info script]]]
+}
 
 proc gradient::fail {message} {
     return -code error -errorcode GRADIENT $message
@@ -288,4 +290,26 @@ proc gradient::worst_dnl {angles} {
         }
     }
     return $worst
+}
+
+# Extract a built cell flat in batch Magic, evaluate it, and return its worst INL and DNL
+# with their angles
+proc gradient::worst {mag folder segmentation} {
+    variable checks
+    set cell [file rootname [file tail $mag]]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    file mkdir $folder
+    if {[catch {exec env EXTRACT_CELL=$mag EXTRACT_DIR=$folder \
+            magic -dnull -noconsole -rcfile $rc [file join $checks extract.tcl] </dev/null 2>@1} output]} {
+        error "the flat extraction of $cell failed: [lindex [split [string trim $output] \n] end]"
+    }
+    if {[catch {exec tclsh [file join $checks gradient.tcl] [file join $folder ${cell}_flat.mag] \
+            [file join $folder ${cell}_flat.ext] {*}$segmentation 2>@1} output]} {
+        error "the gradient evaluation of $cell failed: [lindex [split [string trim $output] \n] end]"
+    }
+    set last [lindex [split [string trimright $output \n] \n] end]
+    if {![regexp {inl_lsb (\S+) at (\S+) degrees, dnl_lsb (\S+) at (\S+) degrees$} $last -> inl inl_angle dnl dnl_angle]} {
+        error "the gradient evaluation of $cell printed no figures: $last"
+    }
+    return [list $inl $inl_angle $dnl $dnl_angle]
 }

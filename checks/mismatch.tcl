@@ -33,13 +33,7 @@ proc mismatch::fail {message} {
 }
 
 proc mismatch::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "$path can't be read"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [ngspice::read_text $path "" MISMATCH]
 }
 
 # Check that a netlist defines the cell with the schematic's port order
@@ -248,12 +242,7 @@ proc mismatch::spread {pairs} {
         set total [expr {$total + $a + $b}]
         lappend ratios [expr {($a - $b) / (($a + $b) / 2.0)}]
     }
-    set mean [expr {[tcl::mathop::+ {*}$ratios] / $count}]
-    set sum 0.0
-    foreach ratio $ratios {
-        set sum [expr {$sum + ($ratio - $mean) ** 2}]
-    }
-    set sigma [expr {sqrt($sum / ($count - 1))}]
+    set sigma [ngspice::sigma $ratios ""]
     if {$sigma == 0} {
         fail "every instance gives the same currents, so no mismatch was drawn"
     }

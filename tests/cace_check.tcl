@@ -9,31 +9,19 @@ set folder [file join $root build cace_check]
 set names [dict keys [dict get [datasheet::family mirror_n] figures]]
 
 if {[catch {
-    if {![file executable $cace]} {
-        datasheet::fail "CACE is not installed in build/venv (make cace)"
-    }
     file delete -force $folder
     datasheet::corners [file join $root build datasheets corners]
     datasheet::write_file [file join $folder mirror_n.yaml] [datasheet::yaml mirror_n tt ../..]
-    set netlist [datasheet::extract mirror_n]
-    set pex [file join $root build cace netlist pex mirror_n.spice]
-    file mkdir [file dirname $pex]
-    file copy -force $netlist $pex
-
-    puts "cace-check: running CACE on mirror_n at tt"
-    set log [file join $folder cace.log]
-    if {[catch {exec $cace [file join $folder mirror_n.yaml] -s pex -p mirror \
-            --run-path [file join $folder runs] --no-progress-bar --no-plot -j 1 >$log 2>@1}]} {
-        datasheet::fail "CACE failed, see $log"
-    }
-    set run [lindex [lsort [glob -nocomplain -directory [file join $folder runs] -type d RUN_*]] end]
+    set run [datasheet::run_cace $cace [file join $folder mirror_n.yaml] mirror_n [file join $folder runs] \
+        [file join $folder cace.log] -p mirror -j 1]
     set from_cace {}
     foreach row [datasheet::from_cace mirror_n $run 0] {
         dict set from_cace [lindex $row 0] [lindex $row 1] [lindex $row 2]
     }
 
     puts "cace-check: running benches/mirror_n.sp on mirror_n at tt"
-    set plain [datasheet::simulate [file join $folder plain] [datasheet::deck mirror_n tt 1 $netlist] $names]
+    set plain [datasheet::simulate [file join $folder plain] \
+        [datasheet::deck mirror_n tt 1 [datasheet::extract mirror_n]] $names]
 } message]} {
     report 0 "cace-check: $message"
     finish

@@ -35,7 +35,7 @@ test datasheet-figures "figures are read from their lines among others" -body {
 
 test datasheet-figures-missing "a figure that was not printed fails" -body {
     datasheet::figures "vc_v = 1.38\n" {iout_ua}
-} -returnCodes error -result {datasheet: iout_ua was printed 0 times}
+} -returnCodes error -result {datasheet: iout_ua was not printed}
 
 test datasheet-figures-twice "a figure printed twice fails" -body {
     datasheet::figures "vc_v = 1.38\nvc_v = 1.39\n" {vc_v}
@@ -47,16 +47,32 @@ test datasheet-figures-nan "a figure of nan fails" -body {
 
 # spread of the Monte Carlo
 test datasheet-sigma "the sample standard deviation of 1, 2, 3 and 4 is 1.291" -body {
-    format %.4f [datasheet::sigma {1 2 3 4}]
+    format %.4f [ngspice::sigma {1 2 3 4} "datasheet: "]
 } -result 1.2910
 
 test datasheet-sigma-order "the spread does not depend on the order" -body {
-    expr {[datasheet::sigma {4 1 3 2}] == [datasheet::sigma {1 2 3 4}]}
+    expr {[ngspice::sigma {4 1 3 2} ""] == [ngspice::sigma {1 2 3 4} ""]}
 } -result 1
 
 test datasheet-sigma-one "one sample gives no spread" -body {
-    datasheet::sigma {1.0}
+    ngspice::sigma {1.0} "datasheet: "
 } -returnCodes error -result {datasheet: a spread needs two values or more, not 1}
+
+test datasheet-spread-script "CACE's spread script names the same figures and sigmas as the table" -body {
+    set script [datasheet::read_file [file join $datasheet::root cace spread.py]]
+    set missing {}
+    dict for {family definition} $datasheet::families {
+        set spread [dict get $definition spread]
+        if {$spread eq {}} {
+            continue
+        }
+        lassign $spread figure sigma
+        if {![string match "*\"$figure\": \"$sigma\"*" $script]} {
+            lappend missing $family
+        }
+    }
+    set missing
+} -result {}
 
 # CACE's data files and summaries
 test datasheet-data "a data file holds one number for each figure" -body {

@@ -1,6 +1,7 @@
 # Gradient figures of array_n and the dac8 groups
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks gradient_core.tcl]
 set out [file join $root build gradient]
 set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set unit {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2}
@@ -22,18 +23,14 @@ proc run {what args} {
 
 # Extract a built cell flat, evaluate it, and return the worst INL and DNL with their angles
 proc figures {cell segmentation} {
-    global root out rc
-    run "extracting $cell" env EXTRACT_CELL=[file join $out mag $cell.mag] EXTRACT_DIR=$out \
-        magic -dnull -noconsole -rcfile $rc [file join $root checks extract.tcl] </dev/null
-    set output [run "evaluating $cell" tclsh [file join $root checks gradient.tcl] \
-        [file join $out ${cell}_flat.mag] [file join $out ${cell}_flat.ext] {*}$segmentation]
-    set last [lindex [split [string trimright $output \n] \n] end]
-    if {![regexp {inl_lsb (\S+) at (\S+) degrees, dnl_lsb (\S+) at (\S+) degrees$} $last -> inl ia dnl da]} {
-        puts "gradient-check: the evaluation of $cell printed no figures: $last"
+    global out
+    if {[catch {gradient::worst [file join $out mag $cell.mag] $out $segmentation} result]} {
+        puts "gradient-check: $result"
         exit 1
     }
+    lassign $result inl ia dnl da
     puts "gradient-check: $cell: inl_lsb $inl at $ia degrees, dnl_lsb $dnl at $da degrees"
-    return [list $inl $ia $dnl $da]
+    return $result
 }
 
 file delete -force $out

@@ -51,9 +51,18 @@ test hand-figure-nan "a figure printed as nan fails" -body {
     hand::figure "iout_ua = nan\n" iout_ua
 } -returnCodes error -result {hand: iout_ua = 'nan' is not a number}
 
-test hand-error-line "an ngspice error line fails the run" -body {
-    hand::errors "Circuit: x\nError: unknown subckt: xdut in out\n"
-} -returnCodes error -match glob -result {hand: ngspice: Error: unknown subckt*}
+test hand-error-line "a failed run is named by ngspice's own error line" -body {
+    hand::simulate error_line "error line\nxdut in out nothing\n.end\n"
+} -returnCodes error -match glob -result {hand: ngspice failed in build/hand/error_line: Error: unknown subckt*}
+
+test hand-error-text "ngspice's first error line is found in output after which it may exit 0" -body {
+    list [ngspice::error_line "Circuit: x\nError: unknown subckt: xdut in out\nfatal: later\n"] \
+        [ngspice::error_line "Circuit: x\nNote: no error here\n"]
+} -result {{Error: unknown subckt: xdut in out} {}}
+
+test hand-read-folder "a folder in place of a file can't be read" -body {
+    hand::read [tcltest::temporaryDirectory]
+} -returnCodes error -match glob -result {hand: * can't be read}
 
 test hand-missing-netlist "a missing netlist fails before ngspice runs" -body {
     hand::bench [file join $root benches mirror_n.sp] /nonexistent/mirror_n.spice

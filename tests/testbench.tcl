@@ -1,5 +1,7 @@
 # xschem testbench of one symbol
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks ngspice.tcl]
+
 namespace eval testbench {}
 
 # Pins of a symbol as {name x y}, in pin order
@@ -75,13 +77,7 @@ proc testbench::netlist {schematic library} {
 }
 
 proc testbench::text {path} {
-    if {![file readable $path]} {
-        error "testbench: $path can't be read"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [ngspice::read_text $path "testbench: "]
 }
 
 # Lines of a netlist with each .include replaced by the file it names
