@@ -5,11 +5,15 @@ MAGIC := TCLLIBPATH=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := pair_n_id pair_n_cc pair_p_id pair_p_cc pair_n_min pair_p_min pair_n_wide pair_n_l355 pair_n_tap pair_p_tap mirror_n mirror_p mirror_n_tap array_n array_n_lc550
 SOURCES := $(wildcard modmatch/*.tcl)
 DATASHEET := tclsh cace/datasheet.tcl
-CACE_VERSION := 2.13.0
+PYTHON := build/venv/bin/python
+STUDY := $(PYTHON) study/study.py
+STUDY_WIDTHS := 0.42 1 2 5 10
+STUDY_LENGTHS := 0.15 0.5 1 2 4 8
+STUDY_RUNS := $(foreach models,continuous binned,$(foreach device,nfet pfet,$(foreach w,$(STUDY_WIDTHS),$(foreach l,$(STUDY_LENGTHS),$(models)_$(device)_w$(w)_l$(l)))))
 SOURCE ?= extracted
 SAMPLES ?= 20
 
-.PHONY: all cells views benches cace datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
+.PHONY: all cells views benches venv cace pytest study study-doc mc datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
 
 all: cells
 
@@ -36,12 +40,15 @@ views: cells
 benches: cells
 	$(DATASHEET) benches build/benches
 
-# install the pinned CACE in a virtual environment of its own
-cace: build/venv/bin/cace
+# install CACE and the study's packages, pinned in requirements.txt, in a virtual environment under build/
+venv: build/venv/installed
 
-build/venv/bin/cace: | build
+cace: venv
+
+build/venv/installed: requirements.txt | build
 	python3 -m venv build/venv
-	build/venv/bin/pip install -q cace==$(CACE_VERSION)
+	build/venv/bin/pip install -q -r requirements.txt
+	@touch $@
 
 # run every datasheet with CACE and write doc/datasheets/CELL.md
 datasheets: cells benches cace
@@ -57,6 +64,25 @@ cace-check: cells benches cace
 
 check:
 	tclsh tests/all.tcl
+
+pytest: venv
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# simulate the hand-check pairs live, then fit the committed tables of the full run and check the report
+study: venv
+	$(STUDY) live build/study/live
+	$(STUDY) report build/study/live
+
+# write the fit tables and plots of doc/study.md from study/results
+study-doc: venv
+	$(STUDY) doc
+
+# the full Monte Carlo of the study, one deck for each geometry and model set (make -j N mc)
+mc: $(foreach run,$(STUDY_RUNS),build/study/mc/$(run)/table.txt)
+	$(STUDY) assemble build/study/mc
+
+build/study/mc/%/table.txt: | venv
+	$(STUDY) simulate $* build/study/mc/$*
 
 # check the dummies and guard ring of every cell, and fail once all are checked
 check-layout: cells
@@ -88,7 +114,7 @@ mismatch-check: build/mag/pair_n_cc.mag
 signoff: cells benches
 	signoff run signoff/modmatch.toml
 
-test: check check-layout hand-check balance-check gradient-check mismatch-check cace-check signoff
+test: check pytest check-layout hand-check balance-check gradient-check mismatch-check cace-check study signoff
 
 clean:
 	rm -rf build

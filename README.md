@@ -12,11 +12,11 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror and array benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`) and the comparison of CACE with the plain bench of mirror_n (`make cace-check`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
+`make test` runs the tcltest suite (`make check` runs it alone) and the Python tests (`make pytest`), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror and array benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`), the comparison of CACE with the plain bench of mirror_n (`make cace-check`) and the short mismatch study (`make study`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
-You also need Magic, netgen, KLayout, ngspice, xschem and the sky130A kit under `$PDK_ROOT`, and Python 3 with venv and pip for CACE, which `make cace` installs.
+You also need Magic, netgen, KLayout, ngspice, xschem and the sky130A kit under `$PDK_ROOT`, and Python 3 with venv and pip. `make venv` installs CACE and the study's packages in `build/venv`, at the versions in `requirements.txt` (`make cace` does the same).
 
 ## Generators
 
@@ -151,6 +151,18 @@ and a clean cell prints one line with its count of devices and rows. It exits 0 
 
 A cell drawn with `-ring 0` fails the guard-ring rule on its own, like it fails DRC on its own, because its ring belongs to the cell that holds it.
 
+## Mismatch study
+
+The study in `study/` measures the mismatch of pairs of nfet_01v8 and pfet_01v8 on the kit's Monte Carlo models, fits the current-mismatch model of the reference thesis to it and compares the fit with the naive method. doc/study.md gives the models, the method and the results. It is written in Python with NumPy, SciPy and Matplotlib, which `make venv` installs at the versions pinned in `requirements.txt`, beside CACE.
+
+| Command | Does | Time |
+|---|---|---|
+| `make study` | simulates the hand-check pairs live (1000 pairs of nfet and of pfet at W 2 um, L 1 um on the continuous models), fits every committed table, and checks the hand figures and the tables of doc/study.md | about 1 minute on 2 cores |
+| `make -j N mc` | the full Monte Carlo, 1000 pairs of each of 60 geometries on each model set, one deck for each, and writes the tables to `study/results/` | see doc/study.md |
+| `make study-doc` | writes the fit tables of doc/study.md and its plots in `doc/study/` from `study/results/` | a few seconds |
+
+`make test` runs `make study`. The Python tests are in `tests/test_study.py` and run with `make pytest`, which `make test` runs too.
+
 ## Gradient evaluation
 
 `checks/gradient.tcl` judges an array's switching order against the die gradient of the dac8 specification. It reads the unit sources back from Magic's extraction, so the positions are those drawn and the groups those wired. doc/gradient.md tells how to run it and gives the figures of array_n and of the dac8 groups.
@@ -183,7 +195,7 @@ The corners are those of the sign-off table. `cace/datasheet.tcl` writes each as
     make datasheets             # CACE, every cell, pages in doc/datasheets/
     make datasheets-fallback    # the plain benches in ngspice, the same pages without CACE
 
-`make cace` installs CACE 2.13.0 with pip in a virtual environment of its own in `build/venv`, and `make datasheets` runs it. Each cell is extracted with `signoff extract`, and CACE runs every parameter on that netlist (netlist source pex). CACE's own extraction of the layout names a net that carries a label inside the cell (XA, XB) by its position, such as a_2424_1192#, and the mirror bench reads the output sources' drain at XB. The extracted netlist from sign-off is therefore copied to `build/cace/netlist/pex/`, where CACE finds it newer than the layout and uses it. CACE prints three error lines about the missing schematic of the cell (`views/CELL.sch`), because the cells have a symbol and a netlist but no schematic. The run goes on, and the lines are harmless for the extracted source.
+`make venv` installs CACE 2.13.0 with pip in the virtual environment `build/venv`, and `make datasheets` runs it. Each cell is extracted with `signoff extract`, and CACE runs every parameter on that netlist (netlist source pex). CACE's own extraction of the layout names a net that carries a label inside the cell (XA, XB) by its position, such as a_2424_1192#, and the mirror bench reads the output sources' drain at XB. The extracted netlist from sign-off is therefore copied to `build/cace/netlist/pex/`, where CACE finds it newer than the layout and uses it. CACE prints three error lines about the missing schematic of the cell (`views/CELL.sch`), because the cells have a symbol and a netlist but no schematic. The run goes on, and the lines are harmless for the extracted source.
 
 `make datasheets-fallback` runs `benches/CELL.sp` at each corner in its own folder under `build/datasheets/fallback/`, with the corner file, the seed and the netlist put after the bench's title. `SOURCE=schematic` runs the benches on the cells' netlist views instead of the extracted netlists, and `SAMPLES=N` sets the count of Monte Carlo seeds (20 by default, 0 to leave the Monte Carlo out).
 
@@ -380,9 +392,10 @@ Three faults are planted by the sign-off in a copy of the project, each from a p
 | `cace/` | the table of the cells' conditions, the CACE datasheets written from it, the script that writes benches, datasheets and pages, and CACE's spread script |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `checks/` | the matching rule check and the flat extraction, in Magic Tcl, the gradient evaluation and the mismatch check |
-| `tests/` | tcltest suites and the hand checks, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
+| `study/` | the mismatch study's decks, fit and report, and the tables of its full run in `study/results/` |
+| `tests/` | tcltest suites, the Python tests of the study and the hand checks, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `views/` | committed symbols and netlists of the reference cells |
-| `doc/` | design review, gradient evaluation, and the datasheet pages in `doc/datasheets/` |
+| `doc/` | design review, gradient evaluation, the mismatch study with its plots in `doc/study/`, and the datasheet pages in `doc/datasheets/` |
 
 Every design-rule value the generators use is in `modmatch/rules.tcl` under the kit's rule name, beside the NPC merge width of the kit's Magic tech file (magic.npc_close).
 

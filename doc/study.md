@@ -1,0 +1,416 @@
+# Mismatch study
+
+The study measures how far two equal transistors differ on the kit's Monte Carlo models, before any unit source is sized from it. It repeats the method of the reference thesis (Characterization of MOS Transistor Mismatch for Analog Design, section 2.4): the spread of the current difference of many pairs is taken over the gate voltage and fitted with a model of threshold and current-factor mismatch. The same pairs are also read the naive way, by extracting each device's threshold and current factor on its own.
+
+## The kit's two mismatch models
+
+The kit ships two model sets, and each has a `sky130.lib.spice` with a section `tt_mm`. Every result below is read against what these files draw.
+
+| Model set | Library | Drawn for each device | Used by |
+|---|---|---|---|
+| continuous | `libs.tech/combined/sky130.lib.spice` | one threshold shift (delvto), nothing else | signoff, the kit's xschem setup and this project's benches |
+| micro-binned | `libs.tech/ngspice/sky130.lib.spice` | independent shifts of vth0, toxe and voff (nfet), or of vth0, toxe and nfactor (pfet), in every bin | nothing in this project but the study |
+
+On the continuous models the shift of one device is
+
+    nfet_01v8: 3.356 mV um / sqrt(W L mult) x (0.008 x 8/L + 0.992) (0.035 x 7/W + 0.965) (0.001 x 56/(W L) + 0.999)
+    pfet_01v8: 5.856 mV um / sqrt(W L mult)
+
+with W and L in um. The nfet's width and length factors grow at small W and L, while the pfet follows the area law. The current-factor and oxide terms of the delvto line are commented out in the kit, so these models hold no current-factor mismatch of their own. A pair differs by sqrt(2) times the shift of one device, which gives 3.958 mV for an nfet pair of W 2 um, L 1 um and 5.856 mV for a pfet pair of the same size.
+
+On the micro-binned models every bin draws its own terms, each over sqrt(W L mult):
+
+| Device | Bins | vth0 (mV um) | toxe (relative, um) | Other |
+|---|---|---|---|---|
+| nfet_01v8 | most | 3.356 | 3.443e-3 | voff 7 mV um |
+| nfet_01v8 | L 4 to 8 um with W of 7 um or more, or W of 0.52 um or less | 7.356 | 3.443e-3 | voff 7 mV um |
+| pfet_01v8 | L 0.5 um or more | 5.856 | 4.443e-3 | nfactor 0.1 um |
+| pfet_01v8 | L under 0.5 um | 7.356 | 6.443e-3 | nfactor 0.1 um |
+
+The toxe shift moves the current factor (beta is inversely proportional to the oxide thickness), so these models hold a genuine current-factor term. The voff and nfactor shifts act in weak inversion only.
+
+## The current-mismatch model
+
+For two devices of a pair, dI/I = dbeta/beta - (gm/I) dVT to first order, so
+
+    sigma^2(dI/I) = sigma^2(dbeta/beta) + (gm/I)^2 sigma^2(dVT) - 2 rho (gm/I) sigma(dVT) sigma(dbeta/beta)
+
+where rho is the correlation of dbeta/beta with dVT, and gm/I is that of the nominal device. The stored copy of the thesis holds only its front matter, so the model is derived here from the first-order difference above, and `tests/test_study.py` checks that the fit recovers known terms from synthetic curves, with rho at both bounds. A threshold term alone gives a curve that follows gm/I. A current-factor term sets a floor that shows in strong inversion, where gm/I is small.
+
+On the continuous models a current-factor term can only come from the threshold shift itself. BSIM4 degrades the mobility with the vertical field, which it computes from Vgsteff + 2 Vth, so a device with a higher threshold also has a lower mobility. The study calls the fitted current-factor term on these models a threshold-coupled term. Its effect grows with VGS, which a constant sigma(dbeta/beta) can't express, so the fit returns it with a rho near 0 rather than near -1, and the fit alone can't tell it from a genuine term. The naive method can, because one random variable then drives both of its differences, which come out correlated near -1.
+
+## Simulation
+
+Each deck holds 1000 pairs of one geometry, 2000 devices, and every device draws its own shift. Devices 2k-1 and 2k form pair k. Each drain has its own 0 V source, which reads its current, and all gates, sources and bodies are shared. A 2001st device has mult of 1e12, which scales its shift by 1e-6, so it stands in for the nominal device and gives gm/I (ngspice's gm over its current). One DC sweep takes VGS from 0.3 V to 1.8 V in 20 mV steps at VDS of 0.1 V and 1.2 V. The pfet is driven with negative gate and drain voltages, and magnitudes are used. Sources and bodies are at 0 V, the temperature is 27 C, and the devices have no drain or source area. gmin, which ngspice places across every junction, is cut from 1e-12 S to 1e-15 S, because at VDS 1.2 V the default adds 1.2 pA to each drain, more than a pfet carries below |VGS| of 0.45 V. Even so the pfet's curve falls below |VGS| of 0.35 V, where it carries about 20 fA and part of that draws no mismatch.
+
+| Item | Value |
+|---|---|
+| Widths (um) | 0.42, 1, 2, 5, 10 |
+| Lengths (um) | 0.15, 0.5, 1, 2, 4, 8 |
+| Geometries | 30 for each device type, on each model set (120 decks) |
+| Pairs | 1000 for each geometry |
+| Seeds | fixed for each deck: 1 to 60 on the continuous models and 101 to 160 on the micro-binned ones, in the order nfet then pfet, W, then L |
+| Section | tt_mm of each model set, the whole library |
+
+A sigma from 1000 pairs carries a relative standard error of 1 / sqrt(2 x 999), 2.24 %, which is the same at every point of the sweep. The sigma of each point is sigma(dI/I) = std((I1 - I2) / ((I1 + I2) / 2)) over the pairs.
+
+## Fit
+
+The model is fitted to sigma(dI/I) against gm/I of the nominal device, with relative residuals, sigma(dVT) and sigma(dbeta/beta) held at zero or above and rho within [-1, 1]. At the first start of the range it tries six starting points (rho of -0.9, 0 and 0.9, each with two current-factor terms) and keeps the best, and each later start begins from the result before it and from one guess at rho of 0.
+
+The range of the fit is chosen where the curve follows the model. It starts at the lowest VGS from which the fitted model lies within three standard errors (6.7 % for 1000 pairs) of every point up to 1.8 V, and it holds 26 points (0.5 V) or more. Where no start meets that, the best start is kept and marked (*) in the tables. The tables give the start and the worst residual in the range (misfit).
+
+## Naive method
+
+Each device's VT and beta are extracted on their own from its curve at VDS 0.1 V by the maximum-slope method. gm is taken by central differences, and the peak is placed by a parabola through the largest gm and its two neighbours. Then VT = V - I/gm - VDS/2 at the peak and beta = gm/VDS. Over the pairs the study takes sigma(dVT), sigma(dbeta/beta) and their correlation rho, and puts them into the same model to predict the curve. The tables give the worst deviation of that prediction from the simulated curve over the fit's range (naive misfit).
+
+On the continuous models any naive beta spread comes from the threshold shift, through the mobility, or from the extraction. On the micro-binned models it is set against the toxe term.
+
+## Results
+
+The figures in this section come from the tables of `make -j6 mc` run on 2026-12-21 (`study/results/`), fitted by `make study` on the same day. The plots in `doc/study/` show sigma(dI/I) against |VGS| for four geometries on both model sets, with the fit at both drain voltages and the naive prediction at VDS 0.1 V.
+
+![nfet_01v8, W 2 um, L 1 um](study/nfet_w2_l1.png)
+
+On the continuous models the model follows the simulated curve over the whole sweep at every geometry but the smallest nfet, and the fitted sigma(dVT) agrees with the kit's own prediction. Over the 30 nfet geometries at VDS 0.1 V it lies between 0.932 and 1.028 times the prediction (median 0.988), and only W 1 um, L 0.15 um lies more than three standard errors away. The pfet lies between 0.949 and 1.034 (median 0.988). At VDS 1.2 V the figures agree with those at 0.1 V within 2 % at 59 of the 60 geometries.
+
+![nfet_01v8, W 0.42 um, L 0.15 um](study/nfet_w0.42_l0.15.png)
+
+The smallest nfet (W 0.42 um, L 0.15 um) draws a threshold difference of 78 mV for a pair, and in weak inversion (gm/I) x sigma(dVT) approaches 2. The first-order model can't hold there, because the current of a device grows exponentially with its shift, so its fit starts at 0.90 V (0.86 V at VDS 1.2 V).
+
+The fit also returns a threshold-coupled term, 0.394 % for the nfet of W 2 um, L 1 um at VDS 0.1 V, with rho of +0.00. It is larger at VDS 1.2 V at 53 of the 60 geometries. The naive method on the same pairs gives a correlation of 0.93 or more in magnitude at 59 of the 60 geometries, which shows that one random variable drives both differences. It is -1 for most, and +1 for the pfets of L 0.15 um, whose gm peak rises with the threshold. At the nfet of W 5 um, L 0.15 um the gm peak does not move with the shift, so the beta difference nearly vanishes (0.015 %) and the correlation with it (-0.02). The naive beta spread is taken at the peak of gm, where the coupling is weaker than in strong inversion, so it is four times smaller than the fitted term (0.096 % at W 2 um, L 1 um). The naive prediction therefore misses the simulated curve in strong inversion, by a median of 25 % at the worst point for the nfet and 4 % for the pfet. The naive sigma(dVT) agrees with the fit within a few per cent (median -1.6 %, at most 12 %).
+
+![pfet_01v8, W 2 um, L 1 um](study/pfet_w2_l1.png)
+
+On the micro-binned models the voff shift of the nfet adds to the spread in weak inversion, which the model does not hold, so the nfet's fit starts between 0.64 V and 0.94 V. The pfet draws nfactor instead, and its fit starts between 0.30 V and 0.56 V. In that range the fit finds the genuine current-factor term. For the nfet the toxe shift predicts sqrt(2) x 3.443e-3 / sqrt(W L) for a pair, and the fitted term at VDS 0.1 V lies between 0.92 and 1.14 times that at 28 of the 30 geometries. The two others, W 0.42 um and W 10 um at L 4 um, lie in the bins whose vth0 slope is 7.356 mV um, where the larger shift adds its own coupled term (2.03 and 2.14 times). The naive method agrees that the term is genuine. Its correlation lies between -0.50 and +0.67 for the nfet, far from -1, because toxe and vth0 are drawn apart. Its beta spread, though, is a median 3.2 times the toxe term, so its prediction misses the nfet's curve by a median of 90 % at the worst point of the fit's range.
+
+![nfet_01v8, W 10 um, L 4 um](study/nfet_w10_l4.png)
+
+The bins of 7.356 mV um show in sigma(dVT) itself. The nfet of W 10 um gives 1.881 mV at L 4 um and 0.634 mV at L 8 um on the micro-binned models, against 0.752 and 0.516 mV on the continuous ones. The area law and the departures from it are the subject of the study's second part.
+
+The pfet of W 0.42 um, L 8 um still gains slope at 1.8 V at VDS 0.1 V, and so do the micro-binned pfets of W 0.42 um at L 2, 4 and 8 um. The naive method then takes every device's peak at the last point, which the tables mark.
+
+## Hand checks
+
+`make study` runs the two hand-check pairs live and prints one line for each check. The run of 2026-12-21 gave:
+
+| Check | Figure | Against | Limit |
+|---|---|---|---|
+| nfet W 2 um, L 1 um, fit at VDS 0.1 V | 3.984 mV | 3.958 mV from the kit (+0.65 %) | 6.7 % |
+| nfet W 2 um, L 1 um, fit at VDS 1.2 V | 3.969 mV | 3.958 mV (+0.29 %) | 6.7 % |
+| nfet W 2 um, L 1 um, naive | 3.870 mV | 3.958 mV (-2.23 %) | 6.7 % |
+| pfet W 2 um, L 1 um, fit at VDS 0.1 V | 5.836 mV | 5.856 mV from the kit (-0.33 %) | 6.7 % |
+| pfet W 2 um, L 1 um, fit at VDS 1.2 V | 5.831 mV | 5.856 mV (-0.43 %) | 6.7 % |
+| pfet W 2 um, L 1 um, naive | 5.707 mV | 5.856 mV (-2.55 %) | 6.7 % |
+| gm/I of the nominal device at 0.70 V | 12.13250 /V | 12.13254 /V from a deck of section tt, without mismatch | 0.01 % |
+| gm/I of section tt at 0.70 V | 12.13254 /V | 12.12735 /V from the slope of ln I on the sweep | 3 % |
+| live tables against study/results | identical | the committed tables of the same decks | 0.01 % |
+| micro-binned nfet, current-factor term | 1.140 times the toxe term at W 0.42 um, L 0.15 um, the farthest | the toxe shift, at the 28 geometries outside the bins of 7.356 mV um | 20 % |
+
+The limit of 6.7 % is three standard errors of a sigma from 1000 pairs, which still catches a pair taken for a single device (a factor of sqrt(2)). The live tables must equal the committed ones, because the decks and seeds are the same, so a table left from older decks fails. `make study` also fails when the tables of this page differ from a fit of `study/results/`.
+
+## Running the study
+
+You run the short form with
+
+    make study
+
+It took 65 s on 2 cores on 2026-12-21, of which the two live decks took about 40 s and the fits of the 120 committed geometries about 25 s. The full Monte Carlo is
+
+    make -j6 mc
+
+which writes one deck for each geometry and model set under `build/study/mc/`, runs them with one ngspice thread each and writes the four tables of `study/results/`. It took 17 minutes on 6 cores on 2026-12-21. A deck on the continuous models ran in about 33 s with 1.6 GB, and one on the micro-binned models in about 39 s with 0.16 GB, so count on about 50 minutes on 2 cores and keep N at 2 or 3 where memory is short. You then write the tables and plots of this page with
+
+    make study-doc
+
+and commit `study/results/`, `doc/study.md` and `doc/study/`. Each deck folder holds a `.spiceinit` with the kit's two settings (ngbehavior=hsa, ng_nomodcheck) and num_threads=1, because CI's home folder is empty.
+
+The study stops with one line and a non-zero exit when ngspice is missing or prints an error, when a raw file is missing, cut short or not real, when a sweep misses a point, when a deck or table holds fewer than 100 pairs, or when a table line can't be read. Its tests are in `tests/test_study.py` and `tests/test_study_report.py`.
+
+## Tables
+
+The tables below are written by `make study-doc` from `study/results/`, the run of `make mc` named in the first lines of each table file. `make study` refits the committed tables and fails if these tables differ from its own.
+
+<!-- begin fit tables: written by study/study.py doc from study/results, do not edit -->
+
+sky130_fd_pr__nfet_01v8, continuous models, VDS 0.1 V:
+
+| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | Threshold-coupled term (%) | rho | Misfit (%) | Naive sigma(dVT) (mV) | Naive sigma(dbeta/beta) (%) | Naive rho | Naive misfit (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.42 | 0.15 | 0.90 | 76.815 | 4.898 | -0.60 | 5.1 | 78.044 | 4.080 | -1.00 | 8.3 |
+| 0.42 | 0.5 | 0.30 | 21.699 | 1.549 | -0.06 | 2.9 | 22.507 | 0.184 | -0.99 | 21.9 |
+| 0.42 | 1 | 0.30 | 13.173 | 1.135 | +0.05 | 1.1 | 13.205 | 0.112 | -1.00 | 29.8 |
+| 0.42 | 2 | 0.30 | 8.651 | 0.635 | -0.07 | 0.4 | 8.645 | 0.122 | -1.00 | 21.1 |
+| 0.42 | 4 | 0.30 | 5.852 | 0.419 | -0.10 | 0.2 | 5.801 | 0.102 | -1.00 | 18.6 |
+| 0.42 | 8 | 0.30 | 4.074 | 0.340 | +0.01 | 0.5 | 4.007 | 0.059 | -1.00 | 25.6 |
+| 1 | 0.15 | 0.30 | 26.891 | 1.009 | -0.90 | 4.8 | 29.372 | 0.775 | -1.00 | 13.0 |
+| 1 | 0.5 | 0.30 | 9.893 | 0.914 | +0.10 | 0.8 | 9.733 | 0.138 | -1.00 | 26.3 |
+| 1 | 1 | 0.30 | 6.210 | 0.596 | -0.00 | 0.9 | 6.028 | 0.154 | -1.00 | 25.2 |
+| 1 | 2 | 0.30 | 4.213 | 0.389 | -0.04 | 0.7 | 4.112 | 0.100 | -1.00 | 25.6 |
+| 1 | 4 | 0.30 | 2.888 | 0.221 | -0.08 | 0.4 | 2.863 | 0.048 | -1.00 | 21.8 |
+| 1 | 8 | 0.30 | 2.074 | 0.158 | -0.10 | 0.4 | 2.054 | 0.038 | -1.00 | 21.2 |
+| 2 | 0.15 | 0.30 | 15.559 | 1.041 | -0.09 | 1.1 | 15.805 | 0.405 | -1.00 | 6.1 |
+| 2 | 0.5 | 0.30 | 5.866 | 0.566 | +0.08 | 1.1 | 5.734 | 0.099 | -1.00 | 28.7 |
+| 2 | 1 | 0.30 | 3.984 | 0.394 | +0.00 | 1.0 | 3.870 | 0.096 | -1.00 | 28.3 |
+| 2 | 2 | 0.30 | 2.652 | 0.220 | -0.08 | 0.6 | 2.628 | 0.050 | -1.00 | 24.7 |
+| 2 | 4 | 0.30 | 1.812 | 0.140 | -0.13 | 0.4 | 1.799 | 0.035 | -1.00 | 21.8 |
+| 2 | 8 | 0.30 | 1.284 | 0.102 | -0.13 | 0.4 | 1.273 | 0.026 | -1.00 | 22.6 |
+| 5 | 0.15 | 0.30 | 8.650 | 0.957 | +0.30 | 3.0 | 8.506 | 0.015 | -0.02 | 47.3 |
+| 5 | 0.5 | 0.30 | 3.465 | 0.336 | +0.04 | 1.2 | 3.391 | 0.068 | -1.00 | 28.8 |
+| 5 | 1 | 0.30 | 2.262 | 0.222 | -0.00 | 1.1 | 2.215 | 0.048 | -1.00 | 31.0 |
+| 5 | 2 | 0.30 | 1.496 | 0.120 | -0.10 | 0.5 | 1.487 | 0.027 | -1.00 | 24.8 |
+| 5 | 4 | 0.30 | 1.098 | 0.089 | -0.15 | 0.5 | 1.089 | 0.025 | -1.00 | 23.3 |
+| 5 | 8 | 0.30 | 0.767 | 0.062 | -0.14 | 0.5 | 0.742 | 0.027 | -0.96 | 13.4 |
+| 10 | 0.15 | 0.30 | 5.793 | 0.633 | +0.12 | 2.7 | 5.643 | 0.139 | -1.00 | 34.1 |
+| 10 | 0.5 | 0.30 | 2.360 | 0.233 | +0.06 | 1.3 | 2.302 | 0.044 | -1.00 | 30.4 |
+| 10 | 1 | 0.30 | 1.595 | 0.158 | +0.01 | 1.1 | 1.562 | 0.032 | -1.00 | 32.5 |
+| 10 | 2 | 0.30 | 1.035 | 0.088 | -0.09 | 0.6 | 1.027 | 0.020 | -1.00 | 26.9 |
+| 10 | 4 | 0.30 | 0.752 | 0.061 | -0.14 | 0.5 | 0.736 | 0.023 | -0.96 | 18.1 |
+| 10 | 8 | 0.30 | 0.516 | 0.043 | -0.15 | 0.5 | 0.495 | 0.022 | -0.93 | 10.3 |
+
+sky130_fd_pr__nfet_01v8, continuous models, VDS 1.2 V:
+
+| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | Threshold-coupled term (%) | rho | Misfit (%) |
+|---|---|---|---|---|---|---|
+| 0.42 | 0.15 | 0.86 | 74.264 | 2.945 | -1.00 | 6.4 |
+| 0.42 | 0.5 | 0.30 | 21.468 | 1.467 | -0.30 | 2.0 |
+| 0.42 | 1 | 0.30 | 13.115 | 1.407 | -0.01 | 0.7 |
+| 0.42 | 2 | 0.30 | 8.638 | 0.828 | -0.07 | 0.2 |
+| 0.42 | 4 | 0.30 | 5.846 | 0.548 | -0.08 | 0.2 |
+| 0.42 | 8 | 0.30 | 4.076 | 0.475 | +0.02 | 0.4 |
+| 1 | 0.15 | 0.30 | 27.194 | 0.801 | -1.00 | 4.2 |
+| 1 | 0.5 | 0.30 | 9.845 | 0.974 | +0.01 | 0.7 |
+| 1 | 1 | 0.30 | 6.190 | 0.658 | -0.06 | 0.7 |
+| 1 | 2 | 0.30 | 4.207 | 0.484 | -0.05 | 0.6 |
+| 1 | 4 | 0.30 | 2.887 | 0.292 | -0.06 | 0.3 |
+| 1 | 8 | 0.30 | 2.075 | 0.218 | -0.06 | 0.3 |
+| 2 | 0.15 | 0.30 | 15.501 | 0.652 | -0.31 | 0.7 |
+| 2 | 0.5 | 0.30 | 5.841 | 0.604 | +0.00 | 0.9 |
+| 2 | 1 | 0.30 | 3.969 | 0.419 | -0.07 | 0.8 |
+| 2 | 2 | 0.30 | 2.650 | 0.274 | -0.08 | 0.5 |
+| 2 | 4 | 0.30 | 1.812 | 0.184 | -0.10 | 0.4 |
+| 2 | 8 | 0.30 | 1.285 | 0.140 | -0.08 | 0.4 |
+| 5 | 0.15 | 0.30 | 8.582 | 0.877 | +0.17 | 1.9 |
+| 5 | 0.5 | 0.30 | 3.452 | 0.345 | -0.03 | 0.9 |
+| 5 | 1 | 0.30 | 2.254 | 0.239 | -0.07 | 0.9 |
+| 5 | 2 | 0.30 | 1.495 | 0.147 | -0.10 | 0.5 |
+| 5 | 4 | 0.30 | 1.098 | 0.117 | -0.11 | 0.4 |
+| 5 | 8 | 0.30 | 0.767 | 0.085 | -0.09 | 0.4 |
+| 10 | 0.15 | 0.30 | 5.768 | 0.544 | +0.04 | 1.6 |
+| 10 | 0.5 | 0.30 | 2.350 | 0.236 | -0.02 | 1.0 |
+| 10 | 1 | 0.30 | 1.591 | 0.181 | -0.04 | 0.9 |
+| 10 | 2 | 0.30 | 1.034 | 0.108 | -0.09 | 0.5 |
+| 10 | 4 | 0.30 | 0.752 | 0.080 | -0.11 | 0.5 |
+| 10 | 8 | 0.30 | 0.516 | 0.058 | -0.09 | 0.5 |
+
+sky130_fd_pr__pfet_01v8, continuous models, VDS 0.1 V:
+
+| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | Threshold-coupled term (%) | rho | Misfit (%) | Naive sigma(dVT) (mV) | Naive sigma(dbeta/beta) (%) | Naive rho | Naive misfit (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.42 | 0.15 | 0.30 | 31.314 | 3.697 | +0.55 | 3.3 | 29.673 | 0.519 | +0.99 | 47.6 |
+| 0.42 | 0.5 | 0.30 | 17.676 | 1.501 | +0.17 | 2.6 | 17.408 | 0.161 | -1.00 | 9.7 |
+| 0.42 | 1 | 0.30 | 12.195 | 0.883 | +0.02 | 1.3 | 12.008 | 0.195 | -1.00 | 4.7 |
+| 0.42 | 2 | 0.30 | 9.285 | 0.388 | +0.34 | 0.7 | 8.586 | 0.046 | -1.00 | 6.8 |
+| 0.42 | 4 | 0.30 | 6.263 | 0.344 | +0.27 | 0.3 | 5.683 | 0.064 | -1.00 | 8.3 |
+| 0.42 | 8 | 0.30 | 4.592 | 0.268 | +0.28 | 1.2 | 4.060 (2000 at 1.8 V) | 0.058 | -1.00 | 10.6 |
+| 1 | 0.15 | 0.30 | 21.355 | 2.723 | +0.62 | 4.7 | 19.106 | 0.361 | +1.00 | 51.9 |
+| 1 | 0.5 | 0.30 | 11.339 | 0.765 | +0.00 | 0.9 | 11.266 | 0.173 | -1.00 | 4.1 |
+| 1 | 1 | 0.30 | 7.925 | 0.455 | -0.16 | 0.5 | 7.866 | 0.157 | -1.00 | 2.2 |
+| 1 | 2 | 0.30 | 5.896 | 0.430 | -0.07 | 0.3 | 5.768 | 0.128 | -1.00 | 4.2 |
+| 1 | 4 | 0.30 | 4.018 | 0.281 | -0.08 | 0.2 | 3.920 | 0.088 | -1.00 | 3.2 |
+| 1 | 8 | 0.30 | 2.897 | 0.272 | +0.07 | 0.4 | 2.746 | 0.069 | -1.00 | 6.3 |
+| 2 | 0.15 | 0.30 | 14.790 | 1.813 | +0.56 | 3.8 | 13.568 | 0.219 | +1.00 | 46.8 |
+| 2 | 0.5 | 0.30 | 8.263 | 0.602 | +0.01 | 0.6 | 8.158 | 0.142 | -1.00 | 4.4 |
+| 2 | 1 | 0.30 | 5.836 | 0.458 | -0.02 | 0.3 | 5.707 | 0.124 | -1.00 | 4.7 |
+| 2 | 2 | 0.30 | 4.015 | 0.275 | -0.17 | 1.0 | 3.950 | 0.099 | -1.00 | 3.1 |
+| 2 | 4 | 0.30 | 3.003 | 0.174 | -0.32 | 2.1 | 2.969 | 0.084 | -1.00 | 2.0 |
+| 2 | 8 | 0.30 | 2.059 | 0.141 | -0.22 | 5.0 | 2.032 | 0.057 | -1.00 | 5.6 |
+| 5 | 0.15 | 0.30 | 9.468 | 1.176 | +0.55 | 4.0 | 8.724 | 0.143 | +1.00 | 47.3 |
+| 5 | 0.5 | 0.30 | 5.144 | 0.429 | +0.06 | 0.2 | 5.028 | 0.094 | -1.00 | 5.4 |
+| 5 | 1 | 0.30 | 3.762 | 0.293 | -0.08 | 0.1 | 3.677 | 0.095 | -1.00 | 3.5 |
+| 5 | 2 | 0.30 | 2.709 | 0.206 | -0.15 | 1.1 | 2.658 | 0.075 | -1.00 | 3.4 |
+| 5 | 4 | 0.30 | 1.823 | 0.111 | -0.32 | 2.9 | 1.800 | 0.054 | -1.00 | 3.0 |
+| 5 | 8 | 0.32 | 1.289 | 0.088 | -0.26 | 3.6 | 1.273 | 0.037 | -1.00 | 3.9 |
+| 10 | 0.15 | 0.30 | 6.676 | 0.825 | +0.55 | 4.0 | 6.165 | 0.102 | +1.00 | 46.4 |
+| 10 | 0.5 | 0.30 | 3.802 | 0.315 | +0.06 | 0.2 | 3.703 | 0.074 | -1.00 | 4.3 |
+| 10 | 1 | 0.30 | 2.606 | 0.193 | -0.12 | 0.2 | 2.560 | 0.067 | -1.00 | 2.9 |
+| 10 | 2 | 0.30 | 1.800 | 0.130 | -0.19 | 0.8 | 1.771 | 0.051 | -1.00 | 2.8 |
+| 10 | 4 | 0.30 | 1.280 | 0.084 | -0.29 | 2.6 | 1.265 | 0.037 | -1.00 | 2.7 |
+| 10 | 8 | 0.32 | 0.923 | 0.062 | -0.27 | 3.4 | 0.912 | 0.027 | -1.00 | 3.6 |
+
+sky130_fd_pr__pfet_01v8, continuous models, VDS 1.2 V:
+
+| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | Threshold-coupled term (%) | rho | Misfit (%) |
+|---|---|---|---|---|---|---|
+| 0.42 | 0.15 | 0.30 | 31.285 | 5.345 | +0.47 | 1.7 |
+| 0.42 | 0.5 | 0.30 | 17.535 | 1.790 | +0.04 | 2.2 |
+| 0.42 | 1 | 0.30 | 12.142 | 1.035 | -0.06 | 1.1 |
+| 0.42 | 2 | 0.30 | 9.257 | 0.368 | +0.24 | 0.6 |
+| 0.42 | 4 | 0.30 | 6.257 | 0.452 | +0.19 | 0.4 |
+| 0.42 | 8 | 0.30 | 4.591 | 0.369 | +0.21 | 1.3 |
+| 1 | 0.15 | 0.30 | 21.409 | 3.692 | +0.61 | 3.1 |
+| 1 | 0.5 | 0.30 | 11.300 | 0.922 | -0.06 | 0.8 |
+| 1 | 1 | 0.30 | 7.907 | 0.467 | -0.23 | 0.4 |
+| 1 | 2 | 0.30 | 5.890 | 0.568 | -0.06 | 0.2 |
+| 1 | 4 | 0.30 | 4.018 | 0.384 | -0.05 | 0.2 |
+| 1 | 8 | 0.30 | 2.901 | 0.393 | +0.08 | 1.9 |
+| 2 | 0.15 | 0.30 | 14.761 | 2.444 | +0.57 | 2.7 |
+| 2 | 0.5 | 0.30 | 8.249 | 0.786 | -0.01 | 0.5 |
+| 2 | 1 | 0.30 | 5.831 | 0.611 | -0.02 | 0.2 |
+| 2 | 2 | 0.30 | 4.013 | 0.361 | -0.12 | 1.2 |
+| 2 | 4 | 0.30 | 3.006 | 0.243 | -0.21 | 2.6 |
+| 2 | 8 | 0.30 | 2.062 | 0.190 | -0.14 | 6.6 |
+| 5 | 0.15 | 0.30 | 9.461 | 1.611 | +0.56 | 2.9 |
+| 5 | 0.5 | 0.30 | 5.144 | 0.594 | +0.06 | 0.1 |
+| 5 | 1 | 0.30 | 3.760 | 0.366 | -0.07 | 0.1 |
+| 5 | 2 | 0.30 | 2.710 | 0.286 | -0.09 | 1.3 |
+| 5 | 4 | 0.30 | 1.828 | 0.171 | -0.15 | 4.4 |
+| 5 | 8 | 0.32 | 1.293 | 0.134 | -0.11 | 5.6 |
+| 10 | 0.15 | 0.30 | 6.670 | 1.117 | +0.56 | 2.9 |
+| 10 | 0.5 | 0.30 | 3.804 | 0.440 | +0.07 | 0.2 |
+| 10 | 1 | 0.30 | 2.606 | 0.263 | -0.08 | 0.1 |
+| 10 | 2 | 0.30 | 1.801 | 0.183 | -0.11 | 2.2 |
+| 10 | 4 | 0.30 | 1.282 | 0.123 | -0.15 | 4.2 |
+| 10 | 8 | 0.30 | 0.925 | 0.087 | -0.16 | 3.3 |
+
+sky130_fd_pr__nfet_01v8, micro-binned models, VDS 0.1 V:
+
+| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | Current-factor term (%) | rho | Misfit (%) | Naive sigma(dVT) (mV) | Naive sigma(dbeta/beta) (%) | Naive rho | Naive misfit (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.42 | 0.15 | 0.74 | 29.031 | 2.211 | -0.57 | 6.4 | 27.763 | 3.376 | -0.33 | 22.8 |
+| 0.42 | 0.5 | 0.84 | 13.244 | 1.166 | -0.27 | 6.1 | 16.100 | 3.436 | +0.50 | 84.9 |
+| 0.42 | 1 | 0.82 | 8.979 | 0.793 | -0.34 | 5.8 | 11.861 | 2.576 | +0.58 | 100.3 |
+| 0.42 | 2 | 0.78 | 6.592 | 0.562 | -0.38 | 5.9 | 8.804 | 2.117 | +0.59 | 123.7 |
+| 0.42 | 4 | 0.66 | 9.134 | 0.762 | +0.04 | 6.1 | 9.509 | 1.341 | +0.32 | 37.9 |
+| 0.42 | 8 | 0.72 | 3.255 | 0.286 | -0.39 | 6.7 | 3.678 | 0.711 | +0.33 | 65.0 |
+| 1 | 0.15 | 0.82 | 17.553 | 1.344 | -0.46 | 6.0 | 17.023 | 1.956 | -0.25 | 17.0 |
+| 1 | 0.5 | 0.82 | 8.247 | 0.722 | -0.37 | 5.5 | 8.736 | 1.280 | +0.13 | 28.8 |
+| 1 | 1 | 0.70 | 5.170 | 0.457 | -0.47 | 5.7 | 5.023 | 0.468 | -0.50 | 8.0 |
+| 1 | 2 | 0.74 | 3.960 | 0.342 | -0.47 | 6.0 | 4.174 | 0.603 | +0.06 | 29.5 |
+| 1 | 4 | 0.78 | 2.746 | 0.227 | -0.47 | 5.3 | 3.707 | 0.907 | +0.58 | 129.1 |
+| 1 | 8 | 0.76 | 1.991 | 0.166 | -0.43 | 5.6 | 2.506 | 0.544 | +0.50 | 96.0 |
+| 2 | 0.15 | 0.78 | 12.213 | 0.865 | -0.69 | 6.6 | 11.849 | 1.363 | -0.39 | 19.4 |
+| 2 | 0.5 | 0.80 | 5.810 | 0.505 | -0.42 | 6.6 | 6.212 | 0.976 | +0.16 | 37.9 |
+| 2 | 1 | 0.74 | 3.813 | 0.328 | -0.59 | 6.3 | 3.908 | 0.546 | -0.09 | 26.3 |
+| 2 | 2 | 0.80 | 2.852 | 0.236 | -0.46 | 5.9 | 4.176 | 1.080 | +0.67 | 163.8 |
+| 2 | 4 | 0.78 | 2.053 | 0.169 | -0.45 | 5.7 | 2.870 | 0.697 | +0.63 | 140.3 |
+| 2 | 8 | 0.74 | 1.426 | 0.116 | -0.59 | 5.4 | 1.778 | 0.407 | +0.47 | 105.9 |
+| 5 | 0.15 | 0.92 | 7.095 | 0.624 | -0.40 | 6.2 | 9.008 | 1.935 | +0.52 | 103.8 |
+| 5 | 0.5 | 0.80 | 3.481 | 0.305 | -0.39 | 6.4 | 3.780 | 0.604 | +0.21 | 41.1 |
+| 5 | 1 | 0.78 | 2.341 | 0.199 | -0.59 | 5.4 | 2.679 | 0.505 | +0.28 | 64.1 |
+| 5 | 2 | 0.80 | 1.805 | 0.146 | -0.60 | 5.2 | 2.693 | 0.710 | +0.66 | 168.7 |
+| 5 | 4 | 0.76 | 1.263 | 0.101 | -0.64 | 5.5 | 1.715 | 0.434 | +0.57 | 141.6 |
+| 5 | 8 | 0.74 | 0.897 | 0.074 | -0.50 | 6.2 | 1.166 | 0.275 | +0.54 | 122.3 |
+| 10 | 0.15 | 0.78 | 5.117 | 0.394 | -0.73 | 5.9 | 5.068 | 0.601 | -0.36 | 19.4 |
+| 10 | 0.5 | 0.82 | 2.473 | 0.210 | -0.41 | 6.2 | 3.138 | 0.687 | +0.52 | 104.3 |
+| 10 | 1 | 0.78 | 1.821 | 0.153 | -0.53 | 5.7 | 2.261 | 0.488 | +0.46 | 97.2 |
+| 10 | 2 | 0.78 | 1.294 | 0.106 | -0.51 | 5.7 | 1.816 | 0.455 | +0.62 | 150.5 |
+| 10 | 4 | 0.64 | 1.881 | 0.165 | -0.04 | 6.6 | 1.954 | 0.295 | +0.27 | 43.4 |
+| 10 | 8 | 0.74 | 0.634 | 0.052 | -0.56 | 5.9 | 0.823 | 0.195 | +0.53 | 122.7 |
+
+sky130_fd_pr__nfet_01v8, micro-binned models, VDS 1.2 V:
+
+| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | Current-factor term (%) | rho | Misfit (%) |
+|---|---|---|---|---|---|---|
+| 0.42 | 0.15 | 0.80 | 29.251 | 2.841 | -0.10 | 6.0 |
+| 0.42 | 0.5 | 0.84 | 13.238 | 1.584 | -0.09 | 5.7 |
+| 0.42 | 1 | 0.82 | 9.174 | 1.117 | -0.07 | 5.8 |
+| 0.42 | 2 | 0.78 | 6.695 | 0.811 | -0.15 | 5.9 |
+| 0.42 | 4 | 0.64 | 9.371 | 1.230 | +0.23 | 6.6 |
+| 0.42 | 8 | 0.72 | 3.308 | 0.414 | -0.16 | 6.4 |
+| 1 | 0.15 | 0.84 | 17.694 | 1.782 | -0.06 | 5.9 |
+| 1 | 0.5 | 0.80 | 8.432 | 0.940 | -0.11 | 6.3 |
+| 1 | 1 | 0.70 | 5.212 | 0.527 | -0.35 | 5.3 |
+| 1 | 2 | 0.74 | 4.019 | 0.451 | -0.26 | 5.7 |
+| 1 | 4 | 0.78 | 2.794 | 0.320 | -0.22 | 5.2 |
+| 1 | 8 | 0.76 | 2.030 | 0.244 | -0.16 | 5.4 |
+| 2 | 0.15 | 0.80 | 12.253 | 1.086 | -0.25 | 6.3 |
+| 2 | 0.5 | 0.80 | 5.857 | 0.618 | -0.22 | 6.1 |
+| 2 | 1 | 0.74 | 3.862 | 0.360 | -0.44 | 6.0 |
+| 2 | 2 | 0.80 | 2.914 | 0.325 | -0.18 | 5.9 |
+| 2 | 4 | 0.78 | 2.097 | 0.246 | -0.15 | 5.7 |
+| 2 | 8 | 0.74 | 1.446 | 0.158 | -0.36 | 5.2 |
+| 5 | 0.15 | 0.94 | 7.414 | 0.766 | -0.01 | 5.9 |
+| 5 | 0.5 | 0.80 | 3.521 | 0.359 | -0.22 | 6.0 |
+| 5 | 1 | 0.78 | 2.376 | 0.205 | -0.52 | 5.1 |
+| 5 | 2 | 0.80 | 1.840 | 0.190 | -0.33 | 5.2 |
+| 5 | 4 | 0.76 | 1.284 | 0.134 | -0.40 | 5.4 |
+| 5 | 8 | 0.74 | 0.915 | 0.108 | -0.21 | 6.0 |
+| 10 | 0.15 | 0.80 | 5.090 | 0.409 | -0.44 | 5.1 |
+| 10 | 0.5 | 0.82 | 2.509 | 0.248 | -0.21 | 6.0 |
+| 10 | 1 | 0.78 | 1.852 | 0.187 | -0.32 | 5.6 |
+| 10 | 2 | 0.78 | 1.318 | 0.142 | -0.25 | 5.6 |
+| 10 | 4 | 0.64 | 1.907 | 0.249 | +0.12 | 6.2 |
+| 10 | 8 | 0.74 | 0.647 | 0.074 | -0.27 | 5.7 |
+
+sky130_fd_pr__pfet_01v8, micro-binned models, VDS 0.1 V:
+
+| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | Current-factor term (%) | rho | Misfit (%) | Naive sigma(dVT) (mV) | Naive sigma(dbeta/beta) (%) | Naive rho | Naive misfit (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.42 | 0.15 | 0.30 | 42.927 | 3.850 | -0.51 | 3.9 | 41.739 | 3.373 | -0.72 | 5.5 |
+| 0.42 | 0.5 | 0.30 | 18.743 | 1.857 | -0.02 | 4.3 | 17.450 | 1.155 | -0.53 | 9.9 |
+| 0.42 | 1 | 0.30 | 14.094 | 1.513 | +0.12 | 5.8 | 12.892 | 0.806 | -0.51 | 12.5 |
+| 0.42 | 2 | 0.44 | 8.994 | 0.965 | +0.18 | 5.6 | 7.784 (2000 at 1.8 V) | 0.631 | -0.33 | 17.0 |
+| 0.42 | 4 | 0.42 | 7.029 | 0.789 | +0.19 | 5.8 | 6.072 (2000 at 1.8 V) | 0.431 | -0.51 | 17.0 |
+| 0.42 | 8 | 0.42 | 4.671 | 0.512 | +0.16 | 6.4 | 4.038 (2000 at 1.8 V) | 0.297 | -0.49 | 17.5 |
+| 1 | 0.15 | 0.30 | 33.680 | 3.288 | -0.31 | 2.4 | 31.486 | 2.281 | -0.82 | 6.6 |
+| 1 | 0.5 | 0.40 | 12.806 | 1.167 | -0.12 | 6.1 | 12.206 | 0.763 | -0.59 | 9.8 |
+| 1 | 1 | 0.46 | 8.965 | 0.840 | -0.06 | 5.8 | 8.491 | 0.519 | -0.57 | 9.9 |
+| 1 | 2 | 0.48 | 6.394 | 0.668 | -0.00 | 6.0 | 5.954 | 0.368 | -0.65 | 11.3 |
+| 1 | 4 | 0.46 | 4.482 | 0.429 | -0.11 | 6.6 | 4.270 | 0.270 | -0.61 | 10.2 |
+| 1 | 8 | 0.48 | 3.226 | 0.376 | +0.11 | 5.9 | 2.924 | 0.180 | -0.67 | 13.1 |
+| 2 | 0.15 | 0.30 | 22.969 | 2.298 | -0.22 | 3.9 | 21.084 | 1.577 | -0.79 | 9.7 |
+| 2 | 0.5 | 0.44 | 8.976 | 0.886 | -0.04 | 6.0 | 8.433 | 0.531 | -0.59 | 10.7 |
+| 2 | 1 | 0.48 | 6.252 | 0.674 | +0.00 | 6.3 | 5.819 | 0.368 | -0.64 | 11.7 |
+| 2 | 2 | 0.52 | 4.690 | 0.494 | -0.00 | 6.3 | 4.362 | 0.263 | -0.69 | 11.7 |
+| 2 | 4 | 0.52 | 3.272 | 0.342 | -0.01 | 6.2 | 3.045 | 0.179 | -0.73 | 11.5 |
+| 2 | 8 | 0.54 | 2.188 | 0.243 | +0.10 | 6.2 | 2.006 | 0.117 | -0.66 | 12.6 |
+| 5 | 0.15 | 0.30 | 14.490 | 1.417 | -0.18 | 4.0 | 13.460 | 0.964 | -0.71 | 9.1 |
+| 5 | 0.5 | 0.48 | 5.788 | 0.566 | -0.08 | 6.6 | 5.473 | 0.339 | -0.63 | 10.8 |
+| 5 | 1 | 0.56 | 3.903 | 0.404 | -0.05 | 6.4 | 3.660 | 0.228 | -0.69 | 11.1 |
+| 5 | 2 | 0.54 | 2.843 | 0.303 | -0.03 | 5.9 | 2.663 | 0.161 | -0.72 | 10.7 |
+| 5 | 4 | 0.54 | 2.056 | 0.215 | -0.01 | 6.2 | 1.925 | 0.111 | -0.70 | 11.1 |
+| 5 | 8 | 0.54 | 1.460 | 0.155 | -0.03 | 6.2 | 1.369 | 0.081 | -0.74 | 10.9 |
+| 10 | 0.15 | 0.30 | 10.424 | 1.056 | -0.08 | 4.7 | 9.516 | 0.685 | -0.66 | 10.8 |
+| 10 | 0.5 | 0.52 | 3.923 | 0.394 | -0.04 | 6.1 | 3.696 | 0.229 | -0.62 | 10.6 |
+| 10 | 1 | 0.56 | 2.842 | 0.274 | -0.10 | 6.1 | 2.701 | 0.156 | -0.71 | 9.8 |
+| 10 | 2 | 0.56 | 2.020 | 0.213 | -0.02 | 6.3 | 1.895 | 0.112 | -0.71 | 11.0 |
+| 10 | 4 | 0.56 | 1.442 | 0.162 | +0.05 | 6.6 | 1.334 | 0.077 | -0.72 | 12.3 |
+| 10 | 8 | 0.56 | 1.068 | 0.129 | +0.13 | 5.8 | 0.964 | 0.057 | -0.74 | 13.4 |
+
+sky130_fd_pr__pfet_01v8, micro-binned models, VDS 1.2 V:
+
+| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | Current-factor term (%) | rho | Misfit (%) |
+|---|---|---|---|---|---|---|
+| 0.42 | 0.15 | 0.30 | 41.651 | 4.682 | -0.48 | 4.1 |
+| 0.42 | 0.5 | 0.30 | 18.820 | 2.736 | +0.08 | 4.1 |
+| 0.42 | 1 | 0.30 | 14.273 | 2.394 | +0.24 | 5.5 |
+| 0.42 | 2 | 0.42 | 9.101 | 1.440 | +0.25 | 6.5 |
+| 0.42 | 4 | 0.40 | 7.143 | 1.258 | +0.28 | 6.5 |
+| 0.42 | 8 | 0.42 | 4.720 | 0.790 | +0.24 | 6.1 |
+| 1 | 0.15 | 0.30 | 30.990 | 3.909 | -0.20 | 2.6 |
+| 1 | 0.5 | 0.40 | 12.877 | 1.800 | +0.04 | 5.8 |
+| 1 | 1 | 0.44 | 9.085 | 1.322 | +0.13 | 6.6 |
+| 1 | 2 | 0.46 | 6.505 | 1.136 | +0.18 | 6.7 |
+| 1 | 4 | 0.46 | 4.523 | 0.695 | +0.06 | 6.3 |
+| 1 | 8 | 0.46 | 3.292 | 0.644 | +0.25 | 6.5 |
+| 2 | 0.15 | 0.30 | 21.222 | 2.826 | -0.12 | 4.7 |
+| 2 | 0.5 | 0.42 | 9.082 | 1.454 | +0.14 | 6.6 |
+| 2 | 1 | 0.48 | 6.331 | 1.108 | +0.16 | 5.9 |
+| 2 | 2 | 0.52 | 4.759 | 0.826 | +0.18 | 5.9 |
+| 2 | 4 | 0.52 | 3.328 | 0.599 | +0.20 | 5.7 |
+| 2 | 8 | 0.54 | 2.235 | 0.435 | +0.28 | 5.6 |
+| 5 | 0.15 | 0.30 | 13.398 | 1.761 | -0.07 | 5.6 |
+| 5 | 0.5 | 0.48 | 5.823 | 0.885 | +0.08 | 6.2 |
+| 5 | 1 | 0.56 | 3.949 | 0.637 | +0.13 | 6.0 |
+| 5 | 2 | 0.52 | 2.895 | 0.532 | +0.17 | 6.6 |
+| 5 | 4 | 0.54 | 2.090 | 0.379 | +0.19 | 5.7 |
+| 5 | 8 | 0.54 | 1.483 | 0.273 | +0.17 | 5.7 |
+| 10 | 0.15 | 0.30 | 9.616 | 1.330 | +0.06 | 6.4 |
+| 10 | 0.5 | 0.52 | 3.953 | 0.622 | +0.11 | 5.6 |
+| 10 | 1 | 0.56 | 2.870 | 0.448 | +0.08 | 5.7 |
+| 10 | 2 | 0.56 | 2.050 | 0.365 | +0.16 | 5.8 |
+| 10 | 4 | 0.56 | 1.470 | 0.287 | +0.24 | 6.0 |
+| 10 | 8 | 0.54 | 1.098 | 0.237 | +0.32 | 6.1 |
+
+<!-- end fit tables -->
