@@ -65,7 +65,10 @@ def parse_name(text):
     if not match:
         raise StudyError(f"'{text}' is not a geometry name such as continuous_nfet_w2_l1")
     models, device, width, length = match.groups()
-    width, length = float(width), float(length)
+    try:
+        width, length = float(width), float(length)
+    except ValueError:
+        raise StudyError(f"'{text}' is not a geometry name such as continuous_nfet_w2_l1")
     seed(models, device, width, length)
     return models, device, width, length
 
@@ -496,8 +499,9 @@ def tolerance(pairs):
 # Fit range
 #
 # The range starts at the lowest VGS from which the fitted model stays within
-# three standard errors of every point up to 1.8 V. With fewer than FIT_POINTS
-# points left the best start found is kept and marked as not following.
+# three standard errors of every point up to 1.8 V, with FIT_POINTS points or
+# more. Where no start meets that, the best one is kept and marked as not
+# following.
 def fit_range(gm_i, sigma, pairs):
     limit = tolerance(pairs)
     best = None

@@ -373,6 +373,8 @@ def test_geometry_names():
         mismatch.parse_name("continuous_nfet_w3_l1")
     with pytest.raises(StudyError, match="geometry name"):
         mismatch.parse_name("nokit_nfet_w2_l1")
+    with pytest.raises(StudyError, match="geometry name"):
+        mismatch.parse_name("continuous_nfet_w2..1_l1")
 
 
 def test_seeds_differ():
@@ -450,3 +452,16 @@ def test_table_case(tmp_path):
     assert len(blocks) == 1
     assert blocks[0]["pairs"] == 1000
     assert math.isclose(blocks[0]["vgs"][-1], 1.8)
+
+
+# ngspice runs
+def test_ngspice_missing(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(StudyError, match="ngspice is not on PATH"):
+        mismatch.run_ngspice(str(tmp_path / "run"), "* empty\n.end\n")
+
+
+def test_ngspice_error_line(tmp_path):
+    deck = "* a deck with an unknown model\nX1 a 0 nokit_device\nV1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(StudyError, match="ngspice: .*rror"):
+        mismatch.run_ngspice(str(tmp_path / "run"), deck)
