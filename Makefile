@@ -7,6 +7,7 @@ SOURCES := $(wildcard modmatch/*.tcl)
 DATASHEET := tclsh cace/datasheet.tcl
 PYTHON := build/venv/bin/python
 STUDY := $(PYTHON) study/study.py
+# the geometries of study/mismatch.py, whose assemble step refuses a run that misses one
 STUDY_WIDTHS := 0.42 1 2 5 10
 STUDY_LENGTHS := 0.15 0.5 1 2 4 8
 STUDY_RUNS := $(foreach models,continuous binned,$(foreach device,nfet pfet,$(foreach w,$(STUDY_WIDTHS),$(foreach l,$(STUDY_LENGTHS),$(models)_$(device)_w$(w)_l$(l)))))

@@ -240,15 +240,11 @@ def currents(names, values, device, path):
     if len(devices) // 2 < MINIMUM_PAIRS:
         raise StudyError(f"{path}: {len(devices) // 2} pairs, fewer than {MINIMUM_PAIRS}")
     table = np.stack([sign * column(names, values, f"i(v{item})", path) for item in devices], axis=1)
-    nominal = sign * column(names, values, "i(vn)", path)
-    gm = column(names, values, f"@m.xn.m{DEVICES[device]}[gm]", path)
     bad = np.argwhere(~(table > 0))
     if bad.size:
         row, item = bad[0]
         raise StudyError(f"{path}: device {item + 1} carries no current at VGS {GATES[row % len(GATES)]:.2f} V")
-    if not np.all(nominal > 0):
-        raise StudyError(f"{path}: the nominal device carries no current")
-    return table, nominal, np.abs(gm)
+    return table
 
 
 def sigma_current(table):
@@ -300,7 +296,7 @@ def naive(table, drain=DRAINS[0]):
     return threshold.std(ddof=1), beta.std(ddof=1), rho, ends
 
 
-# Nominal device of a deck without mismatch, for the check of XN
+# Current and gm/I of the nominal device XN
 def nominal(names, values, device, path):
     sign = sweep_rows(names, values, device, path)
     current = sign * column(names, values, "i(vn)", path)
@@ -315,9 +311,9 @@ def within(value, expected, pairs):
 
 
 def reduce(names, values, device, path):
-    table, nominal, gm = currents(names, values, device, path)
+    table = currents(names, values, device, path)
+    _, ratio = nominal(names, values, device, path)
     sigma = sigma_current(table)
-    ratio = gm / nominal
     rows = len(GATES)
     vt, beta, rho, ends = naive(table)
     return {

@@ -58,14 +58,6 @@ def command_simulate(arguments):
     simulate(arguments.geometry, arguments.folder, arguments.pairs)
 
 
-def command_list(arguments):
-    for models in arguments.models or mismatch.MODELS:
-        if models not in mismatch.MODELS:
-            raise StudyError(f"unknown model set '{models}'")
-        for device, width, length in mismatch.geometries():
-            print(mismatch.name(models, device, width, length))
-
-
 # Collect the full run into study/results
 def command_assemble(arguments):
     texts = {}
@@ -163,44 +155,28 @@ def tables(blocks, analyses):
     lines = []
     for models in mismatch.MODELS:
         for device in mismatch.DEVICES:
-            term = TERM[models]
-            lines += [
-                "",
-                f"{mismatch.DEVICES[device]}, {TITLE[models]}, VDS {DRAINS[0]:g} V:",
-                "",
-                f"| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | {term[0].upper() + term[1:]} (%) | rho | Misfit (%) "
-                "| Naive sigma(dVT) (mV) | Naive sigma(dbeta/beta) (%) | Naive rho | Naive misfit (%) |",
-                "|---|---|---|---|---|---|---|---|---|---|---|",
-            ]
-            for _, width, length in (g for g in mismatch.geometries() if g[0] == device):
-                key = mismatch.name(models, device, width, length)
-                fit = analyses[key][0]
-                threshold, beta, rho = fit["parameters"]
-                naive = blocks[key]["naive"]
-                start = f"{GATES[fit['start']]:.2f}" + ("" if fit["follows"] else " (*)")
-                ends = blocks[key]["ends"]
-                mark = f" ({ends} at 1.8 V)" if ends else ""
-                lines.append(
-                    f"| {width:g} | {length:g} | {start} | {threshold * 1e3:.3f} | {beta * 100:.3f} | {rho:+.2f} "
-                    f"| {fit['worst'] * 100:.1f} | {naive[0] * 1e3:.3f}{mark} | {naive[1] * 100:.3f} | {naive[2]:+.2f} "
-                    f"| {fit['naive_misfit'] * 100:.1f} |"
-                )
-            lines += [
-                "",
-                f"{mismatch.DEVICES[device]}, {TITLE[models]}, VDS {DRAINS[1]:g} V:",
-                "",
-                f"| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | {term[0].upper() + term[1:]} (%) | rho | Misfit (%) |",
-                "|---|---|---|---|---|---|---|",
-            ]
-            for _, width, length in (g for g in mismatch.geometries() if g[0] == device):
-                key = mismatch.name(models, device, width, length)
-                fit = analyses[key][1]
-                threshold, beta, rho = fit["parameters"]
-                start = f"{GATES[fit['start']]:.2f}" + ("" if fit["follows"] else " (*)")
-                lines.append(
-                    f"| {width:g} | {length:g} | {start} | {threshold * 1e3:.3f} | {beta * 100:.3f} | {rho:+.2f} "
-                    f"| {fit['worst'] * 100:.1f} |"
-                )
+            term = TERM[models][0].upper() + TERM[models][1:]
+            for index, drain in enumerate(DRAINS):
+                # the naive columns belong to the extraction at the first drain
+                header = f"| W (um) | L (um) | Fit from (V) | sigma(dVT) (mV) | {term} (%) | rho | Misfit (%) |"
+                if index == 0:
+                    header += " Naive sigma(dVT) (mV) | Naive sigma(dbeta/beta) (%) | Naive rho | Naive misfit (%) |"
+                lines += ["", f"{mismatch.DEVICES[device]}, {TITLE[models]}, VDS {drain:g} V:", "", header,
+                          "|---" * header.count(" | ") + "|---|"]
+                for _, width, length in (g for g in mismatch.geometries() if g[0] == device):
+                    key = mismatch.name(models, device, width, length)
+                    fit = analyses[key][index]
+                    threshold, beta, rho = fit["parameters"]
+                    start = f"{GATES[fit['start']]:.2f}" + ("" if fit["follows"] else " (*)")
+                    row = (f"| {width:g} | {length:g} | {start} | {threshold * 1e3:.3f} | {beta * 100:.3f} | {rho:+.2f} "
+                           f"| {fit['worst'] * 100:.1f} |")
+                    if index == 0:
+                        naive = blocks[key]["naive"]
+                        ends = blocks[key]["ends"]
+                        mark = f" ({ends} at 1.8 V)" if ends else ""
+                        row += (f" {naive[0] * 1e3:.3f}{mark} | {naive[1] * 100:.3f} | {naive[2]:+.2f} "
+                                f"| {fit['naive_misfit'] * 100:.1f} |")
+                    lines.append(row)
     return "\n".join([BEGIN] + lines + ["", END])
 
 
@@ -383,9 +359,6 @@ def command_doc(arguments):
 def main():
     parser = argparse.ArgumentParser(prog="study.py")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("list")
-    command.add_argument("models", nargs="*")
-    command.set_defaults(run=command_list)
     command = commands.add_parser("simulate")
     command.add_argument("geometry")
     command.add_argument("folder")
