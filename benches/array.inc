@@ -49,4 +49,15 @@ foreach group d1 d2 d3 d4 d5 ref
 end
 echo "worst_error_pct = $&worst_error_pct"
 set worst_error_pct = $&worst_error_pct
+
+* drive each group node alone with 10 mV at 1 MHz, for its capacitance
+foreach group d1 d2 d3 d4 d5 ref
+  alter v$group acmag = 0.01
+  ac lin 1 1meg 1meg
+  let c = (0 - imag(i(v$group))) / (2 * pi * 1e6 * 0.01) * 1e15
+  echo "{$group}_c_ff = $&c"
+  set {$group}_c_ff = $&c
+  alter v$group acmag = 0
+  destroy all
+end
 .endc

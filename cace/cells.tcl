@@ -22,6 +22,8 @@ namespace eval datasheet {
             segmentation {-binary {D1 D2 D3 D4 D5}}}
         array_n_lc550 {family array conditions {vd 1.0 vcas 1.2 iunit 1u count1 1 count2 0 count3 0 count4 0 count5 0 countref 0}
             segmentation {-binary D1}}
+        array_n_bare {family array_bare conditions {vd 1.0 iunit 1u count1 16 count2 8 count3 4 count4 2 count5 1 countref 2}
+            segmentation {-binary {D1 D2 D3 D4 D5}}}
     }
 
     # rows of the specification, with their limits, and the stretch rows

@@ -66,6 +66,12 @@ namespace eval datasheet {
                 d5_error_pct {% "D5 against its cell count"}
                 ref_error_pct {% "REF against its cell count"}
                 worst_error_pct {% "largest group error"}
+                d1_c_ff {fF "C(D1)"}
+                d2_c_ff {fF "C(D2)"}
+                d3_c_ff {fF "C(D3)"}
+                d4_c_ff {fF "C(D4)"}
+                d5_c_ff {fF "C(D5)"}
+                ref_c_ff {fF "C(REF)"}
             }
             spread {}
             hidden {}
@@ -83,6 +89,10 @@ namespace eval datasheet {
         }
     }
 }
+
+# the sources alone give the array's figures, with no VC to hold
+dict set datasheet::families array_bare [dict get $datasheet::families array]
+dict unset datasheet::families array_bare conditions vcas
 
 source [file join $datasheet::root cace cells.tcl]
 source [file join $datasheet::root checks ngspice.tcl]
@@ -565,7 +575,7 @@ proc datasheet::page {name rows how} {
         if {![dict exists $values $figure]} {
             fail "the rows of $name have no $figure"
         }
-        if {$family eq "array" && [regexp {^(d[0-9]|ref)_} $figure -> group]} {
+        if {$family in {array array_bare} && [regexp {^(d[0-9]|ref)_} $figure -> group]} {
             set count [dict get $info conditions count[string map {d {}} $group]]
             if {$count == 0} {
                 continue
@@ -599,7 +609,7 @@ proc datasheet::page {name rows how} {
             is [format %.3g [dict get $values $sigma tt_mm]] $unit."
         }
     }
-    if {$family eq "array"} {
+    if {$family in {array array_bare}} {
         lappend lines "" "The extraction holds capacitance and no wire resistance, so on it the groups'\
             errors read 0 to the simulator's precision (below a millionth of a per cent). The die\
             gradient below and mismatch are what move them."

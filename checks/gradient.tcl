@@ -2,16 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] gradient_core.tcl]
 
-proc gradient::read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Read a flattened layout and its extraction, and return the report lines
 proc gradient::main {arguments} {
     if {[llength $arguments] < 2 || [llength $arguments] % 2} {
@@ -25,30 +15,33 @@ proc gradient::main {arguments} {
         }
         dict set option $name $value
     }
-    set magtext [read_text $magfile]
-    if {[catch {matching::parse_mag $magtext} layout]} {
-        fail "$magfile $layout"
-    }
-    set text [read_text $extfile]
-    if {[catch {matching::parse_ext $text} devices]} {
-        fail "$extfile $devices"
-    }
-    if {[catch {ports $text} ports]} {
-        fail "$extfile $ports"
-    }
-    set fingers [trace $layout $devices $ports [dict get $option -bias]]
-    set angles [evaluate $fingers [dict get $option -unary] [dict get $option -binary] \
-        [dict get $option -reference] [dict get $option -g1] [dict get $option -g2] [dict get $option -step]]
+    set unary [dict get $option -unary]
+    set binary [dict get $option -binary]
+    set fingers [read_cell $magfile $extfile [dict get $option -bias]]
+    set angles [evaluate $fingers $unary $binary [dict get $option -reference] \
+        [dict get $option -g1] [dict get $option -g2] [dict get $option -step]]
 
-    set nodes [lsort -unique [lmap finger $fingers {lindex $finger 0}]]
-    set lines [list "[llength $fingers] unit-source fingers in [llength $nodes] units,\
-        unary [expr {[llength [dict get $option -unary]] ? [dict get $option -unary] : "none"}],\
-        binary [expr {[llength [dict get $option -binary]] ? [dict get $option -binary] : "none"}],\
+    set counts [dict create]
+    foreach finger $fingers {
+        dict incr counts [lindex $finger 1]
+    }
+    set per [unit_fingers $counts [sizes $unary $binary]]
+    set lines [list "[llength $fingers] unit-source fingers, [plural $per finger] a unit,\
+        unary [expr {[llength $unary] ? $unary : "none"}],\
+        binary [expr {[llength $binary] ? $binary : "none"}],\
         g1 [dict get $option -g1] g2 [dict get $option -g2], worst angle first"]
     foreach angle $angles {
         lassign $angle degrees inl dnl
         lappend lines [format "angle %g inl_lsb %.4f dnl_lsb %.4f" $degrees $inl $dnl]
     }
+
+    # centroid of each group, in finger pitches from the centre
+    set pitch [finger_pitch $fingers]
+    foreach entry [centroids $fingers] {
+        lassign $entry port dx dy
+        lappend lines [format "centroid %s dx %.3f dy %.3f finger pitches" $port [expr {$dx / $pitch}] [expr {$dy / $pitch}]]
+    }
+
     set worstdnl [worst_dnl $angles]
     lappend lines [format "inl_lsb %.4f at %g degrees, dnl_lsb %.4f at %g degrees" \
         [lindex $angles 0 1] [lindex $angles 0 0] [lindex $worstdnl 2] [lindex $worstdnl 0]]

@@ -29,12 +29,39 @@ proc gradient::ports {text} {
     return $ports
 }
 
+proc gradient::read_text {path} {
+    if {![file isfile $path]} {
+        fail "$path does not exist"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read a flattened layout and its extraction, and trace its unit-source fingers
+proc gradient::read_cell {magfile extfile bias} {
+    if {[catch {matching::parse_mag [read_text $magfile]} layout]} {
+        fail [expr {[string match "$magfile*" $layout] ? $layout : "$magfile $layout"}]
+    }
+    set text [read_text $extfile]
+    if {[catch {matching::parse_ext $text} devices]} {
+        fail "$extfile $devices"
+    }
+    if {[catch {ports $text} ports]} {
+        fail "$extfile $ports"
+    }
+    return [trace $layout $devices $ports $bias]
+}
+
 # Find the unit sources of a flattened layout and the port that each one drains to
 #
-# A unit source is a transistor whose gate is the bias net. Its drain is the
-# terminal that other transistors share, and every such transistor (the cascode)
-# must lead from there to one port. Returns one entry for each source finger as
-# {node port x y x1 y1 x2 y2}, with the gate's centre and box in internal units.
+# A unit source is a transistor whose gate is the bias net and whose source lies on
+# its body. Where other transistors share its drain (a cascode), they must all lead
+# from there to one port. A drain that no other transistor meets must be the port
+# itself, as it is for sources alone. Returns one entry for each source finger as
+# {node port x y x1 y1 x2 y2}, with the drain node and the gate's centre and box in
+# internal units.
 proc gradient::trace {layout devices ports bias} {
     set layers [dict get $layout layers]
     set gates {}
@@ -105,32 +132,36 @@ proc gradient::trace {layout devices ports bias} {
         set region [lindex $regionof $found]
         set box [matching::bbox [lmap i [lsearch -all -exact $regionof $region] {lindex $gates $i}]]
 
-        # the drain is the terminal that cascodes share
-        set drains {}
-        foreach term [lsort -unique [dict get $device terms]] {
-            if {[dict exists $bynode $term]} {
-                lappend drains $term
-            }
+        # the drain is the terminal off the body
+        set body [dict get $device body]
+        set terms [lsort -unique [dict get $device terms]]
+        if {[llength $terms] != 2 || $body ni $terms} {
+            set text [expr {$body in $terms ? "both terminals" : "neither terminal"}]
+            fail "$where has $text on its body $body, so its drain can't be told"
         }
-        if {[llength $drains] != 1} {
-            set text [expr {[llength $drains] ? "both terminals" : "neither terminal"}]
-            fail "$where meets other transistors at $text, so its drain can't be told"
-        }
-        set drain [lindex $drains 0]
-        set ends {}
-        foreach other [dict get $bynode $drain] {
-            foreach term [dict get [lindex $devices $other] terms] {
-                if {$term ne $drain && $term ni $ends} {
-                    lappend ends $term
+        set drain [lindex [lsearch -all -inline -exact -not $terms $body] 0]
+
+        # follow the drain through its cascode, if it has one
+        if {[dict exists $bynode $drain]} {
+            set ends {}
+            foreach other [dict get $bynode $drain] {
+                foreach term [dict get [lindex $devices $other] terms] {
+                    if {$term ne $drain && $term ni $ends} {
+                        lappend ends $term
+                    }
                 }
             }
-        }
-        if {[llength $ends] != 1} {
-            fail "$where drains through its cascodes to [llength $ends] nets ([join $ends {, }]), and a unit has one"
-        }
-        set port [lindex $ends 0]
-        if {$port ni $ports} {
-            fail "$where drains through its cascode to $port, which is no port"
+            if {[llength $ends] != 1} {
+                fail "$where drains through its cascodes to [llength $ends] nets ([join $ends {, }]), and a unit has one"
+            }
+            set port [lindex $ends 0]
+            if {$port ni $ports} {
+                fail "$where drains through its cascode to $port, which is no port"
+            }
+        } elseif {$drain in $ports} {
+            set port $drain
+        } else {
+            fail "$where drains to $drain, which meets no cascode and is no port"
         }
         lassign $box x1 y1 x2 y2
         lappend result [list $drain $port [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $x1 $y1 $x2 $y2]
@@ -138,14 +169,81 @@ proc gradient::trace {layout devices ports bias} {
     return $result
 }
 
+# Units of each group that a segmentation names
+#
+# unary lists the thermometer groups in switching order and binary the binary
+# groups from the largest. Each thermometer group holds 2^b units for b binary
+# groups, and the binary groups 2^(b-1) down to 1.
+proc gradient::sizes {unary binary} {
+    set bits [llength $binary]
+    set sizes [dict create]
+    foreach port $unary {
+        dict set sizes $port [expr {1 << $bits}]
+    }
+    set index 0
+    foreach port $binary {
+        dict set sizes $port [expr {1 << ($bits - 1 - $index)}]
+        incr index
+    }
+    return $sizes
+}
+
+proc gradient::plural {count word} {
+    return "$count $word[expr {$count == 1 ? "" : "s"}]"
+}
+
+# Fingers of one unit, and a check that every group holds its units of that many
+#
+# counts holds the source fingers of each port and sizes the units of each group.
+# The unit is the finger count at which the most groups hold a whole number of
+# units, the smaller count where two tie, so that a group that is short is the one
+# named.
+proc gradient::unit_fingers {counts sizes} {
+    set votes [dict create]
+    dict for {port size} $sizes {
+        set have [expr {[dict exists $counts $port] ? [dict get $counts $port] : 0}]
+        if {$have > 0 && $have % $size == 0} {
+            dict incr votes [expr {$have / $size}]
+        }
+    }
+    set per 1
+    set best 0
+    dict for {fingers count} $votes {
+        if {$count > $best || ($count == $best && $fingers < $per)} {
+            set per $fingers
+            set best $count
+        }
+    }
+    dict for {port size} $sizes {
+        set have [expr {[dict exists $counts $port] ? [dict get $counts $port] : 0}]
+        if {$have != $size * $per} {
+            fail "the group $port holds [plural $have {source finger}], and its place in the segmentation\
+                needs [plural $size unit] of [plural $per finger]"
+        }
+    }
+    return $per
+}
+
+# Box of every finger's gate, as {x1 y1 x2 y2}
+proc gradient::box {fingers} {
+    lassign [lrange [lindex $fingers 0] 4 7] bx1 by1 bx2 by2
+    foreach finger $fingers {
+        lassign [lrange $finger 4 7] x1 y1 x2 y2
+        set bx1 [expr {min($bx1, $x1)}]
+        set by1 [expr {min($by1, $y1)}]
+        set bx2 [expr {max($bx2, $x2)}]
+        set by2 [expr {max($by2, $y2)}]
+    }
+    return [list $bx1 $by1 $bx2 $by2]
+}
+
 # Gradient-only INL and DNL of a segmentation for each angle, worst angle first
 #
-# fingers are {node port x y x1 y1 x2 y2} as trace returns them. Each unit (the
-# fingers on one drain node) weighs 1 + eps averaged over its fingers, with u and
-# v in [-1, 1] across the box of every finger's gate. unary lists the thermometer
-# groups in switching order and binary the binary groups from the largest. INL
-# and DNL are taken against the end-point line over every code. Returns
-# {angle inl dnl} for each angle in steps of step degrees.
+# fingers are {node port x y x1 y1 x2 y2} as trace returns them. A group weighs
+# 1 + eps summed over its fingers and divided by the fingers of one unit, with u
+# and v in [-1, 1] across the box of every finger's gate. unary and binary name
+# the groups as sizes takes them. INL and DNL are taken against the end-point line
+# over every code. Returns {angle inl dnl} for each angle in steps of step degrees.
 proc gradient::evaluate {fingers unary binary reference g1 g2 step} {
     if {![llength $fingers]} {
         fail "has no unit source to weigh"
@@ -166,49 +264,31 @@ proc gradient::evaluate {fingers unary binary reference g1 g2 step} {
         fail "the segmentation names a port twice ([join [concat $named $reference] {, }])"
     }
 
-    # box of every gate, and the units of each port
-    lassign [lrange [lindex $fingers 0] 4 7] bx1 by1 bx2 by2
-    set units [dict create]
+    # box of every gate, and the fingers of each port
+    lassign [box $fingers] bx1 by1 bx2 by2
+    set counts [dict create]
     foreach finger $fingers {
-        lassign $finger node port x y x1 y1 x2 y2
-        set bx1 [expr {min($bx1, $x1)}]
-        set by1 [expr {min($by1, $y1)}]
-        set bx2 [expr {max($bx2, $x2)}]
-        set by2 [expr {max($by2, $y2)}]
+        set port [lindex $finger 1]
         if {$port ni $named && $port ne $reference} {
             fail "unit sources drain to the port $port, which the segmentation does not name"
         }
-        dict lappend units $port $node
+        dict incr counts $port
     }
     if {$bx2 <= $bx1 || $by2 <= $by1} {
         fail "the unit-source gates span no area, so u and v can't be scaled"
     }
 
     # each group must hold the units of its place
+    set per [unit_fingers $counts [sizes $unary $binary]]
     set bits [llength $binary]
-    set sizes [dict create]
-    foreach port $unary {
-        dict set sizes $port [expr {1 << $bits}]
-    }
-    set index 0
-    foreach port $binary {
-        dict set sizes $port [expr {1 << ($bits - 1 - $index)}]
-        incr index
-    }
-    dict for {port size} $sizes {
-        set have [expr {[dict exists $units $port] ? [llength [lsort -unique [dict get $units $port]]] : 0}]
-        if {$have != $size} {
-            fail "the group $port holds $have units, and its place in the segmentation needs $size"
-        }
-    }
 
-    # positions of each unit's fingers in u and v
+    # positions of each group's fingers in u and v
     set places [dict create]
     foreach finger $fingers {
         lassign $finger node port x y
         set u [expr {(2.0 * $x - $bx1 - $bx2) / ($bx2 - $bx1)}]
         set v [expr {(2.0 * $y - $by1 - $by2) / ($by2 - $by1)}]
-        dict lappend places $node [list $u $v]
+        dict lappend places $port [list $u $v]
     }
 
     set top [expr {[llength $unary] * (1 << $bits) + (1 << $bits) - 1}]
@@ -221,17 +301,12 @@ proc gradient::evaluate {fingers unary binary reference g1 g2 step} {
         # weight of each group
         set weight [dict create]
         foreach port $named {
-            set sum 0.0
-            foreach node [lsort -unique [dict get $units $port]] {
-                set total 0.0
-                set points [dict get $places $node]
-                foreach point $points {
-                    lassign $point u v
-                    set total [expr {$total + 1.0 + $g1 * ($u * $c + $v * $s) + $g2 * ($u * $u + $v * $v) / 2.0}]
-                }
-                set sum [expr {$sum + $total / [llength $points]}]
+            set total 0.0
+            foreach point [dict get $places $port] {
+                lassign $point u v
+                set total [expr {$total + 1.0 + $g1 * ($u * $c + $v * $s) + $g2 * ($u * $u + $v * $v) / 2.0}]
             }
-            dict set weight $port $sum
+            dict set weight $port [expr {$total / $per}]
         }
 
         # output of every code, and its distance from the end-point line
@@ -278,6 +353,56 @@ proc gradient::evaluate {fingers unary binary reference g1 g2 step} {
         }
         expr {[lindex $a 0] < [lindex $b 0] ? -1 : [lindex $a 0] > [lindex $b 0]}
     }}] $result]
+}
+
+# Offset of each port's centroid from the centre of the box of every finger's gate
+#
+# Returns {port dx dy} for each port in the order of its first finger, in the
+# fingers' own units.
+proc gradient::centroids {fingers} {
+    if {![llength $fingers]} {
+        fail "has no unit source to place"
+    }
+    lassign [box $fingers] bx1 by1 bx2 by2
+    set sums [dict create]
+    foreach finger $fingers {
+        lassign $finger node port x y
+        if {![dict exists $sums $port]} {
+            dict set sums $port {0 0.0 0.0}
+        }
+        lassign [dict get $sums $port] count sx sy
+        dict set sums $port [list [incr count] [expr {$sx + $x}] [expr {$sy + $y}]]
+    }
+    set cx [expr {($bx1 + $bx2) / 2.0}]
+    set cy [expr {($by1 + $by2) / 2.0}]
+    set result {}
+    dict for {port sum} $sums {
+        lassign $sum count sx sy
+        lappend result [list $port [expr {$sx / $count - $cx}] [expr {$sy / $count - $cy}]]
+    }
+    return $result
+}
+
+# Least distance between neighbouring finger centres in one row
+proc gradient::finger_pitch {fingers} {
+    set rows [dict create]
+    foreach finger $fingers {
+        lassign $finger node port x y
+        dict lappend rows $y $x
+    }
+    set least {}
+    dict for {y xs} $rows {
+        set xs [lsort -real $xs]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b > $a && ($least eq {} || $b - $a < $least)} {
+                set least [expr {$b - $a}]
+            }
+        }
+    }
+    if {$least eq {}} {
+        fail "has no row with two fingers, so the finger pitch can't be told"
+    }
+    return $least
 }
 
 # Entry of the worst DNL among evaluate's results, the smaller angle on a tie

@@ -1,19 +1,31 @@
 # Unit-source array generator
 
 # Check the unit option, and return its sizes with finger widths in nm
-proc modmatch::array_unit {unit} {
+#
+# A unit without its cascode has the source's sizes alone.
+proc modmatch::array_unit {unit {cascode cell}} {
     if {[llength $unit] % 2} {
         fail -unit "'$unit' is not a list of names and values"
     }
-    set sizes [dict create w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2]
+    set sizes [dict create w 1 l 2 nf 2]
+    set parts {nf w l}
+    if {$cascode eq "cell"} {
+        dict set sizes wc 1
+        dict set sizes lc 0.5
+        dict set sizes nfc 2
+        lappend parts nfc wc lc
+    }
     foreach {name value} $unit {
+        if {$cascode eq "none" && $name in {wc lc nfc}} {
+            fail -unit "'$name' sizes a cascode, and -cascode none draws the sources alone"
+        }
         if {![dict exists $sizes $name]} {
             fail -unit "'$name' is not a unit size; the sizes are [join [dict keys $sizes] {, }]"
         }
         dict set sizes $name $value
     }
     set result [dict create]
-    foreach {fingers total length} {nf w l nfc wc lc} {
+    foreach {fingers total length} $parts {
         set count [dict get $sizes $fingers]
         if {![string is integer -strict $count] || $count < 2 || $count > 16 || $count % 2} {
             fail -unit "$fingers '$count' is not an even count of fingers from 2 to 16"
@@ -35,12 +47,13 @@ proc modmatch::array {cell args} {
         set command [concat [list modmatch::array $cell] $args]
         check_cell_name $cell
         set option [start_options [dict create -device nfet_01v8 -unit {} -rows 3 -cols 3 \
-            -groups {1} -reference 0 -order sequential -dummy_ring 1 -ring 1 -current 1] $args]
+            -groups {1} -reference 0 -order sequential -cascode cell -dummy_ring 1 -ring 1 -current 1] $args]
         set device [check_device [dict get $option -device]]
         if {[dict get $device type] ne "n"} {
             fail -device "the array draws nfet_01v8 sources under nfet_01v8 cascodes, not [dict get $option -device]"
         }
-        set unit [array_unit [dict get $option -unit]]
+        set cascode [check_choice -cascode [dict get $option -cascode] {cell none}]
+        set unit [array_unit [dict get $option -unit] $cascode]
         set rows [check_count -rows [dict get $option -rows] 1 33]
         set cols [check_count -cols [dict get $option -cols] 1 33]
         set groups [dict get $option -groups]
@@ -67,7 +80,7 @@ proc modmatch::array {cell args} {
         if {$reference} {
             lappend drains REF
         }
-        set ports [concat $drains VB VC VSS]
+        set ports [concat $drains VB [expr {$cascode eq "cell" ? "VC" : ""}] VSS]
         set model [dict get $device model]
         set devices [array_devices $slots $rows $cols $nd $unit]
         set netlist [netlist_text $cell $ports $devices $model [dict get $unit w] [dict get $unit l] $command]
@@ -88,7 +101,10 @@ proc modmatch::array_drain {slot} {
     return [expr {$slot eq "R" ? "REF" : "D$slot"}]
 }
 
-# Device list of the array, one source, cascode and dummy pair for each active cell
+# Device list of the array
+#
+# Each active cell holds a source, and with its cascode also the cascode and a
+# dummy pair at the ends of the cascode's diffusion.
 proc modmatch::array_devices {slots rows cols nd unit} {
     set devices {}
     set active 0
@@ -99,6 +115,11 @@ proc modmatch::array_devices {slots rows cols nd unit} {
             incr active
             set node X_[expr {$i + 1}]_[expr {$j + 1}]
             set tag [expr {$i + 1}]_[expr {$j + 1}]
+            if {![dict exists $unit nfc]} {
+                lappend devices [dict create name S_$tag drain [array_drain $slot] gate VB source VSS body VSS \
+                    fingers [dict get $unit nf] w [dict get $unit w] l [dict get $unit l]]
+                continue
+            }
             lappend devices \
                 [dict create name S_$tag drain $node gate VB source VSS body VSS \
                     fingers [dict get $unit nf] w [dict get $unit w] l [dict get $unit l]] \
@@ -113,12 +134,13 @@ proc modmatch::array_devices {slots rows cols nd unit} {
     set total [expr {($rows + 2 * $nd) * ($cols + 2 * $nd)}]
     set spacers [dict get [array_pitch $unit] spacers]
     set sources [expr {$total * ([dict get $unit nf] + 2 * $spacers) - $active * [dict get $unit nf]}]
-    set cascodes [expr {($total - $active) * ([dict get $unit nfc] + 2)}]
-    lappend devices \
-        [dict create name DUMMY_S drain VSS gate VSS source VSS body VSS fingers $sources \
-            w [dict get $unit w] l [dict get $unit l]] \
-        [dict create name DUMMY_C drain VSS gate VSS source VSS body VSS fingers $cascodes \
+    lappend devices [dict create name DUMMY_S drain VSS gate VSS source VSS body VSS fingers $sources \
+        w [dict get $unit w] l [dict get $unit l]]
+    if {[dict exists $unit nfc]} {
+        set cascodes [expr {($total - $active) * ([dict get $unit nfc] + 2)}]
+        lappend devices [dict create name DUMMY_C drain VSS gate VSS source VSS body VSS fingers $cascodes \
             w [dict get $unit wc] l [dict get $unit lc]]
+    }
     return $devices
 }
 
@@ -126,12 +148,15 @@ proc modmatch::array_devices {slots rows cols nd unit} {
 #
 # Source fingers of neighbouring cells share their outer strips. Where the cascode's
 # own diffusion, with its end dummies, is wider than the cell, dummy fingers are
-# added at both sides of each cell's sources.
+# added at both sides of each cell's sources. A unit without a cascode needs none.
 proc modmatch::array_pitch {unit} {
     set nf [dict get $unit nf]
     set l [dict get $unit l]
     set geometry [draw::row_geometry 2 1000 $l]
     set finger [dict get $geometry pitch]
+    if {![dict exists $unit nfc]} {
+        return [dict create spacers 0 finger $finger island 0 pitch [expr {$nf * $finger}] fingers $nf]
+    }
     set island [dict get [draw::row_geometry [expr {[dict get $unit nfc] + 2}] [dict get $unit wc] [dict get $unit lc]] width]
     set need [expr {$island + [rules::nm difftap.3]}]
     set spacers 0
@@ -147,11 +172,13 @@ proc modmatch::array_pitch {unit} {
 # Every matrix row holds one source diffusion across all its cells, with the
 # cascode of each cell on its own diffusion above. Each row has a p-tap strip
 # below its sources, a metal1 track for each drain it holds, and a metal2 stub
-# from each cascode drain to its track. Buses in metal2 left of the cells join
-# the rows.
+# from each cascode drain to its track. Without cascodes the sources' drain
+# strips run straight to the tracks, which are then the row's own straps. Buses
+# in metal2 left of the cells join the rows.
 proc modmatch::array_draw {slots rows cols nd unit drains ring} {
-    foreach name {nf w l nfc wc lc} {
-        set $name [dict get $unit $name]
+    set bare [expr {![dict exists $unit nfc]}]
+    dict for {name value} $unit {
+        set $name $value
     }
     set pitch [array_pitch $unit]
     set px [dict get $pitch pitch]
@@ -195,18 +222,22 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
     set sw [draw::side_strap_width strip]
     set gw $draw::strap_width
     set tapy [expr {-[draw::strap_centre gate $w 1]}]
-    set stop [expr {[draw::strap_centre strip $w 0] + $sw / 2}]
-    set base [expr {$stop + $space + [draw::strap_centre strip $wc 1] + $sw / 2}]
-    set gtop [expr {$base + [draw::strap_centre gate $wc 1] + $gw / 2}]
     set tracks 0
     foreach line $cells {
         set tracks [expr {max($tracks, [llength [array_row_drains $line $drains]])}]
     }
-    set top [expr {$tracks ? $gtop + $space + $tracks * $tw + ($tracks - 1) * $ts : $gtop}]
+    if {$bare} {
+        set top [expr {[draw::strap_centre strip $w $tracks] + $sw / 2}]
+    } else {
+        set stop [expr {[draw::strap_centre strip $w 0] + $sw / 2}]
+        set base [expr {$stop + $space + [draw::strap_centre strip $wc 1] + $sw / 2}]
+        set gtop [expr {$base + [draw::strap_centre gate $wc 1] + $gw / 2}]
+        set top [expr {$tracks ? $gtop + $space + $tracks * $tw + ($tracks - 1) * $ts : $gtop}]
+    }
     set height [expr {$top + $space - ($tapy - $tapw / 2)}]
 
     # buses left of the cells, and the span of every strap that reaches them
-    set nets [concat $drains VC VB]
+    set nets [concat $drains [expr {$bare ? "" : "VC"}] VB]
     set buses [dict create]
     set index 0
     foreach net $nets {
@@ -232,14 +263,15 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
                 lappend fingers [expr {$live ? "A" : "d"}]
                 lappend gates [expr {$live ? "VB" : "B"}]
                 set drain [expr {$slot ne {} && $k > $spacers && $k < $spacers + $nf && ($k - $spacers) % 2}]
-                lappend strips [expr {$drain ? "X" : "B"}]
+                lappend strips [expr {!$drain ? "B" : $bare ? [array_drain $slot] : "X"}]
             }
         }
         lappend strips B
         set source [dict create row "source row [expr {$i + 1}]" fingers $fingers strips $strips gates $gates]
-        foreach strap [draw::row $source n $w $l 0 $y0 1 {B} {VB B} $span 1] {
+        set above [expr {$bare ? [concat B [array_row_drains $line $drains]] : {B}}]
+        foreach strap [draw::row $source n $w $l 0 $y0 1 $above {VB B} $span 1] {
             lassign $strap net sy1 sy2
-            if {$net eq "VB"} {
+            if {$net eq "VB" || $net in $drains} {
                 lappend straps $strap
             } elseif {$sy2 <= $y0} {
                 lappend taps [expr {($sy1 + $sy2) / 2}]
@@ -248,6 +280,8 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
                 set sbottom $sy1
             }
         }
+
+        if {$bare} continue
 
         # metal1 tracks of the drains that this row holds
         set trackat [dict create]
@@ -378,9 +412,17 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
         set reach [list $ox1 $ox2]
         draw::add_label VSS metal1 $ox1 [expr {$oy1 + 100}] [expr {$ox1 + $draw::ring_width}] [expr {$oy1 + 300}]
     } else {
-        set reach $span
-        set yc [lindex $taps 0]
-        draw::add_label VSS metal1 [lindex $span 0] [expr {$yc - 100}] [expr {[lindex $span 0] + 200}] [expr {$yc + 100}]
+        # join the body straps and tap strips in a metal1 bar left of the buses
+        set x0 [expr {[lindex $span 0] - $space - $tapw}]
+        set reach [list $x0 [lindex $span 1]]
+        set ends [lmap strap $body {lrange $strap 1 2}]
+        foreach yc $taps {
+            lappend ends [list [expr {$yc - $tapw / 2}] [expr {$yc + $tapw / 2}]]
+        }
+        set low [tcl::mathfunc::min {*}[lmap end $ends {lindex $end 0}]]
+        set high [tcl::mathfunc::max {*}[lmap end $ends {lindex $end 1}]]
+        draw::rect metal1 $x0 $low [expr {$x0 + $tapw}] $high
+        draw::add_label VSS metal1 $x0 $low [expr {$x0 + 200}] [expr {$low + 200}]
     }
     foreach strap $body {
         lassign $strap net sy1 sy2

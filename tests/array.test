@@ -204,6 +204,19 @@ test pitch-none "array_n's unit needs no spacer dummies" -body {
     dict get [modmatch::array_pitch [modmatch::array_unit {w 1 l 2}]] spacers
 } -result 0
 
+test unit-bare "a unit without its cascode holds the source's sizes alone" -body {
+    modmatch::array_unit {w 2 nf 4} none
+} -result {nf 4 w 500 l 2000}
+
+test unit-bare-cascode "a cascode size is refused for sources alone" -body {
+    catch {modmatch::array_unit {w 1 lc 0.5} none} message
+    set message
+} -result {modmatch: -unit: 'lc' sizes a cascode, and -cascode none draws the sources alone}
+
+test pitch-bare "sources alone need no spacer dummies, even at L 0.15 um" -body {
+    dict get [modmatch::array_pitch [modmatch::array_unit {w 1 l 0.15} none]] spacers
+} -result 0
+
 # Tap reach
 
 # A p-tap strip along x, and n-diffusion whose far edge lies gap nm from its contacts' centre line
@@ -274,6 +287,65 @@ test no-ring "without a ring the array still draws, with VSS on its tap strips" 
         [regexp {\nrlabel metal1 (-?\d+) (-?\d+) (-?\d+) (-?\d+) 0 VSS\n} [read_file [file join $build mag bare.mag]] -> x1 y1 x2 y2] \
         [expr {$x2 - $x1}] [expr {$y2 - $y1}]
 } -result {0 {} {D1 D2 D3 REF VB VC VSS} 1 40 40}
+
+test views-bare "sources alone write views with no VC" -body {
+    lassign [array_call {-unit {w 1 l 2 nf 2} -cascode none} alone] status errors
+    list $status $errors [symbol_pins [file join $build xschem alone.sym]] \
+        [netlist_ports [file join $build netlist alone.spice]]
+} -result {0 {} {D1 D2 D3 REF VB VSS} {D1 D2 D3 REF VB VSS}}
+
+test netlist-bare "each source alone drains to its group in the centroid map, with no cascode" -body {
+    set drains {}
+    set others 0
+    foreach line [split [read_file [file join $build netlist alone.spice]] \n] {
+        if {[regexp {^XS_(\d+)_(\d+) (\S+) VB VSS VSS } $line -> i j net]} {
+            lappend drains $i,$j $net
+        } elseif {[regexp {^X(C|DX)_} $line]} {
+            incr others
+        }
+    }
+    list $drains $others
+} -result {{1,1 D1 1,2 REF 1,3 D1 2,1 D2 2,2 D3 2,3 D2 3,1 D1 3,2 REF 3,3 D1} 0}
+
+test bad-cascode "a cascode mode other than cell or none stops the generator" -body {
+    refused [array_call {-cascode half}] -cascode
+} -result 1
+
+test bad-bare-unit "a cascode size with -cascode none stops the generator" -body {
+    refused [array_call {-cascode none}] -unit
+} -result 1
+
+source [file join $root checks matching_core.tcl]
+
+# Sources of a built array whose source terminal is not VSS, from its flat extraction
+proc off_vss_sources {cell} {
+    global build root
+    set folder [file join $build extracted]
+    lassign [magic_file [file join $root checks extract.tcl] EXTRACT_CELL=[file join $build mag $cell.mag] \
+        EXTRACT_DIR=$folder] status output
+    if {$status} {
+        return "extraction failed: $output"
+    }
+    set off 0
+    foreach device [matching::parse_ext [read_file [file join $folder ${cell}_flat.ext]]] {
+        if {[dict get $device gate] eq "VB" && "VSS" ni [dict get $device terms]} {
+            incr off
+        }
+    }
+    return $off
+}
+
+test no-ring-sources "without a ring every source still sits on VSS, with cascodes and without" -body {
+    set result {}
+    foreach {cell changes} {
+        loose {-ring 0 -order sequential}
+        loose_alone {-ring 0 -order sequential -unit {w 1 l 2 nf 2} -cascode none}
+    } {
+        lassign [array_call $changes $cell] status errors
+        lappend result $status [off_vss_sources $cell]
+    }
+    set result
+} -result {0 0 0 0}
 
 test bad-device "a pfet array is refused" -body {
     refused [array_call {-device pfet_01v8}] -device

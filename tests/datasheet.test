@@ -147,7 +147,7 @@ test datasheet-substitute "CACE's escaped placeholders are replaced by name" -bo
 } -result {.param at=1.0 vs=vdd keep=CACE\{other\}}
 
 # the testbenches and the table agree on the figures' order
-foreach family {pair mirror array} {
+foreach family {pair mirror array array_bare} {
     test datasheet-data-order-$family "tb_$family.sch writes its data file in the order of the table" -body {
         set text [datasheet::read_file [file join $datasheet::root xschem tb_$family.sch]]
         regexp {\necho (\$[^>]*)>} $text -> written

@@ -101,7 +101,87 @@ test unary-and-binary "two unary groups over one binary bit count codes 0 to 5" 
 test wrong-size "a binary group with the wrong count of units is refused" -body {
     catch {gradient::evaluate $line {} {C A B} R 0.02 0.0 90} message
     set message
-} -result {the group A holds 1 units, and its place in the segmentation needs 2}
+} -result {the group A holds 1 source finger, and its place in the segmentation needs 2 units of 1 finger}
+
+# Fingers of the dac8 groups with two fingers a unit, all on one shared node for each group
+proc dac8_counts {{short {}}} {
+    set counts [dict create]
+    for {set index 1} {$index <= 15} {incr index} {
+        dict set counts D$index 32
+    }
+    foreach port {D16 D17 D18 D19} fingers {16 8 4 2} {
+        dict set counts $port $fingers
+    }
+    if {$short ne {}} {
+        dict incr counts $short -2
+    }
+    return $counts
+}
+set dac8 [gradient::sizes {D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15} {D16 D17 D18 D19}]
+
+test unit-fingers-dac8 "the dac8 groups on shared nodes hold units of two fingers" -body {
+    gradient::unit_fingers [dac8_counts] $dac8
+} -result 2
+
+test unit-fingers-short "a unary group one unit short is named" -body {
+    catch {gradient::unit_fingers [dac8_counts D3] $dac8} message
+    set message
+} -result {the group D3 holds 30 source fingers, and its place in the segmentation needs 16 units of 2 fingers}
+
+test unit-fingers-short-lsb "the one-unit group with no unit is named" -body {
+    catch {gradient::unit_fingers [dac8_counts D19] $dac8} message
+    set message
+} -result {the group D19 holds 0 source fingers, and its place in the segmentation needs 1 unit of 2 fingers}
+
+test unit-fingers-tie-first "a tie between two finger counts takes the smaller, with it first" -body {
+    catch {gradient::unit_fingers {A 1 B 2} {A 1 B 1}} message
+    set message
+} -result {the group B holds 2 source fingers, and its place in the segmentation needs 1 unit of 1 finger}
+
+test unit-fingers-tie-last "a tie between two finger counts takes the smaller, with it last" -body {
+    catch {gradient::unit_fingers {A 2 B 1} {A 1 B 1}} message
+    set message
+} -result {the group A holds 2 source fingers, and its place in the segmentation needs 1 unit of 1 finger}
+
+test shared-node "units on one shared node weigh as the same units on nodes of their own" -body {
+    # the line again, with each group's fingers on its port's node and two fingers a unit
+    set own [line_units {C 0 C 1 C 2 C 3 B 4 B 5 A 6}]
+    set doubled {}
+    foreach finger $own {
+        lassign $finger node port x y x1 y1 x2 y2
+        lappend doubled [list $port $port $x $y $x1 $y1 $x2 $y2] [list $port $port $x $y $x1 $y1 $x2 $y2]
+    }
+    set first [gradient::evaluate $own {} {C B A} R 0.02 0.01 30]
+    set second [gradient::evaluate $doubled {} {C B A} R 0.02 0.01 30]
+    set same 1
+    foreach a $first b $second {
+        foreach index {0 1 2} {
+            set same [expr {$same && [near [lindex $a $index] [lindex $b $index]]}]
+        }
+    }
+    set same
+} -result 1
+
+test centroids "each group's centroid is given from the centre of every gate's box" -body {
+    set fingers [line_units {C 0 C 1 C 2 C 3 B 4 B 5 A 6}]
+    lmap entry [gradient::centroids $fingers] {
+        lassign $entry port dx dy
+        list $port [format %.3f $dx] [format %.3f $dy]
+    }
+} -result {{C -1.500 0.000} {B 1.500 0.000} {A 3.000 0.000}}
+
+test pitch-least-first "the finger pitch is the least gap in a row, with the least first" -body {
+    gradient::finger_pitch [line_units {A 0 A 1 A 3 A 6}]
+} -result 1
+
+test pitch-least-last "the finger pitch is the least gap in a row, with the least last" -body {
+    gradient::finger_pitch [line_units {A 0 A 3 A 5 A 6}]
+} -result 1
+
+test pitch-across-rows "fingers in separate rows give no pitch" -body {
+    catch {gradient::finger_pitch [line_units {A 0 B 1} y]} message
+    set message
+} -result {has no row with two fingers, so the finger pitch can't be told}
 
 test unnamed-port "units on a port that the segmentation leaves out are refused" -body {
     catch {gradient::evaluate $line {} {C B} R 0.02 0.0 90} message
@@ -123,6 +203,37 @@ test trace-ports "each unit source is traced through its cascode to its own port
     close $channel
     gradient::trace $layout [matching::parse_ext $text] [gradient::ports $text] VB
 } -result {{X1 D1 5.0 10.0 0 0 10 20} {a_20_30# D2 25.0 10.0 20 0 30 20}}
+
+# Extraction of the open case with the cascodes taken out and the source drains renamed
+proc bare_case {renames} {
+    global cases
+    set channel [open [file join $cases gradient_open.ext]]
+    set text [join [lsearch -all -inline -not [split [read $channel] \n] {*"VC"*}] \n]
+    close $channel
+    set text [string map $renames $text]
+    set channel [open [file join $cases gradient_open.mag]]
+    set layout [matching::parse_mag [read $channel]]
+    close $channel
+    return [list $layout $text]
+}
+
+test trace-bare "sources alone drain straight to their ports" -body {
+    lassign [bare_case {{"X1"} {"D1"} {"a_20_30#"} {"D2"}}] layout text
+    append text "port \"D2\" 5 0 110 1 111 m2\n"
+    gradient::trace $layout [matching::parse_ext $text] [gradient::ports $text] VB
+} -result {{D1 D1 5.0 10.0 0 0 10 20} {D2 D2 25.0 10.0 20 0 30 20}}
+
+test trace-bare-open "a source alone whose drain is no port is refused" -body {
+    lassign [bare_case {{"X1"} {"D1"}}] layout text
+    catch {gradient::trace $layout [matching::parse_ext $text] [gradient::ports $text] VB} message
+    set message
+} -result {the unit source at (20, 0) drains to a_20_30#, which meets no cascode and is no port}
+
+test trace-off-body "a source with neither terminal on its body is refused" -body {
+    lassign [bare_case {{"VSS" 20 0 "X1"} {"S1" 20 0 "X1"}}] layout text
+    catch {gradient::trace $layout [matching::parse_ext $text] [gradient::ports $text] VB} message
+    set message
+} -result {the unit source at (0, 0) has neither terminal on its body VSS, so its drain can't be told}
 
 test tool-open-drain "a unit whose cascode drains to no port stops the tool" -body {
     run_tool [file join $cases gradient_open.mag] [file join $cases gradient_open.ext] -binary D1

@@ -5,6 +5,7 @@ source [file join $root checks gradient_core.tcl]
 set out [file join $root build gradient]
 set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set unit {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2}
+set bare {w 1 l 2 nf 2}
 set groups [concat [lrepeat 15 16] 8 4 2 1]
 set unary {}
 for {set index 1} {$index <= 15} {incr index} {
@@ -42,15 +43,19 @@ run "building array_n" env TCLLIBPATH=$root MODMATCH_BUILD=$out \
     magic -dnull -noconsole -rcfile $rc [file join $root cells array_n.tcl] </dev/null
 set results [dict create array_n [figures array_n [list -binary {D1 D2 D3 D4 D5}]]]
 
-# dac8 groups on 17 x 17 in each order
-foreach order {sequential symmetric centroid} {
-    set cell dac8_$order
+# dac8 groups on 17 x 17 in each order, with cascodes and as sources alone
+foreach {cell order cascode size} [list \
+    dac8_sequential sequential cell $unit \
+    dac8_symmetric symmetric cell $unit \
+    dac8_centroid centroid cell $unit \
+    dac8_bare_sequential sequential none $bare \
+    dac8_bare_centroid centroid none $bare] {
     puts "gradient-check: building $cell"
     set script [file join $out $cell.tcl]
     set channel [open $script w]
     puts $channel "package require modmatch"
-    puts $channel [list modmatch::guard [list modmatch::array $cell -unit $unit -rows 17 -cols 17 \
-        -groups $groups -reference 10 -order $order]]
+    puts $channel [list modmatch::guard [list modmatch::array $cell -unit $size -rows 17 -cols 17 \
+        -groups $groups -reference 10 -order $order -cascode $cascode]]
     puts $channel "quit -noprompt"
     close $channel
     run "building $cell" env TCLLIBPATH=$root MODMATCH_BUILD=$out magic -dnull -noconsole -rcfile $rc $script </dev/null
@@ -60,8 +65,10 @@ foreach order {sequential symmetric centroid} {
 # judge the orders that the plan names
 set status 0
 foreach {cell test limit text} {
-    dac8_sequential > 0.5 "sequential order must exceed 0.5 LSB of INL"
-    dac8_centroid <= 0.06 "centroid order must stay at 0.06 LSB of INL or less"
+    dac8_sequential > 0.5 "sequential order with cascodes must exceed 0.5 LSB of INL"
+    dac8_centroid <= 0.06 "centroid order with cascodes must stay at 0.06 LSB of INL or less"
+    dac8_bare_sequential > 0.5 "sequential order of sources alone must exceed 0.5 LSB of INL"
+    dac8_bare_centroid <= 0.06 "centroid order of sources alone must stay at 0.06 LSB of INL or less"
 } {
     set inl [lindex [dict get $results $cell] 0]
     if {[expr "$inl $test $limit"]} {
@@ -70,5 +77,29 @@ foreach {cell test limit text} {
         puts "gradient-check: FAIL: $text ($inl LSB)"
         set status 1
     }
+}
+
+# every group of sources alone in centroid order must centre on the matrix
+set cell dac8_bare_centroid
+if {[catch {gradient::read_cell [file join $out ${cell}_flat.mag] [file join $out ${cell}_flat.ext] VB} fingers]} {
+    puts "gradient-check: FAIL: the fingers of $cell can't be read: $fingers"
+    exit 1
+}
+set pitch [gradient::finger_pitch $fingers]
+set worst {}
+foreach entry [gradient::centroids $fingers] {
+    lassign $entry port dx dy
+    set offset [expr {hypot($dx, $dy) / $pitch}]
+    if {$worst eq {} || $offset > [lindex $worst 1]} {
+        set worst [list $port $offset]
+    }
+}
+lassign $worst port offset
+set text [format "every group's centroid in $cell must lie within one finger pitch of the centre (%s at %.3f)" $port $offset]
+if {$offset <= 1.0} {
+    puts "gradient-check: pass: $text"
+} else {
+    puts "gradient-check: FAIL: $text"
+    set status 1
 }
 exit $status

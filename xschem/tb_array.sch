@@ -51,7 +51,7 @@ C {code_shown.sym} 40 200 0 0 {name=cace only_toplevel=false value="
 .option seed=CACE\{seed\}
 .include CACE\{DUT_path\}
 .control
-echo $vb_v $unit_ua $d1_ua $d2_ua $d3_ua $d4_ua $d5_ua $ref_ua $d1_error_pct $d2_error_pct $d3_error_pct $d4_error_pct $d5_error_pct $ref_error_pct $worst_error_pct > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo $vb_v $unit_ua $d1_ua $d2_ua $d3_ua $d4_ua $d5_ua $ref_ua $d1_error_pct $d2_error_pct $d3_error_pct $d4_error_pct $d5_error_pct $ref_error_pct $worst_error_pct $d1_c_ff $d2_c_ff $d3_c_ff $d4_c_ff $d5_c_ff $ref_c_ff > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 * end cace
 "}

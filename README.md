@@ -32,7 +32,7 @@ Each generator is a procedure of the package `modmatch`, run in batch Magic. A r
 |---|---|---|---|
 | `pair` | two equal nfets or pfets | `-device`, `-w` (finger width, um), `-l`, `-nf` (fingers of each device), `-style id` or `cc`, `-dummies` (1 to 4 at each row end), `-ring 1` or `0`, `-pattern` (rows of fingers), `-current` (uA in each device, default 100) | DA DB GA GB S B |
 | `mirror` | a cascoded m:n current mirror of nfets or pfets | `-device`, `-w` (width of one source unit, um), `-l`, `-wc` (width of one cascode unit), `-lc`, `-m` (input units), `-n` (output units), `-nf` (fingers of each unit, even, default 2), `-dummies`, `-ring 1` or `0`, `-current` (uA in each unit, default 10) | IN OUT VB VC S B |
-| `array` | unit current sources, each an nfet source under an nfet cascode, in a matrix with a switching order | `-unit` (sizes, see below), `-rows`, `-cols`, `-groups` (cells in each group), `-reference` (reference cells), `-order`, `-dummy_ring` (rings of dummy cells, 1 to 4), `-ring 1` or `0`, `-current` (uA in each unit, default 1) | D1 to Dn (one for each group), REF, VB, VC, VSS |
+| `array` | unit current sources in a matrix with a switching order, each an nfet source under an nfet cascode, or the source alone | `-unit` (sizes, see below), `-rows`, `-cols`, `-groups` (cells in each group), `-reference` (reference cells), `-order`, `-cascode cell` or `none`, `-dummy_ring` (rings of dummy cells, 1 to 4), `-ring 1` or `0`, `-current` (uA in each unit, default 1) | D1 to Dn (one for each group), REF, VB, VC (with cascodes), VSS |
 | `ring` | a p-tap ring, or an n-tap ring in its n-well | `-kind ptap` or `nwell`, `-box {x1 y1 x2 y2}` (inner box, um), `-width`, `-net` | the ring's net |
 
 The views are written to `build/mag/CELL.mag`, `build/xschem/CELL.sym` and `build/netlist/CELL.spice`, and a copy of the netlist is written beside the symbol as `build/xschem/CELL.spice`. They are written to temporary names and renamed only when all are complete, so a failed run leaves earlier views as they were. The symbols and netlists of the reference cells are also kept in `views/` (`make views` renews them), and the sign-off holds them equal to the built ones.
@@ -66,9 +66,11 @@ The cascodes stand in a second row directly above the sources. Each run of units
 
 A unit cell of `array` is one nfet source (W from `w`, L from `l`, in `nf` fingers that share their drain) under one nfet cascode (`wc`, `lc`, in `nfc` fingers). You give the sizes as a list, for example `-unit {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2}`, which are also the defaults. Both finger counts must be even, and every finger at least 0.42 um wide. The sources' gates are VB, the cascodes' gates VC, and every source and body is VSS. Each cascode drains to the port of its group (D1 for the first group of `-groups`, D2 for the second, and so on) or to REF for a reference cell.
 
-The sources of one matrix row stand on one diffusion across the whole row, dummy cells included, so neighbouring cells share their outer source strips. Each cascode has its own diffusion with an end dummy at each side, centred above its sources. Where that diffusion is wider than the cell, the generator adds dummy fingers at both sides of every cell's sources. Below each row of sources runs a p-tap strip, so no diffusion lies far from a tap however wide the array is. Each source drain strip runs up in local interconnect to its cascode's source strap. Where that column would stand closer than 0.19 um (ct.2) to one of the cascode's own columns on the same node, the generator joins the two in local interconnect across the strap and leaves out the second contact, because two contacts that close break ct.2 and li.3. Each row has one metal1 track for each drain it holds, and a metal2 stub joins every cascode drain to its track. Metal2 buses left of the cells join the tracks, VB and VC of all rows, and carry the port labels.
+With `-cascode none` a unit cell is its source alone, and `-unit` takes `w`, `l` and `nf` only (a cascode size is refused). Each source then drains straight to its group's port, so all sources of a group share one drain node and the cell has no VC. This is the matrix of a current-steering DAC whose group cascodes stand outside it, under the switches, where the node that moves during settling stays short.
 
-The matrix of `-rows` x `-cols` slots is surrounded by `-dummy_ring` rings of dummy cells, whose gates and diffusions all sit on VSS, and slots that no group takes are dummy cells as well. A reference cell is a unit cell like any other, with its cascode draining to REF. For the mirror that sets VB, tie REF to VB at the level above, as with VB and IN of `mirror`.
+The sources of one matrix row stand on one diffusion across the whole row, dummy cells included, so neighbouring cells share their outer source strips. Each cascode has its own diffusion with an end dummy at each side, centred above its sources. Where that diffusion is wider than the cell, the generator adds dummy fingers at both sides of every cell's sources. Below each row of sources runs a p-tap strip, so no diffusion lies far from a tap however wide the array is. Each source drain strip runs up in local interconnect to its cascode's source strap. Where that column would stand closer than 0.19 um (ct.2) to one of the cascode's own columns on the same node, the generator joins the two in local interconnect across the strap and leaves out the second contact, because two contacts that close break ct.2 and li.3. Each row has one metal1 track for each drain it holds, and a metal2 stub joins every cascode drain to its track. For sources alone there is no cascode row, and each drain strip runs up in local interconnect straight to its group's track above the row's body strap. Metal2 buses left of the cells join the tracks, VB and VC of all rows, and carry the port labels.
+
+The matrix of `-rows` x `-cols` slots is surrounded by `-dummy_ring` rings of dummy cells, whose gates and diffusions all sit on VSS, and slots that no group takes are dummy cells as well. With `-ring 0` the array keeps its tap strips, and a metal1 bar left of the buses joins them and every row's body strap to VSS, so the cell passes DRC and LVS on its own and only the guard-ring rule of the matching check waits for the cell that holds it. A reference cell is a unit cell like any other, with its cascode draining to REF. For the mirror that sets VB, tie REF to VB at the level above, as with VB and IN of `mirror`.
 
 | Order | Placement |
 |---|---|
@@ -106,6 +108,7 @@ The generator refuses counts that the matrix or the order can't hold, with one l
 |---|---|---|---|---|---|---|---|
 | array_n | 7 x 7 in one ring of dummy cells | 16, 8, 4, 2, 1 | 2 | centroid | 1, 2 | 1, 0.5 | 2 and 2 |
 | array_n_lc550 | 3 x 3 in one ring of dummy cells | 1 | 0 | sequential | 5.1, 2 | 5.1, 0.55 | 4 and 4 |
+| array_n_bare | 7 x 7 in one ring of dummy cells | 16, 8, 4, 2, 1 | 2 | centroid | 1, 2 | none | 2 |
 
 mirror_n's cascodes are four times as wide as its units, because a cascode as wide as its 1 um unit leaves mirror_n short of its compliance row at ss_hot at every VC (design review, finding R12). mirror_p has units of W 4 um with cascodes twice as wide, because at the mirror_n sizes it can't meet its rows with 0.7 V of headroom (finding R13).
 
@@ -115,7 +118,7 @@ pair_n_l355 holds the one length at which the NPC of neighbouring gate contacts 
 
 pair_n_tap and pair_p_tap are drawn for 2 mA in each device, so their source and drain straps are 4 um wide and push the rows 15 um or more from the ring. Each has a tap strip on its centre line. pair_n_tap is the pair that passed the generator's former reach check and failed Magic's LU.2, and pair_p_tap was refused before the centre strap became a tap. mirror_n_tap holds fingers of 18 um, which only the tap strip between its rows reaches.
 
-array_n_lc550 holds a unit whose source drain columns stand 0.04 um from its cascode's node columns, the smallest array that failed li.3 and ct.2 before those columns were joined (see Arrays above).
+array_n_lc550 holds a unit whose source drain columns stand 0.04 um from its cascode's node columns, the smallest array that failed li.3 and ct.2 before those columns were joined (see Arrays above). array_n_bare is array_n's matrix and groups with the sources alone, as the dac8 matrix draws them.
 
 ### Bad input
 
@@ -169,7 +172,7 @@ The study in `study/` measures the mismatch of pairs of nfet_01v8 and pfet_01v8 
 
 ## Testbenches and datasheets
 
-Each family of cells has one xschem testbench in `xschem/`: `tb_pair.sch`, `tb_mirror.sch` and `tb_array.sch`. A testbench places the cell's generated symbol by a CACE placeholder (`CACE{DUT_name}.sym`) and its sources, and two code blocks. The block named bench sets the conditions from placeholders and includes the family's measurement in `benches/` (`pair.inc`, `mirror.inc` or `array.inc`). The block named cace loads the corner, the seed and the cell's netlist and writes the figures to CACE's data file.
+Each family of cells has one xschem testbench in `xschem/`: `tb_pair.sch`, `tb_mirror.sch`, `tb_array.sch` and `tb_array_bare.sch`, the last for arrays of sources alone, whose symbols have no VC pin. A testbench places the cell's generated symbol by a CACE placeholder (`CACE{DUT_name}.sym`) and its sources, and two code blocks. The block named bench sets the conditions from placeholders and includes the family's measurement in `benches/` (`pair.inc`, `mirror.inc` or `array.inc`). The block named cace loads the corner, the seed and the cell's netlist and writes the figures to CACE's data file.
 
 The condition values of every reference cell are in one table, `cace/cells.tcl`. From it, `cace/datasheet.tcl` writes two things:
 
@@ -187,6 +190,7 @@ The conditions of each family:
 | pair | vs, the sources' and body's rail (0 or vdd). The drains sit at vdd/2, and one gate voltage for both devices is found where device A carries 10 uA |
 | mirror | iin into IN (negative where IN sources current), at and the range lo to hi of OUT, iexp (the output current that the ratio gives), sign, rail and bias, the cell's bias branch in `benches/mirror_bias.inc` |
 | array | vd (every drain and REF), vcas (VC), iunit, and count1 to count5 and countref (cells in each group, 0 for a group the cell lacks). VB is found where the cells carry iunit each on average |
+| array_bare | the same as array, without vcas |
 
 The corners are those of the sign-off table. `cace/datasheet.tcl` writes each as a small file in `build/datasheets/corners/` with the kit's model section, temperature and vdd, and adds tt_mm, the tt corner with the kit's mismatch models. The kit's resistor and capacitor corners are not applied, because the cells hold only transistors and their extracted capacitance.
 
@@ -205,7 +209,7 @@ Both commands write `doc/datasheets/CELL.md`, which names the command and the ne
 |---|---|---|---|
 | pair | VGS at 10 uA, gm/ID and output conductance of device A, the four capacitances and the balance | sigma of the input offset, (I(A) - I(B)) / gm at the gate found for A | |
 | mirror | I(OUT), ratio error, compliance, output resistance, VC of the bias branch, VDS of the output sources | sigma of the signed ratio deviation | |
-| array | VB, the mean unit current, each group's current and its error against its cell count, the largest error | none | worst INL and DNL under the gradient of the dac8 specification, from the gradient evaluation |
+| array and array_bare | VB, the mean unit current, each group's current and its error against its cell count, the largest error, and the capacitance of each group's node (driven alone with 10 mV at 1 MHz, every other node held) | none | worst INL and DNL under the gradient of the dac8 specification, from the gradient evaluation |
 
 CACE has no tool that runs the gradient evaluation, so `cace/datasheet.tcl` runs it on the flat extraction of each array (`checks/extract.tcl` and `checks/gradient.tcl`, see Gradient evaluation) and adds its figures to the page after CACE or the fallback has run.
 
@@ -259,6 +263,21 @@ The same bench was also run by hand with `signoff sim` on 2026-12-20 on pair_n_t
 The common-centroid cells are balanced exactly at all three corners, because their extraction is symmetric. An interdigitated cell has one row, and its straps lie in one order (DA nearer the diffusion than DB, GA nearer than GB), so its nets differ by about 2 %.
 
 `make balance-check` checks the bench by hand (`tests/balance_hand.tcl`). It runs the bench as sign-off runs it on two stand-ins for pair_n_cc built from known capacitors (`tests/cases/balance_drains.spice` and `balance_gates.spice`), each drain with 1 Mohm of output resistance. Every capacitance must read within 1 % of its capacitor, and balance_pct within 1 % of its hand value, once with the larger difference on the drains (22.22 %) and once on the gates (40 %). The operating point and the offset are checked on stand-ins whose devices carry 20 uA/V of their gate voltage and 0.9 uA through 1 Mohm at vdd/2. Device A then carries 10 uA at a gate of 0.455 V, where gm/ID is 2 /V and the output conductance 1 uS. On `tests/cases/balance_gates.spice` both devices are equal and the offset must read 0 within 0.001 mV. On `tests/cases/pair_offset.spice` device B carries 19 uA/V, and the offset must read (10 - 9.545) uA / 20 uA/V = 22.75 mV. Each figure must lie within 0.1 % of its hand value. It then runs the bench on the extracted pair_n_cc, and sums by hand the capacitors on DA in the extracted netlist and the capacitances of the devices on DA at the bench's operating point (junction, overlap and intrinsic, printed by ngspice for each device). The drain's figure must agree with the sum within 10 %. On 2026-12-20 the sum was 7.106 fF of wiring and 11.637 fF of devices, 18.743 fF in all, against 18.743 fF from the bench.
+
+## Array benches
+
+array_n and array_n_bare each have a bench in `benches/` that sign-off runs on the extracted cell at every corner. No row of the specification binds them, so sign-off records their figures. The decks are netlisted from `xschem/tb_array.sch` and `xschem/tb_array_bare.sch`, and their measurement is in `benches/array.inc`. Every drain and REF is held at 1.0 V (and VC at 1.2 V where the cell has cascodes), and a DC sweep finds the VB at which the cells carry 1 uA each on average. The bench prints each group's current and its error against its cell count. Each group's node is then driven alone with 10 mV at 1 MHz while every other node is held, and its capacitance is read as Im(I) / (2 pi f V). It holds the devices' junction and overlap capacitance as well as the wiring.
+
+With cascodes, a group's node is its cascodes' drains and their tracks. For sources alone, it is the sources' drains and their tracks, and in dac8 it is the node X that the group's cascode holds still. These figures come from `make datasheets` on 2026-12-21 at tt:
+
+| Node | array_n (fF) | array_n_bare (fF) |
+|---|---|---|
+| D1 (16 cells) | 79.47 | 65.61 |
+| D2 (8 cells) | 55.28 | 43.43 |
+| D3 (4 cells) | 31.45 | 25.97 |
+| D4 (2 cells) | 12.16 | 10.39 |
+| D5 (1 cell) | 11.71 | 9.689 |
+| REF (2 cells) | 12.58 | 11.01 |
 
 ## Mirror benches
 
@@ -337,7 +356,7 @@ Every figure must read within 0.1 % of its hand value, or within 0.001 where tha
 
 The output resistance read 19.13 Mohm against 19.23 Mohm from the small-signal run (-0.49 %).
 
-`make hand-check` also runs `tests/array_hand.tcl`, which runs the array_n bench at tt on a stand-in (`tests/cases/array_groups.spice`) whose groups draw 2 uA/V of VB for each cell, with D3 drawn 2 % high. The bench must set VB to 33 uA / 66.16 uA/V = 0.498791 V, print a mean unit of 1 uA, put D1, D2, D4, D5 and REF at -0.2418 % and D3 at +1.7533 %, the worst. Every current must lie within 0.01 % of its hand value and every error within 0.0001 of a per cent.
+`make hand-check` also runs `tests/array_hand.tcl`, which runs the array_n bench at tt on a stand-in (`tests/cases/array_groups.spice`) whose groups draw 2 uA/V of VB for each cell, with D3 drawn 2 % high, 40 fF on D2 and 25 fF on REF. The bench must set VB to 33 uA / 66.16 uA/V = 0.498791 V, print a mean unit of 1 uA, put D1, D2, D4, D5 and REF at -0.2418 % and D3 at +1.7533 %, the worst, and read 40 fF on D2, 25 fF on REF and none on D1. Every current and capacitance must lie within 0.01 % of its hand value (0.01 fF where it is 0) and every error within 0.0001 of a per cent. The same stand-in, without VC and named array_n_bare, must give the same figures through the array_n_bare bench, which holds that bench's pins where the symbol has them.
 
 ## Mismatch check
 
@@ -385,7 +404,7 @@ Three faults are planted by the sign-off in a copy of the project, each from a p
 
 | Folder | Contents |
 |---|---|
-| `modmatch/` | the package: design rules, patterns, drawing core, generators, views |
+| `modmatch/` | the package: design rules, patterns, drawing core, generators, the array's switching orders (`order.tcl`), views |
 | `cells/` | one file for each reference cell |
 | `benches/` | plain benches of the reference cells, netlisted from the testbenches, and the families' measurements (`window/` holds the benches of VC's window) |
 | `xschem/` | one testbench for each family |

@@ -1,6 +1,6 @@
 # Gradient evaluation
 
-The gradient evaluation tells you how far a switching order leaves a current-steering array from a straight transfer when the die carries the gradient of the dac8 specification. It judges the layout, not the generator's plan. Every unit source is read back from Magic's extraction with the centre of its gate, and it is assigned to its group by following its drain through its cascode to the group's port. The generator's placement map is never read.
+The gradient evaluation tells you how far a switching order leaves a current-steering array from a straight transfer when the die carries the gradient of the dac8 specification. It judges the layout, not the generator's plan. Every unit source is read back from Magic's extraction with the centre of its gate, and it is assigned to its group by following its drain to the group's port, through its cascode where it has one. The generator's placement map is never read.
 
 ## Method
 
@@ -8,9 +8,9 @@ The profile is the one in the header of `signoff/dac8.limits.toml`:
 
     eps(u, v) = g1 (u cos t + v sin t) + g2 (u^2 + v^2) / 2,   g1 = 0.02, g2 = 0.01
 
-u and v run from -1 to 1 across the bounding box of all unit-source gates, reference cells included. A unit source is a transistor whose gate is the bias net (VB). Its drain is the terminal that other transistors share, and every transistor on that node must lead to one and the same port. All fingers on one drain node form one unit, which weighs 1 + eps averaged over its fingers' gate centres. A group weighs the sum of its units.
+u and v run from -1 to 1 across the bounding box of all unit-source gates, reference cells included. A unit source is a transistor whose gate is the bias net (VB) and whose source lies on its body (VSS). Where other transistors share its drain, they are its cascode, and every one of them must lead to one and the same port. Where none does, the drain must be the port itself, as it is for sources alone, whose group shares one drain node. Each finger weighs 1 + eps at its gate's centre, and a group weighs the sum over its fingers divided by the fingers of one unit.
 
-The segmentation names the thermometer groups in their switching order and the binary groups from the largest down. With b binary groups, each thermometer group must hold 2^b units and the binary groups 2^(b-1) down to 1, and the evaluation stops if a group holds another count. The output of every code is built from the group weights, and INL and DNL are taken against the end-point line through the first and last codes. This is done at every angle t in steps of 15 degrees, and the angles are printed worst INL first.
+The segmentation names the thermometer groups in their switching order and the binary groups from the largest down. With b binary groups, each thermometer group must hold 2^b units and the binary groups 2^(b-1) down to 1. The fingers of one unit are the count at which the most groups hold a whole number of units (the smaller count where two tie), and the evaluation stops if a group holds another count of fingers. A group one unit short is refused in both modes, because its fingers are counted, not its drain nodes. The output of every code is built from the group weights, and INL and DNL are taken against the end-point line through the first and last codes. This is done at every angle t in steps of 15 degrees, and the angles are printed worst INL first.
 
 The units of the reference port (REF unless you name another) count only toward the bounding box, because a common factor on every unit leaves the end-point INL unchanged.
 
@@ -25,23 +25,29 @@ For the dac8 segmentation you give `-unary "D1 D2 ... D15" -binary "D16 D17 D18 
 
     gradient: array_n: inl_lsb 0.0038 at 0 degrees, dnl_lsb 0.0044 at 0 degrees
 
-The extraction writes `CELL_flat.mag` and `CELL_flat.ext` only once both are complete. The evaluation stops with one line and exit status 2 when a file is missing or garbled, when the extraction names no port, when a unit source drains to a node that is no port, or when a group's count does not fit its place in the segmentation.
+The lines before it give INL and DNL at every angle and the centroid of each group, in finger pitches from the centre of the gates' box. The finger pitch is the least distance between neighbouring finger centres in one row.
+
+The extraction writes `CELL_flat.mag` and `CELL_flat.ext` only once both are complete. The evaluation stops with one line and exit status 2 when a file is missing or garbled, when the extraction names no port, when a unit source has not exactly one terminal on its body, when it drains to a node that is no port, or when a group's count does not fit its place in the segmentation.
 
 ## Figures
 
-`make gradient-check` builds array_n and three arrays of the dac8 groups (fifteen groups of 16 cells, then 8, 4, 2 and 1, with ten reference cells) on a 17 x 17 matrix with the array_n unit, extracts each and evaluates it. It fails if the sequential order gives 0.5 LSB of INL or less, or if the centroid order gives more than 0.06 LSB. Its run on 2026-12-20 gave:
+`make gradient-check` builds array_n and five arrays of the dac8 groups (fifteen groups of 16 cells, then 8, 4, 2 and 1, with ten reference cells) on a 17 x 17 matrix with the array_n unit: three orders with cascodes, and the sequential and centroid orders of sources alone (`-cascode none`). It extracts each and evaluates it. It fails if a sequential order gives 0.5 LSB of INL or less, if a centroid order gives more than 0.06 LSB, or if the centroid of any group of sources alone in centroid order lies more than one finger pitch from the centre. Its run on 2026-12-21 gave:
 
-| Cell | Order | Segmentation | INL (LSB) | at (degrees) | DNL (LSB) | at (degrees) |
+| Cell | Unit | Order | INL (LSB) | at (degrees) | DNL (LSB) | at (degrees) |
 |---|---|---|---|---|---|---|
-| array_n | centroid | binary 16, 8, 4, 2, 1 | 0.0038 | 0 | 0.0044 | 0 |
-| dac8 groups | sequential | 15 x 16 unary, binary 8, 4, 2, 1 | 1.3045 | 270 | 0.5976 | 270 |
-| dac8 groups | symmetric | 15 x 16 unary, binary 8, 4, 2, 1 | 0.1859 | 0 | 0.0833 | 0 |
-| dac8 groups | centroid | 15 x 16 unary, binary 8, 4, 2, 1 | 0.0066 | 0 | 0.0080 | 0 |
+| array_n | with cascode | centroid | 0.0038 | 0 | 0.0044 | 0 |
+| dac8 groups | with cascode | sequential | 1.3045 | 270 | 0.5976 | 270 |
+| dac8 groups | with cascode | symmetric | 0.1859 | 0 | 0.0833 | 0 |
+| dac8 groups | with cascode | centroid | 0.0066 | 0 | 0.0080 | 0 |
+| dac8 groups | source alone | sequential | 1.3025 | 270 | 0.5967 | 270 |
+| dac8 groups | source alone | centroid | 0.0066 | 0 | 0.0079 | 0 |
+
+array_n's segmentation is binary 16, 8, 4, 2, 1, and the dac8 groups' is 15 x 16 unary and binary 8, 4, 2, 1. Every group of sources alone in centroid order had its centroid on the centre (0.000 finger pitches). The figures with cascodes are the ones that the run on 2026-12-20 gave, when the evaluation still counted a group's units by their drain nodes, so counting fingers changes nothing where every unit has its own node. Without cascodes the cells need no spacer fingers, so the gates' box is a little smaller and the figures move in the fourth digit.
 
 The sequential order fails as the plan expects (it estimated 1.35 LSB). The symmetric order cancels the linear term, but its groups sit at different distances from the centre, so the quadratic term is left. The centroid order cancels the linear term by its mirrored quadrants and most of the quadratic term by balancing the groups' mean u^2 + v^2, and stays well inside the 0.06 LSB that the plan allows.
 
-In both centroid arrays the figures agree at every angle to within rounding, because the linear term cancels at every angle and the quadratic term does not depend on t. Figures within 1e-12 LSB count as a tie, which goes to the smaller angle, so 0 degrees is printed first.
+In every centroid array the figures agree at every angle to within rounding, because the linear term cancels at every angle and the quadratic term does not depend on t. Figures within 1e-12 LSB count as a tie, which goes to the smaller angle, so 0 degrees is printed first.
 
 ## Hand check
 
-The test `hand-line` in `tests/gradient.test` places three groups of 4, 2 and 1 one-finger units in a line at x = 0 to 6, one group after the other, under g1 = 0.02 alone. By hand, u = (x - 3) / 3.25, so the groups weigh 4 - 0.12 / 3.25, 2 + 0.06 / 3.25 and 1 + 0.06 / 3.25. The end points then give an LSB of exactly 1, code 3 sits 0.12 / 3.25 = 0.0369 LSB above its line and code 4 as far below, and the step from code 3 to 4 is 0.24 / 3.25 = 0.0738 LSB short. The evaluation gives both figures at 0 degrees to within 1e-6, and none across the line at 90 degrees. A factor of 2 in the profile, or u and v swapped, would fail it.
+The test `hand-line` in `tests/gradient.test` places three groups of 4, 2 and 1 one-finger units in a line at x = 0 to 6, one group after the other, under g1 = 0.02 alone. By hand, u = (x - 3) / 3.25, so the groups weigh 4 - 0.12 / 3.25, 2 + 0.06 / 3.25 and 1 + 0.06 / 3.25. The end points then give an LSB of exactly 1, code 3 sits 0.12 / 3.25 = 0.0369 LSB above its line and code 4 as far below, and the step from code 3 to 4 is 0.24 / 3.25 = 0.0738 LSB short. The evaluation gives both figures at 0 degrees to within 1e-6, and none across the line at 90 degrees. A factor of 2 in the profile, or u and v swapped, would fail it. The test `shared-node` puts every finger of that line twice on its group's port, as sources alone stand, with two fingers a unit, and requires the same figures at every angle.

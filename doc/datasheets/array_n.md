@@ -35,6 +35,12 @@ Conditions of the testbench xschem/tb_array.sch (the plain bench is benches/arra
 | D5 against its cell count | % | 0 | 0 | 0 |  |
 | REF against its cell count | % | 0 | 0 | 0 |  |
 | largest group error | % | 0 | 0 | 0 |  |
+| C(D1) | fF | 79.47 | 80.35 | 78.65 |  |
+| C(D2) | fF | 55.28 | 55.72 | 54.87 |  |
+| C(D3) | fF | 31.45 | 31.67 | 31.25 |  |
+| C(D4) | fF | 12.16 | 12.27 | 12.06 |  |
+| C(D5) | fF | 11.71 | 11.76 | 11.65 |  |
+| C(REF) | fF | 12.58 | 12.69 | 12.48 |  |
 
 The extraction holds capacitance and no wire resistance, so on it the groups' errors read 0 to the simulator's precision (below a millionth of a per cent). The die gradient below and mismatch are what move them.
 
