@@ -266,7 +266,7 @@ The common-centroid cells are balanced exactly at all three corners, because the
 
 ## Array benches
 
-array_n and array_n_bare each have a bench in `benches/` that sign-off runs on the extracted cell at every corner. No row of the specification binds them, so sign-off records their figures. The decks are netlisted from `xschem/tb_array.sch` and `xschem/tb_array_bare.sch`, and their measurement is in `benches/array.inc`. Every drain and REF is held at 1.0 V (and VC at 1.2 V where the cell has cascodes), and a DC sweep finds the VB at which the cells carry 1 uA each on average. The bench prints each group's current and its error against its cell count. Each group's node is then driven alone with 10 mV at 1 MHz while every other node is held, and its capacitance is read as Im(I) / (2 pi f V). It holds the devices' junction and overlap capacitance as well as the wiring.
+array_n and array_n_bare each have a bench in `benches/`, listed in `signoff/modmatch.toml`. No row of the specification uses them, so `signoff run` leaves them out and says so in a note. You run one on the extracted cell with `signoff sim signoff/modmatch.toml array_n_bare --corner tt`, and the datasheets run them at every corner. The decks are netlisted from `xschem/tb_array.sch` and `xschem/tb_array_bare.sch`, and their measurement is in `benches/array.inc`. Every drain and REF is held at 1.0 V (and VC at 1.2 V where the cell has cascodes), and a DC sweep finds the VB at which the cells carry 1 uA each on average. The bench prints each group's current and its error against its cell count. Each group's node is then driven alone with 10 mV at 1 MHz while every other node is held, and its capacitance is read as Im(I) / (2 pi f V). It holds the devices' junction and overlap capacitance as well as the wiring.
 
 With cascodes, a group's node is its cascodes' drains and their tracks. For sources alone, it is the sources' drains and their tracks, and in dac8 it is the node X that the group's cascode holds still. These figures come from `make datasheets` on 2026-12-21 at tt:
 
