@@ -2,6 +2,16 @@
 
 source [file join [file dirname [file normalize [info script]]] gradient_core.tcl]
 
+proc gradient::read_text {path} {
+    if {![file isfile $path]} {
+        fail "$path does not exist"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Read a flattened layout and its extraction, and return the report lines
 proc gradient::main {arguments} {
     if {[llength $arguments] < 2 || [llength $arguments] % 2} {
@@ -17,15 +27,22 @@ proc gradient::main {arguments} {
     }
     set unary [dict get $option -unary]
     set binary [dict get $option -binary]
-    set fingers [read_cell $magfile $extfile [dict get $option -bias]]
+    set magtext [read_text $magfile]
+    if {[catch {matching::parse_mag $magtext} layout]} {
+        fail "$magfile $layout"
+    }
+    set text [read_text $extfile]
+    if {[catch {matching::parse_ext $text} devices]} {
+        fail "$extfile $devices"
+    }
+    if {[catch {ports $text} ports]} {
+        fail "$extfile $ports"
+    }
+    set fingers [trace $layout $devices $ports [dict get $option -bias]]
     set angles [evaluate $fingers $unary $binary [dict get $option -reference] \
         [dict get $option -g1] [dict get $option -g2] [dict get $option -step]]
 
-    set counts [dict create]
-    foreach finger $fingers {
-        dict incr counts [lindex $finger 1]
-    }
-    set per [unit_fingers $counts [sizes $unary $binary]]
+    set per [unit_fingers [counts $fingers] [sizes $unary $binary]]
     set lines [list "[llength $fingers] unit-source fingers, [plural $per finger] a unit,\
         unary [expr {[llength $unary] ? $unary : "none"}],\
         binary [expr {[llength $binary] ? $binary : "none"}],\

@@ -29,31 +29,6 @@ proc gradient::ports {text} {
     return $ports
 }
 
-proc gradient::read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Read a flattened layout and its extraction, and trace its unit-source fingers
-proc gradient::read_cell {magfile extfile bias} {
-    if {[catch {matching::parse_mag [read_text $magfile]} layout]} {
-        fail [expr {[string match "$magfile*" $layout] ? $layout : "$magfile $layout"}]
-    }
-    set text [read_text $extfile]
-    if {[catch {matching::parse_ext $text} devices]} {
-        fail "$extfile $devices"
-    }
-    if {[catch {ports $text} ports]} {
-        fail "$extfile $ports"
-    }
-    return [trace $layout $devices $ports $bias]
-}
-
 # Find the unit sources of a flattened layout and the port that each one drains to
 #
 # A unit source is a transistor whose gate is the bias net and whose source lies on
@@ -188,6 +163,15 @@ proc gradient::sizes {unary binary} {
     return $sizes
 }
 
+# Source fingers of each port
+proc gradient::counts {fingers} {
+    set counts [dict create]
+    foreach finger $fingers {
+        dict incr counts [lindex $finger 1]
+    }
+    return $counts
+}
+
 proc gradient::plural {count word} {
     return "$count $word[expr {$count == 1 ? "" : "s"}]"
 }
@@ -266,13 +250,11 @@ proc gradient::evaluate {fingers unary binary reference g1 g2 step} {
 
     # box of every gate, and the fingers of each port
     lassign [box $fingers] bx1 by1 bx2 by2
-    set counts [dict create]
-    foreach finger $fingers {
-        set port [lindex $finger 1]
+    set counts [counts $fingers]
+    foreach port [dict keys $counts] {
         if {$port ni $named && $port ne $reference} {
             fail "unit sources drain to the port $port, which the segmentation does not name"
         }
-        dict incr counts $port
     }
     if {$bx2 <= $bx1 || $by2 <= $by1} {
         fail "the unit-source gates span no area, so u and v can't be scaled"
@@ -418,7 +400,7 @@ proc gradient::worst_dnl {angles} {
 }
 
 # Extract a built cell flat in batch Magic, evaluate it, and return its worst INL and DNL
-# with their angles
+# with their angles, and the centroid of each group as {port dx dy} in finger pitches
 proc gradient::worst {mag folder segmentation} {
     variable checks
     set cell [file rootname [file tail $mag]]
@@ -436,5 +418,12 @@ proc gradient::worst {mag folder segmentation} {
     if {![regexp {inl_lsb (\S+) at (\S+) degrees, dnl_lsb (\S+) at (\S+) degrees$} $last -> inl inl_angle dnl dnl_angle]} {
         error "the gradient evaluation of $cell printed no figures: $last"
     }
-    return [list $inl $inl_angle $dnl $dnl_angle]
+    set centroids {}
+    foreach {- port dx dy} [regexp -all -line -inline {centroid (\S+) dx (\S+) dy (\S+) finger pitches$} $output] {
+        lappend centroids [list $port $dx $dy]
+    }
+    if {![llength $centroids]} {
+        error "the gradient evaluation of $cell printed no centroids"
+    }
+    return [list $inl $inl_angle $dnl $dnl_angle $centroids]
 }

@@ -319,12 +319,11 @@ source [file join $root checks matching_core.tcl]
 
 # Sources of a built array whose source terminal is not VSS, from its flat extraction
 proc off_vss_sources {cell} {
-    global build root
+    global build
     set folder [file join $build extracted]
-    lassign [magic_file [file join $root checks extract.tcl] EXTRACT_CELL=[file join $build mag $cell.mag] \
-        EXTRACT_DIR=$folder] status output
+    lassign [extract_cell [file join $build mag $cell.mag] $folder] status lines
     if {$status} {
-        return "extraction failed: $output"
+        return "extraction failed: $lines"
     }
     set off 0
     foreach device [matching::parse_ext [read_file [file join $folder ${cell}_flat.ext]]] {

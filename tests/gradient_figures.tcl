@@ -80,22 +80,16 @@ foreach {cell test limit text} {
 }
 
 # every group of sources alone in centroid order must centre on the matrix
-set cell dac8_bare_centroid
-if {[catch {gradient::read_cell [file join $out ${cell}_flat.mag] [file join $out ${cell}_flat.ext] VB} fingers]} {
-    puts "gradient-check: FAIL: the fingers of $cell can't be read: $fingers"
-    exit 1
-}
-set pitch [gradient::finger_pitch $fingers]
 set worst {}
-foreach entry [gradient::centroids $fingers] {
+foreach entry [lindex [dict get $results dac8_bare_centroid] 4] {
     lassign $entry port dx dy
-    set offset [expr {hypot($dx, $dy) / $pitch}]
+    set offset [expr {hypot($dx, $dy)}]
     if {$worst eq {} || $offset > [lindex $worst 1]} {
         set worst [list $port $offset]
     }
 }
 lassign $worst port offset
-set text [format "every group's centroid in $cell must lie within one finger pitch of the centre (%s at %.3f)" $port $offset]
+set text [format "every group's centroid in dac8_bare_centroid must lie within one finger pitch of the centre (%s at %.3f)" $port $offset]
 if {$offset <= 1.0} {
     puts "gradient-check: pass: $text"
 } else {

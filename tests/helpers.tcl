@@ -41,6 +41,13 @@ proc run_magic {script {build {}}} {
     return [list $status $errors]
 }
 
+# Extract a cell flat into a folder, and return the status and the extraction's lines
+proc extract_cell {path folder} {
+    global root
+    lassign [magic_file [file join $root checks extract.tcl] EXTRACT_CELL=$path EXTRACT_DIR=$folder] status output
+    return [list $status [lmap line [split $output \n] {expr {[string match "extract: *" $line] ? $line : [continue]}}]]
+}
+
 # Check a refusal: non-zero exit, one modmatch line, naming the parameter
 proc refused {result parameter} {
     lassign $result status errors

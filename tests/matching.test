@@ -188,12 +188,6 @@ test file-no-device "a ring alone holds no transistor and fails" -body {
 
 # Flat extraction for the gradient evaluation
 
-proc extract_cell {path folder} {
-    global root
-    lassign [magic_file [file join $root checks extract.tcl] EXTRACT_CELL=$path EXTRACT_DIR=$folder] status output
-    return [list $status [lmap line [split $output \n] {expr {[string match "extract: *" $line] ? $line : [continue]}}]]
-}
-
 test extract-files "the extraction writes the flattened layout and its .ext" -body {
     set folder [file join $scratch extracted]
     lassign [extract_cell [built array_n] $folder] status lines
