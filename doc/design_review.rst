@@ -11,8 +11,10 @@ parameters when the library core was looked at again, follow as the pair
 repairs. Later random draws of generator parameters found an array and a pair
 that the kit's DRC refused, and a class of pairs that the generator refused,
 which follow as array repair 1 and pair repairs 5 and 6. R12 and R13, from the
-review's second round, set the mirrors' sizes and come last, with the mirror
-benches that cover them.
+review's second round, set the mirrors' sizes, with the mirror benches that
+cover them. R21 to R26 come from the fourth round, which read the plan again
+after the matrix of the dac8 groups was built at the units that the study is
+expected to choose.
 
 Where the cover for a finding is not built yet, the table names the step that
 will build it, numbered as in modmatch architecture, section Order of work.
@@ -43,8 +45,9 @@ Findings
        each quadrant.
      - In part. ``make gradient-check`` builds the dac8 groups on 17 x 17 in
        the centroid order and fails if their gradient-only INL, read back from
-       the extracted layout, exceeds 0.06 LSB. It gave 0.0066 LSB on
-       2026-12-20 (doc/gradient.md). The study's yield-link run with the
+       the extracted layout, exceeds 0.06 LSB. With rows mirrored in pairs it
+       gave 0.0106 LSB with cascodes and 0.0078 LSB for sources alone on
+       2026-12-21 (doc/gradient.md). The study's yield-link run with the
        gradient (step 7) will cover the rest.
    * - R2. ``dac8_bias`` cannot make the cascode gate voltage
      - A bias of stacked diodes puts VC near 1.63 V. The drain of the source
@@ -270,10 +273,11 @@ Findings
      - The reference cell array_n_lc550 in the modmatch sign-off, and the
        tests ``unit-space-*`` in tests/geometry.test, which sweep source L
        from 0.15 to 2.5 um and cascode L from 0.15 to 0.6 um in 5 nm steps,
-       and the finger widths of both devices from 0.42 to 1.6 um, and hold
-       every local interconnect and contact gap of the unit cell to li.3 and
-       ct.2. The two length sweeps find 1,237 units with a gap in the earlier
-       generator.
+       and the finger widths of both devices from 0.42 to 1.6 um. Each unit
+       is drawn as a 2 x 2 array, a row and its mirror image, and every gap
+       of local interconnect, contacts, metal1 to metal3, via1 and via2 is
+       held to its spacing rule. The two length sweeps found 1,237 units with
+       a gap in the generator before this repair.
    * - Pair repair 5. The reach check was more lenient than LU.2
      - Of 583 random pairs drawn, one failed Magic's LU.2 with 2 errors at
        x = 14.46 um: ``-device nfet_01v8 -w 1.5 -l 1.765 -nf 8 -style cc
@@ -360,3 +364,88 @@ Findings
        window runs lower than the finding's 0.1 to 0.3 V: at ss_hot a VC of
        0.26 V or more misses compliance. VC at tt and ff_cold sits under
        0.1 V, inside the window measured here.
+   * - R21. No unit that reaches the yield rows fitted the area row
+     - Each row carried its drain tracks in a metal1 band of its own, up to
+       eight tracks at a pitch of 0.5 um, over two device rows and a tap
+       strip, so the row pitch was 11.8 um for 1 um of diffusion at fingers
+       of 0.5 um. The 17 x 17 matrix of the dac8 groups took 74,257 um^2 at
+       W 1 um, L 8 um and 57,184 um^2 at L 6 um, and the 99 % point of the
+       area rule needed about 50,300 um^2 before the switch row.
+     - High
+     - Each drain joins its group on a metal3 track over its own row, through
+       a metal2 stub from the cascode's drain strap or, for sources alone,
+       from each drain strip's contact. Rows are mirrored in pairs, so two
+       rows share a tap strip, and with cascodes the strap of the cascodes'
+       dummy gates too. A row that holds more tracks than its devices' height
+       fits is made taller. The dac8 matrix holds the sources alone (R22).
+     - The tests ``pitch-bare-dac8`` (4.935 um, eight tracks in a row) and
+       ``pitch-cascode-dac8`` (7.1 um), ``area-bare-l6``, ``area-bare-l8``
+       and ``area-cascode`` in tests/array.test, which draw the dac8 matrix
+       without Magic and hold it to 25,000, 32,500 and 16,000 um^2. Magic's
+       box of that matrix on 2026-12-21: 23,223 um^2 at L 6 um and
+       30,509 um^2 at L 8 um for sources alone, and 13,443 um^2 with
+       cascodes at array_n's unit. All eight matrices of the review's table
+       (both modes, L 2 to 8 um) passed signoff's drc, lvs and pex on the
+       same day. The area of the matrix with the steering row at the study's
+       chosen unit is not built yet (step 7).
+   * - R22. Tracks across the matrix on the switching node broke settling
+     - With a cascode in every unit, eight metal3 tracks over a row of the
+       L 8 um unit had 214 to 256 aF/um, and over a matrix 330 um wide the
+       cascode drains carried 1.2 to 1.5 pF against the plan's 0.6 pF. Those
+       nodes follow OUTP while the output settles, and ff_cold reached 20.6
+       to 21.6 ns against 20 ns.
+     - High
+     - The cascodes leave the matrix. Each group's sources join at their
+       drains (X), and one cascode for the group stands under its switch
+       pair, so the long routing lies on X, which the cascode holds still.
+     - In part. ``array -cascode none`` draws the sources alone, and the
+       reference cell array_n_bare is in the modmatch sign-off, with the
+       capacitance of each group node in its datasheet. The group cascodes
+       under the switch pairs, and the capacitance of the 19 moving nodes on
+       the extracted dac8_array with the settling row at every corner, are
+       not built yet (step 8).
+   * - R23. The area row was to be decided on an estimate of the switch row
+     - With cascodes in the matrix at L 8 um, the total lay between 49,980
+       and 50,780 um^2 by estimate, and the study was to choose between the
+       99.7 % and the 99 % unit on a spread of 800 um^2 around a margin of
+       20 um^2.
+     - Medium
+     - The steering cells are drawn by ``pair`` before the sizing step, and
+       the study reads the area of the matrix and the steering row from the
+       drawn cells at its candidate units.
+     - In part. The matrix's area is read from the drawn shapes in the tests
+       of the array. ``pair`` with a tail device, the study's area at its
+       candidate units (step 7) and the area row (step 8) are not built yet.
+   * - R24. One current density for the switches broke settling
+     - With every switch at one current density, a unary switch becomes
+       6.72 um wide, and at ff_cold the step settled in 20.96 ns with the
+       real bias, against 20 ns.
+     - High
+     - Only the cascodes share one current density. The switches are sized
+       for settling at 0.125 um a LSB weight and 0.42 um at least.
+     - Not built yet. The steering cells' bench (the switch's VDS at each
+       corner) and the settling row at every corner (step 8) will cover it.
+   * - R25. VC is not stiff, so the X wiring reaches the output
+     - The real VC moved from 1.053 to 1.088 V during a full-scale step at
+       ff_cold. 60 fF more on each unary X then cost 0.8 ns where an ideal VC
+       gave 0.04 ns.
+     - Medium
+     - dac8_bias holds about 2 pF from VC to VSS, an nfet pair used as a gate
+       capacitor.
+     - Not built yet. The settling row and the start-up rows at every corner
+       (step 8) will cover it.
+   * - R26. The gradient evaluation counts a group's units by drain nodes
+     - With sources alone, the 16 sources of a unary group share one drain
+       node, so an evaluation that counts drain nodes finds one unit and
+       stops. It also stops on a source whose drain meets no other
+       transistor, and on dac8_array at the switching node, which is no port.
+     - Low
+     - The evaluation counts the VB-gated source fingers on each group's node
+       and follows the group through its cascode to the switch gates.
+     - In part. The evaluation counts source fingers and follows a drain
+       through a cascode where there is one, or takes it as the port where
+       there is none. Its tests in tests/gradient.test include a group one
+       unit short, which must be refused in both modes, and ``make
+       gradient-check`` evaluates the dac8 groups as sources alone. Following
+       a cascode on to the switch gates of dac8_array is not built yet
+       (step 8).

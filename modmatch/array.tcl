@@ -87,13 +87,18 @@ proc modmatch::array {cell args} {
         set symbol [symbol_text $cell $ports $command \
             [lmap port {VB VC VSS REF} {expr {$port in $ports ? $port : [continue]}}]]
 
-        draw::reset
-        draw::set_strip_current [expr {($cols + 2 * $nd) * $current}]
-        array_draw $slots $rows $cols $nd $unit $drains $ring
-        check_reach -unit [draw::tap_reach] "the nearest tap"
+        array_layout $slots $rows $cols $nd $unit $drains $ring $current
         emit $cell $ports $netlist $symbol
         return $cell
     }
+}
+
+# Draw an array's shapes from its slots and checked sizes, and check its tap reach
+proc modmatch::array_layout {slots rows cols nd unit drains ring current} {
+    draw::reset
+    draw::set_strip_current [expr {($cols + 2 * $nd) * $current}]
+    array_draw $slots $rows $cols $nd $unit $drains $ring
+    check_reach -unit [draw::tap_reach] "the nearest tap"
 }
 
 # Drain net of a slot
@@ -170,18 +175,19 @@ proc modmatch::array_pitch {unit} {
 # Draw the cells, straps, tracks, buses and ring of an array
 #
 # Every matrix row holds one source diffusion across all its cells, with the
-# cascode of each cell on its own diffusion above. Each row has a p-tap strip
-# below its sources, a metal1 track for each drain it holds, and a metal2 stub
-# from each cascode drain to its track. Without cascodes the sources' drain
-# strips run straight to the tracks, which are then the row's own straps. Buses
-# in metal2 left of the cells join the rows.
+# cascode of each cell on its own diffusion above. Rows are mirrored in pairs:
+# two rows share the p-tap strip on their sources' gate side, and with cascodes
+# the strap of the cascodes' dummy gates on the other side too. Each drain joins
+# its group's metal3 track over its own row through a via stack and a metal2
+# stub: a cascode's from its drain strap, and without cascodes each source drain
+# strip's from its own contact. Buses in metal2 left of the active cells, over
+# the dummy columns, join the rows.
 proc modmatch::array_draw {slots rows cols nd unit drains ring} {
     set bare [expr {![dict exists $unit nfc]}]
     dict for {name value} $unit {
         set $name $value
     }
     set pitch [array_pitch $unit]
-    set px [dict get $pitch pitch]
     set per [dict get $pitch fingers]
     set spacers [dict get $pitch spacers]
     set iw [dict get $pitch island]
@@ -198,9 +204,12 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
     set enclosure [rules::nm licon.5c]
     set via [expr {[rules::nm via.1a] + 2 * [rules::nm via.4a]}]
     set extra [expr {[rules::nm m2.5] - [rules::nm m2.4]}]
+    set via2 [draw::via2_size]
+    set extra2 [expr {[rules::nm via2.4a] - [rules::nm via2.4]}]
+    set pad [draw::via2_pad]
+    set m1space [rules::nm m1.2]
+    set reach1 [expr {$via / 2 + [rules::nm via.5a] - [rules::nm via.4a]}]
     set margin [expr {$draw::strap_space / 3}]
-    set tw $draw::track_width
-    set ts $draw::track_space
     set tapw $draw::ring_width
     set space $draw::strap_space
 
@@ -218,40 +227,61 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
         lappend cells $line
     }
 
-    # heights within a row, from the bottom of its source diffusion
+    # heights within a row, from the centre line of its tap strip
     set sw [draw::side_strap_width strip]
     set gw $draw::strap_width
-    set tapy [expr {-[draw::strap_centre gate $w 1]}]
+    set yd [draw::strap_centre gate $w 1]
+    if {$bare} {
+        set least [expr {$yd + [draw::strap_centre strip $w 0]}]
+    } else {
+        set stop [expr {[draw::strap_centre strip $w 0] + $sw / 2}]
+        set base [expr {$stop + $space + [draw::strap_centre strip $wc 1] + $sw / 2}]
+        set least [expr {$yd + $base + [draw::strap_centre gate $wc 1]}]
+    }
     set tracks 0
     foreach line $cells {
         set tracks [expr {max($tracks, [llength [array_row_drains $line $drains]])}]
     }
-    if {$bare} {
-        set top [expr {[draw::strap_centre strip $w $tracks] + $sw / 2}]
-    } else {
-        set stop [expr {[draw::strap_centre strip $w 0] + $sw / 2}]
-        set base [expr {$stop + $space + [draw::strap_centre strip $wc 1] + $sw / 2}]
-        set gtop [expr {$base + [draw::strap_centre gate $wc 1] + $gw / 2}]
-        set top [expr {$tracks ? $gtop + $space + $tracks * $tw + ($tracks - 1) * $ts : $gtop}]
-    }
-    set height [expr {$top + $space - ($tapy - $tapw / 2)}]
+    set height [expr {max($least, [draw::track_band $tracks])}]
 
-    # buses left of the cells, and the span of every strap that reaches them
+    # two rows' far straps, or a far strap and the centre row's tap strip, coincide or stand apart
+    set far [expr {$bare ? $sw : $gw}]
+    set apart [expr {$far / 2 + $space + $tapw / 2}]
+    if {$height > $least && $height < $least + $apart} {
+        set height [expr {$least + $apart}]
+    }
+
+    # buses left of the active cells, and the span of every strap that reaches them
     set nets [concat $drains [expr {$bare ? "" : "VC"}] VB]
+    set xa [expr {$outer + $nd * $per * $fp - $inner / 2}]
     set buses [dict create]
     set index 0
     foreach net $nets {
-        dict set buses $net [expr {-$draw::bus_gap - $index * $draw::join_pitch}]
+        dict set buses $net [expr {$xa - $draw::bus_gap - $index * $draw::join_pitch}]
         incr index
     }
-    set span [list [expr {[dict get $buses VB] - $via / 2 - [rules::nm via.5a]}] $width]
+    set span [list [expr {min(0, [dict get $buses VB] - $via / 2 - [rules::nm via.5a])}] $width]
 
     set straps {}
     set body {}
     set taps {}
+    set runs {}
     for {set i 0} {$i < $fullrows} {incr i} {
-        set y0 [expr {$i * $height}]
+        set yb [expr {$i * $height}]
+        set y0 [expr {$yb + $yd}]
         set line [lindex $cells $i]
+        set first [llength $draw::shapes]
+
+        # tracks of the drains that this row holds, centred over it
+        set held [array_row_drains $line $drains]
+        set trackat [dict create]
+        set ty [expr {$yb + [draw::grid [expr {($height - [draw::track_band [llength $held]]) / 2.0}]] \
+            + ($pad + [rules::nm m3.2]) / 2}]
+        foreach net $held {
+            dict set trackat $net $ty
+            incr ty [draw::track_pitch]
+        }
+        set last [dict create]
 
         # source row across every cell, its strips on B apart from each cell's drains
         set fingers {}
@@ -268,139 +298,178 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
         }
         lappend strips B
         set source [dict create row "source row [expr {$i + 1}]" fingers $fingers strips $strips gates $gates]
-        set above [expr {$bare ? [concat B [array_row_drains $line $drains]] : {B}}]
-        foreach strap [draw::row $source n $w $l 0 $y0 1 $above {VB B} $span 1] {
-            lassign $strap net sy1 sy2
-            if {$net eq "VB" || $net in $drains} {
-                lappend straps $strap
-            } elseif {$sy2 <= $y0} {
-                lappend taps [expr {($sy1 + $sy2) / 2}]
-            } else {
-                lappend body $strap
-                set sbottom $sy1
-            }
-        }
+        lassign [draw::row $source n $w $l 0 $y0 1 {B} {VB B} $span 1] sbody vb stap
+        set sbottom [lindex $sbody 1]
+        set rowstraps [list $vb]
+        set rowbody [list $sbody]
+        set rowtaps [list [expr {([lindex $stap 1] + [lindex $stap 2]) / 2}]]
 
-        if {$bare} continue
-
-        # metal1 tracks of the drains that this row holds
-        set trackat [dict create]
-        set ty [expr {$y0 + $gtop + $space}]
-        foreach net [array_row_drains $line $drains] {
-            draw::rect metal1 [lindex $span 0] $ty [lindex $span 1] [expr {$ty + $tw}]
-            lappend straps [list $net $ty [expr {$ty + $tw}]]
-            dict set trackat $net [expr {$ty + $tw / 2}]
-            incr ty [expr {$tw + $ts}]
-        }
-
-        # cascode of each cell, centred over its sources
-        set j 0
-        foreach slot $line {
-            set first [expr {$j * $per}]
-            set centre [draw::grid [expr {$outer + $first * $fp - $inner / 2.0 + $px / 2.0}]]
-            set xi [draw::grid [expr {$centre - $iw / 2.0}]]
-            set local [list $xi [expr {$xi + $iw}]]
-            set count [expr {$nfc + 2}]
-            set tag [expr {$i + 1}],[expr {$j + 1}]
-            if {$slot eq {}} {
-                set island [dict create row "dummy cascode $tag" fingers [lrepeat $count d] \
-                    strips [lrepeat [expr {$count + 1}] B] gates [lrepeat $count B]]
-                set order {B}
-            } else {
-                set node X_[expr {$i + 1}]_[expr {$j + 1}]
-                set drain [array_drain $slot]
-                set istrips [list $node]
-                for {set k 0} {$k <= $nfc} {incr k} {
-                    lappend istrips [expr {$k % 2 ? $drain : $node}]
+        if {$bare} {
+            # a contact on each drain strip, and a stub from it to its group's track,
+            # clear of the body strap or of the tap strip that may stand in its place
+            set yc [expr {$y0 + [draw::grid [expr {$w / 2.0}]]}]
+            set lo [expr {[lindex $vb 2] + $m1space + $reach1}]
+            set hi [expr {min($sbottom, $yb + $least - $tapw / 2) - $m1space - $reach1}]
+            set anchor [list [expr {$yc - $mcon / 2 - [rules::nm m1.5]}] [expr {$yc + $mcon / 2 + [rules::nm m1.5]}]]
+            set j 0
+            foreach slot $line {
+                if {$slot ne {}} {
+                    set net [array_drain $slot]
+                    for {set k [expr {$spacers + 1}]} {$k < $spacers + $nf} {incr k 2} {
+                        set cx [expr {$outer + ($j * $per + $k - 1) * $fp + $l + ($inner - $contact) / 2}]
+                        draw::rect locali $cx [expr {$y0 + $enclosure - $liext}] [expr {$cx + $contact}] \
+                            [expr {$y0 + $w - $enclosure + $liext}]
+                        set x [expr {$cx + $contact / 2}]
+                        draw::rect mcon [expr {$x - $mcon / 2}] [expr {$yc - $mcon / 2}] [expr {$x + $mcon / 2}] [expr {$yc + $mcon / 2}]
+                        array_stub $x $anchor $lo $hi [dict get $trackat $net] $yc
+                        dict set last $net $x
+                    }
                 }
-                lappend istrips $node
-                set island [dict create row "cascode $tag" fingers [concat d [lrepeat $nfc A] d] \
-                    strips $istrips gates [concat B [lrepeat $nfc VC] B]]
-                set order [list $drain $node]
-            }
-            set own [dict create]
-            set drawn [llength $draw::shapes]
-            foreach strap [draw::row $island n $wc $lc $xi [expr {$y0 + $base}] -1 $order {VC B} $local 1] {
-                lassign $strap net sy1 sy2
-                if {$net eq "VC"} {
-                    set vc $strap
-                } elseif {$net eq "B" && $sy1 > $y0 + $base} {
-                    set gateb $strap
-                } else {
-                    dict set own $net $strap
-                }
-            }
-
-            if {$slot eq {}} {
-                # tie the dummy cascode's strips down to the source strap
-                lassign [dict get $own B] net sy1 sy2
-                draw::rect metal1 [lindex $local 0] $sbottom [lindex $local 1] $sy2
                 incr j
-                continue
             }
-
-            # run each source drain strip up to the cascode's source strap
-            lassign [dict get $own $node] net xy1 xy2
-            set xc [expr {($xy1 + $xy2) / 2}]
-            set left [lindex $local 0]
-            set right [lindex $local 1]
-            set columns [array_node_columns [lrange $draw::shapes $drawn end] $xy1 $xy2]
-            for {set k [expr {$spacers + 1}]} {$k < $spacers + $nf} {incr k 2} {
-                set cx [expr {$outer + ($first + $k - 1) * $fp + $l + ($inner - $contact) / 2}]
-                draw::rect locali $cx [expr {$y0 + $enclosure - $liext}] [expr {$cx + $contact}] $xy2
-
-                # bridge to a cascode column that stands too close for a contact of its own
-                set near [array_near_columns $columns $cx [expr {$cx + $contact}]]
-                if {[llength $near]} {
-                    draw::rect locali [tcl::mathfunc::min $cx {*}[lmap column $near {lindex $column 0}]] $xy1 \
-                        [tcl::mathfunc::max [expr {$cx + $contact}] {*}[lmap column $near {lindex $column 1}]] $xy2
+        } else {
+            set j 0
+            foreach slot $line {
+                # cascode of each cell, centred over its sources
+                set centre [draw::grid [expr {$outer + $j * $per * $fp - $inner / 2.0 + $per * $fp / 2.0}]]
+                set xi [draw::grid [expr {$centre - $iw / 2.0}]]
+                set local [list $xi [expr {$xi + $iw}]]
+                set count [expr {$nfc + 2}]
+                set tag [expr {$i + 1}],[expr {$j + 1}]
+                if {$slot eq {}} {
+                    set island [dict create row "dummy cascode $tag" fingers [lrepeat $count d] \
+                        strips [lrepeat [expr {$count + 1}] B] gates [lrepeat $count B]]
+                    set order {B}
                 } else {
-                    set mx [expr {$cx + ($contact - $mcon) / 2}]
-                    draw::rect mcon $mx [expr {$xc - $mcon / 2}] [expr {$mx + $mcon}] [expr {$xc + $mcon / 2}]
+                    set node X_[expr {$i + 1}]_[expr {$j + 1}]
+                    set drain [array_drain $slot]
+                    set istrips [list $node]
+                    for {set k 0} {$k <= $nfc} {incr k} {
+                        lappend istrips [expr {$k % 2 ? $drain : $node}]
+                    }
+                    lappend istrips $node
+                    set island [dict create row "cascode $tag" fingers [concat d [lrepeat $nfc A] d] \
+                        strips $istrips gates [concat B [lrepeat $nfc VC] B]]
+                    set order [list $drain $node]
                 }
-                set left [expr {min($left, $cx - $margin)}]
-                set right [expr {max($right, $cx + $contact + $margin)}]
-            }
-            draw::rect metal1 $left $xy1 $right $xy2
+                set own [dict create]
+                set drawn [llength $draw::shapes]
+                foreach strap [draw::row $island n $wc $lc $xi [expr {$y0 + $base}] -1 $order {VC B} $local 1] {
+                    lassign $strap net sy1 sy2
+                    if {$net eq "VC"} {
+                        set vc $strap
+                    } elseif {$net eq "B" && $sy1 > $y0 + $base} {
+                        set gateb $strap
+                    } else {
+                        dict set own $net $strap
+                    }
+                }
 
-            # stub from the cascode drain up to its track
-            lassign [dict get $own $drain] net dy1 dy2
-            set dc [expr {($dy1 + $dy2) / 2}]
-            set tc [dict get $trackat $drain]
-            foreach yc [list $dc $tc] {
-                draw::rect via1 [expr {$centre - $via / 2}] [expr {$yc - $via / 2}] \
-                    [expr {$centre + $via / 2}] [expr {$yc + $via / 2}]
+                if {$slot eq {}} {
+                    # tie the dummy cascode's strips down to the source strap
+                    lassign [dict get $own B] net sy1 sy2
+                    draw::rect metal1 [lindex $local 0] $sbottom [lindex $local 1] $sy2
+                    incr j
+                    continue
+                }
+
+                # run each source drain strip up to the cascode's source strap
+                lassign [dict get $own $node] net xy1 xy2
+                set xc [expr {($xy1 + $xy2) / 2}]
+                set left [lindex $local 0]
+                set right [lindex $local 1]
+                set columns [array_node_columns [lrange $draw::shapes $drawn end] $xy1 $xy2]
+                for {set k [expr {$spacers + 1}]} {$k < $spacers + $nf} {incr k 2} {
+                    set cx [expr {$outer + ($j * $per + $k - 1) * $fp + $l + ($inner - $contact) / 2}]
+                    draw::rect locali $cx [expr {$y0 + $enclosure - $liext}] [expr {$cx + $contact}] $xy2
+
+                    # bridge to a cascode column that stands too close for a contact of its own
+                    set near [array_near_columns $columns $cx [expr {$cx + $contact}]]
+                    if {[llength $near]} {
+                        draw::rect locali [tcl::mathfunc::min $cx {*}[lmap column $near {lindex $column 0}]] $xy1 \
+                            [tcl::mathfunc::max [expr {$cx + $contact}] {*}[lmap column $near {lindex $column 1}]] $xy2
+                    } else {
+                        set mx [expr {$cx + ($contact - $mcon) / 2}]
+                        draw::rect mcon $mx [expr {$xc - $mcon / 2}] [expr {$mx + $mcon}] [expr {$xc + $mcon / 2}]
+                    }
+                    set left [expr {min($left, $cx - $margin)}]
+                    set right [expr {max($right, $cx + $contact + $margin)}]
+                }
+                draw::rect metal1 $left $xy1 $right $xy2
+
+                # stub from the cascode drain strap to its group's track
+                lassign [dict get $own $drain] net dy1 dy2
+                set lo [expr {$xy2 + $m1space + $reach1}]
+                set hi [expr {[lindex $vc 1] - $m1space - $reach1}]
+                array_stub $centre [list $dy1 $dy2] $lo $hi [dict get $trackat $drain] [expr {($dy1 + $dy2) / 2}]
+                dict set last $drain $centre
+                incr j
             }
-            draw::rect metal2 [expr {$centre - $draw::join_width / 2}] [expr {$dc - $via / 2 - $extra}] \
-                [expr {$centre + $draw::join_width / 2}] [expr {$tc + $via / 2 + $extra}]
-            incr j
+
+            # cascode gates and dummy gates across the row
+            lassign $vc net vy1 vy2
+            draw::rect metal1 [lindex $span 0] $vy1 [lindex $span 1] $vy2
+            lappend rowstraps $vc
+            lappend rowbody $gateb
         }
 
-        # cascode gates and dummy gates across the row
-        lassign $vc net vy1 vy2
-        draw::rect metal1 [lindex $span 0] $vy1 [lindex $span 1] $vy2
-        lappend straps $vc
-        lappend body $gateb
+        # rows mirrored in pairs, so that each shares its neighbours' straps
+        set axis [expr {[array_mirrored $i $fullrows] ? 2 * $yb + $height : {}}]
+        if {$axis ne {}} {
+            draw::flip $first $axis
+        }
+        set turn [list apply {{axis y} {expr {$axis eq {} ? $y : $axis - $y}}} $axis]
+        foreach strap $rowstraps {
+            lassign $strap net sy1 sy2
+            lappend straps [list $net [{*}$turn $sy2] [{*}$turn $sy1]]
+        }
+        foreach strap $rowbody {
+            lassign $strap net sy1 sy2
+            lappend body [list $net {*}[lsort -integer [list [{*}$turn $sy1] [{*}$turn $sy2]]]]
+        }
+        foreach yc $rowtaps {
+            lappend taps [{*}$turn $yc]
+        }
+        dict for {net ty} $trackat {
+            lappend runs [list $net [{*}$turn $ty] [dict get $last $net]]
+        }
     }
+    set body [lsort -unique $body]
+    set taps [lsort -integer -unique $taps]
 
-    # tap strips under the sources, long enough to meet the ring
+    # tap strips, shared by the rows on both sides, long enough to meet the ring
     foreach yc $taps {
         draw::tap_strip n {*}$span $yc $tapw
     }
 
-    # buses, each with a via on every strap of its net
+    # buses, each with a via1 on every strap of its net or a via2 on every track
     foreach net $nets {
         set x [dict get $buses $net]
-        set centres [lsort -integer [lmap strap [lsearch -all -inline -index 0 $straps $net] {
-            expr {([lindex $strap 1] + [lindex $strap 2]) / 2}
-        }]]
-        foreach yc $centres {
-            draw::rect via1 [expr {$x - $via / 2}] [expr {$yc - $via / 2}] [expr {$x + $via / 2}] [expr {$yc + $via / 2}]
+        if {$net in {VB VC}} {
+            set mine [lsearch -all -inline -index 0 $straps $net]
+            set centres [lsort -integer [lmap strap $mine {expr {([lindex $strap 1] + [lindex $strap 2]) / 2}}]]
+            set size $via
+            set over $extra
+        } else {
+            set mine [lsearch -all -inline -index 0 $runs $net]
+            set centres [lsort -integer [lmap track $mine {lindex $track 1}]]
+            set size $via2
+            set over $extra2
+            foreach track $mine {
+                lassign $track name ty xend
+                draw::rect metal3 [expr {$x - $pad / 2}] [expr {$ty - [rules::nm m3.1] / 2}] \
+                    [expr {$xend + $pad / 2}] [expr {$ty + [rules::nm m3.1] / 2}]
+                draw::rect metal3 [expr {$x - $pad / 2}] [expr {$ty - $pad / 2}] [expr {$x + $pad / 2}] [expr {$ty + $pad / 2}]
+            }
         }
-        set low [expr {[lindex $centres 0] - $via / 2 - $extra}]
+        foreach yc $centres {
+            draw::rect [expr {$net in {VB VC} ? "via1" : "via2"}] [expr {$x - $size / 2}] [expr {$yc - $size / 2}] \
+                [expr {$x + $size / 2}] [expr {$yc + $size / 2}]
+        }
+        set low [expr {[lindex $centres 0] - $size / 2 - $over}]
         draw::rect metal2 [expr {$x - $draw::join_width / 2}] $low \
-            [expr {$x + $draw::join_width / 2}] [expr {[lindex $centres end] + $via / 2 + $extra}]
-        draw::add_label $net metal2 [expr {$x - $via / 2}] [expr {$low + $extra}] [expr {$x + $via / 2}] [expr {$low + $extra + $via}]
+            [expr {$x + $draw::join_width / 2}] [expr {[lindex $centres end] + $size / 2 + $over}]
+        draw::add_label $net metal2 [expr {$x - $size / 2}] [expr {$low + $over}] [expr {$x + $size / 2}] [expr {$low + $over + $size}]
     }
 
     # ring, with the body straps and tap strips run out to it
@@ -431,6 +500,70 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
     foreach yc $taps {
         draw::tap_strip n {*}$reach $yc $tapw
     }
+}
+
+# Tell whether row i of count rows is drawn mirrored, with its tap strip on top
+#
+# Each row is the mirror image of the row that a half-turn about the matrix's
+# centre takes it to, so that the sources of rows on either side of the centre
+# lie at the same distance from it. Neighbouring rows then face each other with
+# the same side and share its strap, except where an odd count puts a row on the
+# centre: the row below it faces the same way, and its far strap meets the
+# centre row's tap strip.
+proc modmatch::array_mirrored {i count} {
+    set centre [expr {($count - 1) / 2}]
+    if {$count % 2 == 0 || $i >= $centre} {
+        return [expr {($i - $centre) % 2 != 0}]
+    }
+    return [expr {($centre - $i) % 2 == 0}]
+}
+
+# Join a drain's metal1 to the metal3 track at y track, through a metal2 stub
+#
+# anchor is the span in y of the drain's own metal1 at x. The via1 may sit with
+# its centre from lo to hi, where its metal1 pad keeps clear of other metal1.
+# centre is the y of a contact under the anchor.
+proc modmatch::array_stub {x anchor lo hi track centre} {
+    set via [expr {[rules::nm via.1a] + 2 * [rules::nm via.4a]}]
+    set m1extra [expr {[rules::nm via.5a] - [rules::nm via.4a]}]
+    set m2extra [expr {[rules::nm m2.5] - [rules::nm m2.4]}]
+    set via2 [draw::via2_size]
+    set extra2 [expr {[rules::nm via2.4a] - [rules::nm via2.4]}]
+    set pad [draw::via2_pad]
+    set vy [array_via_y $lo $hi $track $centre]
+    lassign $anchor ay1 ay2
+    draw::rect metal1 [expr {$x - $via / 2}] [expr {min($ay1, $vy - $via / 2 - $m1extra)}] \
+        [expr {$x + $via / 2}] [expr {max($ay2, $vy + $via / 2 + $m1extra)}]
+    draw::rect via1 [expr {$x - $via / 2}] [expr {$vy - $via / 2}] [expr {$x + $via / 2}] [expr {$vy + $via / 2}]
+    draw::rect metal2 [expr {$x - $via2 / 2}] [expr {min($vy - $via / 2 - $m2extra, $track - $via2 / 2 - $extra2)}] \
+        [expr {$x + $via2 / 2}] [expr {max($vy + $via / 2 + $m2extra, $track + $via2 / 2 + $extra2)}]
+    draw::rect via2 [expr {$x - $via2 / 2}] [expr {$track - $via2 / 2}] [expr {$x + $via2 / 2}] [expr {$track + $via2 / 2}]
+    draw::rect metal3 [expr {$x - $pad / 2}] [expr {$track - $pad / 2}] [expr {$x + $pad / 2}] [expr {$track + $pad / 2}]
+}
+
+# Centre in y of the via1 of a drain's stub
+#
+# A via1 stands on its track's via2 or clear of it, and on the contact under the
+# drain's metal1 or clear of it, so that no two vias overlap in part. Of the places
+# from lo to hi that allow this, the one nearest the track is taken.
+proc modmatch::array_via_y {lo hi track centre} {
+    set via [expr {[rules::nm via.1a] + 2 * [rules::nm via.4a]}]
+    set clear2 [expr {($via + [draw::via2_size]) / 2}]
+    set clear1 [expr {($via + [rules::nm ct.1]) / 2}]
+    set best {}
+    foreach y [list $track $centre [expr {$track - $clear2}] [expr {$track + $clear2}] \
+        [expr {$centre - $clear1}] [expr {$centre + $clear1}] $lo $hi] {
+        if {$y < $lo || $y > $hi} continue
+        if {$y != $track && abs($y - $track) < $clear2} continue
+        if {$y != $centre && abs($y - $centre) < $clear1} continue
+        if {$best eq {} || abs($y - $track) < abs($best - $track)} {
+            set best $y
+        }
+    }
+    if {$best eq {}} {
+        error "modmatch: a drain's via1 has no place from $lo to $hi nm clear of its track at $track nm"
+    }
+    return $best
 }
 
 # Local interconnect columns of a cascode that run down through its source strap

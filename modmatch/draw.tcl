@@ -16,8 +16,6 @@ namespace eval modmatch::draw {
     variable ring_gap 500
     variable join_width 300
     variable join_pitch 600
-    variable track_width 300
-    variable track_space 200
     variable bus_gap 800
 }
 
@@ -580,4 +578,41 @@ proc modmatch::draw::paint_cell {cell path ports} {
     }
     magic::select clear
     magic::save $path
+}
+
+# Mirror the shapes from index first on about the line y = axis / 2
+proc modmatch::draw::flip {first axis} {
+    variable shapes
+    set mirrored [lrange $shapes 0 [expr {$first - 1}]]
+    foreach shape [lrange $shapes $first end] {
+        lassign $shape layer x1 y1 x2 y2
+        lappend mirrored [list $layer $x1 [expr {$axis - $y2}] $x2 [expr {$axis - $y1}]]
+    }
+    set shapes $mirrored
+}
+
+# Side of a via2 with its metal2 enclosure, as Magic draws it
+proc modmatch::draw::via2_size {} {
+    return [expr {[modmatch::rules::nm via2.1a] + 2 * [modmatch::rules::nm via2.4]}]
+}
+
+# Side of the metal3 pad that a via2 needs
+proc modmatch::draw::via2_pad {} {
+    return [expr {[modmatch::rules::nm via2.1a] + 2 * [modmatch::rules::nm m3.4]}]
+}
+
+# Pitch of metal3 tracks, where a track with a via2 pad neighbours one without
+proc modmatch::draw::track_pitch {} {
+    return [expr {[via2_pad] / 2 + [modmatch::rules::nm m3.2] + [modmatch::rules::nm m3.1] / 2}]
+}
+
+# Height of a band that holds count metal3 tracks with a via2 pad on any of them
+#
+# Each edge keeps half a pad and half a space, so that pads at the same x on the
+# edge tracks of neighbouring bands stay m3.2 apart.
+proc modmatch::draw::track_band {count} {
+    if {$count <= 0} {
+        return 0
+    }
+    return [expr {($count - 1) * [track_pitch] + [via2_pad] + [modmatch::rules::nm m3.2]}]
 }

@@ -34,6 +34,7 @@ namespace eval modmatch::rules {
         m1.2        0.140 \
         m1.4        0.030 \
         m1.5        0.060 \
+        m1.6        0.083 \
         via.1a      0.150 \
         via.2       0.170 \
         via.4a      0.055 \
@@ -42,6 +43,14 @@ namespace eval modmatch::rules {
         m2.2        0.140 \
         m2.4        0.055 \
         m2.5        0.085 \
+        via2.1a     0.200 \
+        via2.2      0.200 \
+        via2.4      0.040 \
+        via2.4a     0.085 \
+        m3.1        0.300 \
+        m3.2        0.300 \
+        m3.4        0.065 \
+        m3.6        0.240 \
         npc.2       0.270 \
         nwell.1     0.840 \
         nwell.2a    1.270 \

@@ -228,6 +228,16 @@ proc reach_case {gap} {
     return $message
 }
 
+# A p-tap strip along x shared by n-diffusion above and below, their far edges the given nm from its contacts' centre line
+proc reach_shared {above below} {
+    modmatch::draw::reset
+    modmatch::draw::tap_strip n 0 20000 0 500
+    modmatch::draw::rect ndiff 2000 1250 18000 $above
+    modmatch::draw::rect ndiff 2000 -$below 18000 -1250
+    catch {modmatch::check_reach -unit [modmatch::draw::tap_reach] "the nearest tap"} message
+    return $message
+}
+
 test reach-at-limit "diffusion 15 um from its tap's contacts is accepted" -body {
     reach_case 15000
 } -result {}
@@ -252,6 +262,115 @@ test reach-no-tap "diffusion with no tap of its kind is refused" -body {
     catch {modmatch::check_reach -unit [modmatch::draw::tap_reach] "the nearest tap"} message
     set message
 } -result {modmatch: -unit: some diffusion has no tap of its kind in the cell}
+
+test reach-shared-above "a strip shared by two rows reaches both, and the farther above is taken" -body {
+    reach_shared 15005 14000
+} -result {modmatch: -unit: diffusion lies 15.005 um from the nearest tap, over the 15.000 um that the kit allows (lu.2)}
+
+test reach-shared-below "the farther below is taken as well" -body {
+    reach_shared 14000 15005
+} -result {modmatch: -unit: diffusion lies 15.005 um from the nearest tap, over the 15.000 um that the kit allows (lu.2)}
+
+test reach-shared-limit "diffusion 15 um from a shared strip on both sides is accepted" -body {
+    reach_shared 15000 15000
+} -result {}
+
+# Rows, pitch and area
+
+# Draw an array without Magic as the generator draws it, with a dummy ring, and return its shapes
+proc array_shapes {rows cols groups reference order unit cascode {ring 1}} {
+    set slots [modmatch::array_slots $rows $cols $groups $reference $order]
+    set drains {}
+    for {set index 1} {$index <= [llength $groups]} {incr index} {
+        lappend drains D$index
+    }
+    if {$reference} {
+        lappend drains REF
+    }
+    modmatch::array_layout $slots $rows $cols 1 [modmatch::array_unit $unit $cascode] $drains $ring 1
+    return $modmatch::draw::shapes
+}
+
+# Row pitch of an array whose rows are mirrored in pairs, from its source diffusions
+#
+# The source rows are the diffusions that start at x = 0. Each row is the mirror
+# image of the one that a half-turn about the centre takes it to, so the centres
+# of those two rows add up to the height of all rows, the count times the pitch.
+# Rows that are not placed so are an error.
+proc row_pitch {shapes} {
+    set rows [lsort -integer [lmap shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        expr {$layer eq "ndiff" && $x1 == 0 ? $y1 + $y2 : [continue]}
+    }]]
+    set count [llength $rows]
+    set sums [lsort -unique [lmap a [lrange $rows 0 [expr {$count / 2 - 1}]] b [lreverse [lrange $rows end-[expr {$count / 2 - 1}] end]] {
+        expr {$a + $b}
+    }]]
+    if {[llength $sums] != 1} {
+        error "rows at [lmap row $rows {expr {$row / 2}}] are not placed symmetrically about the centre"
+    }
+    return [expr {$sums / (2 * $count)}]
+}
+
+# Area of the drawn box in um^2, to the nearest um^2
+proc box_area {shapes} {
+    lassign [modmatch::draw::bbox] x1 y1 x2 y2
+    set area [expr {round(($x2 - $x1) * ($y2 - $y1) / 1e6)}]
+    puts "array box [expr {($x2 - $x1) / 1000.0}] x [expr {($y2 - $y1) / 1000.0}] um, $area um^2"
+    return $area
+}
+
+test pitch-bare-dac8 "sources alone in the dac8 matrix, up to eight tracks a row, sit on a pitch of 5 um or less at fingers of 0.5 um" -body {
+    set pitch [row_pitch [array_shapes 17 17 $dac8 10 centroid {w 1 l 6 nf 2} none]]
+    list $pitch [expr {$pitch <= 5000}]
+} -result {4935 1}
+
+test pitch-cascode-dac8 "the dac8 matrix with cascodes sits on a pitch of 7.5 um or less at fingers of 0.5 um" -body {
+    set pitch [row_pitch [array_shapes 17 17 $dac8 10 centroid {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2} cell]]
+    list $pitch [expr {$pitch <= 7500}]
+} -result {7100 1}
+
+test pitch-tracks "a row that holds more tracks than its devices' height fits is made taller" -body {
+    # nine groups of one cell in one row need nine tracks, 5.55 um, and in one column
+    # one track a row, which the 2.85 um of sources alone hold
+    set nine [lrepeat 9 1]
+    list [row_pitch [array_shapes 1 9 $nine 0 sequential {w 1 l 2 nf 2} none]] \
+        [row_pitch [array_shapes 9 1 $nine 0 sequential {w 1 l 2 nf 2} none]]
+} -result {5550 2850}
+
+test far-straps-apart "two rows' body straps that would stand 0.26 um apart are moved a strap and a space apart" -body {
+    # six tracks need 3.705 um, and sources alone of 1.225 um fingers 3.575 um, so the
+    # body straps of two mirrored rows stood 0.26 um apart and their contacts broke
+    # ct.2 in a random draw; the rows now grow by 0.75 um over the devices' height
+    set shapes [array_shapes 4 6 {1 1 1 1 1} 4 sequential {w 4.9 l 1.665 nf 4} none]
+    list [row_pitch $shapes] [modmatch::draw::space_gap $shapes mcon [modmatch::rules::nm ct.2]] \
+        [modmatch::draw::space_gap $shapes metal1 [modmatch::rules::nm m1.2]]
+} -result {4325 {} {}}
+
+test area-bare-l6 "the dac8 matrix of sources alone at W 1 um, L 6 um takes 25,000 um^2 or less" -body {
+    expr {[box_area [array_shapes 17 17 $dac8 10 centroid {w 1 l 6 nf 2} none]] <= 25000}
+} -result 1
+
+test area-bare-l8 "the dac8 matrix of sources alone at W 1 um, L 8 um takes 32,500 um^2 or less" -body {
+    expr {[box_area [array_shapes 17 17 $dac8 10 centroid {w 1 l 8 nf 2} none]] <= 32500}
+} -result 1
+
+test area-cascode "the dac8 matrix with cascodes at array_n's unit takes 16,000 um^2 or less" -body {
+    expr {[box_area [array_shapes 17 17 $dac8 10 centroid {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2} cell]] <= 16000}
+} -result 1
+
+test taps-shared "five rows share three tap strips, each reaching the rows on both its sides" -body {
+    set result {}
+    foreach {unit cascode} {{w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2} cell {w 1 l 2 nf 2} none} {
+        set shapes [array_shapes 3 3 {4 2 1} 2 centroid $unit $cascode 0]
+        set strips [lsort -integer -unique [lmap shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            expr {$layer eq "psd" ? ($y1 + $y2) / 2 : [continue]}
+        }]]
+        lappend result [llength $strips] [modmatch::draw::tap_reach]
+    }
+    set result
+} -result {3 5380 3 2220}
 
 # Generator in Magic
 

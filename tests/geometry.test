@@ -368,24 +368,39 @@ test space-gap-empty "a shape with no area is an error" -body {
     modmatch::draw::space_gap {{mcon 0 0 0 170}} mcon 190
 } -returnCodes error -result {modmatch: mcon shape 'mcon 0 0 0 170' is not {mcon x1 y1 x2 y2} in nm}
 
-# Local interconnect and contact gaps of one array unit cell, as {li mcon}
+# Gaps under their spacing rules in a 2 x 2 array of one unit, with four groups and no dummies
+#
+# The second row is the first one's mirror image and each row holds two tracks, so
+# that contacts, stubs, tracks and their pads meet across the shared straps as they
+# do in any array. Vias are measured as Magic draws them, with their enclosure.
+# Returns each layer that leaves a gap, with its least gap in nm.
 proc unit_gaps {unit} {
-    set sizes [modmatch::array_unit $unit]
+    set sizes [modmatch::array_unit $unit [expr {[dict exists $unit wc] ? "cell" : "none"}]]
     modmatch::draw::reset
-    modmatch::array_draw {1} 1 1 0 $sizes {D1} 0
+    modmatch::array_draw {1 2 3 4} 2 2 0 $sizes {D1 D2 D3 D4} 0
     set shapes $modmatch::draw::shapes
-    list [modmatch::draw::space_gap $shapes locali [modmatch::rules::nm li.3]] \
-        [modmatch::draw::space_gap $shapes mcon [modmatch::rules::nm ct.2]]
+    set via1 [expr {[modmatch::rules::nm via.2] - 2 * [modmatch::rules::nm via.4a]}]
+    set via2 [expr {[modmatch::rules::nm via2.2] - 2 * [modmatch::rules::nm via2.4]}]
+    set gaps {}
+    foreach {layer limit} [list locali [modmatch::rules::nm li.3] mcon [modmatch::rules::nm ct.2] \
+        metal1 [modmatch::rules::nm m1.2] metal2 [modmatch::rules::nm m2.2] metal3 [modmatch::rules::nm m3.2] \
+        via1 $via1 via2 $via2] {
+        set gap [modmatch::draw::space_gap $shapes $layer $limit]
+        if {$gap ne {}} {
+            lappend gaps $layer $gap
+        }
+    }
+    return $gaps
 }
 
-# Sweep one size of an array unit in 5 nm steps, and return each value that leaves a gap
-proc unit_sweep {name from to sizes} {
+# Sweep one size of an array unit in steps of nm, and return each value that leaves a gap
+proc unit_sweep {name from to sizes {step 5}} {
     set failed {}
     set count 0
-    for {set value $from} {$value <= $to} {incr value 5} {
+    for {set value $from} {$value <= $to} {incr value $step} {
         set unit [dict merge $sizes [dict create $name [expr {$value / 1000.0}]]]
         set gaps [unit_gaps $unit]
-        if {$gaps ne {{} {}}} {
+        if {$gaps ne {}} {
             lappend failed "$unit: $gaps"
         }
         incr count
@@ -402,7 +417,7 @@ test unit-space-cases "the array units that failed li.3 and ct.2 leave no gap" -
         {w 2.38 l 0.925 nf 4 wc 2.52 lc 0.435 nfc 4}
         {w 5.96 l 0.62 nf 4 wc 0.93 lc 0.37 nfc 2}
     } {unit_gaps $unit}
-} -result {{{} {}} {{} {}} {{} {}} {{} {}} {{} {}}}
+} -result {{} {} {} {} {}}
 
 test unit-space-l "an array unit leaves no gap from L 0.15 to 2.5 um at four cascode lengths" -body {
     set failed {}
@@ -432,7 +447,7 @@ test unit-space-width "an array unit leaves no gap for fingers of 0.42 to 1.6 um
                 set unit [dict create w 4 l $l nf 4 wc [expr {2 * $nfc}] lc $lc nfc $nfc]
                 dict set unit $name [expr {$finger * $fingers / 1000.0}]
                 set gaps [unit_gaps $unit]
-                if {$gaps ne {{} {}}} {
+                if {$gaps ne {}} {
                     lappend failed "$unit: $gaps"
                 }
             }
@@ -440,6 +455,50 @@ test unit-space-width "an array unit leaves no gap for fingers of 0.42 to 1.6 um
     }
     set failed
 } -result {}
+
+test unit-space-bare-l "sources alone leave no gap from L 0.15 to 8 um, in two fingers and in four" -body {
+    set failed {}
+    foreach {w nf} {1 2 2 4} {
+        lappend failed {*}[unit_sweep l 150 8000 [dict create w $w nf $nf] 10]
+    }
+    set failed
+} -result {}
+
+test unit-space-bare-width "sources alone leave no gap for fingers of 0.42 to 2 um at three lengths" -body {
+    set failed {}
+    foreach l {0.15 0.5 2} {
+        foreach nf {2 4} {
+            lappend failed {*}[unit_sweep w [expr {420 * $nf}] [expr {2000 * $nf}] [dict create l $l nf $nf] [expr {20 * $nf}]]
+        }
+    }
+    set failed
+} -result {}
+
+# Places of a drain's via1, with the via's reach from 0 to 1000 nm and the drain's contact at 500 nm
+
+test via-y-stack "a track within the via's reach and clear of the contact takes the via1 under its via2" -body {
+    modmatch::array_via_y 0 1000 800 500
+} -result 800
+
+test via-y-above "a track above the reach takes the via1 0.27 um below it, the nearest clear place" -body {
+    modmatch::array_via_y 0 1000 1100 500
+} -result 830
+
+test via-y-below "a track below the reach takes the via1 0.27 um above it" -body {
+    modmatch::array_via_y 0 1000 -100 500
+} -result 170
+
+test via-y-contact "a track 0.1 um from the contact moves the via1 clear of both, to the nearer side" -body {
+    list [modmatch::array_via_y 0 1000 600 500] [modmatch::array_via_y 0 1000 400 500]
+} -result {870 130}
+
+test via-y-on-contact "a track over the contact stacks via1, via2 and contact" -body {
+    modmatch::array_via_y 0 1000 500 500
+} -result 500
+
+test via-y-none "a reach too short to clear both the track and the contact is an error" -body {
+    modmatch::array_via_y 0 100 50 0
+} -returnCodes error -result {modmatch: a drain's via1 has no place from 0 to 100 nm clear of its track at 50 nm}
 
 test bad-rule "an unknown rule name is an error" -body {
     modmatch::rules::nm poly.99

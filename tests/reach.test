@@ -34,7 +34,7 @@ proc reach_kit_run {cases} {
     return $result
 }
 
-puts "running Magic's full rules on eight tap reach cases"
+puts "running Magic's full rules on eleven tap reach cases"
 set kit [reach_kit_run {
     {n_limit n straight 15000}
     {n_past n straight 15005}
@@ -44,6 +44,9 @@ set kit [reach_kit_run {
     {square_past_x n square 15000 5}
     {square_past_y n square 15005}
     {n_near n straight 5000}
+    {shared_limit n shared 15000 15000}
+    {shared_past_above n shared 15005 14000}
+    {shared_past_below n shared 14000 15005}
 }]
 
 test reach-kit-n-limit "n-diffusion 15 um from a p-tap contact's centre line passes LU.2, as the generator measures it" -body {
@@ -81,6 +84,20 @@ test reach-kit-square-past-y "the same corner 5 nm further along y fails LU.2" -
 test reach-kit-near "diffusion well inside the reach passes" -body {
     dict get $kit n_near
 } -result {5000 0}
+
+test reach-kit-shared-limit "n-diffusion 15 um from a shared strip's contacts on both sides passes LU.2" -body {
+    dict get $kit shared_limit
+} -result {15000 0}
+
+test reach-kit-shared-above "diffusion 15.005 um above a shared strip fails LU.2, with the other side 14 um below" -body {
+    set result [dict get $kit shared_past_above]
+    list [lindex $result 0] [expr {[lindex $result 1] > 0}]
+} -result {15005 1}
+
+test reach-kit-shared-below "diffusion 15.005 um below a shared strip fails LU.2, with the other side 14 um above" -body {
+    set result [dict get $kit shared_past_below]
+    list [lindex $result 0] [expr {[lindex $result 1] > 0}]
+} -result {15005 1}
 
 test reach-kit-tech "the kit's Magic rules grow each tap contact by 14.915 um, lu.2 less half a contact" -body {
     set path [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]

@@ -68,7 +68,22 @@ A unit cell of `array` is one nfet source (W from `w`, L from `l`, in `nf` finge
 
 With `-cascode none` a unit cell is its source alone, and `-unit` takes `w`, `l` and `nf` only (a cascode size is refused). Each source then drains straight to its group's port, so all sources of a group share one drain node and the cell has no VC. This is the matrix of a current-steering DAC whose group cascodes stand outside it, under the switches, where the node that moves during settling stays short.
 
-The sources of one matrix row stand on one diffusion across the whole row, dummy cells included, so neighbouring cells share their outer source strips. Each cascode has its own diffusion with an end dummy at each side, centred above its sources. Where that diffusion is wider than the cell, the generator adds dummy fingers at both sides of every cell's sources. Below each row of sources runs a p-tap strip, so no diffusion lies far from a tap however wide the array is. Each source drain strip runs up in local interconnect to its cascode's source strap. Where that column would stand closer than 0.19 um (ct.2) to one of the cascode's own columns on the same node, the generator joins the two in local interconnect across the strap and leaves out the second contact, because two contacts that close break ct.2 and li.3. Each row has one metal1 track for each drain it holds, and a metal2 stub joins every cascode drain to its track. For sources alone there is no cascode row, and each drain strip runs up in local interconnect straight to its group's track above the row's body strap. Metal2 buses left of the cells join the tracks, VB and VC of all rows, and carry the port labels.
+The sources of one matrix row stand on one diffusion across the whole row, dummy cells included, so neighbouring cells share their outer source strips. Each cascode has its own diffusion with an end dummy at each side, centred above its sources. Where that diffusion is wider than the cell, the generator adds dummy fingers at both sides of every cell's sources. Each row has a p-tap strip along its sources' gate side, so no diffusion lies far from a tap however wide the array is. Each source drain strip runs up in local interconnect to its cascode's source strap. Where that column would stand closer than 0.19 um (ct.2) to one of the cascode's own columns on the same node, the generator joins the two in local interconnect across the strap and leaves out the second contact, because two contacts that close break ct.2 and li.3.
+
+Rows are mirrored in pairs, so that two neighbouring rows share one tap strip, and on the other side one body strap (for sources alone) or one strap of the cascodes' dummy gates. Each row is the mirror image of the row that a half-turn about the matrix's centre takes it to, so the sources of rows on either side of the centre lie at the same distance from it. With an odd count of rows, dummy rings included, the row below the centre row faces the same way as the centre row, and its far strap meets the centre row's tap strip: the two coincide, or they stand a strap, a space and half a strip apart. The centre row's sources then sit off the centre by half the row pitch less the height of their diffusion's centre over the tap strip's centre line (0.497 um for the dac8 matrix of sources alone), which doc/gradient.md weighs.
+
+Each drain joins its group on a metal3 track over its own row, one track for each group that the row holds, at a pitch of 0.615 um (half a 0.33 um via2 pad, a 0.3 um space and half a 0.3 um track). A metal2 stub joins each cascode's drain strap, or for sources alone each drain strip's own contact, to its track through a via1 and a via2. The via1 stands on the via2 where the track passes over the drain's metal1, and at least 0.27 um from it elsewhere, so that no two vias overlap in part. Where a row holds more tracks than its devices' height fits, every row is made taller. Metal4 is not used. A stub that climbs to a metal4 track needs a metal3 pad for its via3 at that track's height, and so does the track's end at its bus, so no metal3 track can run there between the buses and the cells: a metal4 track takes the place of a metal3 one and adds none. Metal2 buses left of the active cells, over the dummy columns as far as those reach, join the tracks (with a via2 each), VB and VC of all rows (with a via1), and carry the port labels.
+
+At fingers of 0.5 um the row pitch is 2.85 um for sources alone and 7.1 um with cascodes. Rows of sources alone that hold more than four tracks grow: by at least a strap, a space and half a tap strip, so that two far straps, or a far strap and a tap strip, never stand closer (3.6 um for five tracks), and to 4.935 um for eight. The 17 x 17 matrix of the dac8 groups (`-groups {16 x 15, 8, 4, 2, 1} -reference 10 -order centroid -dummy_ring 1`) measured in Magic on 2026-12-21, against the same matrix from the generator before rows were mirrored (commit 012a564):
+
+| Unit | With cascodes (um) | Area (um^2) | Before | Sources alone (um) | Area (um^2) | Before |
+|---|---|---|---|---|---|---|
+| W 1, L 2, 2 fingers (cascode W 1, L 0.5, 2 fingers) | 97.84 x 137.40 | 13,443 | 23,037 | 97.24 x 96.265 | 9,361 | 17,422 |
+| W 1, L 4 | 169.84 x 137.40 | 23,336 | 40,110 | 169.24 x 96.265 | 16,292 | 30,411 |
+| W 1, L 6 | 241.84 x 137.40 | 33,229 | 57,184 | 241.24 x 96.265 | 23,223 | 43,399 |
+| W 1, L 8 | 316.93 x 137.40 | 43,546 | 74,257 | 316.93 x 96.265 | 30,509 | 56,388 |
+
+Each of these eight matrices passed signoff's drc, lvs and pex on 2026-12-21. The tests of the array hold the matrix of sources alone to 25,000 um^2 at L 6 um and 32,500 um^2 at L 8 um, and with cascodes to 16,000 um^2 at L 2 um, from the drawn shapes without Magic.
 
 The matrix of `-rows` x `-cols` slots is surrounded by `-dummy_ring` rings of dummy cells, whose gates and diffusions all sit on VSS, and slots that no group takes are dummy cells as well. With `-ring 0` the array keeps its tap strips, and a metal1 bar left of the buses joins them and every row's body strap to VSS, so the cell passes DRC and LVS on its own and only the guard-ring rule of the matching check waits for the cell that holds it. A reference cell is a unit cell like any other, with its cascode draining to REF. For the mirror that sets VB, tie REF to VB at the level above, as with VB and IN of `mirror`.
 
@@ -130,7 +145,7 @@ and Magic exits with status 1.
 
 ### Rule sweeps
 
-The drawing core builds its shapes in Tcl before Magic paints them, so `make check` can sweep a generator's sizes without Magic and hold the shapes against the kit's rules. `tests/geometry.test` sweeps a pair's gate length from 0.15 to 1 um against npc.2, and an array unit's source length from 0.15 to 2.5 um, its cascode length from 0.15 to 0.6 um and the finger widths of both from 0.42 to 1.6 um against li.3 and ct.2, all in 5 nm steps. `tests/reach.test` draws diffusion 15.000 and 15.005 um from tap contacts, along one axis and diagonally, runs Magic's full rules on them, and requires Magic's LU.2 and LU.3 and the generator's reach measure to agree on every case.
+The drawing core builds its shapes in Tcl before Magic paints them, so `make check` can sweep a generator's sizes without Magic and hold the shapes against the kit's rules. `tests/geometry.test` sweeps a pair's gate length from 0.15 to 1 um against npc.2 in 5 nm steps. It draws an array unit as a 2 x 2 array of four groups, a row and its mirror image with two tracks each, and holds every gap of local interconnect, contacts, metal1, metal2, metal3, via1 and via2 to its spacing rule. It sweeps the source length from 0.15 to 2.5 um, the cascode length from 0.15 to 0.6 um (both in 5 nm steps) and the finger widths of both from 0.42 to 1.6 um, and for sources alone the length from 0.15 to 8 um in 10 nm steps and the finger width from 0.42 to 2 um. `tests/reach.test` draws diffusion 15.000 and 15.005 um from tap contacts, along one axis, diagonally, and on both sides of a shared strip, runs Magic's full rules on them, and requires Magic's LU.2 and LU.3 and the generator's reach measure to agree on every case.
 
 ## Matching rule check
 
@@ -268,16 +283,18 @@ The common-centroid cells are balanced exactly at all three corners, because the
 
 array_n and array_n_bare each have a bench in `benches/`, listed in `signoff/modmatch.toml`. No row of the specification uses them, so `signoff run` leaves them out and says so in a note. You run one on the extracted cell with `signoff sim signoff/modmatch.toml array_n_bare --corner tt`, and the datasheets run them at every corner. The decks are netlisted from `xschem/tb_array.sch` and `xschem/tb_array_bare.sch`, and their measurement is in `benches/array.inc`. Every drain and REF is held at 1.0 V (and VC at 1.2 V where the cell has cascodes), and a DC sweep finds the VB at which the cells carry 1 uA each on average. The bench prints each group's current and its error against its cell count. Each group's node is then driven alone with 10 mV at 1 MHz while every other node is held, and its capacitance is read as Im(I) / (2 pi f V). It holds the devices' junction and overlap capacitance as well as the wiring.
 
-With cascodes, a group's node is its cascodes' drains and their tracks. For sources alone, it is the sources' drains and their tracks, and in dac8 it is the node X that the group's cascode holds still. These figures come from `make datasheets` on 2026-12-21 at tt:
+With cascodes, a group's node is its cascodes' drains and their tracks. For sources alone, it is the sources' drains and their tracks, and in dac8 it is the node X that the group's cascode holds still. These figures come from `make datasheets` on 2026-12-21 at tt, on the layout with metal3 tracks over mirrored rows, and before that (same day) on the layout with a metal1 band of tracks in every row:
 
-| Node | array_n (fF) | array_n_bare (fF) |
-|---|---|---|
-| D1 (16 cells) | 79.47 | 65.61 |
-| D2 (8 cells) | 55.28 | 43.43 |
-| D3 (4 cells) | 31.45 | 25.97 |
-| D4 (2 cells) | 12.16 | 10.39 |
-| D5 (1 cell) | 11.71 | 9.689 |
-| REF (2 cells) | 12.58 | 11.01 |
+| Node | array_n (fF) | before | array_n_bare (fF) | before |
+|---|---|---|---|---|
+| D1 (16 cells) | 45.21 | 79.47 | 37.43 | 65.61 |
+| D2 (8 cells) | 34.76 | 55.28 | 29.77 | 43.43 |
+| D3 (4 cells) | 18.35 | 31.45 | 14.83 | 25.97 |
+| D4 (2 cells) | 7.059 | 12.16 | 7.069 | 10.39 |
+| D5 (1 cell) | 5.69 | 11.71 | 5.426 | 9.689 |
+| REF (2 cells) | 5.901 | 12.58 | 5.88 | 11.01 |
+
+array_n_lc550's one group went from 12.9 to 4.086 fF. Each track now ends at its group's last cell in the row, and it runs in metal3, farther from the substrate and from the other groups' tracks than the metal1 band did.
 
 ## Mirror benches
 

@@ -35,18 +35,20 @@ The extraction writes `CELL_flat.mag` and `CELL_flat.ext` only once both are com
 
 | Cell | Unit | Order | INL (LSB) | at (degrees) | DNL (LSB) | at (degrees) |
 |---|---|---|---|---|---|---|
-| array_n | with cascode | centroid | 0.0038 | 0 | 0.0044 | 0 |
-| dac8 groups | with cascode | sequential | 1.3045 | 270 | 0.5976 | 270 |
-| dac8 groups | with cascode | symmetric | 0.1859 | 0 | 0.0833 | 0 |
-| dac8 groups | with cascode | centroid | 0.0066 | 0 | 0.0080 | 0 |
-| dac8 groups | source alone | sequential | 1.3025 | 270 | 0.5967 | 270 |
-| dac8 groups | source alone | centroid | 0.0066 | 0 | 0.0079 | 0 |
+| array_n | with cascode | centroid | 0.0060 | 90 | 0.0115 | 90 |
+| dac8 groups | with cascode | sequential | 1.3091 | 270 | 0.5854 | 270 |
+| dac8 groups | with cascode | symmetric | 0.1914 | 90 | 0.0829 | 90 |
+| dac8 groups | with cascode | centroid | 0.0106 | 90 | 0.0108 | 90 |
+| dac8 groups | source alone | sequential | 1.2949 | 270 | 0.5962 | 270 |
+| dac8 groups | source alone | centroid | 0.0078 | 90 | 0.0086 | 90 |
 
-array_n's segmentation is binary 16, 8, 4, 2, 1, and the dac8 groups' is 15 x 16 unary and binary 8, 4, 2, 1. Every group of sources alone in centroid order had its centroid on the centre (0.000 finger pitches). The figures with cascodes are the ones that the run on 2026-12-20 gave, when the evaluation still counted a group's units by their drain nodes, so counting fingers changes nothing where every unit has its own node. Without cascodes the cells need no spacer fingers, so the gates' box is a little smaller and the figures move in the fourth digit.
+array_n's segmentation is binary 16, 8, 4, 2, 1, and the dac8 groups' is 15 x 16 unary and binary 8, 4, 2, 1. The arrays were drawn with rows mirrored in pairs (see Arrays in the README). Before that, on 2026-12-21 with every row drawn the same way up, the centroid order gave 0.0066 LSB of INL in both modes and array_n 0.0038 LSB, at every angle alike.
+
+Mirrored rows leave the sources of one row off the middle of its own height. Each row is the mirror image of the row that a half-turn about the centre takes it to, so rows on either side of the centre pair up, but the centre row of an odd count has no partner and its sources sit off the centre by half the row pitch less the height of their diffusion's centre above the tap strip's centre line: 0.497 um for sources alone (pitch 4.935 um) and 1.58 um with cascodes (pitch 7.1 um), both at fingers of 0.5 um. Groups with cells on the centre row (the 1 LSB cell, the pair of the 2 LSB group and reference pairs) therefore carry a small part of the gradient along y, so 90 degrees is now the worst angle. Of the groups of sources alone in centroid order, D18 lay farthest from the centre, 0.218 finger pitches (0.497 um), and every other group within that.
 
 The sequential order fails as the plan expects (it estimated 1.35 LSB). The symmetric order cancels the linear term, but its groups sit at different distances from the centre, so the quadratic term is left. The centroid order cancels the linear term by its mirrored quadrants and most of the quadratic term by balancing the groups' mean u^2 + v^2, and stays well inside the 0.06 LSB that the plan allows.
 
-In every centroid array the figures agree at every angle to within rounding, because the linear term cancels at every angle and the quadratic term does not depend on t. Figures within 1e-12 LSB count as a tie, which goes to the smaller angle, so 0 degrees is printed first.
+Along x the linear term of a centroid array cancels at every angle, and the quadratic term does not depend on t. Figures within 1e-12 LSB count as a tie, which goes to the smaller angle.
 
 ## Hand check
 

@@ -35,13 +35,13 @@ Conditions of the testbench xschem/tb_array.sch (the plain bench is benches/arra
 | D5 against its cell count | % | 0 | 0 | 0 |  |
 | REF against its cell count | % | 0 | 0 | 0 |  |
 | largest group error | % | 0 | 0 | 0 |  |
-| C(D1) | fF | 79.47 | 80.35 | 78.65 |  |
-| C(D2) | fF | 55.28 | 55.72 | 54.87 |  |
-| C(D3) | fF | 31.45 | 31.67 | 31.25 |  |
-| C(D4) | fF | 12.16 | 12.27 | 12.06 |  |
-| C(D5) | fF | 11.71 | 11.76 | 11.65 |  |
-| C(REF) | fF | 12.58 | 12.69 | 12.48 |  |
+| C(D1) | fF | 45.21 | 46.09 | 44.39 |  |
+| C(D2) | fF | 34.76 | 35.21 | 34.35 |  |
+| C(D3) | fF | 18.35 | 18.57 | 18.15 |  |
+| C(D4) | fF | 7.059 | 7.169 | 6.957 |  |
+| C(D5) | fF | 5.69 | 5.746 | 5.639 |  |
+| C(REF) | fF | 5.901 | 6.012 | 5.799 |  |
 
 The extraction holds capacitance and no wire resistance, so on it the groups' errors read 0 to the simulator's precision (below a millionth of a per cent). The die gradient below and mismatch are what move them.
 
-Under the die gradient of the dac8 specification, the layout evaluation (doc/gradient.md) gives 0.0038 LSB of INL at 0 degrees and 0.0044 LSB of DNL at 0 degrees, for the segmentation -binary {D1 D2 D3 D4 D5}.
+Under the die gradient of the dac8 specification, the layout evaluation (doc/gradient.md) gives 0.0060 LSB of INL at 90 degrees and 0.0115 LSB of DNL at 90 degrees, for the segmentation -binary {D1 D2 D3 D4 D5}.

@@ -34,13 +34,13 @@ Conditions of the testbench xschem/tb_array_bare.sch (the plain bench is benches
 | D5 against its cell count | % | 0 | 0 | 0 |  |
 | REF against its cell count | % | 0 | 0 | 0 |  |
 | largest group error | % | 0 | 0 | 0 |  |
-| C(D1) | fF | 65.61 | 66.23 | 64.95 |  |
-| C(D2) | fF | 43.43 | 43.73 | 43.1 |  |
-| C(D3) | fF | 25.97 | 26.12 | 25.8 |  |
-| C(D4) | fF | 10.39 | 10.46 | 10.31 |  |
-| C(D5) | fF | 9.689 | 9.727 | 9.648 |  |
-| C(REF) | fF | 11.01 | 11.08 | 10.92 |  |
+| C(D1) | fF | 37.43 | 38.05 | 36.78 |  |
+| C(D2) | fF | 29.77 | 30.08 | 29.44 |  |
+| C(D3) | fF | 14.83 | 14.99 | 14.67 |  |
+| C(D4) | fF | 7.069 | 7.146 | 6.987 |  |
+| C(D5) | fF | 5.426 | 5.465 | 5.386 |  |
+| C(REF) | fF | 5.88 | 5.957 | 5.798 |  |
 
 The extraction holds capacitance and no wire resistance, so on it the groups' errors read 0 to the simulator's precision (below a millionth of a per cent). The die gradient below and mismatch are what move them.
 
-Under the die gradient of the dac8 specification, the layout evaluation (doc/gradient.md) gives 0.0038 LSB of INL at 0 degrees and 0.0043 LSB of DNL at 0 degrees, for the segmentation -binary {D1 D2 D3 D4 D5}.
+Under the die gradient of the dac8 specification, the layout evaluation (doc/gradient.md) gives 0.0070 LSB of INL at 270 degrees and 0.0109 LSB of DNL at 270 degrees, for the segmentation -binary {D1 D2 D3 D4 D5}.

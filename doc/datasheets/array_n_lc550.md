@@ -25,7 +25,7 @@ Conditions of the testbench xschem/tb_array.sch (the plain bench is benches/arra
 | I(D1) | uA | 1 | 1 | 1 |  |
 | D1 against its cell count | % | 0 | 0 | 0 |  |
 | largest group error | % | 0 | 0 | 0 |  |
-| C(D1) | fF | 12.9 | 13.13 | 12.69 |  |
+| C(D1) | fF | 4.086 | 4.314 | 3.871 |  |
 
 The extraction holds capacitance and no wire resistance, so on it the groups' errors read 0 to the simulator's precision (below a millionth of a per cent). The die gradient below and mismatch are what move them.
 
