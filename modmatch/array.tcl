@@ -176,12 +176,12 @@ proc modmatch::array_pitch {unit} {
 #
 # Every matrix row holds one source diffusion across all its cells, with the
 # cascode of each cell on its own diffusion above. Rows are mirrored in pairs:
-# two rows share the p-tap strip on their sources' gate side, and with cascodes
-# the strap of the cascodes' dummy gates on the other side too. Each drain joins
-# its group's metal3 track over its own row through a via stack and a metal2
-# stub: a cascode's from its drain strap, and without cascodes each source drain
-# strip's from its own contact. Buses in metal2 left of the active cells, over
-# the dummy columns, join the rows.
+# two rows share the p-tap strip on their sources' gate side, and on the other
+# side the body strap, or with cascodes the strap of the cascodes' dummy gates.
+# Each drain joins its group's metal3 track over its own row through a via stack
+# and a metal2 stub: a cascode's from its drain strap, and without cascodes each
+# source drain strip's from its own contact. Buses in metal2 left of the active
+# cells, over the dummy columns, join the rows.
 proc modmatch::array_draw {slots rows cols nd unit drains ring} {
     set bare [expr {![dict exists $unit nfc]}]
     dict for {name value} $unit {
