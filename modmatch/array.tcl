@@ -421,7 +421,7 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
         set turn [list apply {{axis y} {expr {$axis eq {} ? $y : $axis - $y}}} $axis]
         foreach strap $rowstraps {
             lassign $strap net sy1 sy2
-            lappend straps [list $net [{*}$turn $sy2] [{*}$turn $sy1]]
+            lappend straps [list $net {*}[lsort -integer [list [{*}$turn $sy1] [{*}$turn $sy2]]]]
         }
         foreach strap $rowbody {
             lassign $strap net sy1 sy2
