@@ -73,13 +73,7 @@ proc modmatch::array {cell args} {
         set slots [array_slots $rows $cols $groups $reference [dict get $option -order]]
 
         # ports and the device list
-        set drains {}
-        for {set index 1} {$index <= [llength $groups]} {incr index} {
-            lappend drains D$index
-        }
-        if {$reference} {
-            lappend drains REF
-        }
+        set drains [array_drains [llength $groups] $reference]
         set ports [concat $drains VB [expr {$cascode eq "cell" ? "VC" : ""}] VSS]
         set model [dict get $device model]
         set devices [array_devices $slots $rows $cols $nd $unit]
@@ -99,6 +93,18 @@ proc modmatch::array_layout {slots rows cols nd unit drains ring current} {
     draw::set_strip_current [expr {($cols + 2 * $nd) * $current}]
     array_draw $slots $rows $cols $nd $unit $drains $ring
     check_reach -unit [draw::tap_reach] "the nearest tap"
+}
+
+# Drain ports of an array: one for each group, and REF where it has reference cells
+proc modmatch::array_drains {count reference} {
+    set drains {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend drains D$index
+    }
+    if {$reference} {
+        lappend drains REF
+    }
+    return $drains
 }
 
 # Drain net of a slot
@@ -202,7 +208,7 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
     set mcon [rules::nm ct.1]
     set liext [rules::nm li.5]
     set enclosure [rules::nm licon.5c]
-    set via [expr {[rules::nm via.1a] + 2 * [rules::nm via.4a]}]
+    set via [draw::via1_size]
     set extra [expr {[rules::nm m2.5] - [rules::nm m2.4]}]
     set via2 [draw::via2_size]
     set extra2 [expr {[rules::nm via2.4a] - [rules::nm via2.4]}]
@@ -304,6 +310,18 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
         set rowbody [list $sbody]
         set rowtaps [list [expr {([lindex $stap 1] + [lindex $stap 2]) / 2}]]
 
+        # left edge of each source drain strip's contacts, by the cell's column
+        set drainx [dict create]
+        set j 0
+        foreach slot $line {
+            if {$slot ne {}} {
+                for {set k [expr {$spacers + 1}]} {$k < $spacers + $nf} {incr k 2} {
+                    dict lappend drainx $j [expr {$outer + ($j * $per + $k - 1) * $fp + $l + ($inner - $contact) / 2}]
+                }
+            }
+            incr j
+        }
+
         if {$bare} {
             # a contact on each drain strip, and a stub from it to its group's track,
             # clear of the body strap or of the tap strip that may stand in its place
@@ -311,21 +329,16 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
             set lo [expr {[lindex $vb 2] + $m1space + $reach1}]
             set hi [expr {min($sbottom, $yb + $least - $tapw / 2) - $m1space - $reach1}]
             set anchor [list [expr {$yc - $mcon / 2 - [rules::nm m1.5]}] [expr {$yc + $mcon / 2 + [rules::nm m1.5]}]]
-            set j 0
-            foreach slot $line {
-                if {$slot ne {}} {
-                    set net [array_drain $slot]
-                    for {set k [expr {$spacers + 1}]} {$k < $spacers + $nf} {incr k 2} {
-                        set cx [expr {$outer + ($j * $per + $k - 1) * $fp + $l + ($inner - $contact) / 2}]
-                        draw::rect locali $cx [expr {$y0 + $enclosure - $liext}] [expr {$cx + $contact}] \
-                            [expr {$y0 + $w - $enclosure + $liext}]
-                        set x [expr {$cx + $contact / 2}]
-                        draw::rect mcon [expr {$x - $mcon / 2}] [expr {$yc - $mcon / 2}] [expr {$x + $mcon / 2}] [expr {$yc + $mcon / 2}]
-                        array_stub $x $anchor $lo $hi [dict get $trackat $net] $yc
-                        dict set last $net $x
-                    }
+            dict for {j xs} $drainx {
+                set net [array_drain [lindex $line $j]]
+                foreach cx $xs {
+                    draw::rect locali $cx [expr {$y0 + $enclosure - $liext}] [expr {$cx + $contact}] \
+                        [expr {$y0 + $w - $enclosure + $liext}]
+                    set x [expr {$cx + $contact / 2}]
+                    draw::rect mcon [expr {$x - $mcon / 2}] [expr {$yc - $mcon / 2}] [expr {$x + $mcon / 2}] [expr {$yc + $mcon / 2}]
+                    array_stub $x $anchor $lo $hi [dict get $trackat $net] $yc
+                    dict set last $net $x
                 }
-                incr j
             }
         } else {
             set j 0
@@ -379,8 +392,7 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
                 set left [lindex $local 0]
                 set right [lindex $local 1]
                 set columns [array_node_columns [lrange $draw::shapes $drawn end] $xy1 $xy2]
-                for {set k [expr {$spacers + 1}]} {$k < $spacers + $nf} {incr k 2} {
-                    set cx [expr {$outer + ($j * $per + $k - 1) * $fp + $l + ($inner - $contact) / 2}]
+                foreach cx [dict get $drainx $j] {
                     draw::rect locali $cx [expr {$y0 + $enclosure - $liext}] [expr {$cx + $contact}] $xy2
 
                     # bridge to a cascode column that stands too close for a contact of its own
@@ -450,6 +462,9 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
             set centres [lsort -integer [lmap strap $mine {expr {([lindex $strap 1] + [lindex $strap 2]) / 2}}]]
             set size $via
             set over $extra
+            foreach yc $centres {
+                draw::rect via1 [expr {$x - $via / 2}] [expr {$yc - $via / 2}] [expr {$x + $via / 2}] [expr {$yc + $via / 2}]
+            }
         } else {
             set mine [lsearch -all -inline -index 0 $runs $net]
             set centres [lsort -integer [lmap track $mine {lindex $track 1}]]
@@ -459,12 +474,8 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
                 lassign $track name ty xend
                 draw::rect metal3 [expr {$x - $pad / 2}] [expr {$ty - [rules::nm m3.1] / 2}] \
                     [expr {$xend + $pad / 2}] [expr {$ty + [rules::nm m3.1] / 2}]
-                draw::rect metal3 [expr {$x - $pad / 2}] [expr {$ty - $pad / 2}] [expr {$x + $pad / 2}] [expr {$ty + $pad / 2}]
+                draw::via2 $x $ty
             }
-        }
-        foreach yc $centres {
-            draw::rect [expr {$net in {VB VC} ? "via1" : "via2"}] [expr {$x - $size / 2}] [expr {$yc - $size / 2}] \
-                [expr {$x + $size / 2}] [expr {$yc + $size / 2}]
         }
         set low [expr {[lindex $centres 0] - $size / 2 - $over}]
         draw::rect metal2 [expr {$x - $draw::join_width / 2}] $low \
@@ -524,12 +535,11 @@ proc modmatch::array_mirrored {i count} {
 # its centre from lo to hi, where its metal1 pad keeps clear of other metal1.
 # centre is the y of a contact under the anchor.
 proc modmatch::array_stub {x anchor lo hi track centre} {
-    set via [expr {[rules::nm via.1a] + 2 * [rules::nm via.4a]}]
+    set via [draw::via1_size]
     set m1extra [expr {[rules::nm via.5a] - [rules::nm via.4a]}]
     set m2extra [expr {[rules::nm m2.5] - [rules::nm m2.4]}]
     set via2 [draw::via2_size]
     set extra2 [expr {[rules::nm via2.4a] - [rules::nm via2.4]}]
-    set pad [draw::via2_pad]
     set vy [array_via_y $lo $hi $track $centre]
     lassign $anchor ay1 ay2
     draw::rect metal1 [expr {$x - $via / 2}] [expr {min($ay1, $vy - $via / 2 - $m1extra)}] \
@@ -537,8 +547,7 @@ proc modmatch::array_stub {x anchor lo hi track centre} {
     draw::rect via1 [expr {$x - $via / 2}] [expr {$vy - $via / 2}] [expr {$x + $via / 2}] [expr {$vy + $via / 2}]
     draw::rect metal2 [expr {$x - $via2 / 2}] [expr {min($vy - $via / 2 - $m2extra, $track - $via2 / 2 - $extra2)}] \
         [expr {$x + $via2 / 2}] [expr {max($vy + $via / 2 + $m2extra, $track + $via2 / 2 + $extra2)}]
-    draw::rect via2 [expr {$x - $via2 / 2}] [expr {$track - $via2 / 2}] [expr {$x + $via2 / 2}] [expr {$track + $via2 / 2}]
-    draw::rect metal3 [expr {$x - $pad / 2}] [expr {$track - $pad / 2}] [expr {$x + $pad / 2}] [expr {$track + $pad / 2}]
+    draw::via2 $x $track
 }
 
 # Centre in y of the via1 of a drain's stub
@@ -547,7 +556,7 @@ proc modmatch::array_stub {x anchor lo hi track centre} {
 # drain's metal1 or clear of it, so that no two vias overlap in part. Of the places
 # from lo to hi that allow this, the one nearest the track is taken.
 proc modmatch::array_via_y {lo hi track centre} {
-    set via [expr {[rules::nm via.1a] + 2 * [rules::nm via.4a]}]
+    set via [draw::via1_size]
     set clear2 [expr {($via + [draw::via2_size]) / 2}]
     set clear1 [expr {($via + [rules::nm ct.1]) / 2}]
     set best {}

@@ -484,7 +484,7 @@ proc modmatch::draw::tap_strip {type x1 x2 yc width} {
 # Join the straps of one net that lie in several groups with a metal2 line
 proc modmatch::draw::join {net x straps} {
     variable join_width
-    set via [expr {[modmatch::rules::nm via.1a] + 2 * [modmatch::rules::nm via.4a]}]
+    set via [via1_size]
     set extra [expr {[modmatch::rules::nm m2.5] - [modmatch::rules::nm m2.4]}]
     set mine [lsearch -all -inline -index 0 $straps $net]
     if {[llength $mine] < 2} {
@@ -591,6 +591,11 @@ proc modmatch::draw::flip {first axis} {
     set shapes $mirrored
 }
 
+# Side of a via1 with its metal1 enclosure, as Magic draws it
+proc modmatch::draw::via1_size {} {
+    return [expr {[modmatch::rules::nm via.1a] + 2 * [modmatch::rules::nm via.4a]}]
+}
+
 # Side of a via2 with its metal2 enclosure, as Magic draws it
 proc modmatch::draw::via2_size {} {
     return [expr {[modmatch::rules::nm via2.1a] + 2 * [modmatch::rules::nm via2.4]}]
@@ -599,6 +604,14 @@ proc modmatch::draw::via2_size {} {
 # Side of the metal3 pad that a via2 needs
 proc modmatch::draw::via2_pad {} {
     return [expr {[modmatch::rules::nm via2.1a] + 2 * [modmatch::rules::nm m3.4]}]
+}
+
+# Draw a via2 centred on (x, y) with its metal3 pad
+proc modmatch::draw::via2 {x y} {
+    set half [expr {[via2_size] / 2}]
+    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set half [expr {[via2_pad] / 2}]
+    rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Pitch of metal3 tracks, where a track with a via2 pad neighbours one without

@@ -155,7 +155,7 @@ proc modmatch::draw_turned {parsed type w l} {
         }
     }
     set xs [dict create]
-    set half [expr {([rules::nm via.1a] + 2 * [rules::nm via.4a]) / 2 + [rules::nm via.5a]}]
+    set half [expr {[draw::via1_size] / 2 + [rules::nm via.5a]}]
     set span [list 0 $width]
     set step 0
     foreach net $joined {
@@ -263,7 +263,7 @@ proc modmatch::used_nets {parsed side order} {
 proc modmatch::join_places {nets width} {
     set xs {}
     set span [list 0 $width]
-    set half [expr {([rules::nm via.1a] + 2 * [rules::nm via.4a]) / 2 + [rules::nm via.5a]}]
+    set half [expr {[draw::via1_size] / 2 + [rules::nm via.5a]}]
     set index 0
     foreach net $nets {
         set x [draw::grid [expr {$width / 2.0 + ($index - ([llength $nets] - 1) / 2.0) * $draw::join_pitch}]]

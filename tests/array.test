@@ -280,14 +280,8 @@ test reach-shared-limit "diffusion 15 um from a shared strip on both sides is ac
 # Draw an array without Magic as the generator draws it, with a dummy ring, and return its shapes
 proc array_shapes {rows cols groups reference order unit cascode {ring 1}} {
     set slots [modmatch::array_slots $rows $cols $groups $reference $order]
-    set drains {}
-    for {set index 1} {$index <= [llength $groups]} {incr index} {
-        lappend drains D$index
-    }
-    if {$reference} {
-        lappend drains REF
-    }
-    modmatch::array_layout $slots $rows $cols 1 [modmatch::array_unit $unit $cascode] $drains $ring 1
+    modmatch::array_layout $slots $rows $cols 1 [modmatch::array_unit $unit $cascode] \
+        [modmatch::array_drains [llength $groups] $reference] $ring 1
     return $modmatch::draw::shapes
 }
 
@@ -312,8 +306,8 @@ proc row_pitch {shapes} {
     return [expr {$sums / (2 * $count)}]
 }
 
-# Area of the drawn box in um^2, to the nearest um^2
-proc box_area {shapes} {
+# Area of the box of the shapes drawn last, in um^2 to the nearest um^2
+proc box_area {} {
     lassign [modmatch::draw::bbox] x1 y1 x2 y2
     set area [expr {round(($x2 - $x1) * ($y2 - $y1) / 1e6)}]
     puts "array box [expr {($x2 - $x1) / 1000.0}] x [expr {($y2 - $y1) / 1000.0}] um, $area um^2"
@@ -348,15 +342,18 @@ test far-straps-apart "two rows' body straps that would stand 0.26 um apart are 
 } -result {4325 {} {}}
 
 test area-bare-l6 "the dac8 matrix of sources alone at W 1 um, L 6 um takes 25,000 um^2 or less" -body {
-    expr {[box_area [array_shapes 17 17 $dac8 10 centroid {w 1 l 6 nf 2} none]] <= 25000}
+    array_shapes 17 17 $dac8 10 centroid {w 1 l 6 nf 2} none
+    expr {[box_area] <= 25000}
 } -result 1
 
 test area-bare-l8 "the dac8 matrix of sources alone at W 1 um, L 8 um takes 32,500 um^2 or less" -body {
-    expr {[box_area [array_shapes 17 17 $dac8 10 centroid {w 1 l 8 nf 2} none]] <= 32500}
+    array_shapes 17 17 $dac8 10 centroid {w 1 l 8 nf 2} none
+    expr {[box_area] <= 32500}
 } -result 1
 
 test area-cascode "the dac8 matrix with cascodes at array_n's unit takes 16,000 um^2 or less" -body {
-    expr {[box_area [array_shapes 17 17 $dac8 10 centroid {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2} cell]] <= 16000}
+    array_shapes 17 17 $dac8 10 centroid {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2} cell
+    expr {[box_area] <= 16000}
 } -result 1
 
 test taps-shared "five rows share three tap strips, each reaching the rows on both its sides" -body {
