@@ -2,7 +2,7 @@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := TCLLIBPATH=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := pair_n_id pair_n_cc pair_p_id pair_p_cc pair_n_min pair_p_min pair_n_wide pair_n_l355 pair_n_tap pair_p_tap mirror_n mirror_p mirror_n_tap array_n array_n_lc550 array_n_bare
+CELLS := pair_n_id pair_n_cc pair_p_id pair_p_cc pair_n_min pair_p_min pair_n_wide pair_n_l355 pair_n_tap pair_p_tap mirror_n mirror_p mirror_n_tap array_n array_n_lc550 array_n_bare steer_n16 steer_n1
 SOURCES := $(wildcard modmatch/*.tcl)
 DATASHEET := tclsh cace/datasheet.tcl
 PYTHON := build/venv/bin/python

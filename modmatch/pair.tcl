@@ -24,7 +24,7 @@ proc modmatch::pair {cell args} {
         set command [concat [list modmatch::pair $cell] $args]
         check_cell_name $cell
         set option [start_options [dict create -device nfet_01v8 -w 1 -l 0.15 -nf 2 -style id \
-            -dummies 1 -ring 1 -pattern {} -current 100] $args]
+            -dummies 1 -ring 1 -pattern {} -current 100 -tail {}] $args]
         set device [check_device [dict get $option -device]]
         set w [check_length -w [dict get $option -w] difftap.2]
         set l [check_length -l [dict get $option -l] poly.1a]
@@ -73,24 +73,97 @@ proc modmatch::pair {cell args} {
             }
         }
         set type [dict get $device type]
-        set ports {DA DB GA GB S B}
+        set tail [pair_tail [dict get $option -tail] $dummies]
         set devices [pattern::devices $parsed B]
+        if {$tail eq {}} {
+            set ports {DA DB GA GB S B}
+            set symbol [symbol_text $cell $ports $command]
+        } else {
+            # the pair's sources become the common node CS, which the tail's drain holds
+            set ports {DA DB GA GB GT S B}
+            set parsed [lmap row $parsed {rename_strips $row S CS}]
+            set devices [concat [rename_nets [pattern::devices $parsed B] S CS] [dict get $tail devices]]
+            set symbol [symbol_text $cell $ports $command {DA DB S B}]
+        }
         set netlist [netlist_text $cell $ports $devices [dict get $device model] $w $l $command]
-        set symbol [symbol_text $cell $ports $command]
 
-        pair_layout $parsed $type $w $l $ring $current
+        pair_layout $parsed $type $w $l $ring $current $tail
         emit $cell $ports $netlist $symbol
         return $cell
     }
+}
+
+# Check the tail option, and return {} or the tail's row, sizes and devices
+#
+# The tail is one device of the pair's type with w its whole width over nf fingers,
+# as an array's -unit gives it, in its own row with the pair's count of end dummies.
+# Its drain is the pair's common node CS, its gate GT and its source S.
+proc modmatch::pair_tail {tail dummies} {
+    if {$tail eq {}} {
+        return {}
+    }
+    if {[llength $tail] % 2} {
+        fail -tail "'$tail' is not a list of names and values"
+    }
+    set sizes [dict create]
+    foreach {name value} $tail {
+        if {$name ni {w l nf}} {
+            fail -tail "'$name' is not a tail size; the sizes are w, l, nf"
+        }
+        dict set sizes $name $value
+    }
+    foreach name {w l nf} {
+        if {![dict exists $sizes $name]} {
+            fail -tail "'$tail' gives no $name; a tail needs w, l and nf"
+        }
+    }
+    set nf [dict get $sizes nf]
+    if {![string is integer -strict $nf] || $nf < 1 || $nf > 64} {
+        fail -tail "nf '$nf' is not a count of fingers from 1 to 64"
+    }
+    set w [check_finger -tail w [dict get $sizes w] $nf]
+    if {[catch {check_length -tail [dict get $sizes l] poly.1a} l]} {
+        regsub {^modmatch: -tail: } $l "l " l
+        fail -tail $l
+    }
+    set ends [string repeat d $dummies]
+    set row [rename_strips [pattern::parse $ends[string repeat T $nf]$ends] DT CS]
+    set devices [rename_nets [pattern::devices [list $row] B] DT CS]
+    set devices [lmap device $devices {
+        if {[string match DUMMY_* [dict get $device name]]} {
+            dict set device name DUMMY_T[string range [dict get $device name] 5 end]
+        }
+        dict merge $device [dict create w $w l $l]
+    }]
+    return [dict create row $row w $w l $l nf $nf devices $devices]
+}
+
+# Give a parsed row's strips of one net another name
+proc modmatch::rename_strips {parsed from to} {
+    dict set parsed strips [lmap net [dict get $parsed strips] {expr {$net eq $from ? $to : $net}}]
+    return $parsed
+}
+
+# Give the drains and sources of one net in a device list another name
+proc modmatch::rename_nets {devices from to} {
+    return [lmap device $devices {
+        foreach terminal {drain source} {
+            if {[dict get $device $terminal] eq $from} {
+                dict set device $terminal $to
+            }
+        }
+        set device
+    }]
 }
 
 # Draw a pair for a current in uA, and refuse it where its ring can't reach the rows
 #
 # Two rows that the ring can't reach are drawn again with their shared body strap
 # made a tap strip. The strap lies on the centre line, so the cell keeps its size.
-proc modmatch::pair_layout {parsed type w l ring current} {
-    draw_in_reach -nf [expr {2.0 * $current}] $ring [expr {[llength $parsed] == 2}] \
-        [list draw_pair $parsed $type $w $l $ring]
+# A tail's body strap becomes a tap strip too.
+proc modmatch::pair_layout {parsed type w l ring current {tail {}}} {
+    draw_in_reach -nf [expr {2.0 * $current}] $ring [expr {[llength $parsed] == 2 || $tail ne {}}] \
+        [list draw_pair $parsed $type $w $l $ring $tail]
 }
 
 # Draw a cell whose straps carry the given current in uA, and refuse it where its ring can't reach it
@@ -115,14 +188,64 @@ proc modmatch::draw_in_reach {parameter current ring tappable draw} {
 # Draw the rows, straps and ring of a pair, and return the ring's inner box
 #
 # With tap 1, the body strap between two rows is drawn as a tap strip across the ring.
-proc modmatch::draw_pair {parsed type w l ring {tap 0}} {
-    if {[llength $parsed] == 2 && [half_turn [lindex $parsed 0] [lindex $parsed 1]]} {
-        set straps [draw_turned $parsed $type $w $l]
-    } else {
-        set straps [draw_mirrored $parsed $type $w $l]
-    }
+# A tail stands above the first row, centred on it, and the straps of both run over
+# the wider of the two.
+proc modmatch::draw_pair {parsed type w l ring tail {tap 0}} {
     set width [dict get [draw::row_geometry [llength [dict get [lindex $parsed 0] fingers]] $w $l] width]
-    return [enclose $type $ring $straps [list 0 $width] $tap]
+    set span [list 0 $width]
+    set source S
+    if {$tail ne {}} {
+        set source CS
+        set size [dict get [draw::row_geometry [llength [dict get $tail row fingers]] [dict get $tail w] [dict get $tail l]] width]
+        set tx [draw::grid [expr {($width - $size) / 2.0}]]
+        set span [list [expr {min(0, $tx)}] [expr {max($width, $width - $tx)}]]
+    }
+    if {[llength $parsed] == 2 && [half_turn [lindex $parsed 0] [lindex $parsed 1]]} {
+        set straps [draw_turned $parsed $type $w $l $source $span]
+    } else {
+        set straps [draw_mirrored $parsed $type $w $l $source $span]
+    }
+    if {$tail ne {}} {
+        lappend straps {*}[draw_tail $tail $type $tx $straps $span]
+    }
+    return [enclose $type $ring $straps $span $tap]
+}
+
+# Draw a tail row above the pair, sharing the strap of the common node CS, and label S and GT
+#
+# The tail is mirrored, so that its strips' straps face the pair's, S nearest its
+# diffusion and CS beyond, on the pair's outermost strap. Columns of both rows cross
+# that strap from either side at x that need not line up, so one bar of local
+# interconnect and contacts under the strap joins them all. Returns the tail's straps.
+proc modmatch::draw_tail {tail type tx straps span} {
+    set row [dict get $tail row]
+    set wt [dict get $tail w]
+    set top [lindex [lsort -integer -index 2 [lsearch -all -inline -index 0 $straps CS]] end]
+    lassign $top net cy1 cy2
+    set centre [expr {($cy1 + $cy2) / 2}]
+    set base [expr {$centre + [draw::strap_centre strip $wt 1]}]
+    set before [llength $draw::shapes]
+    set mine [draw::row $row $type $wt [dict get $tail l] $tx $base -1 {S CS} {GT B} $span]
+
+    # the bar under the shared strap, from the first column that reaches it to the last
+    set contact [modmatch::rules::nm licon.1]
+    set xs {}
+    foreach shape $draw::shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "locali" && $y1 <= $cy1 && $y2 >= $cy2} {
+            lappend xs $x1 $x2
+        }
+    }
+    set xs [lsort -integer $xs]
+    set mcon [modmatch::rules::nm ct.1]
+    draw::rect locali [lindex $xs 0] $cy1 [lindex $xs end] $cy2
+    draw::rect mcon [lindex $xs 0] [expr {$centre - $mcon / 2}] [lindex $xs end] [expr {$centre + $mcon / 2}]
+
+    foreach net {GT S} {
+        lassign [lsearch -inline -index 0 $mine $net] name sy1 sy2
+        draw::add_label $net metal1 [expr {[lindex $span 0] + 100}] $sy1 [expr {[lindex $span 0] + 300}] $sy2
+    }
+    return $mine
 }
 
 # Tell whether a half-turn maps the first row onto the second with A and B exchanged
@@ -139,10 +262,10 @@ proc modmatch::half_turn {first second} {
 # The turn maps every shape of device A onto one of device B, straps, columns, joins
 # and labels alike, so the matched nets see the same wiring. The body strap lies on
 # the centre line and maps onto itself.
-proc modmatch::draw_turned {parsed type w l} {
+proc modmatch::draw_turned {parsed type w l {source S} {span {}}} {
     set first [lindex $parsed 0]
     set width [dict get [draw::row_geometry [llength [dict get $first fingers]] $w $l] width]
-    set strip_order [used_nets $first strip {S DA DB}]
+    set strip_order [used_nets $first strip [strip_order $source]]
     set gate_order [used_nets $first gate {GA GB B}]
     set depth [draw::strap_centre gate $w [expr {[llength $gate_order] - 1}]]
 
@@ -156,11 +279,13 @@ proc modmatch::draw_turned {parsed type w l} {
     }
     set xs [dict create]
     set half [expr {[draw::via1_size] / 2 + [rules::nm via.5a]}]
-    set span [list 0 $width]
+    if {$span eq {}} {
+        set span [list 0 $width]
+    }
     set step 0
     foreach net $joined {
         if {[dict exists $xs $net]} continue
-        if {$net eq "S"} {
+        if {$net eq $source} {
             set offset 0
         } else {
             incr step
@@ -189,7 +314,7 @@ proc modmatch::draw_turned {parsed type w l} {
     }
 
     # labels on the first row for A and the source, turned for B
-    foreach net {DA GA S} {
+    foreach net [expr {$source eq "S" ? {DA GA S} : {DA GA}}] {
         lassign [lsearch -inline -index 0 $straps $net] name sy1 sy2
         draw::add_label $net metal1 100 $sy1 300 $sy2
         if {$net ne "S"} {
@@ -202,8 +327,8 @@ proc modmatch::draw_turned {parsed type w l} {
 }
 
 # Draw one row, or two rows mirrored about their shared body strap
-proc modmatch::draw_mirrored {parsed type w l} {
-    set strip_order {S DA DB}
+proc modmatch::draw_mirrored {parsed type w l {source S} {span {}}} {
+    set strip_order [strip_order $source]
     set gate_order {GA GB B}
     set first [lindex $parsed 0]
     set width [dict get [draw::row_geometry [llength [dict get $first fingers]] $w $l] width]
@@ -221,7 +346,12 @@ proc modmatch::draw_mirrored {parsed type w l} {
             }
         }
     }
-    lassign [join_places $joined $width] xs span
+    lassign [join_places $joined $width] xs joins
+    if {$span eq {}} {
+        set span $joins
+    } else {
+        set span [list [expr {min([lindex $span 0], [lindex $joins 0])}] [expr {max([lindex $span 1], [lindex $joins 1])}]]
+    }
 
     set straps [draw::row $first $type $w $l 0 0 1 \
         [used_nets $first strip $strip_order] [used_nets $first gate $gate_order] $span]
@@ -236,12 +366,19 @@ proc modmatch::draw_mirrored {parsed type w l} {
     }
 
     # labels on the first strap of each net
-    foreach net {DA DB GA GB S} {
+    foreach net [expr {$source eq "S" ? {DA DB GA GB S} : {DA DB GA GB}}] {
         set strap [lsearch -inline -index 0 $straps $net]
         lassign $strap name sy1 sy2
         draw::add_label $net metal1 100 $sy1 300 $sy2
     }
     return $straps
+}
+
+# Order of a pair's strip straps from its diffusion out
+#
+# The common node of a pair with a tail goes outermost, where the tail shares its strap.
+proc modmatch::strip_order {source} {
+    return [expr {$source eq "S" ? {S DA DB} : {DA DB CS}}]
 }
 
 # Nets of a row on one side, in the given order
