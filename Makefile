@@ -92,11 +92,13 @@ check-layout: cells
 		printf '%s\n' "$$output" | grep '^matching: ' || { echo "matching: $$cell: the check printed no result"; status=1; }; \
 	done; exit $$status
 
-# run the mirror benches on stand-ins with known figures, and on the extracted mirror_n against the ratio worked out by hand
-hand-check: build/mag/mirror_n.mag
+# run the mirror and steering cell benches on stand-ins with known figures, and on the extracted cells against figures worked out by hand
+hand-check: build/mag/mirror_n.mag build/mag/steer_n16.mag
 	signoff extract signoff/modmatch.toml mirror_n
 	tclsh tests/mirror_hand.tcl
 	tclsh tests/array_hand.tcl
+	signoff extract signoff/modmatch.toml steer_n16
+	tclsh tests/steer_hand.tcl
 
 # check the pair balance bench on known capacitors and on the extracted pair_n_cc
 balance-check: build/mag/pair_n_cc.mag

@@ -15,6 +15,8 @@ namespace eval datasheet {
         pair_n_l355  {family pair conditions {vs 0}}
         pair_n_tap   {family pair conditions {vs 0}}
         pair_p_tap   {family pair conditions {vs vdd}}
+        steer_n16    {family pair_tail conditions {count 16 iunit 1u vx 0.3 outn 1.2 lo 0.7 hi 1.6}}
+        steer_n1     {family pair_tail conditions {count 1 iunit 1u vx 0.3 outn 1.2 lo 0.7 hi 1.6}}
         mirror_n     {family mirror conditions {iin 10u at 1.0 lo 0.7 hi 1.6 iexp 40u sign -1 rail 0 bias mirror_n_bias}}
         mirror_p     {family mirror conditions {iin -20u at vdd-0.8 lo 0.2 hi vdd-0.7 iexp 30u sign 1 rail vdd bias mirror_p_bias}}
         mirror_n_tap {family mirror conditions {iin 20u at 1.0 lo 0.7 hi 1.6 iexp 40u sign -1 rail 0 bias mirror_n_tap_bias}}

@@ -26,6 +26,31 @@ namespace eval datasheet {
                 vs "rail of the sources and the body, V"
             }
         }
+        pair_tail {
+            figures {
+                itail_lo_ua {uA "tail current, OUTP at lo"}
+                itail_hi_ua {uA "tail current, OUTP at hi"}
+                itail_change_pct {% "change of the tail current from lo to hi"}
+                vds_switch_mv {mV "VDS of the on-switch, OUTP at lo"}
+                vx_v {V "X, the tail's source, OUTP at lo"}
+                vds_tail_v {V "VDS of the tail, OUTP at lo"}
+                vdsat_tail_v {V "VDSAT of the tail, OUTP at lo"}
+                c_cs_ff {fF "C(CS), OUTP at lo"}
+            }
+            spread {}
+            hidden {}
+            conditions {
+                count "unit sources under X, each W 1 um (two fingers), L 6 um"
+                iunit "current of one unit source"
+                vx "X's target, which sets VC one unit cascode VGS above it, V"
+                outn "OUTN on DB, V"
+                lo "bottom of OUTP's range, V"
+                hi "top of OUTP's range, V"
+                tw "finger width of the tail, from the cell's netlist view, um"
+                tl "length of the tail, from the cell's netlist view, um"
+                tnf "fingers of the tail, from the cell's netlist view"
+            }
+        }
         mirror {
             figures {
                 iout_ua {uA "I(OUT)"}
@@ -110,6 +135,23 @@ proc datasheet::cell {name} {
     return [dict get $cells $name]
 }
 
+# Conditions of one cell's testbench, with a tail's size read from the cell's netlist view
+proc datasheet::conditions {name} {
+    variable root
+    set info [cell $name]
+    set values [dict get $info conditions]
+    if {[dict get $info family] eq "pair_tail"} {
+        set view [file join $root views $name.spice]
+        if {![regexp -line {^XT \S+ \S+ \S+ \S+ \S+ L=(\S+) W=(\S+) nf=1 mult=(\d+) m=\d+$} [read_file $view] -> l w fingers]} {
+            fail "$view holds no tail device XT"
+        }
+        dict set values tw $w
+        dict set values tl $l
+        dict set values tnf $fingers
+    }
+    return $values
+}
+
 proc datasheet::family {name} {
     variable families
     return [dict get $families [dict get [cell $name] family]]
@@ -152,7 +194,7 @@ proc datasheet::bench {name folder} {
     }
     set template [file join $root xschem tb_$family.sch]
     set symbol [file join $root views $name.sym]
-    set values [dict merge [dict get $info conditions] [dict create DUT_name $name root {$ROOT}]]
+    set values [dict merge [conditions $name] [dict create DUT_name $name root {$ROOT}]]
 
     set scratch [file join $root build datasheets xschem $name]
     file delete -force $scratch
@@ -247,7 +289,7 @@ proc datasheet::yaml {name {corners {}} {root ..}} {
         "  seed:" \
         "    display: Seed" \
         "    typical: 1"
-    dict for {condition value} [dict get $info conditions] {
+    dict for {condition value} [conditions $name] {
         lappend lines "  $condition:" "    display: $condition" "    typical: '$value'"
     }
 
@@ -562,7 +604,7 @@ proc datasheet::page {name rows how} {
         "The cell is drawn by `$command`." ""]
     lappend lines "Conditions of the testbench xschem/tb_$family.sch (the plain bench is benches/$name.sp):" ""
     lappend lines "| Condition | Value | Meaning |" "|---|---|---|"
-    dict for {condition value} [dict get $info conditions] {
+    dict for {condition value} [conditions $name] {
         lappend lines "| $condition | $value | [dict get $definition conditions $condition] |"
     }
     lappend lines "" "| Figure | Unit | [join $corners { | }] | Limit |" \

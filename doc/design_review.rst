@@ -400,10 +400,12 @@ Findings
        pair, so the long routing lies on X, which the cascode holds still.
      - In part. ``array -cascode none`` draws the sources alone, and the
        reference cell array_n_bare is in the modmatch sign-off, with the
-       capacitance of each group node in its datasheet. The group cascodes
-       under the switch pairs, and the capacitance of the 19 moving nodes on
-       the extracted dac8_array with the settling row at every corner, are
-       not built yet (step 8).
+       capacitance of each group node in its datasheet. ``pair -tail`` draws
+       a group's cascode under its switch pair on one shared strap, and the
+       steering cells steer_n16 and steer_n1 are in the sign-off. Their
+       bench gives C(CS) of 14.65 fF and 2.32 fF at ff_cold, about 0.24 pF
+       for the 19 moving nodes. The extracted dac8_array and the settling
+       row at every corner are not built yet (step 8).
    * - R23. The area row was to be decided on an estimate of the switch row
      - With cascodes in the matrix at L 8 um, the total lay between 49,980
        and 50,780 um^2 by estimate, and the study was to choose between the
@@ -423,8 +425,12 @@ Findings
      - High
      - Only the cascodes share one current density. The switches are sized
        for settling at 0.125 um a LSB weight and 0.42 um at least.
-     - Not built yet. The steering cells' bench (the switch's VDS at each
-       corner) and the settling row at every corner (step 8) will cover it.
+     - In part. steer_n16 (2 um switches) and steer_n1 (0.42 um) are drawn
+       and signed off, and their bench gives the on-switch's VDS at OUTP =
+       0.7 V at each corner. The unary switch takes 50.6 mV at ss_hot
+       against the budget's 50 mV, while the tail keeps 0.35 V against a
+       VDSAT of 0.10 V, so the stack still fits with X at 0.3 V. The
+       settling row at every corner (step 8) is not built yet.
    * - R25. VC is not stiff, so the X wiring reaches the output
      - The real VC moved from 1.053 to 1.088 V during a full-scale step at
        ff_cold. 60 fF more on each unary X then cost 0.8 ns where an ideal VC

@@ -436,9 +436,17 @@ proc modmatch::enclose {type ring straps span {tap 0}} {
         draw::add_label B metal1 $ox1 [expr {$oy1 + 100}] [expr {$ox1 + $draw::ring_width}] [expr {$oy1 + 300}]
         return $inner
     }
+    # join a tail's body strap to the pair's with a bar beyond the other straps' ends
+    set left [lindex $span 0]
+    set distinct [lsort -unique $bstraps]
+    if {[llength $distinct] > 1} {
+        set left [expr {$left - $draw::strap_space - $draw::strap_width}]
+        set ys [concat {*}[lmap strap $distinct {lrange $strap 1 2}]]
+        draw::rect metal1 $left [tcl::mathfunc::min {*}$ys] [expr {$left + $draw::strap_width}] [tcl::mathfunc::max {*}$ys]
+    }
     foreach strap $bstraps {
         lassign $strap net sy1 sy2
-        draw::rect metal1 [lindex $span 0] $sy1 [lindex $span 1] $sy2
+        draw::rect metal1 $left $sy1 [lindex $span 1] $sy2
     }
 
     # pfets still need their well, which the level above taps

@@ -63,10 +63,10 @@ proc hand::simulate {name text} {
 }
 
 # Text of a sign-off bench deck with the lines that sign-off would add after its title
-proc hand::bench {deck netlist {corner tt} {vdd 1.8}} {
+proc hand::bench {deck netlist {corner tt} {vdd 1.8} {temp 27}} {
     set text [read $deck]
     read $netlist
-    set header [list ".param vdd=$vdd" \
+    set header [list ".param vdd=$vdd" ".temp $temp" \
         ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $corner" \
         ".include [file normalize $netlist]"]
     return [ngspice::after_title $text $header [pwd]]

@@ -12,7 +12,7 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone) and the Python tests (`make pytest`), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror and array benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`), the comparison of CACE with the plain bench of mirror_n (`make cace-check`) and the short mismatch study (`make study`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
+`make test` runs the tcltest suite (`make check` runs it alone) and the Python tests (`make pytest`), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror, array and steering cell benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`), the comparison of CACE with the plain bench of mirror_n (`make cace-check`) and the short mismatch study (`make study`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
@@ -30,7 +30,7 @@ Each generator is a procedure of the package `modmatch`, run in batch Magic. A r
 
 | Generator | Draws | Options | Ports |
 |---|---|---|---|
-| `pair` | two equal nfets or pfets | `-device`, `-w` (finger width, um), `-l`, `-nf` (fingers of each device), `-style id` or `cc`, `-dummies` (1 to 4 at each row end), `-ring 1` or `0`, `-pattern` (rows of fingers), `-current` (uA in each device, default 100) | DA DB GA GB S B |
+| `pair` | two equal nfets or pfets, and with `-tail` a tail device under their common source | `-device`, `-w` (finger width, um), `-l`, `-nf` (fingers of each device), `-style id` or `cc`, `-dummies` (1 to 4 at each row end), `-ring 1` or `0`, `-pattern` (rows of fingers), `-current` (uA in each device, default 100), `-tail` (sizes, see below) | DA DB GA GB S B, or with a tail DA DB GA GB GT S B |
 | `mirror` | a cascoded m:n current mirror of nfets or pfets | `-device`, `-w` (width of one source unit, um), `-l`, `-wc` (width of one cascode unit), `-lc`, `-m` (input units), `-n` (output units), `-nf` (fingers of each unit, even, default 2), `-dummies`, `-ring 1` or `0`, `-current` (uA in each unit, default 10) | IN OUT VB VC S B |
 | `array` | unit current sources in a matrix with a switching order, each an nfet source under an nfet cascode, or the source alone | `-unit` (sizes, see below), `-rows`, `-cols`, `-groups` (cells in each group), `-reference` (reference cells), `-order`, `-cascode cell` or `none`, `-dummy_ring` (rings of dummy cells, 1 to 4), `-ring 1` or `0`, `-current` (uA in each unit, default 1) | D1 to Dn (one for each group), REF, VB, VC (with cascodes), VSS |
 | `ring` | a p-tap ring, or an n-tap ring in its n-well | `-kind ptap` or `nwell`, `-box {x1 y1 x2 y2}` (inner box, um), `-width`, `-net` | the ring's net |
@@ -61,6 +61,14 @@ The ring is the body connection (B). The kit's latch-up rules allow no diffusion
 A mirror unit is one source (W from `-w`, L from `-l`) under one cascode (`-wc`, `-lc`), each drawn as `-nf` fingers that share their drain. The input side A has m units and the output side B has n, so OUT carries n/m times the current into IN. The sources of both sides stand in one row, in a sequence of units that reads the same from both ends, so both centroids fall on the middle of the row. For 1:4 the sequence is `BBABB`, and for 2:3 it is `BABAB`. Such a sequence exists unless m and n are both odd, and the generator refuses those ratios (for example 1:3), because a mirror of 2:6 draws the same ratio.
 
 The cascodes stand in a second row directly above the sources. Each run of units of one side gets its own diffusion with its own end dummies, centred over the sources that it cascodes, so the node between a source and its cascode (XA or XB inside the cell) runs straight up and is joined in metal2. The sources' gates are VB and the cascodes' gates VC. Where the ring can't reach the rows, the generator draws a tap strip across the ring between the sources' straps and the cascodes' straps, which makes the cell 0.8 um taller, and refuses a mirror that is still out of reach. The diode that sets VB is left to the level above. You tie VB to IN for a low-voltage cascode mirror, and VC must then sit far enough above VB that the input source stays in saturation.
+
+### Tails
+
+With `-tail {w 16 l 0.5 nf 8}` the pair gets a tail device of its own type under its common source. As in an array's `-unit`, `w` is the tail's whole width, split over its `nf` fingers (1 to 64, each at least 0.42 um wide), and all three sizes must be given. The pair's sources become the cell's internal node CS, which is the tail's drain, and the tail's gate and source are the ports GT and S. Such a cell is the steering cell of a current-steering DAC, a cascode under a differential switch, and the input stage of a differential amplifier with its tail source.
+
+The tail stands in its own diffusion above the pair's first row, centred on it, with the pair's count of end dummies (gates on B, like the pair's). The row is mirrored, so that its strips' straps face the pair's. The pair's strip straps run DA, DB and then CS, outermost, and the tail's S strap lies next to its diffusion with CS beyond it, on the same strap as the pair's. The tail's drain is therefore joined to the pair's sources by one metal1 strap, which is the whole of the node that moves when the pair switches. Contact columns reach that strap from both rows at places that need not line up, and two columns that stand closer than 0.17 um (li.3) or two contacts closer than 0.19 um (ct.2) would break the rules. A bar of local interconnect and contacts under the whole strap joins them instead. The straps of both rows run over the wider of the two, and the tail's body strap is made a tap strip like the pair's where the ring can't reach the rows.
+
+Both styles take a tail. In the `cc` style the tail stands above the top row only, so a half-turn no longer maps the whole cell onto itself. The CS strap lies between the tail and the pair's drain straps, so the tail's coupling to DA and DB is small, but it is not balanced by construction. A pair without `-tail` is drawn exactly as before.
 
 ### Arrays
 
@@ -133,6 +141,13 @@ pair_n_l355 holds the one length at which the NPC of neighbouring gate contacts 
 
 pair_n_tap and pair_p_tap are drawn for 2 mA in each device, so their source and drain straps are 4 um wide and push the rows 15 um or more from the ring. Each has a tap strip on its centre line. pair_n_tap is the pair that passed the generator's former reach check and failed Magic's LU.2, and pair_p_tap was refused before the centre strap became a tap. mirror_n_tap holds fingers of 18 um, which only the tap strip between its rows reaches.
 
+| Steering cell | Switches W, L (um) | Tail W, L (um) | Tail fingers | Group current |
+|---|---|---|---|---|
+| steer_n16 | 2, 0.15 | 16, 0.5 | 8 | 16 uA, a unary dac8 group |
+| steer_n1 | 0.42, 0.15 | 1, 0.5 | 2 | 1 uA, one dac8 unit |
+
+The steering cells are nfet pairs with one finger of each switch (interdigitated) over their group's cascode. The cascode has the unit cascode's current density (W 1 um, L 0.5 um at 1 uA), so every group's X sits at the same voltage, and the switches are sized for settling at 0.125 um a unit, with the kit's 0.42 um at least (design review, finding R24). One finger of each switch puts a single source strip on CS, and an even count of tail fingers puts the tail's outer strips on S, so CS carries as little diffusion as the devices allow. In Magic, steer_n16 measures 10.09 x 13.9 um and steer_n1 5.41 x 10.82 um (2026-12-21). signoff's area figures, which count the implant 0.125 um beyond the ring, are 146.3 and 62.66 um^2.
+
 array_n_lc550 holds a unit whose source drain columns stand 0.04 um from its cascode's node columns, the smallest array that failed li.3 and ct.2 before those columns were joined (see Arrays above). array_n_bare is array_n's matrix and groups with the sources alone, as the dac8 matrix draws them.
 
 ### Bad input
@@ -141,7 +156,9 @@ A width under 0.42 um, a length under 0.15 um, a value off the 5 nm grid, a fing
 
     modmatch: -w: 0.415 um is under the 0.42 um minimum (difftap.2)
 
-and Magic exits with status 1.
+and Magic exits with status 1. A tail's sizes are refused under `-tail` in the same way, for example
+
+    modmatch: -tail: w 0.835 um over 2 fingers gives 0.4175 um fingers, under the 0.420 um minimum (difftap.2)
 
 ### Rule sweeps
 
@@ -296,6 +313,25 @@ With cascodes, a group's node is its cascodes' drains and their tracks. For sour
 
 array_n_lc550's one group went from 12.9 to 4.086 fF. Each track now ends at its group's last cell in the row, and it runs in metal3, farther from the substrate and from the other groups' tracks than the metal1 band did.
 
+## Steering cell bench
+
+steer_n16 and steer_n1 each have a bench in `benches/`, netlisted from `xschem/tb_pair_tail.sch`, with its measurement in `benches/pair_tail.inc`. No row of the specification uses them. GA is held at vdd and GB at 0, so switch A is on, OUTP drives DA and OUTN holds DB at 1.2 V. The tail's source (X) sits on the group's unit sources, `count` devices of W 1 um (two fingers) and L 6 um mirrored from one more under a unit cascode whose drain is VB, as in dac8's reference cells. VC comes from 1 uA into a diode-wired unit cascode over an ideal 0.3 V, so X sits near 0.3 V at every corner. The bench prints the tail current with OUTP at 0.7 and at 1.6 V, and with OUTP at 0.7 V the on-switch's VDS, X, the tail's VDS, and its VDSAT from a copy of the tail driven at the tail's own terminal voltages. The capacitance of CS is read from 1 A injected into it at 1 MHz, as Im(I / V) / (2 pi f), with X and VC held by 1 F each, so it holds the junctions, overlaps and channel charge of the devices on CS and its wiring. These figures come from `make datasheets` on 2026-12-21 (CACE on the extracted cells, and the plain benches agreed within 0.5 % on every figure):
+
+| Figure | steer_n16 tt | ss_hot | ff_cold | steer_n1 tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| tail current, OUTP at 0.7 V (uA) | 15.98 | 16.04 | 15.97 | 0.9999 | 0.9993 | 0.9999 |
+| tail current, OUTP at 1.6 V (uA) | 15.98 | 16.05 | 15.97 | 1.000 | 1.000 | 1.000 |
+| change from 0.7 to 1.6 V (%) | 0.037 | 0.056 | 0.034 | 0.038 | 0.066 | 0.029 |
+| on-switch VDS (mV) | 17.95 | 50.61 | 8.07 | 7.35 | 33.83 | 2.94 |
+| X (V) | 0.291 | 0.303 | 0.280 | 0.298 | 0.297 | 0.298 |
+| tail VDS (V) | 0.391 | 0.347 | 0.412 | 0.395 | 0.369 | 0.399 |
+| tail VDSAT (V) | 0.076 | 0.101 | 0.060 | 0.082 | 0.109 | 0.063 |
+| C(CS) (fF) | 15.70 | 16.87 | 14.65 | 2.434 | 2.540 | 2.322 |
+
+The headroom budget gives the switch 0.05 V at OUTP = 0.7 V. The unary switch of 2 um takes 50.6 mV at ss_hot, 0.6 mV over, and the tail keeps 0.35 V against a VDSAT of 0.10 V there, so the stack still fits in 0.7 V with X at 0.3 V. The 19 moving nodes of dac8 come to about 0.24 pF at ff_cold by these figures (fifteen unary nodes of 14.65 fF and four binary ones of 2.3 to about 8 fF), under the 0.3 pF of the settling budget.
+
+`make hand-check` runs `tests/steer_hand.tcl`. A stand-in with a 1 kOhm switch, an ideal 16 uA tail and 10 fF on CS must read 16 uA at both ends, 16 mV and 10 fF, and a stand-in whose common node is not named CS must stop the bench. On the extracted steer_n16 at tt, C(CS) is worked out from the drawn junction areas and perimeters of the extraction with the kit's 1.35 fF/um^2, 0.0367 fF/um and, along the gate edges, 0.238 fF/um, each graded at the node's 0.682 V, the kit's overlap of 0.245 fF/um on every device edge on CS, half the on-switch's channel, and the extracted wiring. That gave 6.13 fF of junctions, 4.90 fF of overlaps, 1.08 fF of channel and 4.16 fF of wiring, 16.28 fF against the bench's 15.70 fF (-3.6 %, limit 10 %). The on-switch's VDS at ss_hot is worked out from one kit device of W 2 um, L 0.15 um at the switch's gate, source and body voltages: its threshold and its conductance at 5 mV give beta, and I = beta (Vov - V/2) V gives 51.23 mV at the bench's tail current against the bench's 50.61 mV (-1.2 %, limit 10 %). Both ran on 2026-12-21.
+
 ## Mirror benches
 
 mirror_n and mirror_p each have a bench in `benches/`, netlisted from `xschem/tb_mirror.sch`, that sign-off runs on the extracted cell at every corner, for the rows mirror_n_ratio, mirror_n_compliance, mirror_p_ratio and mirror_p_compliance. IN takes 10 uA for each input unit from an ideal source and is tied to VB, so the input side is a low-voltage cascode diode. OUT is held at 1.0 V (mirror_n) or vdd - 0.8 V (mirror_p). VC comes from a bias branch of kit devices in the bench, so it moves with the corner. Those devices are simulated from the schematic, and sign-off notes that they are in no layout. The measurement is in `benches/mirror.inc`. The bench prints:
@@ -413,7 +449,7 @@ Three faults are planted by the sign-off in a copy of the project, each from a p
 
 | Fault | What the patch changes | Line caught |
 |---|---|---|
-| missing_dummy | the pair generator drops the last finger of every row, a right-hand dummy | `... is not a dummy` |
+| missing_dummy | the pair generator drops the last finger of every row of a pair, a right-hand dummy (a tail's row keeps its own) | `... is not a dummy` |
 | broken_guard_ring | the ring generator cuts a gap of one contact pitch across the top side of every ring | `... not enclosed by a closed loop of p-tap` (or n-tap) |
 | balance_magnitude | the pair bench reads capacitance from the magnitude of the current, so `make balance-check` must fail | `MISS balance_drains: c_da_ff` |
 
