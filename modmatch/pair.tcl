@@ -110,6 +110,9 @@ proc modmatch::pair_tail {tail dummies} {
         if {$name ni {w l nf}} {
             fail -tail "'$name' is not a tail size; the sizes are w, l, nf"
         }
+        if {[dict exists $sizes $name]} {
+            fail -tail "'$tail' gives $name twice"
+        }
         dict set sizes $name $value
     }
     foreach name {w l nf} {
@@ -224,11 +227,9 @@ proc modmatch::draw_tail {tail type tx straps span} {
     lassign $top net cy1 cy2
     set centre [expr {($cy1 + $cy2) / 2}]
     set base [expr {$centre + [draw::strap_centre strip $wt 1]}]
-    set before [llength $draw::shapes]
     set mine [draw::row $row $type $wt [dict get $tail l] $tx $base -1 {S CS} {GT B} $span]
 
     # the bar under the shared strap, from the first column that reaches it to the last
-    set contact [modmatch::rules::nm licon.1]
     set xs {}
     foreach shape $draw::shapes {
         lassign $shape layer x1 y1 x2 y2

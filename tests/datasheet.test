@@ -142,6 +142,27 @@ test datasheet-condition-meanings "every condition of the table has a meaning fo
     set missing
 } -result {}
 
+# a tail's size from the cell's netlist view
+test datasheet-tail-conditions "a steering cell's bench gets its tail's size from the netlist view" -body {
+    set conditions [datasheet::conditions steer_n16]
+    list [dict get $conditions tw] [dict get $conditions tl] [dict get $conditions tnf] [dict get $conditions count]
+} -result {2 0.5 8 16}
+
+test datasheet-tail-missing "a steering cell whose view holds no tail device is refused" -body {
+    set saved $datasheet::root
+    set folder [file join [tcltest::temporaryDirectory] tailless]
+    file mkdir [file join $folder views]
+    set text [datasheet::read_file [file join $saved views steer_n16.spice]]
+    regsub -line {^XT .*$} $text {} text
+    set channel [open [file join $folder views steer_n16.spice] w]
+    puts -nonewline $channel $text
+    close $channel
+    set datasheet::root $folder
+    set code [catch {datasheet::conditions steer_n16} message]
+    set datasheet::root $saved
+    list $code [string match "datasheet: */tailless/views/steer_n16.spice holds no tail device XT" $message]
+} -result {1 1}
+
 test datasheet-substitute "CACE's escaped placeholders are replaced by name" -body {
     datasheet::substitute {.param at=CACE\{at\} vs=CACE\{vs\} keep=CACE\{other\}} {at 1.0 vs vdd}
 } -result {.param at=1.0 vs=vdd keep=CACE\{other\}}

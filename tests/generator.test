@@ -120,6 +120,158 @@ test ring-cells "both ring kinds are drawn with their views" -body {
     set results
 } -result {0 VSS 0 VDD}
 
+# Tail device
+
+set cases [file join $root tests cases]
+
+# Port names of a Magic layout, in port order
+proc layout_ports {path} {
+    set ports {}
+    foreach {match name number} [regexp -all -inline -line {^rlabel \S+ .* (\S+)\nport (\d+) } [read_file $path]] {
+        lappend ports [list $number $name]
+    }
+    return [lmap port [lsort -integer -index 0 $ports] {lindex $port 1}]
+}
+
+# Devices of a netlist as {name drain gate source body L W mult}
+proc netlist_devices {path} {
+    set pattern {^X(\S+) (\S+) (\S+) (\S+) (\S+) \S+ L=(\S+) W=(\S+) nf=1 mult=(\d+) }
+    set devices {}
+    foreach line [split [read_file $path] \n] {
+        set fields [regexp -inline $pattern $line]
+        if {[llength $fields]} {
+            lappend devices [lrange $fields 1 end]
+        }
+    }
+    return $devices
+}
+
+# Ports of a built cell's netlist, symbol and layout, then its devices
+proc cell_views {cell} {
+    global build
+    list [netlist_ports [file join $build netlist $cell.spice]] [symbol_pins [file join $build xschem $cell.sym]] \
+        [layout_ports [file join $build mag $cell.mag]] [netlist_devices [file join $build netlist $cell.spice]]
+}
+
+test tail-bad-width "a tail of 0.835 um over two fingers, each just under 0.42 um, stops the generator" -body {
+    refused [pair_call {-tail {w 0.835 l 0.5 nf 2}}] -tail
+} -result 1
+
+test tail-bad-grid "a tail whose fingers fall off the 5 nm grid stops the generator" -body {
+    refused [pair_call {-tail {w 0.845 l 0.5 nf 2}}] -tail
+} -result 1
+
+test tail-bad-length "a tail length just under 0.15 um stops the generator" -body {
+    refused [pair_call {-tail {w 1 l 0.145 nf 2}}] -tail
+} -result 1
+
+test tail-bad-fingers "a tail of zero fingers stops the generator" -body {
+    refused [pair_call {-tail {w 1 l 0.5 nf 0}}] -tail
+} -result 1
+
+test tail-bad-fingers-high "a tail of 65 fingers stops the generator" -body {
+    refused [pair_call {-tail {w 65 l 0.5 nf 65}}] -tail
+} -result 1
+
+test tail-bad-fingers-text "a tail count of fingers that is not a whole number stops the generator" -body {
+    refused [pair_call {-tail {w 3 l 0.5 nf 1.5}}] -tail
+} -result 1
+
+test tail-bad-name "an unknown tail size stops the generator" -body {
+    refused [pair_call {-tail {w 1 l 0.5 nf 2 wc 1}}] -tail
+} -result 1
+
+test tail-bad-missing "a tail with no length stops the generator" -body {
+    refused [pair_call {-tail {w 1 nf 2}}] -tail
+} -result 1
+
+test tail-bad-odd "a tail list of odd length stops the generator" -body {
+    refused [pair_call {-tail {w 1 l 0.5 nf}}] -tail
+} -result 1
+
+test tail-bad-twice "a tail size given twice stops the generator" -body {
+    refused [pair_call {-tail {w 0.84 l 0.5 nf 2 w 2}}] -tail
+} -result 1
+
+test tail-bad-number "a tail width that is not a number stops the generator" -body {
+    refused [pair_call {-tail {w wide l 0.5 nf 2}}] -tail
+} -result 1
+
+test tail-limit-width "a tail of 0.84 um over two fingers of 0.42 um is drawn" -body {
+    lassign [pair_call {-tail {w 0.84 l 0.5 nf 2}} tail_narrow] status errors
+    list $status $errors [file exists [file join $build mag tail_narrow.mag]]
+} -result {0 {} 1}
+
+test tail-limit-length "a tail of L 0.15 um is drawn" -body {
+    lassign [pair_call {-tail {w 1 l 0.15 nf 2}} tail_short] status errors
+    list $status $errors [file exists [file join $build mag tail_short.mag]]
+} -result {0 {} 1}
+
+test tail-limit-fingers "a tail of 64 fingers of 0.42 um is drawn" -body {
+    lassign [pair_call {-tail {w 26.88 l 0.15 nf 64}} tail_many] status errors
+    list $status $errors [lsearch -inline -index 0 [netlist_devices [file join $build netlist tail_many.spice]] T]
+} -result {0 {} {T CS GT S B 0.15 0.42 64}}
+
+test tail-limit-one "a tail of one finger of 0.42 um under the least pair is drawn" -body {
+    lassign [pair_call {-w 0.42 -l 0.15 -nf 1 -tail {w 0.42 l 0.15 nf 1}} tail_least] status errors
+    list $status $errors [file exists [file join $build mag tail_least.mag]]
+} -result {0 {} 1}
+
+test tail-reach "a tail of 64 fingers of 30 um, 16.71 um from the ring's taps, is refused with the lu.2 line" -body {
+    lassign [pair_call {-tail {w 1920 l 0.15 nf 64}}] status errors
+    list $status $errors
+} -match glob -result {1 {{modmatch: *: diffusion lies 16.71 um from the ring's taps, over the 15.000 um that the kit allows (lu.2)}}}
+
+test tail-cell-n-id "an interdigitated nfet pair with a tail of three fingers takes GT and S, with its sources on CS" -body {
+    lassign [pair_call {-tail {w 3 l 0.5 nf 3}} tail_n_id] status errors
+    list $status $errors {*}[cell_views tail_n_id]
+} -result {0 {} {DA DB GA GB GT S B} {DA DB GA GB GT S B} {DA DB GA GB GT S B} {{DUMMY_CS CS B CS B 1 2 2} {A DA GA CS B 1 2 4} {B DB GB CS B 1 2 4} {DUMMY_T_S S B S B 0.5 1 1} {T CS GT S B 0.5 1 3} {DUMMY_T_CS CS B CS B 0.5 1 1}}}
+
+test tail-cell-n-cc "a common-centroid nfet pair drawn as a half-turn takes a tail of four fingers" -body {
+    lassign [pair_call {-style cc -tail {w 4 l 1 nf 4}} tail_n_cc] status errors
+    list $status $errors {*}[cell_views tail_n_cc]
+} -result {0 {} {DA DB GA GB GT S B} {DA DB GA GB GT S B} {DA DB GA GB GT S B} {{DUMMY_DA DA B DA B 1 2 2} {A DA GA CS B 1 2 4} {B DB GB CS B 1 2 4} {DUMMY_DB DB B DB B 1 2 2} {DUMMY_T_S S B S B 1 1 2} {T CS GT S B 1 1 4}}}
+
+test tail-cell-p-id "an interdigitated pfet pair of three fingers each takes a tail of two fingers" -body {
+    lassign [pair_call {-device pfet_01v8 -nf 3 -tail {w 2 l 2 nf 2}} tail_p_id] status errors
+    list $status $errors {*}[cell_views tail_p_id]
+} -result {0 {} {DA DB GA GB GT S B} {DA DB GA GB GT S B} {DA DB GA GB GT S B} {{DUMMY_DA DA B DA B 1 2 1} {A DA GA CS B 1 2 3} {B DB GB CS B 1 2 3} {DUMMY_DB DB B DB B 1 2 1} {DUMMY_T_S S B S B 2 1 2} {T CS GT S B 2 1 2}}}
+
+test tail-cell-p-cc "a mirrored common-centroid pfet pair of two fingers each takes a tail of one finger" -body {
+    lassign [pair_call {-device pfet_01v8 -style cc -nf 2 -tail {w 3 l 0.15 nf 1}} tail_p_cc] status errors
+    list $status $errors {*}[cell_views tail_p_cc]
+} -result {0 {} {DA DB GA GB GT S B} {DA DB GA GB GT S B} {DA DB GA GB GT S B} {{DUMMY_DA DA B DA B 1 2 2} {A DA GA CS B 1 2 2} {B DB GB CS B 1 2 2} {DUMMY_DB DB B DB B 1 2 2} {DUMMY_T_S S B S B 0.15 3 1} {T CS GT S B 0.15 3 1} {DUMMY_T_CS CS B CS B 0.15 3 1}}}
+
+test tail-pattern "two rows of one device each from -pattern take a tail, joined by CS" -body {
+    lassign [pair_call {-pattern {dAAAAd dBBBBd} -tail {w 2 l 0.5 nf 2}} tail_rows] status errors
+    list $status $errors {*}[cell_views tail_rows]
+} -result {0 {} {DA DB GA GB GT S B} {DA DB GA GB GT S B} {DA DB GA GB GT S B} {{DUMMY_CS CS B CS B 1 2 4} {A DA GA CS B 1 2 4} {B DB GB CS B 1 2 4} {DUMMY_T_S S B S B 0.5 1 2} {T CS GT S B 0.5 1 2}}}
+
+test tail-no-ring "a pair with a tail and no ring is drawn" -body {
+    lassign [pair_call {-ring 0 -tail {w 2 l 0.5 nf 2}} tail_bare] status errors
+    list $status $errors [layout_ports [file join $build mag tail_bare.mag]]
+} -result {0 {} {DA DB GA GB GT S B}}
+
+# Plain pair views
+
+test plain-views "a pair without a tail is drawn with the ports it had before -tail" -body {
+    lassign [pair_call {} plain_pair] status errors
+    list $status $errors {*}[lrange [cell_views plain_pair] 0 2]
+} -result {0 {} {DA DB GA GB S B} {DA DB GA GB S B} {DA DB GA GB S B}}
+
+test plain-netlist "a pair without a tail writes the netlist that it wrote before -tail" -body {
+    read_file [file join $build netlist plain_pair.spice]
+} -result [read_file [file join $cases plain_pair.spice]]
+
+test plain-symbol "a pair without a tail writes the symbol that it wrote before -tail" -body {
+    read_file [file join $build xschem plain_pair.sym]
+} -result [read_file [file join $cases plain_pair.sym]]
+
+# Magic stamps each layout with the time it was written, so that line is left out
+test plain-layout "a pair without a tail writes the layout that it wrote before -tail" -body {
+    regsub -line {^timestamp \d+$} [read_file [file join $build mag plain_pair.mag]] {}
+} -result [regsub -line {^timestamp \d+$} [read_file [file join $cases plain_pair.mag]] {}]
+
 # A refused run must leave the views of an earlier good run as they were
 test failed-run-keeps-views "a refused run leaves existing views unchanged" -body {
     lassign [pair_call {} keep] status errors

@@ -75,7 +75,7 @@ test row-pitch "fingers of 1 um sit on a 1.28 um pitch, and 0.15 um ones on the 
 test pair-straps "a common-centroid pair joins every net but the body across its two rows" -body {
     set rows [lmap row [modmatch::pair_rows cc 4 1] {modmatch::pattern::parse $row}]
     modmatch::draw::reset
-    modmatch::draw_pair $rows n 2000 1000 1
+    modmatch::draw_pair $rows n 2000 1000 1 {}
     set metal2 0
     foreach shape $modmatch::draw::shapes {
         if {[lindex $shape 0] eq "metal2"} {
@@ -100,7 +100,7 @@ test strap-current-small "a small current keeps the 0.4 um strap" -body {
 test pair-joins-shared "a two-row pattern joins only the nets that both rows hold" -body {
     set rows [list [modmatch::pattern::parse dAAAAd] [modmatch::pattern::parse dBBBBd]]
     modmatch::draw::reset
-    modmatch::draw_pair $rows n 2000 1000 1
+    modmatch::draw_pair $rows n 2000 1000 1 {}
     set metal2 0
     foreach shape $modmatch::draw::shapes {
         if {[lindex $shape 0] eq "metal2"} {
@@ -134,21 +134,21 @@ proc half_turn_symmetric {} {
 test pair-half-turn "a common-centroid pair of four fingers maps onto itself under a half-turn" -body {
     set rows [lmap row [modmatch::pair_rows cc 4 1] {modmatch::pattern::parse $row}]
     modmatch::draw::reset
-    modmatch::draw_pair $rows n 2000 1000 1
+    modmatch::draw_pair $rows n 2000 1000 1 {}
     half_turn_symmetric
 } -result 1
 
 test pair-half-turn-eight "eight fingers of L 0.355 um with two dummies map onto themselves too" -body {
     set rows [lmap row [modmatch::pair_rows cc 8 2] {modmatch::pattern::parse $row}]
     modmatch::draw::reset
-    modmatch::draw_pair $rows p 1000 355 1
+    modmatch::draw_pair $rows p 1000 355 1 {}
     half_turn_symmetric
 } -result 1
 
 test pair-half-turn-b-first "a first row of B alone is turned into a second row of A, and every net gets a label" -body {
     set rows [list [modmatch::pattern::parse dBBBBd] [modmatch::pattern::parse dAAAAd]]
     modmatch::draw::reset
-    modmatch::draw_pair $rows n 2000 1000 1
+    modmatch::draw_pair $rows n 2000 1000 1 {}
     list [half_turn_symmetric] [lsort [lmap label $modmatch::draw::labels {lindex $label 0}]]
 } -result {1 {B DA DB GA GB S}}
 
@@ -156,7 +156,7 @@ test pair-half-turn-two "two fingers can't be drawn as a half-turn, and are mirr
     set rows [lmap row [modmatch::pair_rows cc 2 1] {modmatch::pattern::parse $row}]
     list [modmatch::half_turn {*}$rows] [apply {{rows} {
         modmatch::draw::reset
-        modmatch::draw_pair $rows n 420 150 1
+        modmatch::draw_pair $rows n 420 150 1 {}
         half_turn_symmetric
     }} $rows]
 } -result {0 0}
@@ -174,7 +174,7 @@ test pair-tap-lu2-fault "the pair that failed Magic's LU.2 lies 15.21 um from it
     set rows [lmap row [modmatch::pair_rows cc 8 3] {modmatch::pattern::parse $row}]
     modmatch::draw::reset
     modmatch::draw::set_strip_current 4000
-    modmatch::draw_pair $rows n 1500 1765 1
+    modmatch::draw_pair $rows n 1500 1765 1 {}
     list [modmatch::draw::tap_reach] [modmatch::draw::bbox]
 } -result {15210 {-1000 -20370 29920 15530}}
 
@@ -219,7 +219,7 @@ proc npc_sweep {type style} {
     for {set l 150} {$l <= 1000} {incr l 5} {
         set rows [lmap row [modmatch::pair_rows $style 4 1] {modmatch::pattern::parse $row}]
         modmatch::draw::reset
-        modmatch::draw_pair $rows $type 740 $l 1
+        modmatch::draw_pair $rows $type 740 $l 1 {}
         set gap [modmatch::draw::npc_gap $modmatch::draw::shapes]
         if {$gap ne {}} {
             lappend failed "$l:$gap"
@@ -473,6 +473,87 @@ test unit-space-bare-width "sources alone leave no gap for fingers of 0.42 to 2 
     }
     set failed
 } -result {}
+
+# Gaps under their spacing rules in a pair with a tail, drawn as the generator draws it
+#
+# Columns of the pair and of the tail cross the strap of the common node CS from
+# either side, at x that need not line up. Returns each layer that leaves a gap,
+# with its least gap in nm.
+proc tail_gaps {type style nf w l tail} {
+    set rows [lmap row [modmatch::pair_rows $style $nf 1] {modmatch::rename_strips [modmatch::pattern::parse $row] S CS}]
+    modmatch::pair_layout $rows $type $w $l 1 100 [modmatch::pair_tail $tail 1]
+    set names [modmatch::draw::layers $type]
+    set via1 [expr {[modmatch::rules::nm via.2] - 2 * [modmatch::rules::nm via.4a]}]
+    set gaps {}
+    foreach {layer limit} [list locali [modmatch::rules::nm li.3] mcon [modmatch::rules::nm ct.2] \
+        metal1 [modmatch::rules::nm m1.2] [dict get $names diffc] [modmatch::rules::nm licon.2] \
+        pc [modmatch::rules::nm licon.2] poly [modmatch::rules::nm poly.2] \
+        [dict get $names diff] [modmatch::rules::nm difftap.3] metal2 [modmatch::rules::nm m2.2] via1 $via1] {
+        set gap [modmatch::draw::space_gap $modmatch::draw::shapes $layer $limit]
+        if {$gap ne {}} {
+            lappend gaps $layer $gap
+        }
+    }
+    return $gaps
+}
+
+# Sweep a pair's length and its tail's length and fingers, and return each case that leaves a gap
+proc tail_sweep {type style} {
+    set failed {}
+    set count 0
+    foreach nf {2 4} {
+        foreach length {150 500 1000} {
+            foreach tail_length {0.15 0.5 1 2 4} {
+                for {set fingers 1} {$fingers <= 4} {incr fingers} {
+                    foreach finger {420 1000} {
+                        set tail [list w [modmatch::um [expr {$finger * $fingers}]] l $tail_length nf $fingers]
+                        set gaps [tail_gaps $type $style $nf 2000 $length $tail]
+                        if {$gaps ne {}} {
+                            lappend failed "$type $style nf $nf l [modmatch::um $length] tail {$tail}: $gaps"
+                        }
+                        incr count
+                    }
+                }
+            }
+        }
+    }
+    puts "tail sweep $type $style: [llength $failed] of $count leave a gap"
+    return $failed
+}
+
+test tail-space-n-id "an interdigitated nfet pair with a tail leaves no gap, over pair L 0.15 to 1 um, tail L 0.15 to 4 um and one to four tail fingers" -body {
+    tail_sweep n id
+} -result {}
+
+test tail-space-p-id "an interdigitated pfet pair with a tail leaves no gap over the same sizes" -body {
+    tail_sweep p id
+} -result {}
+
+test tail-space-n-cc "a common-centroid nfet pair with a tail leaves no gap over the same sizes" -body {
+    tail_sweep n cc
+} -result {}
+
+test tail-space-p-cc "a common-centroid pfet pair with a tail leaves no gap over the same sizes" -body {
+    tail_sweep p cc
+} -result {}
+
+# Drop the local interconnect bar under the shared strap, the one wide shape of its height
+test tail-space-bar "without the bar under the shared strap, columns of the pair and the tail 0.15 um apart leave a gap under li.3" -body {
+    set gaps [tail_gaps n id 2 2000 150 {w 1 l 1 nf 1}]
+    set height [modmatch::draw::side_strap_width strip]
+    set contact [modmatch::rules::nm licon.1]
+    set kept {}
+    set dropped 0
+    foreach shape $modmatch::draw::shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "locali" && $y2 - $y1 == $height && $x2 - $x1 > $contact} {
+            incr dropped
+            continue
+        }
+        lappend kept $shape
+    }
+    list $gaps $dropped [modmatch::draw::space_gap $kept locali [modmatch::rules::nm li.3]]
+} -result {{} 1 150}
 
 # Places of a drain's via1, with the via's reach from 0 to 1000 nm and the drain's contact at 500 nm
 
