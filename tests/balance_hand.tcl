@@ -38,7 +38,7 @@ foreach {case figures} {
 }
 
 # the extracted drain against its capacitors and devices at the operating point
-if {[catch {
+judged "extracted DA agrees with its capacitors and devices within 10 %" {
     set netlist [hand::read $extracted]
     set output [hand::simulate balance_extracted [hand::bench $bench $extracted]]
     set measured [hand::figure $output c_da_ff]
@@ -56,12 +56,7 @@ if {[catch {
         set total [expr {$total + [balance::device_cap $device $values DA]}]
     }
     puts [format "hand: DA wiring %.3f fF, devices %.3f fF" [expr {$wiring * 1e15}] [expr {($total - $wiring) * 1e15}]]
-    set line [hand::judge c_da_ff $measured [expr {$total * 1e15}] 10]
-} message]} {
-    report 0 "extracted DA: $message"
-} else {
-    puts $line
-    report [string match "hand: pass*" $line] "extracted DA agrees with its capacitors and devices within 10 %"
+    hand::judge c_da_ff $measured [expr {$total * 1e15}] 10
 }
 
 finish

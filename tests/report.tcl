@@ -35,6 +35,16 @@ proc expect {output name value tolerance what} {
     report [string match "hand: pass*" $line] $what
 }
 
+# Run a body that returns a hand check's line, print the line and report it
+proc judged {what body} {
+    if {[catch {uplevel 1 $body} line]} {
+        report 0 "$what: $line"
+        return
+    }
+    puts $line
+    report [string match "hand: pass*" $line] $what
+}
+
 # Print the count and exit 1 if anything was missed
 proc finish {} {
     global passed failed

@@ -1,6 +1,7 @@
 # Hand checks of the steering cell bench
 
 source [file join [file dirname [info script]] hand.tcl]
+source [file join [file dirname [info script]] balance.tcl]
 source [file join [file dirname [info script]] report.tcl]
 
 set bench benches/steer_n16.sp
@@ -23,13 +24,8 @@ if {[catch {hand::simulate steer_standin [hand::bench $bench tests/cases/steer_s
     foreach {name value} {itail_lo_ua 16 itail_hi_ua 16 itail_change_pct 0 vds_switch_mv 16 c_cs_ff 10} {
         expect $output $name $value [expr {$value == 0 ? 0.001 : 0.01}] "steer_standin: $name reads $value"
     }
-    if {[catch {
-        set line [hand::agree vds_tail_v [expr {[hand::figure $output vds_tail_v] + [hand::figure $output vx_v]}] 0.684 1e-6]
-    } line]} {
-        report 0 "steer_standin: $line"
-    } else {
-        puts $line
-        report [string match "hand: pass*" $line] "steer_standin: the tail's VDS and X add up to OUTP less the switch's 16 mV"
+    judged "steer_standin: the tail's VDS and X add up to OUTP less the switch's 16 mV" {
+        hand::agree vds_tail_v [expr {[hand::figure $output vds_tail_v] + [hand::figure $output vx_v]}] 0.684 1e-6
     }
 }
 
@@ -68,7 +64,7 @@ proc junction {area perimeter w bias} {
 }
 
 # C(CS) at tt against the junctions, overlaps, the on-switch's channel and the wiring
-if {[catch {
+judged "steer_n16 C(CS) agrees with the drawn junctions, overlaps and wiring within 10 %" {
     set netlist [hand::read $extracted]
     set output [hand::simulate steer_extracted [hand::bench $bench $extracted]]
     set measured [hand::figure $output c_cs_ff]
@@ -91,21 +87,29 @@ if {[catch {
             }
         }
     }
-    set wiring 0.0
-    foreach line [split $netlist \n] {
-        if {[regexp {^C\S+ (\S+) (\S+) (\S+)$} $line -> a b value] && ($a eq "cs") != ($b eq "cs")} {
-            set wiring [expr {$wiring + $value}]
-        }
-    }
+    set wiring [balance::wiring $netlist cs]
     set total [expr {($junctions + $overlaps + $channel + $wiring) * 1e15}]
     puts [format "hand: C(CS) at %.3f V: junctions %.3f fF, overlaps %.3f fF, channel %.3f fF, wiring %.3f fF" \
         $node [expr {$junctions * 1e15}] [expr {$overlaps * 1e15}] [expr {$channel * 1e15}] [expr {$wiring * 1e15}]]
-    set line [hand::judge c_cs_ff $measured $total 10]
-} message]} {
-    report 0 "steer_n16 C(CS): $message"
-} else {
-    puts $line
-    report [string match "hand: pass*" $line] "steer_n16 C(CS) agrees with the drawn junctions, overlaps and wiring within 10 %"
+    hand::judge c_cs_ff $measured $total 10
+}
+
+# the tail current at tt against 16 units of 1 uA, and the copy's VDSAT against one tail finger's own
+judged "steer_n16 tail current at tt is 16 units of 1 uA within 1 %" {
+    hand::judge itail_hi_ua [hand::figure $output itail_hi_ua] 16 1
+}
+judged "steer_n16 tail VDSAT of the copy equals a tail finger's own within 1 %" {
+    set finger [lindex [lsearch -all -inline -regexp [split $netlist \n] {^X\S+ \S+ GT }] 0 0]
+    if {$finger eq {}} {
+        error "hand: no device of the extraction has its gate on GT"
+    }
+    set text [hand::bench $bench $extracted]
+    set probe [list .control op "let own = @m.xdut.[string tolower $finger].msky130_fd_pr__nfet_01v8\[vdsat\]" \
+        {echo "own_vdsat_v = $&own"} .endc .end]
+    regsub {\n\.end\s*$} $text \n text
+    append text [join $probe \n] \n
+    set second [hand::simulate steer_vdsat $text]
+    hand::judge vdsat_tail_v [hand::figure $second vdsat_tail_v] [hand::figure $second own_vdsat_v] 1 "of $finger"
 }
 
 # the on-switch's VDS at ss_hot against the triode law of one device of its size
@@ -113,7 +117,7 @@ if {[catch {
 # One kit device of W 2 um, L 0.15 um at the switch's gate, source and body voltages
 # gives its threshold and its conductance at 5 mV. The law I = beta (Vov - V/2) V then
 # gives the drop at the tail's current, and the deck repeats it until the source settles.
-if {[catch {
+judged "steer_n16 switch VDS at ss_hot agrees with the triode law within 10 %" {
     set output [hand::simulate steer_ss_hot [hand::bench $bench $extracted ss 1.62 125]]
     set measured [hand::figure $output vds_switch_mv]
     set current [expr {[hand::figure $output itail_lo_ua] * 1e-6}]
@@ -130,12 +134,7 @@ if {[catch {
         "  let count = count + 1" "end" \
         "let drop_mv = 1000 * drop" {echo "drop_mv = $&drop_mv"} ".endc" ".end"]
     set expected [hand::figure [hand::simulate steer_switch [join $lines \n]\n] drop_mv]
-    set line [hand::judge vds_switch_mv $measured $expected 10]
-} message]} {
-    report 0 "steer_n16 switch VDS: $message"
-} else {
-    puts $line
-    report [string match "hand: pass*" $line] "steer_n16 switch VDS at ss_hot agrees with the triode law within 10 %"
+    hand::judge vds_switch_mv $measured $expected 10
 }
 
 finish

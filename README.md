@@ -330,7 +330,7 @@ steer_n16 and steer_n1 each have a bench in `benches/`, netlisted from `xschem/t
 
 The headroom budget gives the switch 0.05 V at OUTP = 0.7 V. The unary switch of 2 um takes 50.6 mV at ss_hot, 0.6 mV over, and the tail keeps 0.35 V against a VDSAT of 0.10 V there, so the stack still fits in 0.7 V with X at 0.3 V. The 19 moving nodes of dac8 come to about 0.24 pF at ff_cold by these figures (fifteen unary nodes of 14.65 fF and four binary ones of 2.3 to about 8 fF), under the 0.3 pF of the settling budget.
 
-`make hand-check` runs `tests/steer_hand.tcl`. A stand-in with a 1 kOhm switch, an ideal 16 uA tail and 10 fF on CS must read 16 uA at both ends, 16 mV and 10 fF, and a stand-in whose common node is not named CS must stop the bench. On the extracted steer_n16 at tt, C(CS) is worked out from the drawn junction areas and perimeters of the extraction with the kit's 1.35 fF/um^2, 0.0367 fF/um and, along the gate edges, 0.238 fF/um, each graded at the node's 0.682 V, the kit's overlap of 0.245 fF/um on every device edge on CS, half the on-switch's channel, and the extracted wiring. That gave 6.13 fF of junctions, 4.90 fF of overlaps, 1.08 fF of channel and 4.16 fF of wiring, 16.28 fF against the bench's 15.70 fF (-3.6 %, limit 10 %). The on-switch's VDS at ss_hot is worked out from one kit device of W 2 um, L 0.15 um at the switch's gate, source and body voltages: its threshold and its conductance at 5 mV give beta, and I = beta (Vov - V/2) V gives 51.23 mV at the bench's tail current against the bench's 50.61 mV (-1.2 %, limit 10 %). Both ran on 2026-12-21.
+`make hand-check` runs `tests/steer_hand.tcl`. A stand-in with a 1 kOhm switch, an ideal 16 uA tail and 10 fF on CS must read 16 uA at both ends, 16 mV and 10 fF, and a stand-in whose common node is not named CS must stop the bench. On the extracted steer_n16 at tt, the tail current must be 16 units of 1 uA within 1 % (15.98 uA), and the copy's VDSAT must equal that of one tail finger of the extraction read in the same run (both 0.0764 V). Also at tt, C(CS) is worked out from the drawn junction areas and perimeters of the extraction with the kit's 1.35 fF/um^2, 0.0367 fF/um and, along the gate edges, 0.238 fF/um, each graded at the node's 0.682 V, the kit's overlap of 0.245 fF/um on every device edge on CS, half the on-switch's channel, and the extracted wiring. That gave 6.13 fF of junctions, 4.90 fF of overlaps, 1.08 fF of channel and 4.16 fF of wiring, 16.28 fF against the bench's 15.70 fF (-3.6 %, limit 10 %). The on-switch's VDS at ss_hot is worked out from one kit device of W 2 um, L 0.15 um at the switch's gate, source and body voltages: its threshold and its conductance at 5 mV give beta, and I = beta (Vov - V/2) V gives 51.23 mV at the bench's tail current against the bench's 50.61 mV (-1.2 %, limit 10 %). Both ran on 2026-12-21.
 
 ## Mirror benches
 
