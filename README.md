@@ -162,7 +162,7 @@ and Magic exits with status 1. A tail's sizes are refused under `-tail` in the s
 
 ### Rule sweeps
 
-The drawing core builds its shapes in Tcl before Magic paints them, so `make check` can sweep a generator's sizes without Magic and hold the shapes against the kit's rules. `tests/geometry.test` sweeps a pair's gate length from 0.15 to 1 um against npc.2 in 5 nm steps. It draws an array unit as a 2 x 2 array of four groups, a row and its mirror image with two tracks each, and holds every gap of local interconnect, contacts, metal1, metal2, metal3, via1 and via2 to its spacing rule. It sweeps the source length from 0.15 to 2.5 um, the cascode length from 0.15 to 0.6 um (both in 5 nm steps) and the finger widths of both from 0.42 to 1.6 um, and for sources alone the length from 0.15 to 8 um in 10 nm steps and the finger width from 0.42 to 2 um. `tests/reach.test` draws diffusion 15.000 and 15.005 um from tap contacts, along one axis, diagonally, and on both sides of a shared strip, runs Magic's full rules on them, and requires Magic's LU.2 and LU.3 and the generator's reach measure to agree on every case.
+The drawing core builds its shapes in Tcl before Magic paints them, so `make check` can sweep a generator's sizes without Magic and hold the shapes against the kit's rules. `tests/geometry.test` sweeps a pair's gate length from 0.15 to 1 um against npc.2 in 5 nm steps. It draws an array unit as a 2 x 2 array of four groups, a row and its mirror image with two tracks each, and holds every gap of local interconnect, contacts, metal1, metal2, metal3, via1 and via2 to its spacing rule. It sweeps the source length from 0.15 to 2.5 um, the cascode length from 0.15 to 0.6 um (both in 5 nm steps) and the finger widths of both from 0.42 to 1.6 um, and for sources alone the length from 0.15 to 8 um in 10 nm steps and the finger width from 0.42 to 2 um. It draws pairs with tails in both styles and both devices over pair L of 0.15, 0.5 and 1 um, tail L from 0.15 to 4 um and one to four tail fingers of 0.42 and 1 um, and holds local interconnect, contacts, metal1, metal2, via1, poly and diffusion to their spacing rules, where columns of the pair and the tail cross the shared strap. The same sweep without the bar under that strap leaves two columns 0.15 um apart. `tests/reach.test` draws diffusion 15.000 and 15.005 um from tap contacts, along one axis, diagonally, and on both sides of a shared strip, runs Magic's full rules on them, and requires Magic's LU.2 and LU.3 and the generator's reach measure to agree on every case.
 
 ## Matching rule check
 
