@@ -193,7 +193,7 @@ proc modmatch::draw_in_reach {parameter current ring tappable draw} {
 # With tap 1, the body strap between two rows is drawn as a tap strip across the ring.
 # A tail stands above the first row, centred on it, and the straps of both run over
 # the wider of the two.
-proc modmatch::draw_pair {parsed type w l ring tail {tap 0}} {
+proc modmatch::draw_pair {parsed type w l ring {tail {}} {tap 0}} {
     set width [dict get [draw::row_geometry [llength [dict get [lindex $parsed 0] fingers]] $w $l] width]
     set span [list 0 $width]
     set source S
