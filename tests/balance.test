@@ -63,11 +63,16 @@ test device-both-ends "a dummy with both ends on the net adds the four terms, bo
     format %.3g [balance::device_cap {X1 DA B DA B sky130_fd_pr__nfet_01v8} [made_up 0.0] DA]
 } -result 4.54e-15
 
-test bench-header "a bench gets the supply, the models and the netlist after its title" -body {
+test bench-header "a bench gets the supply, the models, the netlist and the temperature after its title" -body {
     set lines [split [hand::bench [file join $root benches pair_n_cc.sp] [file join $root tests cases balance_drains.spice]] \n]
     list [lindex $lines 0] [lindex $lines 1] [string match {.lib *combined/sky130.lib.spice tt} [lindex $lines 2]] \
-        [string match {.include */balance_drains.spice} [lindex $lines 3]]
-} -result {{pair_n_cc pair testbench} {.param vdd=1.8} 1 1}
+        [string match {.include */balance_drains.spice} [lindex $lines 3]] [lindex $lines 4]
+} -result {{pair_n_cc pair testbench} {.param vdd=1.8} 1 1 {.temp 27}}
+
+test bench-header-hot "a bench at ss_hot gets its supply and temperature" -body {
+    set lines [split [hand::bench [file join $root benches pair_n_cc.sp] [file join $root tests cases balance_drains.spice] ss 1.62 125] \n]
+    list [lindex $lines 1] [string match {.lib *combined/sky130.lib.spice ss} [lindex $lines 2]] [lindex $lines 4]
+} -result {{.param vdd=1.62} 1 {.temp 125}}
 
 test bench-missing "a missing stand-in netlist fails" -body {
     hand::bench [file join $root benches pair_n_cc.sp] /nonexistent/pair.spice

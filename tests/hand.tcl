@@ -66,8 +66,8 @@ proc hand::simulate {name text} {
 proc hand::bench {deck netlist {corner tt} {vdd 1.8} {temp 27}} {
     set text [read $deck]
     read $netlist
-    set header [list ".param vdd=$vdd" ".temp $temp" \
+    set header [list ".param vdd=$vdd" \
         ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $corner" \
-        ".include [file normalize $netlist]"]
+        ".include [file normalize $netlist]" ".temp $temp"]
     return [ngspice::after_title $text $header [pwd]]
 }
