@@ -16,7 +16,7 @@ and run the unit tests and the sign-off with
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
-You also need Magic, netgen, KLayout, ngspice, xschem and the sky130A kit under `$PDK_ROOT`, and Python 3 with venv and pip. `make venv` installs CACE and the study's packages in `build/venv`, at the versions in `requirements.txt` (`make cace` does the same).
+You also need Magic, netgen, KLayout, ngspice, xschem and the sky130A kit under `$PDK_ROOT`, and Python 3 with venv, pip and tkinter: CACE imports Tk when it starts, even in batch. `make venv` installs CACE and the study's packages in `build/venv` with the first `python3` on PATH, at the versions in `requirements.txt` (`make cace` does the same). Debian's own python3 has neither tkinter nor venv until you install `python3-tk` and `python3-venv`, and `.ci/run` installs both where that is the `python3` it finds.
 
 ## Generators
 
