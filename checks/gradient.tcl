@@ -15,10 +15,10 @@ proc gradient::read_text {path} {
 # Read a flattened layout and its extraction, and return the report lines
 proc gradient::main {arguments} {
     if {[llength $arguments] < 2 || [llength $arguments] % 2} {
-        fail "give FLAT.mag FLAT.ext and then -unary, -binary, -reference, -bias, -g1, -g2 or -step with a value each"
+        fail "give FLAT.mag FLAT.ext and then -unary, -binary, -reference, -bias, -g1, -g2, -step or -positions with a value each"
     }
     set arguments [lassign $arguments magfile extfile]
-    set option [dict create -unary {} -binary {} -reference REF -bias VB -g1 0.02 -g2 0.01 -step 15]
+    set option [dict create -unary {} -binary {} -reference REF -bias VB -g1 0.02 -g2 0.01 -step 15 -positions {}]
     foreach {name value} $arguments {
         if {![dict exists $option $name]} {
             fail "$name is not an option; the options are [join [dict keys $option] {, }]"
@@ -57,6 +57,28 @@ proc gradient::main {arguments} {
     foreach entry [centroids $fingers] {
         lassign $entry port dx dy
         lappend lines [format "centroid %s dx %.3f dy %.3f finger pitches" $port [expr {$dx / $pitch}] [expr {$dy / $pitch}]]
+    }
+
+    # every finger's place, for the study's yield link
+    set path [dict get $option -positions]
+    if {$path ne {}} {
+        set cell [regsub {_flat$} [file rootname [file tail $extfile]] {}]
+        set header [list "# Written by checks/gradient.tcl -positions from [file tail $extfile], do not edit" \
+            [format "positions cell %s fingers %d per %d g1 %s g2 %s step %s reference %s" $cell [llength $fingers] \
+                $per [dict get $option -g1] [dict get $option -g2] [dict get $option -step] [dict get $option -reference]] \
+            "unary [join $unary]" "binary [join $binary]"]
+        set text [join [positions $fingers $header] \n]\n
+        set temporary $path.new
+        if {[catch {
+            set channel [open $temporary w]
+            puts -nonewline $channel $text
+            close $channel
+            file rename -force $temporary $path
+        } message]} {
+            file delete -force $temporary
+            fail "the position file $path can't be written: $message"
+        }
+        lappend lines "wrote the place of [llength $fingers] fingers to $path"
     }
 
     set worstdnl [worst_dnl $angles]

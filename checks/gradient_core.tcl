@@ -337,6 +337,28 @@ proc gradient::evaluate {fingers unary binary reference g1 g2 step} {
     }}] $result]
 }
 
+# Lines of a position file: every finger's port and its u and v
+#
+# u and v run from -1 to 1 across the box of every finger's gate, as evaluate takes
+# them. header names the run, and the lines end with the word end.
+proc gradient::positions {fingers header} {
+    if {![llength $fingers]} {
+        fail "has no unit source to place"
+    }
+    lassign [box $fingers] bx1 by1 bx2 by2
+    if {$bx2 <= $bx1 || $by2 <= $by1} {
+        fail "the unit-source gates span no area, so u and v can't be scaled"
+    }
+    set lines $header
+    foreach finger $fingers {
+        lassign $finger node port x y
+        lappend lines [format "finger %s %.6f %.6f" $port \
+            [expr {(2.0 * $x - $bx1 - $bx2) / ($bx2 - $bx1)}] [expr {(2.0 * $y - $by1 - $by2) / ($by2 - $by1)}]]
+    }
+    lappend lines end
+    return $lines
+}
+
 # Offset of each port's centroid from the centre of the box of every finger's gate
 #
 # Returns {port dx dy} for each port in the order of its first finger, in the

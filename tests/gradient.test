@@ -280,4 +280,51 @@ test tool-bad-option "an unknown option stops the tool" -body {
     list $status [string match "*-bits is not an option*" $output]
 } -result {2 1}
 
+# Place of every finger for the study's yield link
+#
+# The line's gate box runs from -0.25 to 6.25 in x and -0.5 to 0.5 in y, so the
+# finger at x = 0 sits at u = -3 / 3.25 and every finger at v = 0.
+test positions-line "the position lines give each finger's u and v across the gates' box" -body {
+    set lines [gradient::positions [line_units {C 0 B 4 A 6}] {{# head}}]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines end]
+} -result {5 {# head} {finger C -0.923077 0.000000} {finger B 0.307692 0.000000} {finger A 0.923077 0.000000} end}
+
+test positions-none "no finger gives no position lines" -body {
+    catch {gradient::positions {} {}} message
+    set message
+} -result {has no unit source to place}
+
+# Extraction of the open case with D2 as a port, which the tool evaluates
+proc open_with_port {} {
+    global cases
+    set channel [open [file join $cases gradient_open.ext]]
+    set text [string map {{"a_25_70#"} {"D2"}} [read $channel]]
+    close $channel
+    append text "port \"D2\" 5 0 110 1 111 m2\n"
+    set path [file join [temporaryDirectory] gradient_ports.ext]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test tool-positions "the tool writes the place of every finger with its header" -body {
+    set ext [open_with_port]
+    set path [file join [temporaryDirectory] positions.txt]
+    lassign [run_tool [file join $cases gradient_open.mag] $ext -unary {D1 D2} -positions $path] status output
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    file delete $ext $path
+    list $status [lrange $lines 1 end]
+} -result {0 {{positions cell gradient_ports fingers 2 per 1 g1 0.02 g2 0.01 step 15 reference REF} {unary D1 D2} {binary } {finger D1 -0.666667 0.000000} {finger D2 0.666667 0.000000} end}}
+
+test tool-positions-unwritable "a position file that can't be written stops the tool and leaves no part" -body {
+    set ext [open_with_port]
+    set path [file join [temporaryDirectory] no_such_folder positions.txt]
+    lassign [run_tool [file join $cases gradient_open.mag] $ext -unary {D1 D2} -positions $path] status output
+    file delete $ext
+    list $status [llength [split $output \n]] [string match "*position file * can't be written*" $output] [file exists $path.new]
+} -result {2 1 1 0}
+
 cleanupTests

@@ -21,7 +21,7 @@ You extract the cell flat in batch Magic, then evaluate the two files in tclsh:
     EXTRACT_CELL=build/mag/array_n.mag EXTRACT_DIR=build/gradient magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/extract.tcl </dev/null
     tclsh checks/gradient.tcl build/gradient/array_n_flat.mag build/gradient/array_n_flat.ext -binary "D1 D2 D3 D4 D5"
 
-For the dac8 segmentation you give `-unary "D1 D2 ... D15" -binary "D16 D17 D18 D19"`. The other options are `-reference` (REF), `-bias` (VB), `-g1`, `-g2` and `-step` (15 degrees). The last line gives the worst figures:
+For the dac8 segmentation you give `-unary "D1 D2 ... D15" -binary "D16 D17 D18 D19"`. The other options are `-reference` (REF), `-bias` (VB), `-g1`, `-g2`, `-step` (15 degrees) and `-positions FILE`, which writes every unit-source finger's port and its u and v, with the options in a header line, for the study's yield link (doc/study.md, Yield link). The file is written under another name and renamed once complete. The last line gives the worst figures:
 
     gradient: array_n: inl_lsb 0.0038 at 0 degrees, dnl_lsb 0.0044 at 0 degrees
 
