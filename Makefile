@@ -6,7 +6,9 @@ CELLS := pair_n_id pair_n_cc pair_p_id pair_p_cc pair_n_min pair_p_min pair_n_wi
 SOURCES := $(wildcard modmatch/*.tcl)
 DATASHEET := tclsh cace/datasheet.tcl
 PYTHON := build/venv/bin/python
-STUDY := $(PYTHON) study/study.py
+# one thread for numpy, so that the study's figures repeat to the last digit
+STUDY := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) study/study.py
+POSITIONS := build/study/positions.txt
 # the geometries of study/mismatch.py, whose assemble step refuses a run that misses one
 STUDY_WIDTHS := 0.42 1 2 5 10
 STUDY_LENGTHS := 0.15 0.5 1 2 4 8
@@ -69,14 +71,19 @@ check:
 pytest: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# simulate the hand-check pairs live, then fit the committed tables of the full run and check the report
-study: venv
+# simulate the hand-check pairs live, fit the committed tables of the full run, run the yield link and check the report
+study: venv $(POSITIONS)
 	$(STUDY) live build/study/live
-	$(STUDY) report build/study/live
+	$(STUDY) report build/study/live --positions $(POSITIONS)
 
-# write the fit tables and plots of doc/study.md from study/results
-study-doc: venv
-	$(STUDY) doc
+# write the tables and plots of doc/study.md and the study's results files
+study-doc: venv $(POSITIONS)
+	$(STUDY) doc --positions $(POSITIONS)
+
+# place every source finger of the 17 x 17 matrix of the dac8 groups, for the yield link
+$(POSITIONS): study/positions.tcl $(SOURCES) checks/gradient.tcl checks/gradient_core.tcl checks/extract.tcl checks/flatten.tcl
+	@mkdir -p $(dir $@)
+	tclsh study/positions.tcl $@
 
 # the full Monte Carlo of the study, one deck for each geometry and model set (make -j N mc)
 mc: $(foreach run,$(STUDY_RUNS),build/study/mc/$(run)/table.txt)

@@ -14,7 +14,8 @@ which follow as array repair 1 and pair repairs 5 and 6. R12 and R13, from the
 review's second round, set the mirrors' sizes, with the mirror benches that
 cover them. R21 to R26 come from the fourth round, which read the plan again
 after the matrix of the dac8 groups was built at the units that the study is
-expected to choose.
+expected to choose. R27 came from a trial of the study's fit on both model
+sets, 500 pairs each.
 
 Where the cover for a finding is not built yet, the table names the step that
 will build it, numbered as in modmatch architecture, section Order of work.
@@ -47,8 +48,14 @@ Findings
        the centroid order and fails if their gradient-only INL, read back from
        the extracted layout, exceeds 0.06 LSB. With rows mirrored in pairs it
        gave 0.0106 LSB with cascodes and 0.0078 LSB for sources alone on
-       2026-12-21 (doc/gradient.md). The study's yield-link run with the
-       gradient (step 7) will cover the rest.
+       2026-12-21 (doc/gradient.md). ``make study`` recomputes the link with
+       the gradient applied as the ``inl_yield`` row applies it, on the finger
+       places of the extracted 17 x 17 matrix of sources alone, each converter
+       at its worst angle. Its run of 2026-12-21 gave 1.745 % for 99.7 % yield
+       with the gradient and without it, against 1.053 % from the formula
+       (doc/study.md, Yield link), and wrote 1.745 % as the sizing target.
+       Sizing the unit to it with the kit's factors is the next step, not
+       built yet.
    * - R2. ``dac8_bias`` cannot make the cascode gate voltage
      - A bias of stacked diodes puts VC near 1.63 V. The drain of the source
        then sits at 0.72 to 0.81 V, compliance reads 0.52 to 0.79 LSB at all
@@ -87,9 +94,13 @@ Findings
        at zero or above and rho within [-1, 1]. It reports the term as
        threshold-coupled, fits the area law over W of 2 um and more and L of
        1 um and more, and sizes the unit with the kit's own factors.
-     - Not built yet. The hand check at W = 2 um, L = 1 um and a test that
-       feeds the fit a synthetic curve with known threshold and current-factor
-       terms (step 6) will cover it.
+     - Yes. The hand check at W = 2 um, L = 1 um runs in ``make study``, and
+       tests feed the fit synthetic curves with known threshold and
+       current-factor terms. The area law is fitted over W of 2 um and more
+       and L of 1 um and more. For the nfet of the continuous models it gives
+       4.952 mV um plain and 4.699 mV um with the kit's factor, against
+       4.746 mV um from the kit, and every departure but one lies within
+       three errors of the kit's formula (doc/study.md, Area law).
    * - R5. Short study cannot resolve its own 10 % tests
      - A sigma from 100 pairs has a standard error of 7.1 %. A correct fit then
        misses a 10 % band for about one seed in six, and about 3.5 of 44
@@ -99,8 +110,11 @@ Findings
      - The hand-check geometry runs 1000 pairs in the short form too, with a
        limit of three standard errors (6.7 %). Departures are named only from
        the full run, at three standard errors.
-     - Not built yet. The study's tests and the hand check in CI (step 6), and
-       the minimum-size report from the full run (step 7), will cover it.
+     - Yes. The hand check in CI runs 1000 pairs with a limit of 6.7 %, and
+       the area law names departures from the full run of 1000 pairs a
+       geometry at three errors of 2.24 %. Its tests name a geometry just past
+       three errors and not one just inside (doc/study.md, Area law and
+       Minimum-size departure).
    * - R6. CI time budget left out the study and undercounted linearity
      - 60 study netlists with a model load of 8 to 9 s each take 9 to 13
        minutes. 46 linearity runs of 50 separate operating points take about
@@ -455,3 +469,24 @@ Findings
        gradient-check`` evaluates the dac8 groups as sources alone. Following
        a cascode on to the switch gates of dac8_array is not built yet
        (step 8).
+   * - R27. The plan expected the threshold-coupled term at rho near 1
+     - On the continuous models, which draw a threshold shift only,
+       sigma(dI/I) / (gm/I) about doubles from moderate to strong inversion at
+       W 2 um, L 1 um, because the shift acts through the mobility more
+       strongly at high VGS. A constant sigma(dbeta/beta) can't follow that,
+       so a free fit returned the term with rho near 0, and a study that took
+       rho near 1 as its test would have called a correct fit wrong. On the
+       micro-binned models a voff spread in weak inversion made a fit from
+       0.5 V miss the lowest points by a third.
+     - Low
+     - The plan no longer predicts rho. The naive method's correlation of
+       the VT and beta differences tells a threshold-coupled term from a
+       genuine one, and the fit's range of VGS is chosen where the curve
+       follows the model and reported.
+     - Yes. The fit returns 0.394 % with rho +0.00 at W 2 um, L 1 um, and the
+       naive correlation is 0.93 or more in magnitude at 59 of the 60
+       continuous geometries. Each fit's range is chosen and printed, and the
+       micro-binned nfet's term agrees with its toxe shift within 20 % at the
+       28 geometries outside the steep bins, which ``make study`` checks.
+       Tests fit synthetic curves with rho at both bounds (doc/study.md,
+       Results, Fit and Coefficient table).

@@ -2,14 +2,18 @@
 
 import argparse
 import datetime
+import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import arealaw  # noqa: E402
 import mismatch  # noqa: E402
+import yieldlink  # noqa: E402
 from mismatch import DRAINS, GATES, StudyError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,6 +22,15 @@ DOC = os.path.join(ROOT, "doc", "study.md")
 PLOTS = os.path.join(ROOT, "doc", "study")
 BEGIN = "<!-- begin fit tables: written by study/study.py doc from study/results, do not edit -->"
 END = "<!-- end fit tables -->"
+REGIONS = ("area law", "coefficients", "yield link")
+POSITIONS = os.path.join(ROOT, "build", "study", "positions.txt")
+COEFFICIENTS = os.path.join(RESULTS, "coefficients.txt")
+LINK = os.path.join(RESULTS, "yield_link.txt")
+TARGET = os.path.join(RESULTS, "unit_target.txt")
+LINK_SEED = 36
+CONVERTERS = 20000
+BOOTSTRAP = 200
+CURVE = np.round(np.arange(0.0050, 0.03001, 0.0002), 6)
 LIVE_TOLERANCE = 1e-4
 TERM = {"continuous": "threshold-coupled term", "binned": "current-factor term"}
 TITLE = {"continuous": "continuous models", "binned": "micro-binned models"}
@@ -180,12 +193,24 @@ def tables(blocks, analyses):
     return "\n".join([BEGIN] + lines + ["", END])
 
 
-def doc_region(text):
-    begin = text.find(BEGIN)
-    end = text.find(END)
+def markers(name):
+    if name == "fit tables":
+        return BEGIN, END
+    return f"<!-- begin {name}: written by study/study.py doc, do not edit -->", f"<!-- end {name} -->"
+
+
+def doc_region(text, name="fit tables"):
+    begin_marker, end_marker = markers(name)
+    begin = text.find(begin_marker)
+    end = text.find(end_marker)
     if begin < 0 or end < begin:
-        raise StudyError("doc/study.md has no fit-table markers")
-    return begin, end + len(END)
+        raise StudyError(f"doc/study.md has no {name[:-1] if name.endswith('s') else name} markers")
+    return begin, end + len(end_marker)
+
+
+def region(name, body):
+    begin, end = markers(name)
+    return "\n".join([begin, "", body.rstrip("\n"), "", end])
 
 
 # Hand checks on the live run
@@ -275,6 +300,313 @@ def analyse_all(blocks):
     return {key: analyse(block) for key, block in blocks.items()}
 
 
+# Area law of every device on each model set, from the fits at the first drain
+def area_laws(blocks, analyses):
+    results = {}
+    for models in mismatch.MODELS:
+        for device in mismatch.DEVICES:
+            sigmas = {}
+            pairs = set()
+            for _, width, length in (g for g in mismatch.geometries() if g[0] == device):
+                key = mismatch.name(models, device, width, length)
+                sigmas[(width, length)] = analyses[key][0]["parameters"][0]
+                pairs.add(blocks[key]["pairs"])
+            if len(pairs) != 1:
+                raise StudyError(f"the {models} {device} tables hold unequal pair counts ({sorted(pairs)})")
+            error = 1 / math.sqrt(2 * (pairs.pop() - 1))
+            bins = arealaw.read_bins(device) if models == "binned" else None
+            results[(models, device)] = dict(arealaw.analyse(models, device, sigmas, error, bins), pair_error=error)
+    return results
+
+
+# Area coefficient of the current-factor term at each drain, over the area law's own geometries
+def beta_coefficients(analyses, laws):
+    results = {}
+    for (models, device), law in laws.items():
+        for index in range(len(DRAINS)):
+            values = {}
+            for _, width, length in (g for g in mismatch.geometries() if g[0] == device):
+                if arealaw.in_range(width, length) and (width, length) not in law["aside"]:
+                    key = mismatch.name(models, device, width, length)
+                    values[(width, length)] = analyses[key][index]["parameters"][1]
+            results[(models, device, index)] = arealaw.coefficient(values)
+    return results
+
+
+def size_text(width, length):
+    return f"W {width:g} um, L {length:g} um"
+
+
+def corner_text(corners):
+    return " and ".join(size_text(w, l) for w, l in corners) if corners else "none"
+
+
+def departure_text(row):
+    text = f"{size_text(row['w'], row['l'])} ({row['ratio']:.3f}"
+    if "predicted" in row:
+        text += f" against {row['predicted']:.3f} from the kit's formula"
+    if "bin" in row:
+        text += f", in the bin {arealaw.bin_text(row['bin'])}"
+    return text + ")"
+
+
+def grid(rows, value, mark):
+    lines = ["| W (um) | " + " | ".join(f"L {length:g}" for length in mismatch.LENGTHS) + " |",
+             "|---" * (len(mismatch.LENGTHS) + 1) + "|"]
+    for width in mismatch.WIDTHS:
+        cells = [f"{value(rows[(width, length)]):.3f}" + (" *" if mark(rows[(width, length)]) else "")
+                 for length in mismatch.LENGTHS]
+        lines.append(f"| {width:g} | " + " | ".join(cells) + " |")
+    return lines
+
+
+# Markdown of the area law: fits, ratio grids, departures and corners
+def area_text(laws):
+    lines = [
+        "| Device | Models | A_VT of a pair (mV um) | Standard error (mV um) | Geometries fitted | One device (mV um) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for (models, device), law in laws.items():
+        lines.append(f"| {device}_01v8 | {models} | {law['slope'] * 1e3:.3f} | {law['error'] * 1e3:.3f} | "
+                     f"{law['points']} | {law['slope'] * 1e3 / math.sqrt(2):.3f} |")
+    for (models, device), law in laws.items():
+        rows = {(row["w"], row["l"]): row for row in law["rows"]}
+        lines += ["", f"{mismatch.DEVICES[device]}, {TITLE[models]}: sigma(dVT) over the area law, each with an "
+                  f"error of {law['pair_error'] * 100:.2f} % (* more than three errors from 1):", ""]
+        lines += grid(rows, lambda row: row["ratio"], lambda row: row["departs"])
+        lines.append("")
+        inside = [row for row in law["rows"] if row["departs"] and row["in_range"]]
+        outside = [row for row in law["rows"] if row["departs"] and not row["in_range"]]
+        lines.append(f"{len(inside)} of the geometries in the fit's range depart and {len(outside)} below it.")
+        if models == "continuous":
+            unexplained = [row for row in law["rows"] if row["departs"] and not row["explained"]]
+            if device == "nfet":
+                lines += ["", "The same geometries over the kit's own formula with its width and length factor, "
+                          "which is what they would be if the factor alone made the departure (* more than three "
+                          "errors from the simulated ratio):", ""]
+                lines += grid(rows, lambda row: row["predicted"], lambda row: not row["explained"])
+                lines += ["", f"Fitted with that factor on every geometry of the range, A_VT of a pair is "
+                          f"{law['factor_slope'] * 1e3:.3f} +- {law['factor_error'] * 1e3:.3f} mV um, and the kit's "
+                          f"formula holds within three errors from {corner_text(law['factor_corners'])} up."]
+            else:
+                lines.append("")
+                lines.append(f"The kit's formula gives {law['rows'][0]['predicted']:.3f} at every geometry, because "
+                             "this shift has no width or length factor.")
+            lines.append("")
+            if unexplained:
+                lines.append("Departures that the kit's formula does not explain: "
+                             + "; ".join(departure_text(row) for row in unexplained) + ".")
+            elif inside or outside:
+                lines.append("The kit's formula explains every departure.")
+        else:
+            lines.append("")
+            named = [row for row in law["rows"] if row["departs"]]
+            if named:
+                lines.append("Departing: " + "; ".join(departure_text(row) for row in named) + ".")
+            if law["aside"]:
+                lines += ["", "Set aside from the fit and from the corners, for their bin's own vth0 slope: "
+                          + "; ".join(f"{size_text(w, l)} in {arealaw.bin_text(item)}"
+                                      for (w, l), item in sorted(law["aside"].items())) + "."]
+        lines += ["", f"The area law holds within three errors at every geometry from {corner_text(law['corners'])} up."]
+    return re.sub(r"\n{3,}", "\n\n", "\n".join(lines))
+
+
+# The coefficient table, to be read on its own
+def coefficients_text(laws, betas, when):
+    kit_vt = {
+        ("continuous", "nfet"): "3.356 mV um x width and length factor",
+        ("continuous", "pfet"): "5.856 mV um",
+        ("binned", "nfet"): "3.356 mV um, 7.356 in four bins",
+        ("binned", "pfet"): "5.856 mV um, 7.356 at L under 0.5 um",
+    }
+    kit_beta = {
+        ("continuous", "nfet"): "none drawn",
+        ("continuous", "pfet"): "none drawn",
+        ("binned", "nfet"): "0.3443 % um (toxe)",
+        ("binned", "pfet"): "0.4443 % um (toxe), 0.6443 at L under 0.5 um",
+    }
+    lines = [
+        f"# Written by study/study.py doc from study/results (make mc of {when}), do not edit",
+        "#",
+        "# Mismatch coefficients of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 on the kit's two model",
+        "# sets, section tt_mm at 27 C, from 1000 simulated pairs of each geometry (doc/study.md, Area law).",
+        "#",
+        "#   sigma(dVT) = A_VT / sqrt(W L) and sigma(dbeta/beta) = A_beta / sqrt(W L), W and L in um.",
+        "#   pair        the spread of the difference of two equal devices; one device is pair / sqrt(2)",
+        "#   A_VT        fitted to sigma(dVT) of the current-mismatch fit at VDS 0.1 V, W 2 um or more and",
+        "#               L 1 um or more, less the bins set aside, each geometry with the 2.24 % error of a",
+        "#               sigma from 1000 pairs; +- is the standard error of the fit",
+        "#   x factor    the same fit with the kit's width and length factor on every geometry",
+        "#   A_beta      fitted to the current-factor term at the VDS given, over the same geometries, with",
+        "#               the largest departure of one geometry from it",
+        "#   holds from  the smallest W/L from which the law holds within three errors at every geometry",
+        "#               at or above both (study geometries W 0.42 to 10 um, L 0.15 to 8 um)",
+        "#   kit         the slope of one device in the kit's model files",
+        "#   continuous  libs.tech/combined, which signoff and xschem load. They draw a threshold shift only,",
+        "#               so A_beta there is threshold-coupled: the same shift acting through the mobility.",
+        "#               Use it with rho near 0, as the fit returns it, and expect it to grow with VGS.",
+        "#   binned      libs.tech/ngspice. A_beta comes from their toxe shift, a genuine current-factor term.",
+        "#",
+        f"# {'device':<10} {'models':<11} {'term':<17} {'VDS':<4} {'pair':<14} {'one device':<11} {'unit':<6} "
+        f"{'holds from':<26} kit, one device",
+    ]
+
+    def line(device, models, term, drain, pair, single, unit, valid, kit):
+        return (f"{device + '_01v8':<12} {models:<11} {term:<17} {drain:<4g} {pair:<14} {single:<11.3f} {unit:<6} "
+                f"{valid:<26} {kit}")
+
+    for (models, device), law in laws.items():
+        corners = ", ".join(f"W{w:g}/L{l:g}" for w, l in law["corners"]) or "none"
+        pair = f"{law['slope'] * 1e3:.3f}+-{law['error'] * 1e3:.3f}"
+        lines.append(line(device, models, "A_VT", DRAINS[0], pair, law["slope"] * 1e3 / math.sqrt(2), "mV um",
+                          corners, kit_vt[(models, device)]))
+        if models == "continuous" and device == "nfet":
+            factors = ", ".join(f"W{w:g}/L{l:g}" for w, l in law["factor_corners"]) or "none"
+            pair = f"{law['factor_slope'] * 1e3:.3f}+-{law['factor_error'] * 1e3:.3f}"
+            lines.append(line(device, models, "A_VT x factor", DRAINS[0], pair,
+                              law["factor_slope"] * 1e3 / math.sqrt(2), "mV um", factors, kit_vt[(models, device)]))
+        for index, drain in enumerate(DRAINS):
+            slope, worst = betas[(models, device, index)]
+            lines.append(line(device, models, "A_beta", drain, f"{slope * 100:.3f}", slope * 100 / math.sqrt(2), "% um",
+                              f"fit range, +-{worst * 100:.0f} %", kit_beta[(models, device)]))
+    return "\n".join(lines) + "\n"
+
+
+def table_date():
+    with open(os.path.join(RESULTS, "continuous_nfet.txt")) as handle:
+        first = handle.readline()
+    match = re.search(r"on (\d{4}-\d{2}-\d{2})", first)
+    return match.group(1) if match else "an unnamed date"
+
+
+# The yield link's three runs
+def yield_link(positions_path):
+    positions = yieldlink.read_positions(positions_path)
+    bits = yieldlink.bits_of(positions)
+    runs = {}
+    for label, gradient in (("no gradient", False), ("gradient", True)):
+        runs[label] = yieldlink.critical(positions, CONVERTERS, LINK_SEED, gradient)
+    figures = {}
+    generator = np.random.default_rng(LINK_SEED + 1)
+    resamples = generator.integers(0, CONVERTERS, size=(BOOTSTRAP, CONVERTERS))
+    for target in yieldlink.YIELDS:
+        row = {"formula": yieldlink.formula(target, bits)}
+        for label, limits in runs.items():
+            row[label] = yieldlink.sigma_for(limits, target)
+            spread = [yieldlink.sigma_for(limits[pick], target) for pick in resamples]
+            row[label + " error"] = float(np.std(spread, ddof=1))
+        figures[target] = row
+    curves = {label: [yieldlink.yield_at(limits, sigma) for sigma in CURVE] for label, limits in runs.items()}
+    # the second way: build every converter's weights at the target and count
+    target = figures[yieldlink.TARGET]["gradient"]
+    check = [target * 0.98, target * 1.02]
+    direct = yieldlink.yields(positions, check, CONVERTERS, LINK_SEED, True)
+    counted = [yieldlink.yield_at(runs["gradient"], sigma) for sigma in check]
+    return {"positions": positions, "bits": bits, "figures": figures, "curves": curves,
+            "check": list(zip(check, direct, counted))}
+
+
+def link_text(link):
+    positions = link["positions"]
+    lines = [
+        f"# Written by study/study.py doc from the yield link of {positions['cell']}, do not edit",
+        f"link converters {CONVERTERS} seed {LINK_SEED} bits {link['bits']} per {positions['per']} "
+        f"g1 {positions['g1']:g} g2 {positions['g2']:g} step {positions['step']:g} limit_lsb {yieldlink.LIMIT_LSB:g}",
+        "columns yield_pct formula_pct no_gradient_pct no_gradient_error_pct gradient_pct gradient_error_pct",
+    ]
+    for target, row in link["figures"].items():
+        lines.append(f"yield {target * 100:g} {row['formula'] * 100:.4f} {row['no gradient'] * 100:.4f} "
+                     f"{row['no gradient error'] * 100:.4f} {row['gradient'] * 100:.4f} {row['gradient error'] * 100:.4f}")
+    lines.append("columns sigma_pct yield_no_gradient yield_gradient")
+    for index, sigma in enumerate(CURVE):
+        lines.append(f"curve {sigma * 100:.2f} {link['curves']['no gradient'][index]:.5f} "
+                     f"{link['curves']['gradient'][index]:.5f}")
+    lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+def target_text(link):
+    row = link["figures"][yieldlink.TARGET]
+    return (f"# Written by study/study.py doc from the yield link of {link['positions']['cell']}, do not edit\n"
+            f"# sigma(I)/I of one unit source for {yieldlink.TARGET * 100:g} % INL yield of dac8 with the gradient\n"
+            f"target sigma_pct {row['gradient'] * 100:.4f} yield_pct {yieldlink.TARGET * 100:g} "
+            f"error_pct {row['gradient error'] * 100:.4f} converters {CONVERTERS} seed {LINK_SEED}\n")
+
+
+def link_doc(link):
+    lines = [
+        "| Yield | Formula (%) | Without the gradient (%) | With the gradient (%) |",
+        "|---|---|---|---|",
+    ]
+    for target, row in link["figures"].items():
+        lines.append(f"| {target * 100:g} % | {row['formula'] * 100:.3f} | {row['no gradient'] * 100:.3f} "
+                     f"+- {row['no gradient error'] * 100:.3f} | {row['gradient'] * 100:.3f} +- {row['gradient error'] * 100:.3f} |")
+    lines.append("")
+    lines.append("Second way, every converter's weights built at the sigma and its INL taken at every code and angle:")
+    lines.append("")
+    for sigma, direct, counted in link["check"]:
+        lines.append(f"- sigma {sigma * 100:.4f} %: {direct * 100:.3f} % yield built, {counted * 100:.3f} % from the "
+                     "converters' own limits")
+    return "\n".join(lines)
+
+
+# Every derived text of the report: doc regions and results files
+def derived(blocks, analyses, positions_path):
+    laws = area_laws(blocks, analyses)
+    betas = beta_coefficients(analyses, laws)
+    link = yield_link(positions_path)
+    coefficients = coefficients_text(laws, betas, table_date())
+    return {
+        "laws": laws,
+        "link": link,
+        "regions": {
+            "area law": area_text(laws),
+            "coefficients": "```\n" + coefficients + "```",
+            "yield link": link_doc(link),
+        },
+        "files": {COEFFICIENTS: coefficients, LINK: link_text(link), TARGET: target_text(link)},
+    }
+
+
+def say_derived(result):
+    for (models, device), law in result["laws"].items():
+        named = [size_text(row["w"], row["l"]) for row in law["rows"] if row["departs"]]
+        say(f"study: area law {models} {device}: A_VT {law['slope'] * 1e3:.3f} +- {law['error'] * 1e3:.3f} mV um "
+            f"over {law['points']} geometries; {len(named)} depart by more than three errors; holds from "
+            f"{corner_text(law['corners'])}")
+    for target, row in result["link"]["figures"].items():
+        say(f"study: yield link {target * 100:g} %: sigma(I)/I {row['formula'] * 100:.3f} % from the formula, "
+            f"{row['no gradient'] * 100:.3f} % without the gradient, {row['gradient'] * 100:.3f} % with it")
+
+
+def compare_derived(result, document):
+    failures = []
+    for name, text in result["regions"].items():
+        begin, end = doc_region(document, name)
+        if document[begin:end] != region(name, text):
+            say(f"study: the {name} of doc/study.md differs from the study's own FAIL (make study-doc writes it)")
+            failures.append(f"doc {name}")
+    for path, text in result["files"].items():
+        try:
+            with open(path) as handle:
+                stored = handle.read()
+        except OSError:
+            stored = None
+        if stored != text:
+            say(f"study: {os.path.relpath(path, ROOT)} differs from the study's own FAIL (make study-doc writes it)")
+            failures.append(os.path.relpath(path, ROOT))
+    for sigma, direct, counted in result["link"]["check"]:
+        same = abs(direct - counted) <= 1 / CONVERTERS + 1e-12
+        say(f"study: yield at sigma {sigma * 100:.4f} %: {direct * 100:.3f} % built against {counted * 100:.3f} % "
+            f"from the limits {'pass' if same else 'FAIL'}")
+        if not same:
+            failures.append("yield link cross-check")
+    if not failures:
+        say("study: the area law, coefficients and yield link of doc/study.md and study/results match the study's own")
+    return failures
+
+
+
 def command_report(arguments):
     blocks = committed()
     failures = hand_checks(arguments.live, blocks)
@@ -304,6 +636,9 @@ def command_report(arguments):
         failures.append("doc tables")
     else:
         say("study: the fit tables of doc/study.md match study/results")
+    result = derived(blocks, analyses, arguments.positions)
+    say_derived(result)
+    failures += compare_derived(result, document)
     if failures:
         raise StudyError(f"{len(failures)} check(s) failed: {', '.join(failures)}")
     say("study: every check passed")
@@ -340,19 +675,105 @@ def plot(blocks, analyses, device, width, length, path):
     os.replace(path + ".new.png", path)
 
 
+# Area law: sigma(dVT) of every geometry over 1 / sqrt(W L), with the fitted law
+def plot_area(laws, blocks, analyses, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(2, 2, figsize=(11, 8.4))
+    for column, models in enumerate(mismatch.MODELS):
+        for row, device in enumerate(mismatch.DEVICES):
+            axis = axes[row][column]
+            law = laws[(models, device)]
+            for item in law["rows"]:
+                key = mismatch.name(models, device, item["w"], item["l"])
+                x = 1 / math.sqrt(item["w"] * item["l"])
+                y = analyses[key][0]["parameters"][0] * 1e3
+                aside = (item["w"], item["l"]) in law["aside"]
+                colour = "tab:red" if item["departs"] else "tab:blue"
+                face = colour if item["in_range"] and not aside else "none"
+                axis.errorbar(x, y, yerr=y * law["pair_error"], fmt="o", color=colour, markerfacecolor=face,
+                              markersize=5, capsize=2)
+            x = np.array([0.1, 3])
+            axis.loglog(x, law["slope"] * 1e3 * x, "-", color="black", linewidth=1,
+                        label=f"A_VT {law['slope'] * 1e3:.3f} mV um")
+            axis.set_title(f"{device}_01v8, {TITLE[models]}", fontsize=10)
+            axis.set_xlabel("1 / sqrt(W L) (1/um)")
+            axis.set_ylabel("sigma(dVT) of a pair (mV)")
+            axis.grid(True, which="both", alpha=0.3)
+            axis.legend(fontsize=8, title="filled: fitted; red: departs", title_fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path + ".new.png", dpi=90)
+    plt.close(figure)
+    os.replace(path + ".new.png", path)
+
+
+# Yield curves of the formula and of both runs
+def plot_link(link, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from scipy.stats import norm
+
+    figure, axis = plt.subplots(figsize=(8, 4.8))
+    sigma = CURVE * 100
+    formula = 2 * norm.cdf(1 / (2 * CURVE * math.sqrt(2 ** link["bits"]))) - 1
+    axis.plot(sigma, formula * 100, "--", color="black", label="formula, thesis section 6.2")
+    axis.plot(sigma, np.array(link["curves"]["no gradient"]) * 100, "-", color="tab:blue", label="without the gradient")
+    axis.plot(sigma, np.array(link["curves"]["gradient"]) * 100, ":", color="tab:red", linewidth=2,
+              label="with the gradient, worst angle")
+    for target in yieldlink.YIELDS:
+        axis.axhline(target * 100, color="grey", linewidth=0.6)
+    axis.set_ylim(80, 100.5)
+    axis.set_xlabel("sigma(I)/I of one unit source (%)")
+    axis.set_ylabel(f"share with |INL| <= {yieldlink.LIMIT_LSB:g} LSB (%)")
+    axis.set_title(f"dac8 segmentation, {CONVERTERS} converters a sigma, seed {LINK_SEED}", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path + ".new.png", dpi=90)
+    plt.close(figure)
+    os.replace(path + ".new.png", path)
+
+
+# Run the yield link alone on a position file and print its figures
+def command_link(arguments):
+    link = yield_link(arguments.positions)
+    for target, row in link["figures"].items():
+        say(f"study: yield link {target * 100:g} %: sigma(I)/I {row['formula'] * 100:.3f} % from the formula, "
+            f"{row['no gradient'] * 100:.3f} % without the gradient, {row['gradient'] * 100:.3f} % with it")
+
+
 def command_doc(arguments):
     blocks = committed()
     analyses = analyse_all(blocks)
     text = tables(blocks, analyses)
+    result = derived(blocks, analyses, arguments.positions)
     with open(DOC) as handle:
         document = handle.read()
     begin, end = doc_region(document)
-    write_atomic(DOC, document[:begin] + text + document[end:])
-    say("study: wrote the fit tables of doc/study.md")
+    document = document[:begin] + text + document[end:]
+    for name, body in result["regions"].items():
+        begin, end = doc_region(document, name)
+        document = document[:begin] + region(name, body) + document[end:]
+    for path, body in result["files"].items():
+        write_atomic(path, body)
+        say(f"study: wrote {os.path.relpath(path, ROOT)}")
+    write_atomic(DOC, document)
+    say("study: wrote the tables of doc/study.md")
+    say_derived(result)
     os.makedirs(PLOTS, exist_ok=True)
     for device, width, length in PLOTTED:
         path = os.path.join(PLOTS, f"{device}_w{width:g}_l{length:g}.png")
         plot(blocks, analyses, device, width, length, path)
+        say(f"study: wrote {os.path.relpath(path, ROOT)}")
+    for name, draw in (("area_law.png", lambda path: plot_area(result["laws"], blocks, analyses, path)),
+                       ("yield_link.png", lambda path: plot_link(result["link"], path))):
+        path = os.path.join(PLOTS, name)
+        draw(path)
         say(f"study: wrote {os.path.relpath(path, ROOT)}")
 
 
@@ -373,8 +794,13 @@ def main():
     command.set_defaults(run=command_live)
     command = commands.add_parser("report")
     command.add_argument("live")
+    command.add_argument("--positions", default=POSITIONS)
     command.set_defaults(run=command_report)
+    command = commands.add_parser("link")
+    command.add_argument("positions")
+    command.set_defaults(run=command_link)
     command = commands.add_parser("doc")
+    command.add_argument("--positions", default=POSITIONS)
     command.set_defaults(run=command_doc)
     arguments = parser.parse_args()
     try:

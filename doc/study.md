@@ -1,6 +1,6 @@
 # Mismatch study
 
-The study measures how far two equal transistors differ on the kit's Monte Carlo models, before any unit source is sized from it. It repeats the method of the reference thesis (Characterization of MOS Transistor Mismatch for Analog Design, section 2.4): the spread of the current difference of many pairs is taken over the gate voltage and fitted with a model of threshold and current-factor mismatch. The same pairs are also read the naive way, by extracting each device's threshold and current factor on its own.
+The study measures how far two equal transistors differ on the kit's Monte Carlo models, before any unit source is sized from it. It repeats the method of the reference thesis (Characterization of MOS Transistor Mismatch for Analog Design, section 2.4): the spread of the current difference of many pairs is taken over the gate voltage and fitted with a model of threshold and current-factor mismatch. The same pairs are also read the naive way, by extracting each device's threshold and current factor on its own. From the fits it then takes the area law and its departures at small sizes, a table of the kit's mismatch coefficients, and the link between the spread of one unit source and the INL yield of dac8.
 
 ## The kit's two mismatch models
 
@@ -86,9 +86,199 @@ On the micro-binned models the voff shift of the nfet adds to the spread in weak
 
 ![nfet_01v8, W 10 um, L 4 um](study/nfet_w10_l4.png)
 
-The bins of 7.356 mV um show in sigma(dVT) itself. The nfet of W 10 um gives 1.881 mV at L 4 um and 0.634 mV at L 8 um on the micro-binned models, against 0.752 and 0.516 mV on the continuous ones. The area law and the departures from it are the subject of the study's second part.
+The bins of 7.356 mV um show in sigma(dVT) itself. The nfet of W 10 um gives 1.881 mV at L 4 um and 0.634 mV at L 8 um on the micro-binned models, against 0.752 and 0.516 mV on the continuous ones. The section Area law below names them among the departures.
 
 The pfet of W 0.42 um, L 8 um still gains slope at 1.8 V at VDS 0.1 V, and so do the micro-binned pfets of W 0.42 um at L 2, 4 and 8 um. The naive method then takes every device's peak at the last point, which the tables mark.
+
+## Area law
+
+The area law sigma(dVT) = A_VT / sqrt(W L) is fitted to the fitted sigma(dVT) of each geometry at VDS 0.1 V, over W of 2 um and more and L of 1 um and more, for each device on each model set. The fit of part 1 gives no standard error of its own, so each geometry's figure carries the error of a sigma from its pair count, 1 / sqrt(2 x 999) = 2.24 % for 1000 pairs. The fit weighs every geometry with that relative error, and its standard error follows from them. Each geometry's ratio to the law carries the same 2.24 %, and a ratio more than three errors from 1 (6.7 %) is named as a departure.
+
+On the continuous models, each ratio is set beside the ratio that the kit's own formula gives, with the nfet's width and length factor (section The kit's two mismatch models). A departure lies within three errors of that figure where the factor explains it. On the micro-binned models, the study reads every bin's bounds and its vth0 slope from the kit's model files (`sky130_fd_pr__nfet_01v8__tt.pm3.spice` and the mismatch file beside it, and the same for the pfet), names the bins of the study's geometries whose slope is not the device's own, and sets those geometries aside from the fit. The last line of each device gives the smallest corners from which the law holds within three errors at every geometry at or above both W and L.
+
+The figures below come from `make study-doc` on 2026-12-21, from the tables of `make mc` of the same day, and `make study` repeats them.
+
+![Area law on both model sets](study/area_law.png)
+
+On the continuous models the pfet follows the area law at every geometry, down to W 0.42 um and L 0.15 um, with A_VT of 8.239 mV um for a pair against 8.282 from the kit's slope (-0.5 %). The nfet follows no single law within three errors. Over the fit's range its width and length factor runs from 0.99 to 1.18, so the plain fit gives 4.952 mV um, 4.3 % above the kit's 4.746, and W 2 um at L 1 and 2 um and W 10 um, L 8 um depart from it. Each departure but one lies within three errors of the kit's formula. With the factor on every geometry the fit gives 4.699 mV um, 1.0 % under the kit's slope. The one departure that the formula does not explain is W 1 um, L 0.15 um, at 2.103 times the law against 2.258 from the formula.
+
+On the micro-binned models the nfet's A_VT is 5.634 mV um, 19 % above its vth0 slope of 3.356 mV um for one device (4.746 for a pair). Its fit starts at 0.64 to 0.94 V. The study has not split the terms there, and the likely cause is the model's voff shift of 7 mV um, which the fit's model does not hold. The bins of 7.356 mV um hold W 0.42 um and W 10 um at L 4 um, at 2.101 and 2.111 times the law. W 5 um, L 1 um (0.929) and W 1 um, L 1 um (0.918) depart without a bin of their own slope. The pfet's A_VT is 9.077 mV um, 9.6 % above its vth0 slope, and its bins of L 0.15 to 0.5 um draw 7.356 mV um, so the five geometries at L 0.15 um lie 1.19 to 1.44 times above the law.
+
+<!-- begin area law: written by study/study.py doc, do not edit -->
+
+| Device | Models | A_VT of a pair (mV um) | Standard error (mV um) | Geometries fitted | One device (mV um) |
+|---|---|---|---|---|---|
+| nfet_01v8 | continuous | 4.952 | 0.032 | 12 | 3.501 |
+| pfet_01v8 | continuous | 8.239 | 0.053 | 12 | 5.826 |
+| nfet_01v8 | binned | 5.634 | 0.038 | 11 | 3.984 |
+| pfet_01v8 | binned | 9.077 | 0.059 | 12 | 6.418 |
+
+sky130_fd_pr__nfet_01v8, continuous models: sigma(dVT) over the area law, each with an error of 2.24 % (* more than three errors from 1):
+
+| W (um) | L 0.15 | L 0.5 | L 1 | L 2 | L 4 | L 8 |
+|---|---|---|---|---|---|---|
+| 0.42 | 3.894 * | 2.008 * | 1.724 * | 1.601 * | 1.532 * | 1.508 * |
+| 1 | 2.103 * | 1.413 * | 1.254 * | 1.203 * | 1.166 * | 1.184 * |
+| 2 | 1.721 * | 1.185 * | 1.138 * | 1.071 * | 1.035 | 1.037 |
+| 5 | 1.513 * | 1.106 * | 1.021 | 0.955 | 0.992 | 0.979 |
+| 10 | 1.433 * | 1.065 | 1.018 | 0.935 | 0.960 | 0.932 * |
+
+3 of the geometries in the fit's range depart and 17 below it.
+
+The same geometries over the kit's own formula with its width and length factor, which is what they would be if the factor alone made the departure (* more than three errors from the simulated ratio):
+
+| W (um) | L 0.15 | L 0.5 | L 1 | L 2 | L 4 | L 8 |
+|---|---|---|---|---|---|---|
+| 0.42 | 3.975 | 2.104 | 1.774 | 1.619 | 1.544 | 1.507 |
+| 1 | 2.258 * | 1.443 | 1.292 | 1.220 | 1.184 | 1.167 |
+| 2 | 1.753 | 1.232 | 1.130 | 1.081 | 1.057 | 1.045 |
+| 5 | 1.480 | 1.112 | 1.037 | 1.000 | 0.981 | 0.972 |
+| 10 | 1.394 | 1.073 | 1.006 | 0.973 | 0.956 | 0.948 |
+
+Fitted with that factor on every geometry of the range, A_VT of a pair is 4.699 +- 0.030 mV um, and the kit's formula holds within three errors from W 0.42 um, L 0.5 um and W 2 um, L 0.15 um up.
+
+Departures that the kit's formula does not explain: W 1 um, L 0.15 um (2.103 against 2.258 from the kit's formula).
+
+The area law holds within three errors at every geometry from none up.
+
+sky130_fd_pr__pfet_01v8, continuous models: sigma(dVT) over the area law, each with an error of 2.24 % (* more than three errors from 1):
+
+| W (um) | L 0.15 | L 0.5 | L 1 | L 2 | L 4 | L 8 |
+|---|---|---|---|---|---|---|
+| 0.42 | 0.954 | 0.983 | 0.959 | 1.033 | 0.985 | 1.022 |
+| 1 | 1.004 | 0.973 | 0.962 | 1.012 | 0.975 | 0.995 |
+| 2 | 0.983 | 1.003 | 1.002 | 0.975 | 1.031 | 1.000 |
+| 5 | 0.995 | 0.987 | 1.021 | 1.040 | 0.990 | 0.990 |
+| 10 | 0.992 | 1.032 | 1.000 | 0.977 | 0.982 | 1.002 |
+
+0 of the geometries in the fit's range depart and 0 below it.
+
+The kit's formula gives 1.005 at every geometry, because this shift has no width or length factor.
+
+The area law holds within three errors at every geometry from W 0.42 um, L 0.15 um up.
+
+sky130_fd_pr__nfet_01v8, micro-binned models: sigma(dVT) over the area law, each with an error of 2.24 % (* more than three errors from 1):
+
+| W (um) | L 0.15 | L 0.5 | L 1 | L 2 | L 4 | L 8 |
+|---|---|---|---|---|---|---|
+| 0.42 | 1.293 * | 1.077 * | 1.033 | 1.072 * | 2.101 * | 1.059 |
+| 1 | 1.207 * | 1.035 | 0.918 * | 0.994 | 0.975 | 0.999 |
+| 2 | 1.187 * | 1.031 | 0.957 | 1.012 | 1.031 | 1.013 |
+| 5 | 1.091 * | 0.977 | 0.929 * | 1.013 | 1.002 | 1.007 |
+| 10 | 1.112 * | 0.982 | 1.022 | 1.027 | 2.111 * | 1.007 |
+
+2 of the geometries in the fit's range depart and 9 below it.
+
+Departing: W 0.42 um, L 0.15 um (1.293); W 0.42 um, L 0.5 um (1.077); W 0.42 um, L 2 um (1.072); W 0.42 um, L 4 um (2.101, in the bin sky130_fd_pr__nfet_01v8__model.155 (L 4 to 8 um, W 0.42 to 0.52 um, vth0 slope 7.356 mV um)); W 1 um, L 0.15 um (1.207); W 1 um, L 1 um (0.918); W 2 um, L 0.15 um (1.187); W 5 um, L 0.15 um (1.091); W 5 um, L 1 um (0.929); W 10 um, L 0.15 um (1.112); W 10 um, L 4 um (2.111, in the bin sky130_fd_pr__nfet_01v8__model.2 (L 4 to 8 um, W 7 to 100 um, vth0 slope 7.356 mV um)).
+
+Set aside from the fit and from the corners, for their bin's own vth0 slope: W 0.42 um, L 4 um in sky130_fd_pr__nfet_01v8__model.155 (L 4 to 8 um, W 0.42 to 0.52 um, vth0 slope 7.356 mV um); W 10 um, L 4 um in sky130_fd_pr__nfet_01v8__model.2 (L 4 to 8 um, W 7 to 100 um, vth0 slope 7.356 mV um).
+
+The area law holds within three errors at every geometry from W 0.42 um, L 8 um and W 1 um, L 2 um and W 10 um, L 0.5 um up.
+
+sky130_fd_pr__pfet_01v8, micro-binned models: sigma(dVT) over the area law, each with an error of 2.24 % (* more than three errors from 1):
+
+| W (um) | L 0.15 | L 0.5 | L 1 | L 2 | L 4 | L 8 |
+|---|---|---|---|---|---|---|
+| 0.42 | 1.187 * | 0.946 | 1.006 | 0.908 * | 1.004 | 0.943 |
+| 1 | 1.437 * | 0.998 | 0.988 | 0.996 | 0.988 | 1.005 |
+| 2 | 1.386 * | 0.989 | 0.974 | 1.033 | 1.020 | 0.964 |
+| 5 | 1.383 * | 1.008 | 0.961 | 0.990 | 1.013 | 1.017 |
+| 10 | 1.407 * | 0.966 | 0.990 | 0.995 | 1.005 | 1.053 |
+
+0 of the geometries in the fit's range depart and 6 below it.
+
+Departing: W 0.42 um, L 0.15 um (1.187, in the bin sky130_fd_pr__pfet_01v8__model.107 (L 0.15 to 0.18 um, W 0.42 to 0.55 um, vth0 slope 7.356 mV um)); W 0.42 um, L 2 um (0.908); W 1 um, L 0.15 um (1.437, in the bin sky130_fd_pr__pfet_01v8__model.71 (L 0.15 to 0.18 um, W 1 to 1.26 um, vth0 slope 7.356 mV um)); W 2 um, L 0.15 um (1.386, in the bin sky130_fd_pr__pfet_01v8__model.35 (L 0.15 to 0.18 um, W 2 to 3 um, vth0 slope 7.356 mV um)); W 5 um, L 0.15 um (1.383, in the bin sky130_fd_pr__pfet_01v8__model.17 (L 0.15 to 0.18 um, W 5 to 7 um, vth0 slope 7.356 mV um)); W 10 um, L 0.15 um (1.407, in the bin sky130_fd_pr__pfet_01v8__model.8 (L 0.15 to 0.18 um, W 7 to 100 um, vth0 slope 7.356 mV um)).
+
+Set aside from the fit and from the corners, for their bin's own vth0 slope: W 0.42 um, L 0.15 um in sky130_fd_pr__pfet_01v8__model.107 (L 0.15 to 0.18 um, W 0.42 to 0.55 um, vth0 slope 7.356 mV um); W 1 um, L 0.15 um in sky130_fd_pr__pfet_01v8__model.71 (L 0.15 to 0.18 um, W 1 to 1.26 um, vth0 slope 7.356 mV um); W 2 um, L 0.15 um in sky130_fd_pr__pfet_01v8__model.35 (L 0.15 to 0.18 um, W 2 to 3 um, vth0 slope 7.356 mV um); W 5 um, L 0.15 um in sky130_fd_pr__pfet_01v8__model.17 (L 0.15 to 0.18 um, W 5 to 7 um, vth0 slope 7.356 mV um); W 10 um, L 0.15 um in sky130_fd_pr__pfet_01v8__model.8 (L 0.15 to 0.18 um, W 7 to 100 um, vth0 slope 7.356 mV um).
+
+The area law holds within three errors at every geometry from W 0.42 um, L 4 um and W 1 um, L 0.5 um up.
+
+<!-- end area law -->
+
+## Minimum-size departure
+
+The grids above give, for the smallest widths and lengths and their neighbours, how far sigma(dVT) lies from the area law. On the continuous models the nfet of W 0.42 um, L 0.15 um lies at 3.894 times the law. W 0.42 um stays 1.51 to 2.01 times above it from L 0.5 um up, and L 0.15 um lies 1.43 to 2.10 times above it from W 1 um up. The kit's formula gives 3.975, 1.51 to 2.10 and 1.39 to 2.26 there, so the departure at small sizes is the kit's own width and length factor, and a unit source must be sized with it at the width of one finger (R19). The pfet holds the law at every geometry.
+
+The smallest sizes from which the law holds within three errors at every geometry at or above both:
+
+| Device | Continuous models | Micro-binned models |
+|---|---|---|
+| nfet_01v8, area law | none: the factor puts W 2 um, L 1 um at 1.138 and W 10 um, L 8 um at 0.932 | W 0.42 um, L 8 um; W 1 um, L 2 um; W 10 um, L 0.5 um, with the bins of 7.356 mV um set aside |
+| nfet_01v8, the kit's formula | W 0.42 um, L 0.5 um; W 2 um, L 0.15 um | |
+| pfet_01v8, area law | W 0.42 um, L 0.15 um | W 0.42 um, L 4 um; W 1 um, L 0.5 um, with the bins under L 0.5 um set aside |
+
+## Coefficient table
+
+The study writes the kit's mismatch coefficients to `study/results/coefficients.txt`, which is meant to be read on its own. The kit publishes none outside its model files. A_VT comes from the area law above and A_beta from the fitted current-factor term of the same geometries at each drain voltage. On the continuous models that term is threshold-coupled (section The current-mismatch model), so it is no second random variable. On the micro-binned models it is the toxe shift: the nfet's fitted 0.330 % um for one device lies 4 % under the kit's 0.3443, and the pfet's 0.683 % um lies 54 % above its 0.4443 % um, likely because its nfactor shift also moves the current in the fit's range (not split by the study).
+
+<!-- begin coefficients: written by study/study.py doc, do not edit -->
+
+```
+# Written by study/study.py doc from study/results (make mc of 2026-12-21), do not edit
+#
+# Mismatch coefficients of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 on the kit's two model
+# sets, section tt_mm at 27 C, from 1000 simulated pairs of each geometry (doc/study.md, Area law).
+#
+#   sigma(dVT) = A_VT / sqrt(W L) and sigma(dbeta/beta) = A_beta / sqrt(W L), W and L in um.
+#   pair        the spread of the difference of two equal devices; one device is pair / sqrt(2)
+#   A_VT        fitted to sigma(dVT) of the current-mismatch fit at VDS 0.1 V, W 2 um or more and
+#               L 1 um or more, less the bins set aside, each geometry with the 2.24 % error of a
+#               sigma from 1000 pairs; +- is the standard error of the fit
+#   x factor    the same fit with the kit's width and length factor on every geometry
+#   A_beta      fitted to the current-factor term at the VDS given, over the same geometries, with
+#               the largest departure of one geometry from it
+#   holds from  the smallest W/L from which the law holds within three errors at every geometry
+#               at or above both (study geometries W 0.42 to 10 um, L 0.15 to 8 um)
+#   kit         the slope of one device in the kit's model files
+#   continuous  libs.tech/combined, which signoff and xschem load. They draw a threshold shift only,
+#               so A_beta there is threshold-coupled: the same shift acting through the mobility.
+#               Use it with rho near 0, as the fit returns it, and expect it to grow with VGS.
+#   binned      libs.tech/ngspice. A_beta comes from their toxe shift, a genuine current-factor term.
+#
+# device     models      term              VDS  pair           one device  unit   holds from                 kit, one device
+nfet_01v8    continuous  A_VT              0.1  4.952+-0.032   3.501       mV um  none                       3.356 mV um x width and length factor
+nfet_01v8    continuous  A_VT x factor     0.1  4.699+-0.030   3.323       mV um  W0.42/L0.5, W2/L0.15       3.356 mV um x width and length factor
+nfet_01v8    continuous  A_beta            0.1  0.416          0.294       % um   fit range, +-34 %          none drawn
+nfet_01v8    continuous  A_beta            1.2  0.526          0.372       % um   fit range, +-13 %          none drawn
+pfet_01v8    continuous  A_VT              0.1  8.239+-0.053   5.826       mV um  W0.42/L0.15                5.856 mV um
+pfet_01v8    continuous  A_beta            0.1  0.564          0.399       % um   fit range, +-16 %          none drawn
+pfet_01v8    continuous  A_beta            1.2  0.789          0.558       % um   fit range, +-15 %          none drawn
+nfet_01v8    binned      A_VT              0.1  5.634+-0.038   3.984       mV um  W0.42/L8, W1/L2, W10/L0.5  3.356 mV um, 7.356 in four bins
+nfet_01v8    binned      A_beta            0.1  0.466          0.330       % um   fit range, +-4 %           0.3443 % um (toxe)
+nfet_01v8    binned      A_beta            1.2  0.592          0.419       % um   fit range, +-23 %          0.3443 % um (toxe)
+pfet_01v8    binned      A_VT              0.1  9.077+-0.059   6.418       mV um  W0.42/L4, W1/L0.5          5.856 mV um, 7.356 at L under 0.5 um
+pfet_01v8    binned      A_beta            0.1  0.965          0.683       % um   fit range, +-19 %          0.4443 % um (toxe), 0.6443 at L under 0.5 um
+pfet_01v8    binned      A_beta            1.2  1.647          1.164       % um   fit range, +-28 %          0.4443 % um (toxe), 0.6443 at L under 0.5 um
+```
+
+<!-- end coefficients -->
+
+## Yield link
+
+The thesis links the spread of one unit source to the INL yield of an N-bit converter by sigma(I)/I <= 1 / (2 C sqrt(2^N)), with C the inverse normal of (1 + Y) / 2 (section 6.2). The study recomputes that link by a behavioural Monte Carlo of the dac8 segmentation: fifteen unary groups of 16 units in switching order and binary groups of 8, 4, 2 and 1 units. Every source finger draws its own shift, so that one unit of two fingers has the sigma(I)/I being studied. Each converter's output at all 256 codes is built from its group weights, and its INL is taken against the end-point line. A converter passes where its worst |INL| is 0.5 LSB or less.
+
+It runs twice, without the gradient and with it. The gradient is applied as the inl_yield row applies it (section dac8, Linearity method, of the plan): each group's weight is scaled by the mean of 1 + eps over its own fingers, with the profile of the specification over the box of every unit-source gate, at every angle in steps of 15 degrees, and each converter counts at its worst angle. The fingers' places come from the extracted layout. `study/positions.tcl` builds the 17 x 17 matrix of the dac8 groups, sources alone in centroid order with ten reference sources and one ring of dummy cells, at the plan's provisional unit (two fingers of W 0.5 um, L 6 um), extracts it flat, and has the gradient evaluation write the u and v of all 530 source fingers (`checks/gradient.tcl -positions`). The sizing step may redraw the matrix at its own unit.
+
+The 20,000 converters are drawn once (seed 36) and scaled to every sigma. Each converter's output and full scale are straight lines in sigma, so each converter has a sigma of its own at which it first fails, found exactly, and the yield at any sigma is the share of converters whose own sigma lies at or above it. The sigma for a yield Y is the least that lets more than (1 - Y) x 20,000 converters fail. Its error is the spread over 200 resamples of the converters (seed 37). As a second way, `make study` builds every converter's weights at 0.98 and 1.02 times the target, takes its INL at every code and angle, and requires the same yield.
+
+![Yield against sigma(I)/I](study/yield_link.png)
+
+The formula is more cautious than the behavioural run: at 99.7 % it allows 1.053 %, the run 1.745 %. The centroid order leaves 0.008 LSB of INL from the gradient alone (doc/gradient.md), so the gradient moves the sigma for each yield by less than its error, at most 0.006 % (at 99 %). The sizing step takes 1.745 % from the run with the gradient, which `study/results/unit_target.txt` holds.
+
+<!-- begin yield link: written by study/study.py doc, do not edit -->
+
+| Yield | Formula (%) | Without the gradient (%) | With the gradient (%) |
+|---|---|---|---|
+| 90 % | 1.900 | 2.519 +- 0.008 | 2.518 +- 0.008 |
+| 99 % | 1.213 | 1.917 +- 0.011 | 1.912 +- 0.010 |
+| 99.7 % | 1.053 | 1.745 +- 0.015 | 1.745 +- 0.014 |
+
+Second way, every converter's weights built at the sigma and its INL taken at every code and angle:
+
+- sigma 1.7102 %: 99.765 % yield built, 99.765 % from the converters' own limits
+- sigma 1.7800 %: 99.580 % yield built, 99.580 % from the converters' own limits
+
+<!-- end yield link -->
 
 ## Hand checks
 
@@ -106,8 +296,13 @@ The pfet of W 0.42 um, L 8 um still gains slope at 1.8 V at VDS 0.1 V, and so do
 | gm/I of section tt at 0.70 V | 12.13254 /V | 12.12735 /V from the slope of ln I on the sweep | 3 % |
 | live tables against study/results | identical | the committed tables of the same decks | 0.01 % |
 | micro-binned nfet, current-factor term | 1.140 times the toxe term at W 0.42 um, L 0.15 um, the farthest | the toxe shift, at the 28 geometries outside the bins of 7.356 mV um | 20 % |
+| yield with the gradient at sigma 1.7102 % | 99.765 %, building every converter's weights | 99.765 % from the converters' own limits | one converter |
+| yield with the gradient at sigma 1.7800 % | 99.580 %, building every converter's weights | 99.580 % from the converters' own limits | one converter |
+| nfet of the continuous models, width and length factor | 4.699 mV um for a pair with the factor on every geometry | 4.746 mV um, the kit's slope (-1.0 %) | none, reported |
 
-The limit of 6.7 % is three standard errors of a sigma from 1000 pairs, which still catches a pair taken for a single device (a factor of sqrt(2)). The live tables must equal the committed ones, because the decks and seeds are the same, so a table left from older decks fails. `make study` also fails when the tables of this page differ from a fit of `study/results/`.
+The limit of 6.7 % is three standard errors of a sigma from 1000 pairs, which still catches a pair taken for a single device (a factor of sqrt(2)). The live tables must equal the committed ones, because the decks and seeds are the same, so a table left from older decks fails. `make study` also fails when the tables of this page differ from a fit of `study/results/`, and when its area law, coefficient table or yield link differ from this page or from `study/results/coefficients.txt`, `yield_link.txt` and `unit_target.txt`.
+
+The tests in `tests/test_study_area.py` and `tests/test_study_link.py` check the rest by hand. The area-law fit recovers a known A_VT from figures on the law, and names a geometry just past three errors and not one just inside, in both orders. The kit's formula at W 2 um, L 1 um gives 3.958 mV, its factor 1.056 x 1.0875 x 1.027. The formula of the yield link gives 1.0530 % at 99.7 % for 8 bits (C = 2.9677). Two unit sources and one code give 0.2 LSB for weights of 1.2 and 0.8 in either order, and their yield at sigma 0.3 agrees with 1 - 2 Q(2 / (0.3 sqrt(10))), worked by hand from the normal law, within four of its errors. A sigma just at a yield reaches it and one just above does not, and a gradient along a line, at a single angle or turned by 90 degrees, gives the same converters' limits in either direction.
 
 ## Running the study
 
@@ -115,7 +310,7 @@ You run the short form with
 
     make study
 
-It took 65 s on 2 cores on 2026-12-21, of which the two live decks took about 40 s and the fits of the 120 committed geometries about 25 s. The full Monte Carlo is
+It took 105 s on 2 cores on 2026-12-21 (`taskset -c 4,5 make study`, from a build without the matrix). In separate runs the two live decks took about 40 s, the fits of the 120 committed geometries about 25 s, the matrix for the yield link about 8 s and the link about 10 s. The full Monte Carlo is
 
     make -j6 mc
 
@@ -123,9 +318,9 @@ which writes one deck for each geometry and model set under `build/study/mc/`, r
 
     make study-doc
 
-and commit `study/results/`, `doc/study.md` and `doc/study/`. Each deck folder holds a `.spiceinit` with the kit's two settings (ngbehavior=hsa, ng_nomodcheck) and num_threads=1, because CI's home folder is empty.
+and commit `study/results/`, `doc/study.md` and `doc/study/`. `make study-doc` also writes the coefficient table, the yield link's figures and curves and the target for the sizing step to `study/results/`, and builds the matrix of the yield link first where the generators or the gradient evaluation changed. Each deck folder holds a `.spiceinit` with the kit's two settings (ngbehavior=hsa, ng_nomodcheck) and num_threads=1, because CI's home folder is empty.
 
-The study stops with one line and a non-zero exit when ngspice is missing or prints an error, when a raw file is missing, cut short or not real, when a sweep misses a point, when a deck or table holds fewer than 100 pairs, or when a table line can't be read. Its tests are in `tests/test_study.py` and `tests/test_study_report.py`.
+The study stops with one line and a non-zero exit when ngspice is missing or prints an error, when a raw file is missing, cut short or not real, when a sweep misses a point, when a deck or table holds fewer than 100 pairs, when a table line or a line of the position file can't be read, when a group of the position file holds the wrong count of fingers, or when a yield asks for fewer than ten failing converters. Its tests are in `tests/test_study.py`, `tests/test_study_report.py`, `tests/test_study_area.py` and `tests/test_study_link.py`.
 
 ## Tables
 
