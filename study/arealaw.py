@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from mismatch import DEVICES, StudyError, kit_sigma_vt
+from mismatch import DEVICES, StudyError, kit_sigma_vt, read_text
 
 # the range where the kit's factors are within a few per cent of one
 FIT_WIDTH = 2.0
@@ -89,13 +89,7 @@ def read_bins(device, paths=None):
         if not root:
             raise StudyError("PDK_ROOT is not set")
         paths = [os.path.join(root, "sky130A", name.format(device=device)) for name in (MODEL_FILE, SLOPE_FILE)]
-    texts = []
-    for path in paths:
-        try:
-            with open(path) as handle:
-                texts.append(handle.read())
-        except OSError as error:
-            raise StudyError(f"{path}: can't be read ({error.strerror})")
+    texts = [read_text(path) for path in paths]
     slopes = {
         match.group(1): float(match.group(2))
         for match in re.finditer(r"^\.param\s+(\S+)\s*=\s*(\S+)", texts[1], re.MULTILINE)

@@ -350,12 +350,16 @@ def parse_fields(text, keys, where):
     return fields[1::2]
 
 
-def read_tables(path):
+def read_text(path):
     try:
         with open(path) as handle:
-            lines = handle.read().split("\n")
+            return handle.read()
     except OSError as error:
         raise StudyError(f"{path}: can't be read ({error.strerror})")
+
+
+def read_tables(path):
+    lines = read_text(path).split("\n")
     blocks = []
     index = 0
     while index < len(lines):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy.stats import norm
 
-from mismatch import StudyError
+from mismatch import StudyError, read_text
 
 LIMIT_LSB = 0.5
 YIELDS = (0.90, 0.99, 0.997)
@@ -66,11 +66,7 @@ def worst_inl_codes(unary, binary):
 
 # Position file of the gradient evaluation
 def read_positions(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise StudyError(f"{path}: can't be read ({error.strerror})")
+    lines = read_text(path).split("\n")
     header = None
     result = {"unary": None, "binary": None, "fingers": {}}
     count = 0
