@@ -16,7 +16,7 @@ STUDY_RUNS := $(foreach models,continuous binned,$(foreach device,nfet pfet,$(fo
 SOURCE ?= extracted
 SAMPLES ?= 20
 
-.PHONY: all cells views benches venv cace pytest study study-doc mc datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
+.PHONY: all cells views benches venv cace pytest study study-doc unit mc datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
 
 all: cells
 
@@ -71,17 +71,22 @@ check:
 pytest: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# simulate the hand-check pairs live, fit the committed tables of the full run, run the yield link and check the report
+# simulate the hand-check pairs live, fit the committed tables of the full run, run the yield link, check the report and rerun the chosen unit
 study: venv $(POSITIONS)
 	$(STUDY) live build/study/live
 	$(STUDY) report build/study/live --positions $(POSITIONS)
+	$(STUDY) unit-check build/study/unit-check
+
+# size the dac8 unit source: every candidate's L, X's window, the bias diode, the boxes and the confirmation
+unit: venv
+	$(STUDY) size build/study/unit
 
 # write the tables and plots of doc/study.md and the study's results files
 study-doc: venv $(POSITIONS)
 	$(STUDY) doc --positions $(POSITIONS)
 
 # place every source finger of the 17 x 17 matrix of the dac8 groups, for the yield link
-$(POSITIONS): study/positions.tcl $(SOURCES) checks/gradient.tcl checks/gradient_core.tcl checks/extract.tcl checks/flatten.tcl
+$(POSITIONS): study/positions.tcl study/results/unit_size.tcl $(SOURCES) checks/gradient.tcl checks/gradient_core.tcl checks/extract.tcl checks/flatten.tcl
 	@mkdir -p $(dir $@)
 	tclsh study/positions.tcl $@
 

@@ -15,7 +15,8 @@ review's second round, set the mirrors' sizes, with the mirror benches that
 cover them. R21 to R26 come from the fourth round, which read the plan again
 after the matrix of the dac8 groups was built at the units that the study is
 expected to choose. R27 came from a trial of the study's fit on both model
-sets, 500 pairs each.
+sets, 500 pairs each. R19 comes from the third round, and R28 to R30 from the
+fifth, which read the plan after the least-area rule for the unit was added.
 
 Where the cover for a finding is not built yet, the table names the step that
 will build it, numbered as in modmatch architecture, section Order of work.
@@ -51,11 +52,13 @@ Findings
        2026-12-21 (doc/gradient.md). ``make study`` recomputes the link with
        the gradient applied as the ``inl_yield`` row applies it, on the finger
        places of the extracted 17 x 17 matrix of sources alone, each converter
-       at its worst angle. Its run of 2026-12-21 gave 1.745 % for 99.7 % yield
-       with the gradient and without it, against 1.053 % from the formula
-       (doc/study.md, Yield link), and wrote 1.745 % as the sizing target.
-       Sizing the unit to it with the kit's factors is the next step, not
-       built yet.
+       at its worst angle. Its run of 2026-12-21 on the matrix of the chosen
+       unit gave 1.742 % for 99.7 % yield with the gradient and 1.745 %
+       without it, against 1.053 % from the formula (doc/study.md, Yield
+       link), and wrote 1.742 % as the sizing target. ``make unit`` sized the
+       unit to it with the kit's factors at the width of one finger and the
+       gm/I of its bias: two fingers of W 1.8 um at L 3.7 um, 1.742 %. The
+       ``inl_yield`` row on dac8 is not built yet (step 8).
    * - R2. ``dac8_bias`` cannot make the cascode gate voltage
      - A bias of stacked diodes puts VC near 1.63 V. The drain of the source
        then sits at 0.72 to 0.81 V, compliance reads 0.52 to 0.79 LSB at all
@@ -378,6 +381,22 @@ Findings
        window runs lower than the finding's 0.1 to 0.3 V: at ss_hot a VC of
        0.26 V or more misses compliance. VC at tt and ff_cold sits under
        0.1 V, inside the window measured here.
+   * - R19. The unit's sigma was computed at its total width
+     - The netlist view and the extraction give every finger its own
+       threshold shift at the finger's width. At L 6.72 um one 0.84 um
+       device drew 1.83 mV and one 0.42 um finger 3.00 mV, so a unit of two
+       fingers has 2.12 mV, 16 % more than the sizing formula at the total
+       width. At the area rule's 99 % point that is a sigma of 2.23 % against
+       1.9 %, and 95.7 % yield.
+     - Low
+     - The kit's factors are taken at the finger's width, and the size is
+       confirmed by a Monte Carlo of the unit's netlist view.
+     - In part. ``make unit`` takes the factors at the width of one finger
+       and confirms the chosen unit with 500 copies of its netlist view's
+       line (1.834 %) and 500 with every finger on its own (1.725 %), against
+       the target of 1.742 % and a limit of 10 %; ``make study`` repeats that
+       run (doc/study.md, Unit source). The dac8 build's print of that sigma
+       beside the target is not built yet (step 8).
    * - R21. No unit that reaches the yield rows fitted the area row
      - Each row carried its drain tracks in a metal1 band of its own, up to
        eight tracks at a pitch of 0.5 um, over two device rows and a tap
@@ -400,8 +419,13 @@ Findings
        30,509 um^2 at L 8 um for sources alone, and 13,443 um^2 with
        cascodes at array_n's unit. All eight matrices of the review's table
        (both modes, L 2 to 8 um) passed signoff's drc, lvs and pex on the
-       same day. The area of the matrix with the steering row at the study's
-       chosen unit is not built yet (step 7).
+       same day. ``make unit`` builds the matrix at five candidate units and
+       the steering cells at the plan's sizes and reads their boxes in Magic.
+       At the chosen unit (two fingers of W 1.8 um at L 3.7 um) the matrix
+       took 158.44 x 96.265 um (15,252 um^2) on 2026-12-21, and with the
+       steering row along its top edge a box of 182.30 x 110.165 um
+       (20,083 um^2), against the area row's 50,000 um^2 (doc/study.md, Unit
+       source). The area row on dac8_array is not built yet (step 8).
    * - R22. Tracks across the matrix on the switching node broke settling
      - With a cascode in every unit, eight metal3 tracks over a row of the
        L 8 um unit had 214 to 256 aF/um, and over a matrix 330 um wide the
@@ -490,3 +514,51 @@ Findings
        28 geometries outside the steep bins, which ``make study`` checks.
        Tests fit synthetic curves with rho at both bounds (doc/study.md,
        Results, Fit and Coefficient table).
+   * - R28. The half_width_msb run is refused by the placement trace
+     - The fault turns half of the fingers of one unary group's 16 sources
+       into dummies, so that group holds 16 VB-gated fingers where the others
+       hold 32. The gradient evaluation takes two fingers a unit from the
+       other 18 groups and stops on that group, as R26's test requires, so a
+       linearity post script that reused it would exit non-zero and the
+       fault could never be caught.
+     - High
+     - The linearity post script scales each group's simulated weight by the
+       mean of 1 + eps over its own VB-gated fingers, prints each group's
+       finger count and never refuses a short group. The refusal stays in
+       ``make gradient-check`` alone.
+     - Not built yet. The study's yield link applies the gradient the same
+       way, by each group's own fingers. The post script, the fault under
+       sign-off and its test are step 8.
+   * - R29. A VC set at the source's VDSAT plus 50 mV fails compliance at ff_cold
+     - The least-area rule takes the unit to two fingers of 1.8 um at L 5 um,
+       VDSAT 0.110, 0.142 and 0.086 V at tt, ss_hot and ff_cold. A diode
+       sized to put X at VDSAT + 50 mV at ss_hot left X at 0.155, 0.197 and
+       0.122 V, and compliance at 0.30, 0.13 and 0.68 LSB. With X at 0.137 V
+       at ff_cold that unit gave 0.44 LSB and a unit of W 1 um, L 8 um
+       1.39 LSB, so the rule fails either unit there.
+     - High
+     - X's window comes from the compliance figure at all three corners with
+       the real bias, with compliance at most half its row at each, and the
+       bias diode is sized into it. A candidate is admitted only where one
+       diode does so and the headroom at OUTP = 0.7 V holds at ss_hot.
+     - In part. ``make unit`` finds each candidate's window from the
+       compliance of one group scaled to 255 units over a grid of VC at all
+       three corners, and its upper edge from the cascode's VDSAT + 50 mV at
+       OUTP = 0.7 V at ss_hot, and admits a candidate only where one diode of
+       the plan's bias keeps X inside. At the chosen unit the window runs
+       from 0.154, 0.154 and 0.160 V up to 0.495 V, the diode of W 0.42 um,
+       L 12 um puts X at 0.352, 0.460 and 0.276 V, and compliance is 0.052,
+       0.038 and 0.097 LSB at tt, ss_hot and ff_cold (doc/study.md, Unit
+       source). Its tests admit no candidate just outside the window. The
+       compliance row on dac8 is step 8.
+   * - R30. The IR-drop limit in millivolts allows 2.6 times the current error it was set for
+     - R17 set 0.5 mV of gate-source difference to hold a unit's current
+       error to about 0.26 % at ss_hot, at a gm/I of 4.85 to 5.2 /V. At the
+       wide, short unit's 12.7 to 13.5 /V the same 0.5 mV allows 0.64 to
+       0.68 %, and no signed-off netlist carries wire resistance to see it.
+     - Medium
+     - ``make irdrop`` judges each unit's current error, its gate-source
+       difference from the reference cells' mean times the unit's own gm/I
+       at ss_hot, against 0.26 %.
+     - Not built yet (step 8). The chosen unit's gm/I at ss_hot, 13.76 /V,
+       stands in study/results/unit_size.tcl for that check.

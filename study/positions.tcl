@@ -2,12 +2,21 @@
 #
 # Builds the matrix of sources alone in centroid order, with ten reference
 # sources and one ring of dummy cells, extracts it flat and has the gradient
-# evaluation write every unit-source finger's u and v. The unit is the plan's
-# provisional one (two fingers of W 0.5 um, L 6 um), until the sizing step
-# names its own. Usage: tclsh study/positions.tcl FILE
+# evaluation write every unit-source finger's u and v. The unit is the one that
+# the sizing step wrote to study/results/unit_size.tcl, or the plan's provisional
+# one (two fingers of W 0.5 um, L 6 um) where there is no such file.
+# Usage: tclsh study/positions.tcl FILE
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set unit {w 1 l 6 nf 2}
+set sized [file join $root study results unit_size.tcl]
+if {[file exists $sized]} {
+    if {[catch {source $sized} message] || ![info exists unit_size] || ![dict exists $unit_size unit]} {
+        puts stderr "positions: $sized can't be read as the sizing's unit"
+        exit 1
+    }
+    set unit [dict get $unit_size unit]
+}
 set cell dac8_sources
 set groups [concat [lrepeat 15 16] 8 4 2 1]
 set unary {}

@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import arealaw  # noqa: E402
 import mismatch  # noqa: E402
+import sizing  # noqa: E402
 import yieldlink  # noqa: E402
 from mismatch import DRAINS, GATES, StudyError  # noqa: E402
 
@@ -22,11 +23,15 @@ DOC = os.path.join(ROOT, "doc", "study.md")
 PLOTS = os.path.join(ROOT, "doc", "study")
 BEGIN = "<!-- begin fit tables: written by study/study.py doc from study/results, do not edit -->"
 END = "<!-- end fit tables -->"
-REGIONS = ("area law", "coefficients", "yield link")
+REGIONS = ("area law", "coefficients", "yield link", "unit sizing")
 POSITIONS = os.path.join(ROOT, "build", "study", "positions.txt")
 COEFFICIENTS = os.path.join(RESULTS, "coefficients.txt")
 LINK = os.path.join(RESULTS, "yield_link.txt")
 TARGET = os.path.join(RESULTS, "unit_target.txt")
+CANDIDATES = os.path.join(RESULTS, "candidates.txt")
+UNIT = os.path.join(RESULTS, "unit_size.tcl")
+# how far the chosen unit's figures may move between the sizing run and the check in make study
+UNIT_TOLERANCE = {"x": 5e-4, "dfs": 5e-3, "gm_i": 5e-3, "vdsat": 5e-4}
 LINK_SEED = 36
 CONVERTERS = 20000
 BOOTSTRAP = 200
@@ -472,11 +477,14 @@ def coefficients_text(laws, betas, when):
     return "\n".join(lines) + "\n"
 
 
-def table_date():
-    with open(os.path.join(RESULTS, "continuous_nfet.txt")) as handle:
-        first = handle.readline()
+def file_date(path):
+    first = mismatch.read_text(path).split("\n")[0]
     match = re.search(r"on (\d{4}-\d{2}-\d{2})", first)
     return match.group(1) if match else "an unnamed date"
+
+
+def table_date():
+    return file_date(os.path.join(RESULTS, "continuous_nfet.txt"))
 
 
 # The yield link's three runs
@@ -556,6 +564,7 @@ def derived(blocks, analyses, positions_path):
     betas = beta_coefficients(analyses, laws)
     link = yield_link(positions_path)
     coefficients = coefficients_text(laws, betas, table_date())
+    found = sizing.read_candidates(CANDIDATES)
     return {
         "laws": laws,
         "link": link,
@@ -563,8 +572,10 @@ def derived(blocks, analyses, positions_path):
             "area law": area_text(laws),
             "coefficients": "```\n" + coefficients + "```",
             "yield link": link_doc(link),
+            "unit sizing": sizing.unit_doc(found),
         },
-        "files": {COEFFICIENTS: coefficients, LINK: link_text(link), TARGET: target_text(link)},
+        "files": {COEFFICIENTS: coefficients, LINK: link_text(link), TARGET: target_text(link),
+                  UNIT: sizing.unit_tcl(found, file_date(CANDIDATES))},
     }
 
 
@@ -595,6 +606,17 @@ def compare_derived(result, document):
         if stored != text:
             say(f"study: {os.path.relpath(path, ROOT)} differs from the study's own FAIL (make study-doc writes it)")
             failures.append(os.path.relpath(path, ROOT))
+    found = sizing.read_candidates(CANDIDATES)
+    target = result["link"]["figures"][yieldlink.TARGET]["gradient"]
+    checks = (
+        ("the sizing's target against the yield link's", abs(found["target"] - target) <= 5e-7),
+        ("the chosen unit's sigma(I)/I against the yield link's target", found["choice"]["sigma_pct"] / 100 <= target),
+    )
+    for label, holds in checks:
+        say(f"study: {label}: {found['target'] * 100:.4f} % and {found['choice']['sigma_pct']:.4f} % against "
+            f"{target * 100:.4f} % {'pass' if holds else 'FAIL (make unit sizes it again)'}")
+        if not holds:
+            failures.append(label)
     for sigma, direct, counted in result["link"]["check"]:
         same = abs(direct - counted) <= 1 / CONVERTERS + 1e-12
         say(f"study: yield at sigma {sigma * 100:.4f} %: {direct * 100:.3f} % built against {counted * 100:.3f} % "
@@ -739,6 +761,79 @@ def plot_link(link, path):
     os.replace(path + ".new.png", path)
 
 
+# Size the unit: every candidate's decks, the boxes, the choice and the confirmation
+def command_size(arguments):
+    target = sizing.read_target(TARGET)
+    result = sizing.size(arguments.folder, target, yieldlink.TARGET, arguments.jobs, say)
+    area = result["array"][0] * result["array"][1]
+    if area > sizing.AREA_ROW:
+        raise StudyError(f"the array of the chosen unit takes {area:,.0f} um^2, over the area row's "
+                         f"{sizing.AREA_ROW:,.0f}, and the fallback to the unit of 99 % yield is not built")
+    when = str(datetime.date.today())
+    text = sizing.candidates_text(result, when)
+    scratch = os.path.join(arguments.folder, "candidates.txt")
+    write_atomic(scratch, text)
+    found = sizing.read_candidates(scratch)
+    missed = sizing.confirm_holds(found)
+    if missed:
+        raise StudyError(f"the confirmation run of the chosen unit lies more than {sizing.CONFIRM_LIMIT * 100:g} % from "
+                         f"the target ({', '.join(missed)}), so study/results keeps its files")
+    write_atomic(CANDIDATES, text)
+    write_atomic(UNIT, sizing.unit_tcl(found, when))
+    for path in (CANDIDATES, UNIT):
+        say(f"study: wrote {os.path.relpath(path, ROOT)}")
+    say_unit(found)
+
+
+def say_unit(found):
+    item = found["choice"]
+    say(f"study: unit {item['fingers']} fingers of W {item['w']:g} um at L {item['l']:g} um, sigma(I)/I "
+        f"{item['sigma_pct']:.3f} % against {found['target'] * 100:.3f} %, diode L {item['diode']:g} um, "
+        f"array {found['chosen']['array_w'] * found['chosen']['array_h']:,.0f} um^2; confirmation "
+        f"{found['confirm']['view_pct']:.3f} % and {found['confirm']['fingers_pct']:.3f} %")
+
+
+# Rerun the chosen unit with its diode at every corner and its confirmation, against study/results
+def command_unit_check(arguments):
+    from concurrent.futures import ThreadPoolExecutor
+
+    found = sizing.read_candidates(CANDIDATES)
+    item = found["choice"]
+    unit = (item["w"], item["fingers"], item["l"])
+
+    def deck(corner):
+        text = sizing.run(os.path.join(arguments.folder, corner), sizing.chosen_deck(corner, *unit, item["diode"]))
+        return corner, sizing.parse_readings(text, f"the chosen unit at {corner}")[("chosen", "k")]
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        confirm = pool.submit(sizing.confirmation, os.path.join(arguments.folder, "confirm"), *unit,
+                              found["chosen"]["vg"], item["x_tt"])
+        readings = dict(pool.map(deck, sizing.CORNERS))
+    failures = []
+    for corner, entry in readings.items():
+        for key, limit in UNIT_TOLERANCE.items():
+            stored = item[f"{key}_{corner}"]
+            verdict = "pass" if abs(entry[key] - stored) <= limit else "FAIL"
+            say(f"study: unit at {corner} with its diode: {key} {entry[key]:.4f} against {stored:.4f} in study/results "
+                f"(limit {limit:g}) {verdict}")
+            if verdict != "pass":
+                failures.append(f"{key} at {corner}")
+    confirm = confirm.result()
+    for label, key in (("view", "view_pct"), ("fingers", "fingers_pct")):
+        value = confirm[label][0] * 100
+        stored = found["confirm"][key]
+        verdict = "pass" if abs(value - stored) <= 1e-3 else "FAIL"
+        say(f"study: confirmation, {label}: sigma(I)/I {value:.4f} % against {stored:.4f} % in study/results {verdict}")
+        if verdict != "pass":
+            failures.append(f"confirmation {label}")
+    for key in sizing.confirm_holds(found):
+        failures.append(f"confirmation {key} off the target")
+    say_unit(found)
+    if failures:
+        raise StudyError(f"{len(failures)} check(s) of the unit failed: {', '.join(failures)}")
+    say("study: the chosen unit repeats its figures")
+
+
 # Run the yield link alone on a position file and print its figures
 def command_link(arguments):
     link = yield_link(arguments.positions)
@@ -788,10 +883,12 @@ def main():
     command = commands.add_parser("assemble")
     command.add_argument("folder")
     command.set_defaults(run=command_assemble)
-    command = commands.add_parser("live")
-    command.add_argument("folder")
-    command.add_argument("--jobs", type=int, default=2)
-    command.set_defaults(run=command_live)
+    # the commands that run decks in a folder, some at a time
+    for name, handler in (("live", command_live), ("size", command_size), ("unit-check", command_unit_check)):
+        command = commands.add_parser(name)
+        command.add_argument("folder")
+        command.add_argument("--jobs", type=int, default=2)
+        command.set_defaults(run=handler)
     command = commands.add_parser("report")
     command.add_argument("live")
     command.add_argument("--positions", default=POSITIONS)

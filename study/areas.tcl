@@ -1,0 +1,86 @@
+# Boxes of the candidate matrices and of the steering row, for the unit's sizing
+#
+# Builds the 17 x 17 matrix of the dac8 groups (sources alone in centroid order,
+# ten reference sources, one ring of dummy cells) at each candidate unit, and the
+# steering cells at the plan's sizes, and prints each cell's box as Magic reads
+# it, in um. Usage: tclsh study/areas.tcl FOLDER W L NF [W L NF ...], with W the
+# finger width.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set groups [concat [lrepeat 15 16] 8 4 2 1]
+
+# the plan's steering cells: switches of 0.125 um a LSB weight and 0.42 um at least,
+# the cascode at the unit cascode's density (W 1 um, L 0.5 um a unit), and the
+# reference cascode of ten unit widths drawn with the least switch pair
+set steering {
+    steer16 15 {-w 2 -tail {w 16 l 0.5 nf 8} -current 16}
+    steer8 1 {-w 1 -tail {w 8 l 0.5 nf 4} -current 8}
+    steer4 1 {-w 0.5 -tail {w 4 l 0.5 nf 2} -current 4}
+    steer2 1 {-w 0.42 -tail {w 2 l 0.5 nf 2} -current 2}
+    steer1 1 {-w 0.42 -tail {w 1 l 0.5 nf 2} -current 1}
+    steer_ref 1 {-w 0.42 -tail {w 10 l 0.5 nf 5} -current 10}
+}
+
+proc stop {message} {
+    puts stderr "areas: $message"
+    exit 1
+}
+
+set arguments [lassign $argv folder]
+if {$folder eq {} || [llength $arguments] == 0 || [llength $arguments] % 3} {
+    stop "give the folder and then W L NF for each candidate"
+}
+foreach {w l nf} $arguments {
+    foreach value [list $w $l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            stop "'$value' is not a length in um"
+        }
+    }
+    if {![string is integer -strict $nf] || $nf < 1} {
+        stop "'$nf' is not a count of fingers"
+    }
+}
+if {![info exists ::env(PDK_ROOT)]} {
+    stop "PDK_ROOT is not set"
+}
+set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set folder [file normalize $folder]
+file delete -force $folder
+file mkdir [file join $folder mag]
+
+# one Magic run builds every cell and prints its box
+set script [file join $folder areas.tcl]
+set channel [open $script w]
+puts $channel "package require modmatch"
+puts $channel [list set folder $folder]
+puts $channel {proc report {kind name cell} {
+    load [file join $::folder mag $cell]
+    select top cell
+    snap internal
+    lassign [box values] x1 y1 x2 y2
+    set scale [cif scale out]
+    puts [format "%s %s box %.3f %.3f" $kind $name [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
+}}
+set index 0
+foreach {w l nf} $arguments {
+    set cell candidate[incr index]
+    set total [expr {$w * $nf}]
+    puts $channel [list modmatch::guard [list modmatch::array $cell -unit [list w $total l $l nf $nf] -rows 17 -cols 17 \
+        -groups $groups -reference 10 -order centroid -cascode none -dummy_ring 1]]
+    puts $channel [list report matrix "$w $nf $l" $cell]
+}
+foreach {cell count options} $steering {
+    puts $channel [list modmatch::guard [concat [list modmatch::pair $cell -device nfet_01v8 -l 0.15 -nf 1 -style id] $options]]
+    puts $channel [list report steer "$cell $count" $cell]
+}
+puts $channel "quit -noprompt"
+close $channel
+if {[catch {exec env TCLLIBPATH=$root MODMATCH_BUILD=$folder magic -dnull -noconsole -rcfile $rc $script \
+        </dev/null 2>@1} output]} {
+    stop "the build failed: [lindex [split [string trim $output] \n] end]"
+}
+set lines [regexp -all -inline -line {^(?:matrix|steer) .*$} $output]
+if {[llength $lines] != [llength $arguments] / 3 + [llength $steering] / 3} {
+    stop "the build printed [llength $lines] boxes: [lindex [split [string trim $output] \n] end]"
+}
+puts [join $lines \n]

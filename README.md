@@ -188,12 +188,13 @@ A cell drawn with `-ring 0` fails the guard-ring rule on its own, like it fails 
 
 ## Mismatch study
 
-The study in `study/` measures the mismatch of pairs of nfet_01v8 and pfet_01v8 on the kit's Monte Carlo models, fits the current-mismatch model of the reference thesis to it and compares the fit with the naive method. From the fits it takes the area law and its departures at small sizes, writes a table of the kit's mismatch coefficients (`study/results/coefficients.txt`), and recomputes the link between the spread of one unit source and the INL yield of dac8, with and without the gradient, whose sigma for 99.7 % yield is the target of the unit's sizing (`study/results/unit_target.txt`). doc/study.md gives the models, the method and the results. It is written in Python with NumPy, SciPy and Matplotlib, which `make venv` installs at the versions pinned in `requirements.txt`, beside CACE.
+The study in `study/` measures the mismatch of pairs of nfet_01v8 and pfet_01v8 on the kit's Monte Carlo models, fits the current-mismatch model of the reference thesis to it and compares the fit with the naive method. From the fits it takes the area law and its departures at small sizes, writes a table of the kit's mismatch coefficients (`study/results/coefficients.txt`), and recomputes the link between the spread of one unit source and the INL yield of dac8, with and without the gradient, whose sigma for 99.7 % yield is the target of the unit's sizing (`study/results/unit_target.txt`). It then sizes the unit source of least area that reaches that target and holds the compliance row with the plan's bias (`study/results/unit_size.tcl`). doc/study.md gives the models, the method and the results. It is written in Python with NumPy, SciPy and Matplotlib, which `make venv` installs at the versions pinned in `requirements.txt`, beside CACE.
 
 | Command | Does | Time |
 |---|---|---|
-| `make study` | simulates the hand-check pairs live (1000 pairs of nfet and of pfet at W 2 um, L 1 um on the continuous models), fits every committed table, builds and extracts the 17 x 17 matrix of the dac8 groups for the places of its source fingers (`study/positions.tcl`), runs the area law and the yield link, and checks the hand figures, the tables of doc/study.md and the results files | about 2 minutes on 2 cores |
+| `make study` | simulates the hand-check pairs live (1000 pairs of nfet and of pfet at W 2 um, L 1 um on the continuous models), fits every committed table, builds and extracts the 17 x 17 matrix of the dac8 groups for the places of its source fingers (`study/positions.tcl`), runs the area law and the yield link, checks the hand figures, the tables of doc/study.md and the results files, and reruns the chosen unit under its bias at three corners and its confirmation | about 2.5 minutes on 2 cores |
 | `make -j N mc` | the full Monte Carlo, 1000 pairs of each of 60 geometries on each model set, one deck for each, and writes the tables to `study/results/` | see doc/study.md |
+| `make unit` | sizes the dac8 unit source: five candidates, X's window and the bias diode from a group scaled to 255 units at three corners, each candidate's matrix and the steering row built in Magic, and a confirmation of 500 copies of the chosen unit, and writes `study/results/candidates.txt` and `study/results/unit_size.tcl`, which the dac8 build reads | about 100 s on 2 cores |
 | `make study-doc` | writes the tables of doc/study.md, its plots in `doc/study/`, and the coefficient table, yield link and target in `study/results/` | about 1 minute |
 
 `make test` runs `make study`. The Python tests are in `tests/test_study*.py` and run with `make pytest`, which `make test` runs too. `build/venv/bin/python study/study.py link FILE` runs the yield link alone on a position file that `checks/gradient.tcl -positions FILE` wrote.

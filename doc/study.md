@@ -257,13 +257,13 @@ pfet_01v8    binned      A_beta            1.2  1.647          1.164       % um 
 
 The thesis links the spread of one unit source to the INL yield of an N-bit converter by sigma(I)/I <= 1 / (2 C sqrt(2^N)), with C the inverse normal of (1 + Y) / 2 (section 6.2). The study recomputes that link by a behavioural Monte Carlo of the dac8 segmentation: fifteen unary groups of 16 units in switching order and binary groups of 8, 4, 2 and 1 units. Every source finger draws its own shift, so that one unit of two fingers has the sigma(I)/I being studied. Each converter's output at all 256 codes is built from its group weights, and its INL is taken against the end-point line. A converter passes where its worst |INL| is 0.5 LSB or less.
 
-It runs twice, without the gradient and with it. The gradient is applied as the inl_yield row applies it (section dac8, Linearity method, of the plan): each group's weight is scaled by the mean of 1 + eps over its own fingers, with the profile of the specification over the box of every unit-source gate, at every angle in steps of 15 degrees, and each converter counts at its worst angle. The fingers' places come from the extracted layout. `study/positions.tcl` builds the 17 x 17 matrix of the dac8 groups, sources alone in centroid order with ten reference sources and one ring of dummy cells, at the plan's provisional unit (two fingers of W 0.5 um, L 6 um), extracts it flat, and has the gradient evaluation write the u and v of all 530 source fingers (`checks/gradient.tcl -positions`). The sizing step may redraw the matrix at its own unit.
+It runs twice, without the gradient and with it. The gradient is applied as the inl_yield row applies it (section dac8, Linearity method, of the plan): each group's weight is scaled by the mean of 1 + eps over its own fingers, with the profile of the specification over the box of every unit-source gate, at every angle in steps of 15 degrees, and each converter counts at its worst angle. The fingers' places come from the extracted layout. `study/positions.tcl` builds the 17 x 17 matrix of the dac8 groups, sources alone in centroid order with ten reference sources and one ring of dummy cells, at the unit in `study/results/unit_size.tcl` (the plan's provisional unit, two fingers of W 0.5 um at L 6 um, where that file is missing), extracts it flat, and has the gradient evaluation write the u and v of all 530 source fingers (`checks/gradient.tcl -positions`). The link and the sizing below therefore meet at one unit: the target comes from the matrix of the chosen unit, and `make study` fails if the chosen unit no longer reaches it.
 
-The 20,000 converters are drawn once (seed 36) and scaled to every sigma. Each converter's output and full scale are straight lines in sigma, so each converter has a sigma of its own at which it first fails, found exactly, and the yield at any sigma is the share of converters whose own sigma lies at or above it. The sigma for a yield Y is the least that lets more than (1 - Y) x 20,000 converters fail. Its error is the spread over 200 resamples of the converters (seed 37). As a second way, `make study` builds every converter's weights at 0.98 and 1.02 times the target, takes its INL at every code and angle, and requires the same yield.
+The 20,000 converters are drawn once (seed 36) and scaled to every sigma. Each converter's output and full scale are straight lines in sigma, so each converter has a sigma of its own at which it first fails, found exactly, and the yield at any sigma is the share of converters whose own sigma lies at or above it. The sigma for a yield Y is the largest at which no more than (1 - Y) x 20,000 converters fail. Its error is the spread over 200 resamples of the converters (seed 37). As a second way, `make study` builds every converter's weights at 0.98 and 1.02 times the target, takes its INL at every code and angle, and requires the same yield.
 
 ![Yield against sigma(I)/I](study/yield_link.png)
 
-The formula is more cautious than the behavioural run: at 99.7 % it allows 1.053 %, the run 1.745 %. The centroid order leaves 0.008 LSB of INL from the gradient alone (doc/gradient.md), so the gradient moves the sigma for each yield by less than its error, at most 0.006 % (at 99 %). The sizing step takes 1.745 % from the run with the gradient, which `study/results/unit_target.txt` holds.
+The figures come from `make study-doc` on 2026-12-21, on the matrix of the chosen unit (two fingers of W 1.8 um at L 3.7 um), and `make study` repeats them. The formula is more cautious than the behavioural run: at 99.7 % it allows 1.053 %, the run 1.742 % with the gradient. On this matrix the centroid order leaves 0.0057 LSB of INL from the gradient alone, so the gradient moves the sigma for each yield by less than its error, at most 0.006 % (at 99 %). The sizing step takes 1.742 % (1.7425 %) from the run with the gradient, which `study/results/unit_target.txt` holds. On the matrix of the provisional unit the same run gave 1.745 %, so the target moves by less than its error of 0.015 % with the unit.
 
 <!-- begin yield link: written by study/study.py doc, do not edit -->
 
@@ -271,14 +271,55 @@ The formula is more cautious than the behavioural run: at 99.7 % it allows 1.053
 |---|---|---|---|
 | 90 % | 1.900 | 2.519 +- 0.008 | 2.518 +- 0.008 |
 | 99 % | 1.213 | 1.917 +- 0.011 | 1.912 +- 0.010 |
-| 99.7 % | 1.053 | 1.745 +- 0.015 | 1.745 +- 0.014 |
+| 99.7 % | 1.053 | 1.745 +- 0.015 | 1.742 +- 0.015 |
 
 Second way, every converter's weights built at the sigma and its INL taken at every code and angle:
 
-- sigma 1.7102 %: 99.765 % yield built, 99.765 % from the converters' own limits
-- sigma 1.7800 %: 99.580 % yield built, 99.580 % from the converters' own limits
+- sigma 1.7076 %: 99.785 % yield built, 99.785 % from the converters' own limits
+- sigma 1.7773 %: 99.585 % yield built, 99.585 % from the converters' own limits
 
 <!-- end yield link -->
+
+## Unit source
+
+The dac8 matrix holds the unit sources alone, so the unit is one source without a cascode, at 1 uA, with an even number of fingers of 0.42 um or more. `make unit` sizes it on the continuous models, which are the ones signed off, for the yield link's sigma(I)/I with the gradient (1.7425 %, section Yield link), and `make study` reruns the chosen unit.
+
+1. **Candidates.** Five units, two fingers of W 0.5, 1, 1.5 and 1.8 um and four fingers of W 1 um. Each unit's sigma(I)/I is gm/I times the kit's threshold shift of one finger (with its width and length factor at the finger's width, R19) over the square root of the fingers, with gm/I from a deck of section tt that holds every candidate at 1 uA with its drain at 0.35 V, over L from 2 to 8 um in steps of 0.05 um. Each candidate takes the shortest L of that grid that reaches the target.
+2. **X's window (R29).** One group scaled to 255 units stands under a cascode of 255 unit widths (W 1 um, L 0.5 um each) and a switch pair scaled from a unary group's (2 um for 16 units), with its reference of ten units under a cascode of ten unit widths fed 10 uA. Under an ideal VC from 0.76 to 1.50 V in steps of 0.02 V, each corner gives X at OUTP = 1.2 V, the cascode's room at OUTP = 0.7 V and the spread of the current over OUTP from 0.7 to 1.6 V in steps of 0.05 V, over the LSB of that corner (the compliance figure). The window's lower edge at each corner is the X at which the spread reaches half the compliance row (0.25 LSB), read between the two grid points around it. Its upper edge is the X at ss_hot up to which the cascode keeps its VDSAT + 50 mV at OUTP = 0.7 V, the headroom budget's figure, with the switch's own drop in the same reading.
+3. **Bias.** The plan's bias makes VC: a copy of one unit under a unit cascode gated from VDD, a pfet 1:1 mirror of W 2 um, L 2 um and one nfet diode of W 0.42 um. For diodes of L 2 to 20 um a deck of the bias alone gives VC at each corner, and the group runs at that VC. VC only drives gates, so this is the group under its real bias, and `make study` checks it with the diode in the deck. A candidate is admitted where one diode keeps X over each corner's lower edge and under the upper edge at ss_hot; its diode is the admitted one with the least compliance at its worst corner.
+4. **Area.** `study/areas.tcl` builds the 17 x 17 matrix of the dac8 groups at each candidate (sources alone, centroid order, ten reference sources, one ring of dummy cells) and the steering cells at the plan's sizes with `pair -tail` (switches of 0.125 um a LSB weight and 0.42 um at least, cascodes of W 1 um a unit at L 0.5 um), and reads each box in Magic. The reference cascode of ten unit widths is drawn as a steering cell with the least switch pair, which its row will not need, so its box is an upper bound. The unit is the admitted candidate of least matrix area. The steering row is taken as its cells side by side, and dac8_array as the row along the matrix's top edge.
+5. **Confirmation.** One deck of section tt_mm holds 500 copies of the chosen unit written as its netlist view writes it (one line, `mult` of its fingers) and 500 with every finger an instance of its own, at the gate voltage of 1 uA and X of tt, with seed 37. Both sigma(I)/I must lie within 10 % of the target.
+
+The figures below come from `make unit` and `make study-doc` on 2026-12-21. gm/I and VDSAT are those of the group's units at OUTP = 1.2 V with the chosen diode, and sigma(I)/I is the sizing figure at the drain of 0.35 V.
+
+<!-- begin unit sizing: written by study/study.py doc, do not edit -->
+
+| Unit | L (um) | sigma(I)/I (%) | gm/I tt/ss_hot/ff_cold (/V) | VDSAT tt/ss_hot/ff_cold (V) | X's lower edge tt/ss_hot/ff_cold (V) | X's upper edge at ss_hot (V) | Diode L (um) | X tt/ss_hot/ff_cold (V) | Compliance tt/ss_hot/ff_cold (LSB) | Admitted | Matrix (um) | Matrix area (um^2) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 2 x 1 um | 4.6 | 1.729 | 12.70 / 10.61 / 14.75 | 0.141 / 0.179 / 0.113 | 0.188 / 0.195 / 0.185 | 0.495 | 12 | 0.351 / 0.460 / 0.273 | 0.043 / 0.030 / 0.086 | yes | 190.84 x 96.265 | 18,371 |
+| 2 x 1.5 um | 4 | 1.742 | 15.67 / 12.86 / 18.30 | 0.110 / 0.141 / 0.088 | 0.163 / 0.165 / 0.166 | 0.495 | 12 | 0.352 / 0.460 / 0.275 | 0.048 / 0.035 / 0.091 | yes | 169.24 x 96.265 | 16,292 |
+| 2 x 1.8 um | 3.7 | 1.742 | 16.92 / 13.76 / 19.82 | 0.099 / 0.127 / 0.078 | 0.154 / 0.154 / 0.160 | 0.495 | 12 | 0.352 / 0.460 / 0.276 | 0.052 / 0.038 / 0.097 | yes | 158.44 x 96.265 | 15,252 |
+| 4 x 1 um | 4 | 1.730 | 16.69 / 13.68 / 19.43 | 0.102 / 0.128 / 0.082 | 0.156 / 0.155 / 0.161 | 0.495 | 12 | 0.352 / 0.460 / 0.275 | 0.050 / 0.036 / 0.092 | yes | 327.57 x 96.265 | 31,534 |
+| 2 x 0.5 um | 5.5 | 1.736 | 8.15 / 6.62 / 9.90 | 0.211 / 0.275 / 0.165 | 0.244 / 0.271 / 0.227 | 0.495 | 12 | 0.351 / 0.460 / 0.273 | 0.054 / 0.037 / 0.117 | yes | 223.24 x 96.265 | 21,490 |
+
+| Steering cell | Count | Box (um) |
+|---|---|---|
+| steer16 | 15 | 10.090 x 13.900 |
+| steer8 | 1 | 6.970 x 12.900 |
+| steer4 | 1 | 5.410 x 12.400 |
+| steer2 | 1 | 5.410 x 11.320 |
+| steer1 | 1 | 5.410 x 10.820 |
+| steer_ref | 1 | 7.750 x 12.320 |
+
+The steering row, its cells side by side, is 182.30 x 13.90 um (2,534 um^2).
+The chosen unit is 2 fingers of W 1.8 um at L 3.7 um, with a diode of W 0.42 um, L 12 um. Its matrix with the steering row along its top edge takes a box of 182.30 x 110.17 um, 20,083 um^2 against the area row's 50,000 um^2.
+The confirmation run of 500 copies (seed 37) gave sigma(I)/I of 1.834 % for the netlist view's line and 1.725 % with every finger on its own, at a mean of 1.0004 uA, against the target of 1.742 % (limit 10 %).
+
+<!-- end unit sizing -->
+
+Every candidate reaches the target within a grid step of L, and every one is admitted: with the diode of L 12 um, X sits 0.05 to 0.12 V over the lower edge at ff_cold and 35 mV under the upper edge at ss_hot, and compliance stays at 0.12 LSB or less at every corner. The wider and shorter the fingers, the lower the lower edge, because the unit's VDSAT falls (0.099 V at tt for fingers of 1.8 um against 0.211 V for fingers of 0.5 um), so the window is set by the cascode at the top and widest for the widest fingers. The matrix's height stays at 96.265 um for fingers up to 1.8 um, so its width, and with it its area, follows the fingers times L: two fingers of 1.8 um at L 3.7 um take the least, 15,252 um^2, and four fingers of 1 um the most, 31,534 um^2. The chosen unit is two fingers of W 1.8 um at L 3.7 um with the diode of W 0.42 um, L 12 um. Its sigma(I)/I of 1.7417 % lies just under the target of 1.7425 %, the steering row (182.30 um) is wider than its matrix (158.44 um), and dac8_array is estimated at 20,083 um^2, 40 % of the area row, so the fallback to the unit of 99 % yield is not needed. The confirmation gave 1.834 % for the netlist view's line and 1.725 % with every finger on its own (+5.2 % and -1.0 % from the target), each within two errors of a sigma from 500 copies (3.2 %).
+
+`study/results/unit_size.tcl` holds the unit (`w 3.6 l 3.7 nf 2`, as the array's `-unit` takes it), X's window, X at each corner, the diode and the mirror of the bias, the unit's gm/I at ss_hot (13.76 /V, for the IR-drop check), the confirmation's figure and the boxes. `make study` reruns the chosen unit under its real bias at the three corners and its confirmation, and fails if a figure moves (X and VDSAT by 0.5 mV, compliance by 0.005 LSB, gm/I by 0.005 /V, the confirmation by 0.001 %), if the unit no longer reaches the yield link's target, or if the target of `study/results/candidates.txt` is not the link's.
 
 ## Hand checks
 
@@ -296,13 +337,13 @@ Second way, every converter's weights built at the sigma and its INL taken at ev
 | gm/I of section tt at 0.70 V | 12.13254 /V | 12.12735 /V from the slope of ln I on the sweep | 3 % |
 | live tables against study/results | identical | the committed tables of the same decks | 0.01 % |
 | micro-binned nfet, current-factor term | 1.140 times the toxe term at W 0.42 um, L 0.15 um, the farthest | the toxe shift, at the 28 geometries outside the bins of 7.356 mV um | 20 % |
-| yield with the gradient at sigma 1.7102 % | 99.765 %, building every converter's weights | 99.765 % from the converters' own limits | one converter |
-| yield with the gradient at sigma 1.7800 % | 99.580 %, building every converter's weights | 99.580 % from the converters' own limits | one converter |
+| yield with the gradient at sigma 1.7076 % | 99.785 %, building every converter's weights | 99.785 % from the converters' own limits | one converter |
+| yield with the gradient at sigma 1.7773 % | 99.585 %, building every converter's weights | 99.585 % from the converters' own limits | one converter |
 | nfet of the continuous models, width and length factor | 4.699 mV um for a pair with the factor on every geometry | 4.746 mV um, the kit's slope (-1.0 %) | none, reported |
 
 The limit of 6.7 % is three standard errors of a sigma from 1000 pairs, which still catches a pair taken for a single device (a factor of sqrt(2)). The live tables must equal the committed ones, because the decks and seeds are the same, so a table left from older decks fails. `make study` also fails when the tables of this page differ from a fit of `study/results/`, and when its area law, coefficient table or yield link differ from this page or from `study/results/coefficients.txt`, `yield_link.txt` and `unit_target.txt`.
 
-The tests in `tests/test_study_area.py` and `tests/test_study_link.py` check the rest by hand. The area-law fit recovers a known A_VT from figures on the law, and names a geometry just past three errors and not one just inside, in both orders. The kit's formula at W 2 um, L 1 um gives 3.958 mV, its factor 1.056 x 1.0875 x 1.027. The formula of the yield link gives 1.0530 % at 99.7 % for 8 bits (C = 2.9677). Two unit sources and one code give 0.2 LSB for weights of 1.2 and 0.8 in either order, and their yield at sigma 0.3 agrees with 1 - 2 Q(2 / (0.3 sqrt(10))), worked by hand from the normal law, within four of its errors. A sigma just at a yield reaches it and one just above does not, and a gradient along a line, at a single angle or turned by 90 degrees, gives the same converters' limits in either direction.
+The tests in `tests/test_study_area.py` and `tests/test_study_link.py` check the rest by hand. The area-law fit recovers a known A_VT from figures on the law, and names a geometry just past three errors and not one just inside, in both orders. The kit's formula at W 2 um, L 1 um gives 3.958 mV, its factor 1.056 x 1.0875 x 1.027. The formula of the yield link gives 1.0530 % at 99.7 % for 8 bits (C = 2.9677). Two unit sources and one code give 0.2 LSB for weights of 1.2 and 0.8 in either order, and their yield at sigma 0.3 agrees with 1 - 2 Q(2 / (0.3 sqrt(10))), worked by hand from the normal law, within four of its errors. A sigma just at a yield reaches it and one just above does not, and a gradient along a line, at a single angle or turned by 90 degrees, gives the same converters' limits in either direction. For the unit, the sigma of two fingers of W 1.8 um at L 3.7 um is worked by hand from the kit's factor (1.009297 x 1.101111 x 1.007408), the window's lower edge from two grid points by hand (0.1625 V), a candidate 0.1 mV outside the window is not admitted, the least area and the diode of least compliance are taken in either order, and the boxes of the steering row and of dac8_array are added by hand. The compliance of the chosen unit is measured twice, under an ideal VC at the diode's voltage in `make unit` and under the real bias in `make study`, and the two agree to the last printed digit.
 
 ## Running the study
 
@@ -310,7 +351,11 @@ You run the short form with
 
     make study
 
-It took 105 s on 2 cores on 2026-12-21 (`taskset -c 4,5 make study`, from a build without the matrix). In separate runs the two live decks took about 40 s, the fits of the 120 committed geometries about 25 s, the matrix for the yield link about 8 s and the link about 10 s. The full Monte Carlo is
+It took 154 s on 2 cores on 2026-12-21 (`taskset -c 4,5 make study`, from a build without the matrix). In separate runs the two live decks took about 40 s, the fits of the 120 committed geometries about 25 s, the matrix for the yield link about 8 s, the link about 10 s and the rerun of the chosen unit about 32 s. The unit's sizing runs apart from it, as
+
+    make unit
+
+which took 96 s on 2 cores on the same day and writes `study/results/candidates.txt` and `study/results/unit_size.tcl`. Run `make study-doc` after it. The full Monte Carlo is
 
     make -j6 mc
 
@@ -320,7 +365,7 @@ which writes one deck for each geometry and model set under `build/study/mc/`, r
 
 and commit `study/results/`, `doc/study.md` and `doc/study/`. `make study-doc` also writes the coefficient table, the yield link's figures and curves and the target for the sizing step to `study/results/`, and builds the matrix of the yield link first where the generators or the gradient evaluation changed. Each deck folder holds a `.spiceinit` with the kit's two settings (ngbehavior=hsa, ng_nomodcheck) and num_threads=1, because CI's home folder is empty.
 
-The study stops with one line and a non-zero exit when ngspice is missing or prints an error, when a raw file is missing, cut short or not real, when a sweep misses a point, when a deck or table holds fewer than 100 pairs, when a table line or a line of the position file can't be read, when a group of the position file holds the wrong count of fingers, or when a yield asks for fewer than ten failing converters. Its tests are in `tests/test_study.py`, `tests/test_study_report.py`, `tests/test_study_area.py` and `tests/test_study_link.py`.
+The study stops with one line and a non-zero exit when ngspice is missing or prints an error, when a raw file is missing, cut short or not real, when a sweep misses a point, when a deck or table holds fewer than 100 pairs, when a table line or a line of the position file can't be read, when a group of the position file holds the wrong count of fingers, or when a yield asks for fewer than ten failing converters. The sizing stops in the same way when a deck prints a line it can't read, when a device of the gm/I deck does not carry 1 uA, when a window's edge lies off the grid, when no candidate is admitted, or when `study/results/unit_target.txt` or `candidates.txt` is missing or garbled. Its tests are in `tests/test_study.py`, `tests/test_study_report.py`, `tests/test_study_area.py`, `tests/test_study_link.py` and `tests/test_study_unit.py`.
 
 ## Tables
 
