@@ -440,9 +440,9 @@ def confirm_sigma(names, values, units=CONFIRM_UNITS):
 
 # Results of the sizing as text, one line a record, and back
 #
-# candidate lines give every figure of one candidate with its chosen diode;
-# steer lines the steering cells' boxes; chosen the unit and the array's box;
-# confirm the Monte Carlo of the chosen unit.
+# A candidate line gives every figure of one candidate with its chosen diode, a
+# steer line one steering cell's box, the chosen line the unit and the array's
+# box, and the confirm line the Monte Carlo of the chosen unit.
 def candidates_text(result, when):
     lines = [
         f"# Written by study/study.py size on {when} from make unit, do not edit",
@@ -546,7 +546,7 @@ def unit_tcl(found, when):
         "# The dac8 unit source that the mismatch study chose: the admitted candidate of least matrix area",
         "# that reaches the yield link's sigma(I)/I with the gradient (doc/study.md, Unit source). unit is",
         "# the array generator's -unit, W the total over its fingers. x_window gives X's lower edge at each",
-        "# corner and its upper edge (high) at ss_hot, in V; x is X with the bias diode at each corner.",
+        "# corner and its upper edge (high) at ss_hot, in V. x is X with the bias diode at each corner.",
         "set unit_size [dict create \\",
         f"    unit {{w {number(round(item['w'] * item['fingers'], 6))} l {number(item['l'])} nf {item['fingers']}}} \\",
         f"    finger_w {number(item['w'])} \\",

@@ -2,7 +2,7 @@
 # The dac8 unit source that the mismatch study chose: the admitted candidate of least matrix area
 # that reaches the yield link's sigma(I)/I with the gradient (doc/study.md, Unit source). unit is
 # the array generator's -unit, W the total over its fingers. x_window gives X's lower edge at each
-# corner and its upper edge (high) at ss_hot, in V; x is X with the bias diode at each corner.
+# corner and its upper edge (high) at ss_hot, in V. x is X with the bias diode at each corner.
 set unit_size [dict create \
     unit {w 3.6 l 3.7 nf 2} \
     finger_w 1.8 \

@@ -220,10 +220,10 @@ The study writes the kit's mismatch coefficients to `study/results/coefficients.
 # sets, section tt_mm at 27 C, from 1000 simulated pairs of each geometry (doc/study.md, Area law).
 #
 #   sigma(dVT) = A_VT / sqrt(W L) and sigma(dbeta/beta) = A_beta / sqrt(W L), W and L in um.
-#   pair        the spread of the difference of two equal devices; one device is pair / sqrt(2)
+#   pair        the spread of the difference of two equal devices, and one device is pair / sqrt(2)
 #   A_VT        fitted to sigma(dVT) of the current-mismatch fit at VDS 0.1 V, W 2 um or more and
 #               L 1 um or more, less the bins set aside, each geometry with the 2.24 % error of a
-#               sigma from 1000 pairs; +- is the standard error of the fit
+#               sigma from 1000 pairs, and +- gives the standard error of the fit
 #   x factor    the same fit with the kit's width and length factor on every geometry
 #   A_beta      fitted to the current-factor term at the VDS given, over the same geometries, with
 #               the largest departure of one geometry from it
