@@ -530,6 +530,10 @@ def misfit(predicted, sigma):
     return float(np.max(np.abs(np.asarray(predicted) / np.asarray(sigma) - 1)))
 
 
+# Run one deck in its folder
+#
+# What the deck prints goes to out.txt and ngspice's notes to run.log, so that no
+# note breaks a printed line. Both are searched for errors.
 def run_ngspice(folder, text):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -539,15 +543,17 @@ def run_ngspice(folder, text):
     raw = os.path.join(folder, "result.raw")
     if os.path.exists(raw):
         os.remove(raw)
+    logs = [os.path.join(folder, name) for name in ("out.txt", "run.log")]
     try:
-        with open(os.path.join(folder, "run.log"), "w") as log:
-            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        with open(logs[0], "w") as stdout, open(logs[1], "w") as stderr:
+            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stdout, stderr=stderr).returncode
     except FileNotFoundError:
         raise StudyError("ngspice is not on PATH")
-    with open(os.path.join(folder, "run.log"), errors="replace") as log:
-        for line in log:
-            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "could not find a valid modelname" in line:
-                raise StudyError(f"{folder}: ngspice: {line.strip()}")
+    for path in logs:
+        with open(path, errors="replace") as log:
+            for line in log:
+                if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "could not find a valid modelname" in line:
+                    raise StudyError(f"{folder}: ngspice: {line.strip()}")
     if status != 0:
         raise StudyError(f"{folder}: ngspice exited {status}")
     return raw

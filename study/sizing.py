@@ -62,14 +62,13 @@ def library(section):
 # The drain current, read by a 0 V source, is copied into the gate node against
 # 1 uA, and 1e12 Ohm to ground closes the loop, so the operating point puts the
 # current at 1 uA within a part in 1e6.
-def held(index, drain, width, length, fingers, prefix=""):
-    name = f"{prefix}{index}"
+def held(index, drain, width, length, fingers):
     return [
-        f"V{name} {drain} d{name} 0",
-        f"F{name} g{name} 0 V{name} 1",
-        f"I{name} 0 g{name} {UNIT_CURRENT:g}",
-        f"R{name} g{name} 0 1e12",
-        f"X{name} d{name} g{name} 0 0 {NFET} w={number(width)} l={number(length)} nf=1 mult={fingers} m={fingers}",
+        f"V{index} {drain} d{index} 0",
+        f"F{index} g{index} 0 V{index} 1",
+        f"I{index} 0 g{index} {UNIT_CURRENT:g}",
+        f"R{index} g{index} 0 1e12",
+        f"X{index} d{index} g{index} 0 0 {NFET} w={number(width)} l={number(length)} nf=1 mult={fingers} m={fingers}",
     ]
 
 
@@ -242,7 +241,7 @@ def window_deck(corner, units, biases=None):
     control = [".control"]
     for vc in VC_GRID:
         control += [f"alter vvc{index} dc = {vc:g}" for index in range(len(units))]
-        control += readings(f"{vc:g}", prefixes)
+        control += readings(f"vc{vc:g}", prefixes)
     for diode in (DIODES if biases else ()):
         control += [f"alter vvc{index} dc = {biases[(f'c{index}', float(diode))]:.6f}" for index in range(len(units))]
         control += readings(f"d{number(diode)}", prefixes)
@@ -325,12 +324,12 @@ def upper_edge(points):
 def window_of(runs, prefix):
     low = {}
     for corner, found in runs.items():
-        points = [(entry["x"], entry["dfs"]) for (tag, p), entry in found.items() if p == prefix and tag[0] != "d"]
+        points = [(entry["x"], entry["dfs"]) for (tag, p), entry in found.items() if p == prefix and tag.startswith("vc")]
         try:
             low[corner] = lower_edge(points)
         except StudyError as error:
             raise StudyError(f"{prefix} at {corner}: {error}")
-    points = [(entry["x"], entry["margin"]) for (tag, p), entry in runs["ss_hot"].items() if p == prefix and tag[0] != "d"]
+    points = [(entry["x"], entry["margin"]) for (tag, p), entry in runs["ss_hot"].items() if p == prefix and tag.startswith("vc")]
     try:
         high = upper_edge(points)
     except StudyError as error:
@@ -472,6 +471,10 @@ def candidates_text(result, when):
     return "\n".join(lines) + "\n"
 
 
+CANDIDATE_KEYS = ("w", "fingers", "l", "sigma_pct", "high", "diode", "admitted", "matrix_w", "matrix_h") + tuple(
+    f"{key}_{corner}" for key in ("low", "x", "dfs", "gm_i", "vdsat") for corner in CORNERS)
+
+
 def pairs_of(words, where):
     if len(words) % 2:
         raise StudyError(f"{where}: can't be read, '{' '.join(words)[:60]}'")
@@ -498,14 +501,12 @@ def read_candidates(path):
                 result["target"] = float(fields["sigma_pct"]) / 100
                 result["yield"] = float(fields["yield_pct"]) / 100
             elif words[0] == "candidate":
+                missing = [key for key in CANDIDATE_KEYS if key not in fields]
+                if missing:
+                    raise KeyError(missing[0])
                 item = {key: float(value) for key, value in fields.items()}
                 item["fingers"] = int(fields["fingers"])
-                item["admitted"] = fields["admitted"] == "1"
-                for key in ("w", "l", "sigma_pct", "high", "diode", "matrix_w", "matrix_h"):
-                    item[key]
-                for key in ("low", "x", "dfs", "gm_i", "vdsat"):
-                    for corner in CORNERS:
-                        item[f"{key}_{corner}"]
+                item["admitted"] = {"1": True, "0": False}[fields["admitted"]]
                 result["candidates"].append(item)
             elif words[0] == "steer":
                 result["cells"][words[1]] = (float(fields["w"]), float(fields["h"]), int(fields["count"]))
@@ -515,7 +516,8 @@ def read_candidates(path):
                                     "array_h": float(fields["array_h"])}
             elif words[0] == "confirm":
                 result["confirm"] = {key: float(value) for key, value in fields.items()}
-                result["confirm"]["view_pct"], result["confirm"]["fingers_pct"]
+                if "view_pct" not in fields or "fingers_pct" not in fields:
+                    raise KeyError("view_pct")
             else:
                 raise KeyError(words[0])
         except (KeyError, ValueError):
@@ -579,28 +581,9 @@ def read_target(path):
 
 
 # Run one deck in a folder of its own and return what it printed
-#
-# What the deck prints goes to out.txt and ngspice's notes to run.log, so that
-# no note breaks a printed line.
 def run(folder, text):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(mismatch.SPICEINIT)
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(text)
-    out = os.path.join(folder, "out.txt")
-    try:
-        with open(out, "w") as stdout, open(os.path.join(folder, "run.log"), "w") as stderr:
-            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stdout, stderr=stderr).returncode
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH")
-    for path in (out, os.path.join(folder, "run.log")):
-        for line in read_text(path).split("\n"):
-            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "could not find a valid modelname" in line:
-                raise StudyError(f"{folder}: ngspice: {line.strip()}")
-    if status != 0:
-        raise StudyError(f"{folder}: ngspice exited {status}")
-    return read_text(out)
+    mismatch.run_ngspice(folder, text)
+    return read_text(os.path.join(folder, "out.txt"))
 
 
 # The whole sizing: L of each candidate, X's window, the diode, the boxes and the confirmation
@@ -622,8 +605,7 @@ def size(folder, target, yield_value, jobs=2, say=print):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         biases = dict(pool.map(deck, [("bias", corner, None) for corner in CORNERS]))
         runs = dict(pool.map(deck, [("window", corner, biases[corner]) for corner in CORNERS]))
-    boxes = areas(os.path.join(folder, "areas"), units)
-    matrices, cells = boxes
+    matrices, cells = areas(os.path.join(folder, "areas"), units)
     row = row_box(cells)
     candidates = []
     for index, (width, fingers, length) in enumerate(units):

@@ -568,6 +568,7 @@ def derived(blocks, analyses, positions_path):
     return {
         "laws": laws,
         "link": link,
+        "found": found,
         "regions": {
             "area law": area_text(laws),
             "coefficients": "```\n" + coefficients + "```",
@@ -606,7 +607,7 @@ def compare_derived(result, document):
         if stored != text:
             say(f"study: {os.path.relpath(path, ROOT)} differs from the study's own FAIL (make study-doc writes it)")
             failures.append(os.path.relpath(path, ROOT))
-    found = sizing.read_candidates(CANDIDATES)
+    found = result["found"]
     target = result["link"]["figures"][yieldlink.TARGET]["gradient"]
     checks = (
         ("the sizing's target against the yield link's", abs(found["target"] - target) <= 5e-7),
