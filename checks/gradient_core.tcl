@@ -144,6 +144,21 @@ proc gradient::trace {layout devices ports bias} {
     return $result
 }
 
+# The dac8 segmentation: fifteen unary groups of 16 units in switching order, then binary groups of 8, 4, 2 and 1
+proc gradient::dac8_groups {} {
+    set unary {}
+    for {set index 1} {$index <= 15} {incr index} {
+        lappend unary D$index
+    }
+    return [list $unary {D16 D17 D18 D19} [concat [lrepeat 15 16] 8 4 2 1]]
+}
+
+# The array call that draws the dac8 groups on 17 x 17 with ten reference cells in one ring of dummy cells
+proc gradient::dac8_array {cell unit {order centroid} {cascode none}} {
+    return [list modmatch::array $cell -unit $unit -rows 17 -cols 17 -groups [lindex [dac8_groups] 2] \
+        -reference 10 -order $order -cascode $cascode -dummy_ring 1]
+}
+
 # Units of each group that a segmentation names
 #
 # unary lists the thermometer groups in switching order and binary the binary

@@ -7,7 +7,7 @@
 # finger width.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set groups [concat [lrepeat 15 16] 8 4 2 1]
+source [file join $root checks gradient_core.tcl]
 
 # the plan's steering cells: switches of 0.125 um a LSB weight and 0.42 um at least,
 # the cascode at the unit cascode's density (W 1 um, L 0.5 um a unit), and the
@@ -65,8 +65,7 @@ set index 0
 foreach {w l nf} $arguments {
     set cell candidate[incr index]
     set total [expr {$w * $nf}]
-    puts $channel [list modmatch::guard [list modmatch::array $cell -unit [list w $total l $l nf $nf] -rows 17 -cols 17 \
-        -groups $groups -reference 10 -order centroid -cascode none -dummy_ring 1]]
+    puts $channel [list modmatch::guard [gradient::dac8_array $cell [list w $total l $l nf $nf]]]
     puts $channel [list report matrix "$w $nf $l" $cell]
 }
 foreach {cell count options} $steering {

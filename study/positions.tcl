@@ -18,12 +18,8 @@ if {[file exists $sized]} {
     set unit [dict get $unit_size unit]
 }
 set cell dac8_sources
-set groups [concat [lrepeat 15 16] 8 4 2 1]
-set unary {}
-for {set index 1} {$index <= 15} {incr index} {
-    lappend unary D$index
-}
-set binary {D16 D17 D18 D19}
+source [file join $root checks gradient_core.tcl]
+lassign [gradient::dac8_groups] unary binary
 
 proc stop {message} {
     puts stderr "positions: $message"
@@ -46,8 +42,7 @@ file mkdir [file join $folder mag]
 set script [file join $folder $cell.tcl]
 set channel [open $script w]
 puts $channel "package require modmatch"
-puts $channel [list modmatch::guard [list modmatch::array $cell -unit $unit -rows 17 -cols 17 \
-    -groups $groups -reference 10 -order centroid -cascode none -dummy_ring 1]]
+puts $channel [list modmatch::guard [gradient::dac8_array $cell $unit]]
 puts $channel "quit -noprompt"
 close $channel
 if {[catch {exec env TCLLIBPATH=$root MODMATCH_BUILD=$folder magic -dnull -noconsole -rcfile $rc $script \

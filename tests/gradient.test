@@ -327,4 +327,10 @@ test tool-positions-unwritable "a position file that can't be written stops the 
     list $status [llength [split $output \n]] [string match "*position file * can't be written*" $output] [file exists $path.new]
 } -result {2 1 1 0}
 
+test dac8-groups "the dac8 groups that the arrays draw are the sizes that the segmentation names" -body {
+    lassign [gradient::dac8_groups] unary binary groups
+    list [llength $unary] $binary [dict values [gradient::sizes $unary $binary]] $groups \
+        [tcl::mathop::+ {*}$groups] [lrange [gradient::dac8_array cell {w 1 l 2 nf 2}] 0 1]
+} -result {15 {D16 D17 D18 D19} {16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 8 4 2 1} {16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 8 4 2 1} 255 {modmatch::array cell}}
+
 cleanupTests

@@ -6,12 +6,7 @@ set out [file join $root build gradient]
 set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set unit {w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2}
 set bare {w 1 l 2 nf 2}
-set groups [concat [lrepeat 15 16] 8 4 2 1]
-set unary {}
-for {set index 1} {$index <= 15} {incr index} {
-    lappend unary D$index
-}
-set binary {D16 D17 D18 D19}
+lassign [gradient::dac8_groups] unary binary
 
 # Run a command, and stop the script with its output if it fails
 proc run {what args} {
@@ -54,8 +49,7 @@ foreach {cell order cascode size} [list \
     set script [file join $out $cell.tcl]
     set channel [open $script w]
     puts $channel "package require modmatch"
-    puts $channel [list modmatch::guard [list modmatch::array $cell -unit $size -rows 17 -cols 17 \
-        -groups $groups -reference 10 -order $order -cascode $cascode]]
+    puts $channel [list modmatch::guard [gradient::dac8_array $cell $size $order $cascode]]
     puts $channel "quit -noprompt"
     close $channel
     run "building $cell" env TCLLIBPATH=$root MODMATCH_BUILD=$out magic -dnull -noconsole -rcfile $rc $script </dev/null
