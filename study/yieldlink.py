@@ -45,25 +45,6 @@ def worst_inl(unary, binary):
     return np.maximum(a.max(axis=1) + d.max(axis=1), -(a.min(axis=1) + d.min(axis=1)))
 
 
-# The same, code by code, for the tests
-def worst_inl_codes(unary, binary):
-    unary = np.atleast_2d(np.asarray(unary, dtype=float))
-    binary = np.asarray(binary, dtype=float).reshape(unary.shape[0], -1)
-    bits = binary.shape[1]
-    top = unary.shape[1] * (1 << bits) + (1 << bits) - 1
-    outputs = []
-    for code in range(top + 1):
-        on = code >> bits
-        value = unary[:, :on].sum(axis=1)
-        for index in range(bits):
-            if code & (1 << (bits - 1 - index)):
-                value = value + binary[:, index]
-        outputs.append(value)
-    outputs = np.stack(outputs, axis=1)
-    lsb = (outputs[:, -1] - outputs[:, 0]) / top
-    return np.max(np.abs((outputs - outputs[:, :1]) / lsb[:, None] - np.arange(top + 1)), axis=1)
-
-
 # Position file of the gradient evaluation
 def read_positions(path):
     lines = read_text(path).split("\n")

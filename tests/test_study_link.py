@@ -18,6 +18,25 @@ CASES = os.path.join(ROOT, "tests", "cases")
 TWO = os.path.join(CASES, "study_positions.txt")
 
 
+# Worst |INL| built code by code, against which the quick form is held
+def worst_inl_codes(unary, binary):
+    unary = np.atleast_2d(np.asarray(unary, dtype=float))
+    binary = np.asarray(binary, dtype=float).reshape(unary.shape[0], -1)
+    bits = binary.shape[1]
+    top = unary.shape[1] * (1 << bits) + (1 << bits) - 1
+    outputs = []
+    for code in range(top + 1):
+        on = code >> bits
+        value = unary[:, :on].sum(axis=1)
+        for index in range(bits):
+            if code & (1 << (bits - 1 - index)):
+                value = value + binary[:, index]
+        outputs.append(value)
+    outputs = np.stack(outputs, axis=1)
+    lsb = (outputs[:, -1] - outputs[:, 0]) / top
+    return np.max(np.abs((outputs - outputs[:, :1]) / lsb[:, None] - np.arange(top + 1)), axis=1)
+
+
 def positions(places, unary, binary=(), per=1, g1=0.02, g2=0.01, step=15.0):
     # a position file's contents as read_positions returns them
     fingers = {}
@@ -53,14 +72,14 @@ def test_worst_code_on_either_side(sign):
     unary = [[2 + d, 2 - d]]
     binary = [[1.0]]
     assert yieldlink.worst_inl(unary, binary)[0] == pytest.approx(0.3)
-    assert yieldlink.worst_inl_codes(unary, binary)[0] == pytest.approx(0.3)
+    assert worst_inl_codes(unary, binary)[0] == pytest.approx(0.3)
 
 
 def test_worst_inl_matches_every_code():
     generator = np.random.default_rng(5)
     unary = 16 * (1 + 0.03 * generator.standard_normal((200, 15)))
     binary = np.array([8, 4, 2, 1]) * (1 + 0.03 * generator.standard_normal((200, 4)))
-    assert np.max(np.abs(yieldlink.worst_inl(unary, binary) - yieldlink.worst_inl_codes(unary, binary))) < 1e-10
+    assert np.max(np.abs(yieldlink.worst_inl(unary, binary) - worst_inl_codes(unary, binary))) < 1e-10
 
 
 def test_two_sources_yield_against_the_normal_law():
