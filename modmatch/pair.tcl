@@ -238,7 +238,7 @@ proc modmatch::draw_tail {tail type tx straps span} {
         }
     }
     set xs [lsort -integer $xs]
-    set mcon [modmatch::rules::nm ct.1]
+    set mcon [rules::nm ct.1]
     draw::rect locali [lindex $xs 0] $cy1 [lindex $xs end] $cy2
     draw::rect mcon [lindex $xs 0] [expr {$centre - $mcon / 2}] [lindex $xs end] [expr {$centre + $mcon / 2}]
 

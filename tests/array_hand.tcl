@@ -33,12 +33,9 @@ foreach {name deck netlist} [list \
 
     # errors below their count are negative, so they are held to 0.0001 of a per cent
     foreach {figure value} $low_groups {
-        if {[catch {hand::agree $figure [hand::figure $output $figure] $value 0.0001} line]} {
-            report 0 "$name: $line"
-            continue
+        judged "$name: $figure reads $value" {
+            hand::agree $figure [hand::figure $output $figure] $value 0.0001
         }
-        puts $line
-        report [string match "hand: pass*" $line] "$name: $figure reads $value"
     }
 }
 finish

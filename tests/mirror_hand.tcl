@@ -81,22 +81,13 @@ if {[catch {hand::simulate mirror_n_extracted [hand::bench $bench $extracted]} o
     report 0 $output
     set output {}
 }
-if {[catch {judge_current $output} line]} {
-    report 0 $line
-} else {
-    puts $line
-    report [string match "hand: pass*" $line] "mirror_n gives 40 uA within 1 %, and its ratio error agrees"
+judged "mirror_n gives 40 uA within 1 %, and its ratio error agrees" {
+    judge_current $output
 }
 
 # the bench's output resistance against a small-signal run
-if {[catch {
-    set line [hand::judge rout_mohm [hand::figure $output rout_mohm] [small_signal_rout $extracted] 5 \
-        "from a small-signal run"]
-} message]} {
-    report 0 "output resistance: $message"
-} else {
-    puts $line
-    report [string match "hand: pass*" $line] "the bench's output resistance is within 5 % of a small-signal run"
+judged "the bench's output resistance is within 5 % of a small-signal run" {
+    hand::judge rout_mohm [hand::figure $output rout_mohm] [small_signal_rout $extracted] 5 "from a small-signal run"
 }
 
 # input and output swapped, so the ratio is 4:1
