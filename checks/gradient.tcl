@@ -15,10 +15,10 @@ proc gradient::read_text {path} {
 # Read a flattened layout and its extraction, and return the report lines
 proc gradient::main {arguments} {
     if {[llength $arguments] < 2 || [llength $arguments] % 2} {
-        fail "give FLAT.mag FLAT.ext and then -unary, -binary, -reference, -bias, -g1, -g2, -step or -positions with a value each"
+        fail "give FLAT.mag FLAT.ext and then -unary, -binary, -reference, -bias, -output, -g1, -g2, -step or -positions with a value each"
     }
     set arguments [lassign $arguments magfile extfile]
-    set option [dict create -unary {} -binary {} -reference REF -bias VB -g1 0.02 -g2 0.01 -step 15 -positions {}]
+    set option [dict create -unary {} -binary {} -reference REF -bias VB -output {} -g1 0.02 -g2 0.01 -step 15 -positions {}]
     foreach {name value} $arguments {
         if {![dict exists $option $name]} {
             fail "$name is not an option; the options are [join [dict keys $option] {, }]"
@@ -38,7 +38,7 @@ proc gradient::main {arguments} {
     if {[catch {ports $text} ports]} {
         fail "$extfile $ports"
     }
-    set fingers [trace $layout $devices $ports [dict get $option -bias]]
+    set fingers [trace $layout $devices $ports [dict get $option -bias] [dict get $option -output]]
     set angles [evaluate $fingers $unary $binary [dict get $option -reference] \
         [dict get $option -g1] [dict get $option -g2] [dict get $option -step]]
 

@@ -33,11 +33,17 @@ proc gradient::ports {text} {
 #
 # A unit source is a transistor whose gate is the bias net and whose source lies on
 # its body. Where other transistors share its drain (a cascode), they must all lead
-# from there to one port. A drain that no other transistor meets must be the port
-# itself, as it is for sources alone. Returns one entry for each source finger as
-# {node port x y x1 y1 x2 y2}, with the drain node and the gate's centre and box in
-# internal units.
-proc gradient::trace {layout devices ports bias} {
+# from there to one port. When output names the output net, they may instead lead
+# to a node that is no port, and the unit takes the port on the gate of the switch
+# from that node to the output. A drain that no other transistor meets must be the
+# port itself, as it is for sources alone. Returns one entry for each source finger
+# as {node port x y x1 y1 x2 y2}, with the drain node and the gate's centre and box
+# in internal units.
+proc gradient::trace {layout devices ports bias {output {}}} {
+    if {$output ne {} && $output ni $ports} {
+        fail "the output $output is no port, so no switch can be traced to it"
+    }
+
     set layers [dict get $layout layers]
     set gates {}
     foreach layer {nmos pmos} {
@@ -131,7 +137,10 @@ proc gradient::trace {layout devices ports bias} {
             }
             set port [lindex $ends 0]
             if {$port ni $ports} {
-                fail "$where drains through its cascode to $port, which is no port"
+                if {$output eq {}} {
+                    fail "$where drains through its cascode to $port, which is no port"
+                }
+                set port [switch_gate $devices $bynode [dict get $bynode $drain] $port $output $ports $where]
             }
         } elseif {$drain in $ports} {
             set port $drain
@@ -142,6 +151,37 @@ proc gradient::trace {layout devices ports bias} {
         lappend result [list $drain $port [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $x1 $y1 $x2 $y2]
     }
     return $result
+}
+
+# Port on the gate of the switch from a moving node to the output
+#
+# The switches are the transistors on the node other than the unit's cascodes.
+# Those whose other terminal is the output must share one gate, and that gate must
+# be a port. A switch to any other net (the complementary output) is passed over.
+proc gradient::switch_gate {devices bynode cascodes node output ports where} {
+    set gates {}
+    foreach other [dict get $bynode $node] {
+        if {$other in $cascodes} continue
+        set device [lindex $devices $other]
+        set gate [dict get $device gate]
+        if {$output in [dict get $device terms] && $gate ni $gates} {
+            lappend gates $gate
+        }
+    }
+
+    # check for one gate that is a port
+    if {![llength $gates]} {
+        fail "$where drains through its cascode to $node, which has no switch to $output"
+    }
+    if {[llength $gates] > 1} {
+        fail "$where drains through its cascode to $node, whose switches to $output have\
+            [llength $gates] gates ([join $gates {, }]), and a unit has one"
+    }
+    set gate [lindex $gates 0]
+    if {$gate ni $ports} {
+        fail "$where drains through its cascode to $node, whose switch to $output has the gate $gate, which is no port"
+    }
+    return $gate
 }
 
 # The dac8 segmentation: fifteen unary groups of 16 units in switching order, then binary groups of 8, 4, 2 and 1

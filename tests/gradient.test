@@ -327,6 +327,98 @@ test tool-positions-unwritable "a position file that can't be written stops the 
     list $status [llength [split $output \n]] [string match "*position file * can't be written*" $output] [file exists $path.new]
 } -result {2 1 1 0}
 
+# Layout and extraction of the steered case, with the given renames made in its text
+#
+# Two groups of two unit sources each drain through one cascode to a moving node,
+# which two switches steer to OUTP (gate T[k]) and OUTN (gate TB[k]). The reference
+# source drains through its own cascode to REF.
+proc steer_case {{renames {}}} {
+    global cases
+    set channel [open [file join $cases gradient_steer.ext]]
+    set text [string map $renames [read $channel]]
+    close $channel
+    set channel [open [file join $cases gradient_steer.mag]]
+    set layout [matching::parse_mag [read $channel]]
+    close $channel
+    return [list $layout $text]
+}
+
+proc steer_trace {{renames {}} {output OUTP}} {
+    lassign [steer_case $renames] layout text
+    gradient::trace $layout [matching::parse_ext $text] [gradient::ports $text] VB $output
+}
+
+# Write the steered extraction with the given renames, and return its path
+proc steer_file {renames} {
+    lassign [steer_case $renames] layout text
+    set path [file join [temporaryDirectory] gradient_steer_variant.ext]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Rename the switch gates
+set exchange {{"VSS" "T[0]"} {"VSS" "T[1]"} {"VSS" "T[1]"} {"VSS" "T[0]"}}
+set gate_no_port {{"VSS" "T[0]"} {"VSS" "a_5_90#"}}
+
+test trace-steer "each finger takes its group's T gate through cascode and switch pair" -body {
+    steer_trace
+} -result {{X0 {T[0]} 5.0 10.0 0 0 10 20} {X0 {T[0]} 25.0 10.0 20 0 30 20} {X_ref REF 45.0 10.0 40 0 50 20} {a_60_30# {T[1]} 65.0 10.0 60 0 70 20} {a_60_30# {T[1]} 85.0 10.0 80 0 90 20}}
+
+test trace-steer-exchange "two groups with their switch gates exchanged exchange places" -body {
+    set before [gradient::centroids [steer_trace]]
+    set fingers [steer_trace $exchange]
+    set after [gradient::centroids $fingers]
+    set moves [lmap port {T[0] T[1] REF} {
+        list $port [lindex [lsearch -inline -exact -index 0 $before $port] 1] [lindex [lsearch -inline -exact -index 0 $after $port] 1]
+    }]
+    list [lmap finger $fingers {lindex $finger 1}] $moves
+} -result {{{T[1]} {T[1]} REF {T[0]} {T[0]}} {{{T[0]} -30.0 30.0} {{T[1]} 30.0 -30.0} {REF 0.0 0.0}}}
+
+test trace-steer-no-output "without an output net a moving node is refused as before" -body {
+    catch {steer_trace {} {}} message
+    set message
+} -result {the unit source at (0, 0) drains through its cascode to xs0_cs, which is no port}
+
+test trace-steer-gate-no-port "a switch to the output whose gate is no port is refused" -body {
+    catch {steer_trace $gate_no_port} message
+    set message
+} -result {the unit source at (0, 0) drains through its cascode to xs0_cs, whose switch to OUTP has the gate a_5_90#, which is no port}
+
+test trace-steer-two-gates "switches to the output with two gates are refused" -body {
+    catch {steer_trace {{"xs0_cs" 20 0 "OUTN"} {"xs0_cs" 20 0 "OUTP"}}} message
+    set message
+} -result {the unit source at (0, 0) drains through its cascode to xs0_cs, whose switches to OUTP have 2 gates (T[0], TB[0]), and a unit has one}
+
+test trace-steer-no-switch "a moving node with no switch to the output is refused" -body {
+    catch {steer_trace {{"xs0_cs" 20 0 "OUTP"} {"xs0_cs" 20 0 "OUTN"}}} message
+    set message
+} -result {the unit source at (0, 0) drains through its cascode to xs0_cs, which has no switch to OUTP}
+
+test trace-steer-output-no-port "an output net that is no port is refused" -body {
+    catch {steer_trace {} OUTQ} message
+    set message
+} -result {the output OUTQ is no port, so no switch can be traced to it}
+
+test tool-steer "the tool traces the units to OUTP and gives each group's centroid" -body {
+    lassign [run_tool [file join $cases gradient_steer.mag] [file join $cases gradient_steer.ext] \
+        -unary {T[0] T[1]} -output OUTP] status output
+    set lines [split $output \n]
+    list $status [llength $lines] [lindex $lines 0] [lsearch -all -inline $lines *centroid*] [lindex $lines end]
+} -result {0 29 {gradient: gradient_steer: 5 unit-source fingers, 2 fingers a unit, unary T[0] T[1], binary none, g1 0.02 g2 0.01, worst angle first} {{gradient: gradient_steer: centroid T[0] dx -1.500 dy 0.000 finger pitches} {gradient: gradient_steer: centroid REF dx 0.000 dy 0.000 finger pitches} {gradient: gradient_steer: centroid T[1] dx 1.500 dy 0.000 finger pitches}} {gradient: gradient_steer: inl_lsb 0.0133 at 0 degrees, dnl_lsb 0.0133 at 0 degrees}}
+
+test tool-steer-unattributable "a unit the tool can't give a port stops it with one line" -body {
+    set ext [steer_file $gate_no_port]
+    set result [run_tool [file join $cases gradient_steer.mag] $ext -unary {T[0] T[1]} -output OUTP]
+    file delete $ext
+    set result
+} -result {2 {gradient: gradient_steer: the unit source at (0, 0) drains through its cascode to xs0_cs, whose switch to OUTP has the gate a_5_90#, which is no port}}
+
+test tool-usage "the usage line names the output option" -body {
+    run_tool [file join $cases gradient_steer.mag]
+} -result {2 {gradient: gradient_steer: give FLAT.mag FLAT.ext and then -unary, -binary, -reference, -bias, -output, -g1, -g2, -step or -positions with a value each}}
+
 test dac8-groups "the dac8 groups that the arrays draw are the sizes that the segmentation names" -body {
     lassign [gradient::dac8_groups] unary binary groups
     list [llength $unary] $binary [dict values [gradient::sizes $unary $binary]] $groups \
