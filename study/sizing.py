@@ -36,6 +36,8 @@ HEADROOM = 0.05
 CONFIRM_UNITS = 500
 CONFIRM_SEED = 37
 CONFIRM_LIMIT = 0.10
+# how far a unit asked for may lie from the chosen one and still be it, in um
+UNIT_MATCH = 1e-4
 AREA_ROW = 50000.0
 
 
@@ -654,6 +656,27 @@ def confirmation(folder, width, fingers, length, gate, drain):
     raw = mismatch.run_ngspice(folder, confirm_deck(width, fingers, length, round(gate, 6), round(drain, 4)))
     names, values = mismatch.read_raw(raw)
     return confirm_sigma(names, values)
+
+
+def unit_words(total, fingers, length):
+    return f"W {number(total)} um over {fingers} fingers, L {number(length)} um"
+
+
+# The chosen unit of the results file, refusing any other
+#
+# total is W over every finger, as the unit file gives it. Only the chosen unit
+# has its gate voltage of 1 uA in the file, so another unit can't be confirmed.
+def chosen_unit(found, where, total, fingers, length):
+    chosen = found["chosen"]
+    same = (fingers == chosen["fingers"]
+            and abs(total - chosen["w"] * chosen["fingers"]) <= UNIT_MATCH
+            and abs(total / fingers - chosen["w"]) <= UNIT_MATCH
+            and abs(length - chosen["l"]) <= UNIT_MATCH)
+    if not same:
+        raise StudyError(f"unit {unit_words(total, fingers, length)} is not the chosen unit of {where} "
+                         f"({unit_words(round(chosen['w'] * chosen['fingers'], 6), chosen['fingers'], chosen['l'])}), "
+                         "whose gate voltage the run needs")
+    return found["choice"]
 
 
 # The chosen unit's group under the real bias with its diode, at one corner

@@ -835,6 +835,65 @@ def command_unit_check(arguments):
     say("study: the chosen unit repeats its figures")
 
 
+# Arguments of unit-sigma as numbers
+def positive(text, name):
+    if text is None:
+        raise StudyError(f"unit-sigma needs --{name}")
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise StudyError(f"--{name} {text} is not a positive number")
+    return value
+
+
+def even_fingers(text):
+    if text is None:
+        raise StudyError("unit-sigma needs --nf")
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 2 or value % 2:
+        raise StudyError(f"--nf {text} is not an even integer of 2 or more")
+    return value
+
+
+# The two figure lines of unit-sigma
+#
+# The verdict judges the figure as printed, so its words never contradict the number.
+def unit_sigma_lines(total, fingers, length, confirm, target):
+    unit = sizing.unit_words(total, fingers, length)
+    copies = f"({sizing.CONFIRM_UNITS} copies, seed {sizing.CONFIRM_SEED})"
+    figure = round(confirm["fingers"][0] * 100, 4)
+    verdict = "within the target" if figure <= target else "over the target"
+    return [
+        f"study: unit {unit}: sigma(I)/I {figure:.4f} % with every finger on its own {copies}, "
+        f"target {sizing.number(target)} %, {verdict}",
+        f"study: unit {unit}: sigma(I)/I {confirm['view'][0] * 100:.4f} % with the netlist view's one line {copies}",
+    ]
+
+
+# Print the chosen unit's sigma(I)/I beside a target, for the dac8 build
+def command_unit_sigma(arguments):
+    # read the arguments
+    total = positive(arguments.w, "w")
+    length = positive(arguments.l, "l")
+    fingers = even_fingers(arguments.nf)
+    target = positive(arguments.target, "target")
+
+    # check the unit against the chosen one
+    found = sizing.read_candidates(CANDIDATES)
+    item = sizing.chosen_unit(found, os.path.relpath(CANDIDATES, ROOT), total, fingers, length)
+
+    # run the confirmation as the sizing did
+    confirm = sizing.confirmation(arguments.folder, item["w"], item["fingers"], item["l"], found["chosen"]["vg"],
+                                  item["x_tt"])
+    for line in unit_sigma_lines(total, fingers, length, confirm, target):
+        say(line)
+
+
 # Run the yield link alone on a position file and print its figures
 def command_link(arguments):
     link = yield_link(arguments.positions)
@@ -890,6 +949,12 @@ def main():
         command.add_argument("folder")
         command.add_argument("--jobs", type=int, default=2)
         command.set_defaults(run=handler)
+    # take unit-sigma's numbers as text, so the command refuses a bad one on one line
+    command = commands.add_parser("unit-sigma")
+    command.add_argument("folder")
+    for name in ("w", "l", "nf", "target"):
+        command.add_argument(f"--{name}")
+    command.set_defaults(run=command_unit_sigma)
     command = commands.add_parser("report")
     command.add_argument("live")
     command.add_argument("--positions", default=POSITIONS)

@@ -1,7 +1,9 @@
 # Mismatch study: the unit source of least area
 
+import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -10,6 +12,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "study"))
 import sizing  # noqa: E402
+import study  # noqa: E402
 from mismatch import StudyError  # noqa: E402
 
 CANDIDATES = os.path.join(ROOT, "study", "results", "candidates.txt")
@@ -255,3 +258,123 @@ def test_unit_file_is_read_by_tcl():
     item = sizing.read_candidates(CANDIDATES)["choice"]
     assert unit == f"w {item['w'] * item['fingers']:g} l {item['l']:g} nf {item['fingers']}"
     assert float(gm_i) == pytest.approx(item["gm_i_ss_hot"])
+
+
+# unit-sigma: the chosen unit's own figure for the dac8 build
+def unit_sigma(folder, **changes):
+    values = dict(w="3.6", l="3.7", nf="2", target="1.7425")
+    values.update(changes)
+    return argparse.Namespace(folder=str(folder), **values)
+
+
+def run_unit_sigma(folder, *options):
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    return subprocess.run([sys.executable, os.path.join(ROOT, "study", "study.py"), "unit-sigma", str(folder)]
+                          + list(options), capture_output=True, text=True, env=environment)
+
+
+@pytest.mark.parametrize("changes,message", [
+    ({"nf": "3"}, "--nf 3 is not an even integer of 2 or more"),
+    ({"nf": "0"}, "--nf 0 is not an even integer"),
+    ({"nf": "2.0"}, "--nf 2.0 is not an even integer"),
+    ({"w": "-3.6"}, "--w -3.6 is not a positive number"),
+    ({"w": "wide"}, "--w wide is not a positive number"),
+    ({"l": "0"}, "--l 0 is not a positive number"),
+    ({"target": "nan"}, "--target nan is not a positive number"),
+    ({"target": None}, "needs --target"),
+])
+def test_unit_sigma_refuses_a_bad_argument(tmp_path, changes, message):
+    with pytest.raises(StudyError, match=re.escape(message)):
+        study.command_unit_sigma(unit_sigma(tmp_path / "run", **changes))
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("changes", [
+    {"l": "3.75"},
+    {"w": "3.7"},
+    # the finger width given as the total
+    {"w": "1.8"},
+    # fingers of the chosen width, but four of them
+    {"w": "7.2", "nf": "4"},
+])
+def test_unit_sigma_refuses_another_unit(tmp_path, changes):
+    with pytest.raises(StudyError, match="is not the chosen unit of .*candidates.txt"):
+        study.command_unit_sigma(unit_sigma(tmp_path / "run", **changes))
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("total,length,same", [(3.60009, 3.69991, True), (3.6002, 3.7, False), (3.6, 3.7002, False)])
+def test_chosen_unit_within_its_tolerance(total, length, same):
+    found = sizing.read_candidates(CANDIDATES)
+    if same:
+        assert sizing.chosen_unit(found, "case", total, 2, length) is found["choice"]
+    else:
+        with pytest.raises(StudyError, match="not the chosen unit"):
+            sizing.chosen_unit(found, "case", total, 2, length)
+
+
+@pytest.mark.parametrize("old,new,message", [
+    (None, None, "can't be read"),
+    ("vg 0.632266", "vg none", "can't be read"),
+    ("\nend\n", "\n", "no end line"),
+])
+def test_unit_sigma_refuses_a_missing_or_garbled_candidates_file(tmp_path, monkeypatch, old, new, message):
+    path = tmp_path / "candidates.txt"
+    if old is not None:
+        text = open(CANDIDATES).read()
+        assert old in text
+        path.write_text(text.replace(old, new, 1))
+    monkeypatch.setattr(study, "CANDIDATES", str(path))
+    with pytest.raises(StudyError, match=message):
+        study.command_unit_sigma(unit_sigma(tmp_path / "run"))
+    assert not (tmp_path / "run").exists()
+
+
+def test_unit_sigma_command_refuses_with_one_line(tmp_path):
+    # a negative W given as its own word must reach the command's check, not the parser's
+    for options in (["--w", "-3.6", "--l", "3.7", "--nf", "2", "--target", "1.7425"],
+                    ["--w", "3.6", "--l", "3.75", "--nf", "2", "--target", "1.7425"]):
+        found = run_unit_sigma(tmp_path / "run", *options)
+        assert found.returncode == 1
+        assert found.stdout == ""
+        assert len(found.stderr.strip().split("\n")) == 1 and found.stderr.startswith("study: ")
+
+
+VIEW = "study: unit W 3.6 um over 2 fingers, L 3.7 um: sigma(I)/I 1.8339 % with the netlist view's one line " \
+       "(500 copies, seed 37)"
+
+
+@pytest.mark.parametrize("sigma,target,words", [
+    (0.017424, 1.7425, "within the target"),
+    (0.017426, 1.7425, "over the target"),
+    (0.017425, 1.7426, "within the target"),
+    (0.017425, 1.7424, "over the target"),
+    # 1.742549 % prints as the target itself
+    (0.01742549, 1.7425, "within the target"),
+])
+def test_unit_sigma_lines_either_side_of_the_target(sigma, target, words):
+    confirm = {"fingers": (sigma, 1.0004e-6), "view": (0.018339, 1.0004e-6)}
+    lines = study.unit_sigma_lines(3.6, 2, 3.7, confirm, target)
+    assert lines == [
+        f"study: unit W 3.6 um over 2 fingers, L 3.7 um: sigma(I)/I {round(sigma * 100, 4):.4f} % with every finger on "
+        f"its own (500 copies, seed 37), target {target:g} %, {words}",
+        VIEW,
+    ]
+
+
+def test_unit_sigma_on_the_chosen_unit(tmp_path):
+    # one ngspice run of 1000 units, some 25 s
+    found = sizing.read_candidates(CANDIDATES)
+    chosen = found["chosen"]
+    total = f"{chosen['w'] * chosen['fingers']:g}"
+    result = run_unit_sigma(tmp_path / "run", "--w", total, "--l", f"{chosen['l']:g}", "--nf", str(chosen["fingers"]),
+                            "--target", f"{found['target'] * 100:.4f}")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.strip().split("\n")
+    assert len(lines) == 2
+    fingers = re.search(r"sigma\(I\)/I (\S+) % with every finger on its own", lines[0])
+    view = re.search(r"sigma\(I\)/I (\S+) % with the netlist view's one line", lines[1])
+    assert float(fingers.group(1)) == pytest.approx(found["confirm"]["fingers_pct"], abs=1e-3)
+    assert float(view.group(1)) == pytest.approx(found["confirm"]["view_pct"], abs=1e-3)
+    within = found["confirm"]["fingers_pct"] <= found["target"] * 100
+    assert lines[0].endswith("within the target" if within else "over the target")
