@@ -71,7 +71,7 @@ proc matching::parse_mag {text {subcells 0}} {
             {^string \S+ .*$} {
                 set understood [expr {$section eq "properties"}]
             }
-            {^use (\S+) \S+( \S+)?$} {
+            {^use (\S+) +\S+( \S+)?$} {
                 if {$subcells && $section ni {properties end}} {
                     set section subcell
                     dict incr result subcells

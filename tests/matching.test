@@ -363,6 +363,11 @@ test parse-mag-subcell "a subcell is read only where subcells are allowed" -body
     list [dict get [matching::parse_mag $text 1] subcells] [catch {matching::parse_mag $text} message] $message
 } -result {1 1 {line 5 is not understood here: 'use inner inner_0'}}
 
+test parse-mag-subcell-magic "a subcell line as Magic writes it, with two spaces before the instance, is read" -body {
+    set text "magic\ntech sky130A\n<< nmos >>\nrect 0 0 10 40\nuse inner  inner_0\ntimestamp 1\ntransform 1 0 0 0 -1 0\nbox 0 0 10 10\n<< end >>\n"
+    dict get [matching::parse_mag $text 1] uses
+} -result {inner}
+
 test parse-mag-empty-rect "a rectangle of no area fails" -body {
     matching::parse_mag "magic\ntech sky130A\n<< nmos >>\nrect 0 0 0 40\n<< end >>\n"
 } -returnCodes error -result {line 4 is not understood here: 'rect 0 0 0 40'}

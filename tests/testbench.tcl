@@ -102,17 +102,34 @@ proc testbench::expand {cell path} {
 # The testbench must call x1 with the ports in the cell's order, define the cell
 # exactly once, leave no subcircuit empty and hold every device line of the cell.
 proc testbench::check {netlist cell reference} {
-    set ports [lindex [ports $reference] 1]
-    set devices [lmap line [split [text $reference] \n] {
-        expr {[regexp -nocase {^x} $line] ? [string trim $line] : [continue]}
-    }]
-    if {$devices eq {}} {
+    set ports [lindex [ports $reference $cell] 1]
+
+    # device lines of every subcircuit of the cell's own netlist
+    set devices [dict create]
+    set owner {}
+    set count 0
+    foreach line [split [text $reference] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> owner]} continue
+        if {$owner ne {} && [regexp -nocase {^x} $line]} {
+            dict lappend devices $owner [string trim $line]
+            incr count
+        }
+    }
+    if {!$count} {
         error "testbench: $cell: $reference holds no device line"
     }
 
-    # find missing symbols and the call of x1
-    set call {}
+    # join continued lines, then find missing symbols and the call of x1
+    set logical {}
     foreach line [split [text $netlist] \n] {
+        if {[string match "+*" $line] && [llength $logical]} {
+            lset logical end "[lindex $logical end] [string range $line 1 end]"
+        } else {
+            lappend logical $line
+        }
+    }
+    set call {}
+    foreach line $logical {
         if {[string match "*IS MISSING*" $line]} {
             error "testbench: $cell: xschem did not find a symbol: [string trim $line {* }]"
         }
@@ -157,20 +174,25 @@ proc testbench::check {netlist cell reference} {
     if {![dict exists $bodies $cell]} {
         error "testbench: $cell: the netlist does not define $cell"
     }
-    foreach device $devices {
-        if {$device ni [dict get $bodies $cell]} {
-            error "testbench: $cell: the netlist lacks the device '$device'"
+    dict for {owner lines} $devices {
+        if {![dict exists $bodies $owner]} {
+            error "testbench: $cell: the netlist does not define $owner"
+        }
+        foreach device $lines {
+            if {$device ni [dict get $bodies $owner]} {
+                error "testbench: $cell: the netlist lacks the device '$device'"
+            }
         }
     }
-    return "testbench: $cell: pass, [llength $devices] devices"
+    return "testbench: $cell: pass, $count devices"
 }
 
-# Name and ports of the first subcircuit in a netlist
-proc testbench::ports {path} {
+# Name and ports of a netlist's subcircuit, the first where no name is given
+proc testbench::ports {path {cell {}}} {
     foreach line [split [text $path] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports] && ($cell eq {} || $name eq $cell)} {
             return [list $name [regexp -all -inline {\S+} $ports]]
         }
     }
-    error "testbench: no .subckt in $path"
+    error "testbench: no .subckt [expr {$cell eq {} ? {} : "$cell "}]in $path"
 }
