@@ -13,10 +13,12 @@ POSITIONS := build/study/positions.txt
 STUDY_WIDTHS := 0.42 1 2 5 10
 STUDY_LENGTHS := 0.15 0.5 1 2 4 8
 STUDY_RUNS := $(foreach models,continuous binned,$(foreach device,nfet pfet,$(foreach w,$(STUDY_WIDTHS),$(foreach l,$(STUDY_LENGTHS),$(models)_$(device)_w$(w)_l$(l)))))
+DAC8_BUILD := build/dac8
+DAC8 := $(DAC8_BUILD)/mag/dac8_array.mag
 SOURCE ?= extracted
 SAMPLES ?= 20
 
-.PHONY: all cells views benches venv cace pytest study study-doc unit mc datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
+.PHONY: all cells dac8 dac8-switches dac8-nodes dac8-floorplan views benches venv cace pytest study study-doc unit mc datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
 
 all: cells
 
@@ -32,12 +34,39 @@ $(foreach cell,$(CELLS),build/mag/$(cell).mag): | build
 build:
 	@mkdir -p build
 
-# copy the reference cells' symbols and netlists into views/ for review and [[rebuilt]]
-views: cells
-	@mkdir -p views
+# build dac8_array from the library's cells at the study's unit, and print the unit's sigma beside the study's target
+dac8: $(DAC8) venv
+	$(STUDY) unit-sigma $(DAC8_BUILD)/sigma $$(cat $(DAC8_BUILD)/unit.txt)
+
+$(DAC8): dac8/array.tcl dac8/steering.tcl study/results/unit_size.tcl checks/gradient_core.tcl checks/matching_core.tcl $(SOURCES) | build
+	@mkdir -p $(DAC8_BUILD)
+	@MODMATCH_BUILD=$(DAC8_BUILD) $(MAGIC) dac8/array.tcl </dev/null >build/dac8.log 2>&1; \
+		grep '^dac8: \|^modmatch: ' build/dac8.log; grep -q '^dac8: wrote' build/dac8.log
+
+# print the VDS of each group's on-switch at OUTP = 0.7 V at ss_hot
+dac8-switches:
+	tclsh dac8/switches.tcl build/dac8/switches
+
+# measure dac8_array's moving nodes and X nodes at ff_cold, sum their extracted wiring and compare X's with the drawn tracks
+dac8-nodes: $(DAC8) | venv
+	signoff extract signoff/dac8.toml dac8_array
+	signoff sim signoff/dac8.toml dac8_nodes --corner ff_cold
+	$(PYTHON) checks/node_cap.py wiring build/extracted/dac8_array.spice
+	$(PYTHON) checks/node_cap.py compare build/extracted/dac8_array.spice $(DAC8_BUILD)/mag
+
+# draw the floorplan picture of doc/dac8.md from the extracted GDS, with KLayout's Python
+dac8-floorplan: $(DAC8)
+	signoff extract signoff/dac8.toml dac8_array
+	$${PYTHON_EXE:-python3} dac8/floorplan.py build/extracted/dac8_array.gds \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/dac8/floorplan.png
+
+# copy the reference cells' and dac8's symbols and netlists into views/ for review and [[rebuilt]]
+views: cells $(DAC8)
+	@mkdir -p views/dac8
 	@for cell in $(CELLS); do \
 		cp build/xschem/$$cell.sym build/netlist/$$cell.spice views/; \
 	done
+	@cp $(DAC8_BUILD)/xschem/*.sym $(DAC8_BUILD)/netlist/*.spice views/dac8/
 
 # netlist each family's xschem testbench for every cell as a plain bench, into build/benches
 benches: cells
@@ -97,11 +126,11 @@ mc: $(foreach run,$(STUDY_RUNS),build/study/mc/$(run)/table.txt)
 build/study/mc/%/table.txt: | venv
 	$(STUDY) simulate $* build/study/mc/$*
 
-# check the dummies and guard ring of every cell, and fail once all are checked
-check-layout: cells
-	@status=0; for cell in $(CELLS); do \
-		output=$$(MATCHING_CELL=build/mag/$$cell.mag $(MAGIC) checks/matching.tcl </dev/null 2>&1) || status=1; \
-		printf '%s\n' "$$output" | grep '^matching: ' || { echo "matching: $$cell: the check printed no result"; status=1; }; \
+# check the dummies and guard ring of every cell and of dac8_array, and fail once all are checked
+check-layout: cells $(DAC8)
+	@status=0; for path in $(foreach cell,$(CELLS),build/mag/$(cell).mag) $(DAC8); do \
+		output=$$(MATCHING_CELL=$$path $(MAGIC) checks/matching.tcl </dev/null 2>&1) || status=1; \
+		printf '%s\n' "$$output" | grep '^matching: ' || { echo "matching: $$path: the check printed no result"; status=1; }; \
 	done; exit $$status
 
 # run the mirror and steering cell benches on stand-ins with known figures, and on the extracted cells against figures worked out by hand
@@ -117,8 +146,8 @@ balance-check: build/mag/pair_n_cc.mag
 	signoff extract signoff/modmatch.toml pair_n_cc
 	tclsh tests/balance_hand.tcl
 
-# evaluate the gradient on array_n and on the dac8 groups in three orders
-gradient-check:
+# evaluate the gradient on array_n, on the dac8 groups in three orders, and on dac8_array with two groups exchanged
+gradient-check: $(DAC8)
 	tclsh tests/gradient_figures.tcl
 
 # compare the Monte Carlo mismatch of pair_n_cc's netlist view with its extracted layout
@@ -126,10 +155,11 @@ mismatch-check: build/mag/pair_n_cc.mag
 	signoff extract signoff/modmatch.toml pair_n_cc
 	tclsh tests/mismatch_check.tcl
 
-signoff: cells benches
+signoff: cells benches $(DAC8)
 	signoff run signoff/modmatch.toml
+	signoff run signoff/dac8.toml
 
-test: check pytest check-layout hand-check balance-check gradient-check mismatch-check cace-check study signoff
+test: check pytest dac8 check-layout dac8-nodes hand-check balance-check gradient-check mismatch-check cace-check study signoff
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ review's second round, set the mirrors' sizes, with the mirror benches that
 cover them. R21 to R26 come from the fourth round, which read the plan again
 after the matrix of the dac8 groups was built at the units that the study is
 expected to choose. R27 came from a trial of the study's fit on both model
-sets, 500 pairs each. R19 comes from the third round, and R28 to R30 from the
+sets, 500 pairs each. R16 and R19 come from the third round, and R28 to R30 from the
 fifth, which read the plan after the least-area rule for the unit was added.
 
 Where the cover for a finding is not built yet, the table names the step that
@@ -138,8 +138,12 @@ Findings
      - The buses are kept short, one per quadrant. The buses with their
        cascode drains and switch sources must stay under 0.6 pF, measured on
        the extracted netlist at ff_cold.
-     - Not built yet. The settling row at ff_cold and the bus capacitance
-       from the extracted netlist in the dac8 report (step 8) will cover it.
+     - In part. The cascodes left the matrix (R22), so the node that moves
+       is each steering cell's CS. ``make dac8-nodes`` measures the 19
+       moving nodes on the extracted dac8_array at ff_cold: 0.233 pF, and
+       0.250 and 0.278 pF at tt and ss_hot, under the 0.3 pF that the plan
+       now holds them to (doc/dac8.md, Node capacitance, 2026-12-21). The
+       settling row (step 8, part 3) is not built yet.
    * - R8. Centroid order cannot hold the dac8 groups
      - Groups of 1 and 2 cells, ten reference cells and 265 active cells
        cannot be split into four mirrored quadrants. The generator refuses the
@@ -149,9 +153,11 @@ Findings
        the centre, groups of two and the reference cells take point-symmetric
        pairs on the centre lines, and only groups of 4k cells are split into
        quadrants.
-     - The generator tests ``centroid-dac8`` and ``centroid-balance`` in
-       tests/array.test, and ``make gradient-check``, which draws, extracts
-       and evaluates the dac8 groups in the centroid order.
+     - Yes. The generator tests ``centroid-dac8`` and ``centroid-balance``
+       in tests/array.test, and ``make dac8``, which draws the dac8 groups in
+       the centroid order at the study's unit. ``make gradient-check``
+       evaluates the extracted dac8_array at 0.0057 LSB of gradient INL
+       against its limit of 0.06 LSB (2026-12-21).
    * - R9. The ``half_width_msb`` fault cannot be drawn
      - A unit near W = 0.6 to 1 um drawn as two fingers leaves half-width
        fingers under the kit's 0.42 um minimum. The planted copy then stops
@@ -381,6 +387,19 @@ Findings
        window runs lower than the finding's 0.1 to 0.3 V: at ss_hot a VC of
        0.26 V or more misses compliance. VC at tt and ff_cold sits under
        0.1 V, inside the window measured here.
+   * - R16. A resistance extraction of the array can't be simulated in the CI budget
+     - The 17 x 17 matrix at the array_n unit, extracted with resistance,
+       held 126,821 resistors against 2,166 transistors. ngspice's default
+       solver had not converged on one operating point after 15 minutes, and
+       with KLU a 19-point sweep took 4 minutes against 13 s on the
+       capacitance extraction.
+     - High
+     - dac8 is signed off on the capacitance extraction. The project's own
+       IR-drop check extracts dac8 with resistance and solves one operating
+       point at ss_hot with KLU.
+     - In part. ``signoff/dac8.toml`` extracts with capacitance only (the
+       default), and dac8_array passes pex so. ``make irdrop`` is not built
+       yet (step 8, part 3).
    * - R19. The unit's sigma was computed at its total width
      - The netlist view and the extraction give every finger its own
        threshold shift at the finger's width. At L 6.72 um one 0.84 um
@@ -395,8 +414,9 @@ Findings
        and confirms the chosen unit with 500 copies of its netlist view's
        line (1.834 %) and 500 with every finger on its own (1.725 %), against
        the target of 1.742 % and a limit of 10 %; ``make study`` repeats that
-       run (doc/study.md, Unit source). The dac8 build's print of that sigma
-       beside the target is not built yet (step 8).
+       run (doc/study.md, Unit source). ``make dac8`` prints the sigma of
+       500 copies with every finger on its own (1.7247 %) beside the target
+       (1.7425 %) on every build.
    * - R21. No unit that reaches the yield rows fitted the area row
      - Each row carried its drain tracks in a metal1 band of its own, up to
        eight tracks at a pitch of 0.5 um, over two device rows and a tap
@@ -420,12 +440,12 @@ Findings
        cascodes at array_n's unit. All eight matrices of the review's table
        (both modes, L 2 to 8 um) passed signoff's drc, lvs and pex on the
        same day. ``make unit`` builds the matrix at five candidate units and
-       the steering cells at the plan's sizes and reads their boxes in Magic.
-       At the chosen unit (two fingers of W 1.8 um at L 3.7 um) the matrix
-       took 158.44 x 96.265 um (15,252 um^2) on 2026-12-21, and with the
-       steering row along its top edge a box of 182.30 x 110.165 um
-       (20,083 um^2), against the area row's 50,000 um^2 (doc/study.md, Unit
-       source). The area row on dac8_array is not built yet (step 8).
+       the steering cells that the dac8 build uses and reads their boxes in
+       Magic. At the chosen unit (two fingers of W 1.8 um at L 3.7 um) the
+       matrix took 158.44 x 96.265 um (15,252 um^2) on 2026-12-21. The built
+       dac8_array, with the channel of its X tracks, takes 196.375 x 129.930
+       um in Magic and 25,608 um^2 in sign-off's figure, and meets the area
+       row of 50,000 um^2 (doc/dac8.md, Area).
    * - R22. Tracks across the matrix on the switching node broke settling
      - With a cascode in every unit, eight metal3 tracks over a row of the
        L 8 um unit had 214 to 256 aF/um, and over a matrix 330 um wide the
@@ -442,8 +462,12 @@ Findings
        a group's cascode under its switch pair on one shared strap, and the
        steering cells steer_n16 and steer_n1 are in the sign-off. Their
        bench gives C(CS) of 14.65 fF and 2.32 fF at ff_cold, about 0.24 pF
-       for the 19 moving nodes. The extracted dac8_array and the settling
-       row at every corner are not built yet (step 8).
+       for the 19 moving nodes. dac8_array puts every group's cascode under
+       its switches and passes drc, lvs and pex. On its extraction the 19
+       moving nodes carry 0.233 pF at ff_cold (``make dac8-nodes``) and the
+       20 X nodes 5.40 pF, of which 3.69 pF is wiring that the cascodes hold
+       still. The settling row at every corner is not built yet (step 8,
+       part 3).
    * - R23. The area row was to be decided on an estimate of the switch row
      - With cascodes in the matrix at L 8 um, the total lay between 49,980
        and 50,780 um^2 by estimate, and the study was to choose between the
@@ -453,9 +477,10 @@ Findings
      - The steering cells are drawn by ``pair`` before the sizing step, and
        the study reads the area of the matrix and the steering row from the
        drawn cells at its candidate units.
-     - In part. The matrix's area is read from the drawn shapes in the tests
-       of the array. ``pair`` with a tail device, the study's area at its
-       candidate units (step 7) and the area row (step 8) are not built yet.
+     - Yes. ``make unit`` builds the matrix at each candidate and the
+       steering cells that ``dac8/steering.tcl`` sizes for the dac8 build,
+       and reads their boxes. The area row is judged on the built
+       dac8_array, 25,608 um^2 against 50,000 um^2 (2026-12-21).
    * - R24. One current density for the switches broke settling
      - With every switch at one current density, a unary switch becomes
        6.72 um wide, and at ff_cold the step settled in 20.96 ns with the
@@ -467,8 +492,13 @@ Findings
        and signed off, and their bench gives the on-switch's VDS at OUTP =
        0.7 V at each corner. The unary switch takes 50.6 mV at ss_hot
        against the budget's 50 mV, while the tail keeps 0.35 V against a
-       VDSAT of 0.10 V, so the stack still fits with X at 0.3 V. The
-       settling row at every corner (step 8) is not built yet.
+       VDSAT of 0.10 V, so the stack still fits with X at 0.3 V. dac8_array
+       draws every switch at these sizes. ``make dac8-switches`` gives the
+       binary switches of 2 to 8 LSB 58.5 to 71.7 mV at ss_hot, more than
+       the unary switch, because narrow fingers carry less current per um.
+       The stack still fits: 0.072 + 0.151 + 0.460 = 0.683 V for the 4 LSB
+       group with the study's X (doc/dac8.md, Steering cells). The settling
+       and compliance rows (step 8, part 3) are not built yet.
    * - R25. VC is not stiff, so the X wiring reaches the output
      - The real VC moved from 1.053 to 1.088 V during a full-scale step at
        ff_cold. 60 fF more on each unary X then cost 0.8 ns where an ideal VC
@@ -489,10 +519,13 @@ Findings
      - In part. The evaluation counts source fingers and follows a drain
        through a cascode where there is one, or takes it as the port where
        there is none. Its tests in tests/gradient.test include a group one
-       unit short, which must be refused in both modes, and ``make
-       gradient-check`` evaluates the dac8 groups as sources alone. Following
-       a cascode on to the switch gates of dac8_array is not built yet
-       (step 8).
+       unit short, which must be refused in both modes. Given an output
+       net, it follows a group's cascode on to the switch that drains to it,
+       and names the group by that switch's gate. ``make gradient-check``
+       evaluates dac8_array so, and a second build with the switch pairs of
+       T[0] and T[14] exchanged must give those two groups each other's
+       fingers and leave the rest. Tests in tests/gradient.test cover a
+       switch whose gate is no port, two gates and no switch to the output.
    * - R27. The plan expected the threshold-coupled term at rho near 1
      - On the continuous models, which draw a threshold shift only,
        sigma(dI/I) / (gm/I) about doubles from moderate to strong inversion at

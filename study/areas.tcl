@@ -9,16 +9,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root checks gradient_core.tcl]
 
-# the plan's steering cells: switches of 0.125 um a LSB weight and 0.42 um at least,
-# the cascode at the unit cascode's density (W 1 um, L 0.5 um a unit), and the
-# reference cascode of ten unit widths drawn with the least switch pair
-set steering {
-    steer16 15 {-w 2 -tail {w 16 l 0.5 nf 8} -current 16}
-    steer8 1 {-w 1 -tail {w 8 l 0.5 nf 4} -current 8}
-    steer4 1 {-w 0.5 -tail {w 4 l 0.5 nf 2} -current 4}
-    steer2 1 {-w 0.42 -tail {w 2 l 0.5 nf 2} -current 2}
-    steer1 1 {-w 0.42 -tail {w 1 l 0.5 nf 2} -current 1}
-    steer_ref 1 {-w 0.42 -tail {w 10 l 0.5 nf 5} -current 10}
+# the steering cells and the reference cascode as the dac8 build draws them
+source [file join $root dac8 steering.tcl]
+set steering [list steer_ref 1 [dac8::reference_cascode]]
+foreach {name count size} {steer16 15 16 steer8 1 8 steer4 1 4 steer2 1 2 steer1 1 1} {
+    set steering [linsert $steering end-3 $name $count [dac8::steering $size]]
 }
 
 proc stop {message} {
@@ -69,7 +64,7 @@ foreach {w l nf} $arguments {
     puts $channel [list report matrix "$w $nf $l" $cell]
 }
 foreach {cell count options} $steering {
-    puts $channel [list modmatch::guard [concat [list modmatch::pair $cell -device nfet_01v8 -l 0.15 -nf 1 -style id] $options]]
+    puts $channel [list modmatch::guard [concat [list modmatch::pair $cell] $options]]
     puts $channel [list report steer "$cell $count" $cell]
 }
 puts $channel "quit -noprompt"

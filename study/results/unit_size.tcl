@@ -16,5 +16,5 @@ set unit_size [dict create \
     gm_i_ss_hot 13.7604 \
     confirm_pct 1.8339 \
     matrix_um {158.440 96.265} \
-    array_um {182.300 110.165} \
+    array_um {181.520 110.165} \
 ]

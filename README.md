@@ -12,7 +12,7 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone) and the Python tests (`make pytest`), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror, array and steering cell benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`), the comparison of CACE with the plain bench of mirror_n (`make cace-check`) and the short mismatch study (`make study`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
+`make test` runs the tcltest suite (`make check` runs it alone) and the Python tests (`make pytest`), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror, array and steering cell benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`), the comparison of CACE with the plain bench of mirror_n (`make cace-check`) and the short mismatch study (`make study`), builds dac8_array (`make dac8`) and measures its group nodes (`make dac8-nodes`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml` and `signoff run signoff/dac8.toml`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
@@ -202,6 +202,19 @@ The study in `study/` measures the mismatch of pairs of nfet_01v8 and pfet_01v8 
 ## Gradient evaluation
 
 `checks/gradient.tcl` judges an array's switching order against the die gradient of the dac8 specification. It reads the unit sources back from Magic's extraction, so the positions are those drawn and the groups those wired. doc/gradient.md tells how to run it and gives the figures of array_n and of the dac8 groups.
+
+## dac8
+
+The 8-bit DAC that proves the library is built in `dac8/` from library cells alone, at the unit source that the study chose. doc/dac8.md is its user guide. dac8_array, the matrix of unit sources with its steering row, is built, and dac8_bias and the block dac8 are not yet.
+
+| Command | What it does | Time |
+|---|---|---|
+| `make dac8` | builds dac8_array and its cells in `build/dac8/` from `study/results/unit_size.tcl`, and prints the unit's sigma(I)/I beside the study's target | about 25 s |
+| `make dac8-nodes` | measures the capacitance of the 19 moving nodes and the 20 X nodes at ff_cold on the extraction, and checks the X nodes' wiring against a hand estimate | about 45 s |
+| `make dac8-switches` | prints the triode drop of each group's on-switch at ss_hot | 2 s |
+| `make dac8-floorplan` | draws `doc/dac8/floorplan.png` from the extracted GDS | 10 s |
+
+`signoff/dac8.toml` signs off dac8_array, dac8_bias and dac8 against the locked `signoff/dac8.limits.toml`, on Magic's capacitance extraction. `make test` runs it, and `make check-layout` and `make gradient-check` check dac8_array too.
 
 ## Testbenches and datasheets
 
@@ -454,21 +467,24 @@ Three faults are planted by the sign-off in a copy of the project, each from a p
 | broken_guard_ring | the ring generator cuts a gap of one contact pitch across the top side of every ring | `... not enclosed by a closed loop of p-tap` (or n-tap) |
 | balance_magnitude | the pair bench reads capacitance from the magnitude of the current, so `make balance-check` must fail | `MISS balance_drains: c_da_ff` |
 
+The dac8 sign-off lists sequential_order (`tests/faults/sequential_order.patch`), in which the dac8 build places the groups row by row in switching order. Its row is inl_corners, which fails without the fault until the linearity bench is written, so the sign-off can't see it caught yet and `signoff/pending` says so.
+
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `modmatch/` | the package: design rules, patterns, drawing core, generators, the array's switching orders (`order.tcl`), views |
 | `cells/` | one file for each reference cell |
-| `benches/` | plain benches of the reference cells, netlisted from the testbenches, and the families' measurements (`window/` holds the benches of VC's window) |
+| `dac8/` | the dac8 build script, the steering cells' sizes, the switch-drop deck and the floorplan picture's script |
+| `benches/` | plain benches of the reference cells, netlisted from the testbenches, and the families' measurements (`window/` holds the benches of VC's window, `dac8/` those of dac8) |
 | `xschem/` | one testbench for each family |
 | `cace/` | the table of the cells' conditions, the CACE datasheets written from it, the script that writes benches, datasheets and pages, and CACE's spread script |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `checks/` | the matching rule check and the flat extraction, in Magic Tcl, the gradient evaluation and the mismatch check |
+| `checks/` | the matching rule check and the flat extraction, in Magic Tcl, the gradient evaluation, the mismatch check and the node capacitance reader |
 | `study/` | the mismatch study's decks, fit and report, and the tables of its full run in `study/results/` |
 | `tests/` | tcltest suites, the Python tests of the study and the hand checks, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
-| `views/` | committed symbols and netlists of the reference cells |
-| `doc/` | design review, gradient evaluation, the mismatch study with its plots in `doc/study/`, and the datasheet pages in `doc/datasheets/` |
+| `views/` | committed symbols and netlists of the reference cells, and of dac8's cells in `views/dac8/` |
+| `doc/` | design review, gradient evaluation, the mismatch study with its plots in `doc/study/`, dac8 with its floorplan in `doc/dac8/`, and the datasheet pages in `doc/datasheets/` |
 
 Every design-rule value the generators use is in `modmatch/rules.tcl` under the kit's rule name, beside the NPC merge width of the kit's Magic tech file (magic.npc_close).
 

@@ -287,7 +287,7 @@ The dac8 matrix holds the unit sources alone, so the unit is one source without 
 1. **Candidates.** Five units, two fingers of W 0.5, 1, 1.5 and 1.8 um and four fingers of W 1 um. Each unit's sigma(I)/I is gm/I times the kit's threshold shift of one finger (with its width and length factor at the finger's width, R19) over the square root of the fingers, with gm/I from a deck of section tt that holds every candidate at 1 uA with its drain at 0.35 V, over L from 2 to 8 um in steps of 0.05 um. Each candidate takes the shortest L of that grid that reaches the target.
 2. **X's window (R29).** One group scaled to 255 units stands under a cascode of 255 unit widths (W 1 um, L 0.5 um each) and a switch pair scaled from a unary group's (2 um for 16 units), with its reference of ten units under a cascode of ten unit widths fed 10 uA. Under an ideal VC from 0.76 to 1.50 V in steps of 0.02 V, each corner gives X at OUTP = 1.2 V, the cascode's room at OUTP = 0.7 V and the spread of the current over OUTP from 0.7 to 1.6 V in steps of 0.05 V, over the LSB of that corner (the compliance figure). The window's lower edge at each corner is the X at which the spread reaches half the compliance row (0.25 LSB), read between the two grid points around it. Its upper edge is the X at ss_hot up to which the cascode keeps its VDSAT + 50 mV at OUTP = 0.7 V, the headroom budget's figure, with the switch's own drop in the same reading.
 3. **Bias.** The plan's bias makes VC: a copy of one unit under a unit cascode gated from VDD, a pfet 1:1 mirror of W 2 um, L 2 um and one nfet diode of W 0.42 um. For diodes of L 2 to 20 um a deck of the bias alone gives VC at each corner, and the group runs at that VC. VC only drives gates, so this is the group under its real bias, and `make study` checks it with the diode in the deck. A candidate is admitted where one diode keeps X over each corner's lower edge and under the upper edge at ss_hot; its diode is the admitted one with the least compliance at its worst corner.
-4. **Area.** `study/areas.tcl` builds the 17 x 17 matrix of the dac8 groups at each candidate (sources alone, centroid order, ten reference sources, one ring of dummy cells) and the steering cells at the plan's sizes with `pair -tail` (switches of 0.125 um a LSB weight and 0.42 um at least, cascodes of W 1 um a unit at L 0.5 um), and reads each box in Magic. The reference cascode of ten unit widths is drawn as a steering cell with the least switch pair, which its row will not need, so its box is an upper bound. The unit is the admitted candidate of least matrix area. The steering row is taken as its cells side by side, and dac8_array as the row along the matrix's top edge.
+4. **Area.** `study/areas.tcl` builds the 17 x 17 matrix of the dac8 groups at each candidate (sources alone, centroid order, ten reference sources, one ring of dummy cells) and the steering cells at the plan's sizes with `pair -tail` (switches of 0.125 um a LSB weight and 0.42 um at least, cascodes of W 1 um a unit at L 0.5 um), and reads each box in Magic. The cells and the reference cascode (a `pair` of ten unit widths with both halves joined) come from `dac8/steering.tcl`, which the dac8 build reads too. The unit is the admitted candidate of least matrix area. The steering row is taken as its cells side by side, and dac8_array as the row along the matrix's top edge.
 5. **Confirmation.** One deck of section tt_mm holds 500 copies of the chosen unit written as its netlist view writes it (one line, `mult` of its fingers) and 500 with every finger an instance of its own, at the gate voltage of 1 uA and X of tt, with seed 37. Both sigma(I)/I must lie within 10 % of the target.
 
 The figures below come from `make unit` and `make study-doc` on 2026-12-21. gm/I and VDSAT are those of the group's units at OUTP = 1.2 V with the chosen diode, and sigma(I)/I is the sizing figure at the drain of 0.35 V.
@@ -309,15 +309,15 @@ The figures below come from `make unit` and `make study-doc` on 2026-12-21. gm/I
 | steer4 | 1 | 5.410 x 12.400 |
 | steer2 | 1 | 5.410 x 11.320 |
 | steer1 | 1 | 5.410 x 10.820 |
-| steer_ref | 1 | 7.750 x 12.320 |
+| steer_ref | 1 | 6.970 x 9.350 |
 
-The steering row, its cells side by side, is 182.30 x 13.90 um (2,534 um^2).
-The chosen unit is 2 fingers of W 1.8 um at L 3.7 um, with a diode of W 0.42 um, L 12 um. Its matrix with the steering row along its top edge takes a box of 182.30 x 110.17 um, 20,083 um^2 against the area row's 50,000 um^2.
+The steering row, its cells side by side, is 181.52 x 13.90 um (2,523 um^2).
+The chosen unit is 2 fingers of W 1.8 um at L 3.7 um, with a diode of W 0.42 um, L 12 um. Its matrix with the steering row along its top edge takes a box of 181.52 x 110.17 um, 19,997 um^2 against the area row's 50,000 um^2.
 The confirmation run of 500 copies (seed 37) gave sigma(I)/I of 1.834 % for the netlist view's line and 1.725 % with every finger on its own, at a mean of 1.0004 uA, against the target of 1.742 % (limit 10 %).
 
 <!-- end unit sizing -->
 
-Every candidate reaches the target within a grid step of L, and every one is admitted: with the diode of L 12 um, X sits 0.05 to 0.12 V over the lower edge at ff_cold and 35 mV under the upper edge at ss_hot, and compliance stays at 0.12 LSB or less at every corner. The wider and shorter the fingers, the lower the lower edge, because the unit's VDSAT falls (0.099 V at tt for fingers of 1.8 um against 0.211 V for fingers of 0.5 um), so the window is set by the cascode at the top and widest for the widest fingers. The matrix's height stays at 96.265 um for fingers up to 1.8 um, so its width, and with it its area, follows the fingers times L: two fingers of 1.8 um at L 3.7 um take the least, 15,252 um^2, and four fingers of 1 um the most, 31,534 um^2. The chosen unit is two fingers of W 1.8 um at L 3.7 um with the diode of W 0.42 um, L 12 um. Its sigma(I)/I of 1.7417 % lies just under the target of 1.7425 %, the steering row (182.30 um) is wider than its matrix (158.44 um), and dac8_array is estimated at 20,083 um^2, 40 % of the area row, so the fallback to the unit of 99 % yield is not needed. The confirmation gave 1.834 % for the netlist view's line and 1.725 % with every finger on its own (+5.2 % and -1.0 % from the target), each within two errors of a sigma from 500 copies (3.2 %).
+Every candidate reaches the target within a grid step of L, and every one is admitted: with the diode of L 12 um, X sits 0.05 to 0.12 V over the lower edge at ff_cold and 35 mV under the upper edge at ss_hot, and compliance stays at 0.12 LSB or less at every corner. The wider and shorter the fingers, the lower the lower edge, because the unit's VDSAT falls (0.099 V at tt for fingers of 1.8 um against 0.211 V for fingers of 0.5 um), so the window is set by the cascode at the top and widest for the widest fingers. The matrix's height stays at 96.265 um for fingers up to 1.8 um, so its width, and with it its area, follows the fingers times L: two fingers of 1.8 um at L 3.7 um take the least, 15,252 um^2, and four fingers of 1 um the most, 31,534 um^2. The chosen unit is two fingers of W 1.8 um at L 3.7 um with the diode of W 0.42 um, L 12 um. Its sigma(I)/I of 1.7417 % lies just under the target of 1.7425 %, the steering row (181.52 um) is wider than its matrix (158.44 um), and dac8_array is estimated at 19,997 um^2, 40 % of the area row, so the fallback to the unit of 99 % yield is not needed. The confirmation gave 1.834 % for the netlist view's line and 1.725 % with every finger on its own (+5.2 % and -1.0 % from the target), each within two errors of a sigma from 500 copies (3.2 %).
 
 `study/results/unit_size.tcl` holds the unit (`w 3.6 l 3.7 nf 2`, as the array's `-unit` takes it), X's window, X at each corner, the diode and the mirror of the bias, the unit's gm/I at ss_hot (13.76 /V, for the IR-drop check), the confirmation's figure and the boxes. `make study` reruns the chosen unit under its real bias at the three corners and its confirmation, and fails if a figure moves (X and VDSAT by 0.5 mV, compliance by 0.005 LSB, gm/I by 0.005 /V, the confirmation by 0.001 %), if the unit no longer reaches the yield link's target, or if the target of `study/results/candidates.txt` is not the link's.
 
