@@ -21,10 +21,16 @@ UNIT_CURRENT = 1e-6
 # drain voltage of the gm/I deck, inside every candidate's window
 SIZING_DRAIN = 0.35
 CORNERS = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.62, 125), "ff_cold": ("ff", 1.98, -40)}
-# the plan's bias: a copy under a unit cascode, a pfet 1:1 mirror and one nfet diode of W 0.42 um
+# the plan's bias: a copy under a unit cascode, a pfet 1:1 mirror and an nfet diode
+#
+# The layout draws the diode as a pair with both halves joined, so it is simulated
+# as two devices of W 0.42 um in parallel. Its L in um stops at 18 um, because the
+# pair's end dummies have no drain-source voltage, and there the kit's nfet_01v8
+# finds no operating point from L 19.5 um up.
 MIRROR = (2.0, 2.0)
 DIODE_WIDTH = 0.42
-DIODES = (2, 4, 6, 8, 10, 12, 14, 16, 18, 20)
+DIODE_HALVES = 2
+DIODES = (2, 4, 6, 8, 10, 12, 14, 16, 18)
 CASCODE = (1.0, 0.5)
 SWITCH = (2.0, 0.15)
 UNITS = 255
@@ -139,7 +145,7 @@ def length_for(width, fingers, table, target):
 # widths and a switch pair scaled from a unary group's (2 um for 16 units), with
 # OUTP read through its own 0 V source and VC copied from the node vc. The bias
 # is a copy of one unit under a unit cascode gated from VDD, a pfet 1:1 mirror
-# and one nfet diode, whose drain is VC.
+# and the nfet diode, its two halves in parallel, whose drain is VC.
 def reference(p, width, fingers, length, vdd_node):
     return [
         f"IREF{p} {vdd_node} vb{p} {REFERENCE * UNIT_CURRENT:g}",
@@ -169,7 +175,8 @@ def bias(p, width, fingers, length, diode):
         f"XBC{p} bm{p} vdd bx{p} 0 {NFET} w={number(CASCODE[0])} l={number(CASCODE[1])} nf=1 mult=1 m=1",
         f"XBP{p} bm{p} bm{p} vdd vdd {PFET} w={number(MIRROR[0])} l={number(MIRROR[1])} nf=1 mult=1 m=1",
         f"XBQ{p} vc{p} bm{p} vdd vdd {PFET} w={number(MIRROR[0])} l={number(MIRROR[1])} nf=1 mult=1 m=1",
-        f"XBD{p} vc{p} vc{p} 0 0 {NFET} w={number(DIODE_WIDTH)} l={number(diode)} nf=1 mult=1 m=1",
+        f"XBD{p} vc{p} vc{p} 0 0 {NFET} w={number(DIODE_WIDTH)} l={number(diode)} nf=1 "
+        f"mult={DIODE_HALVES} m={DIODE_HALVES}",
     ]
 
 
@@ -551,6 +558,7 @@ def unit_tcl(found, when):
         "# that reaches the yield link's sigma(I)/I with the gradient (doc/study.md, Unit source). unit is",
         "# the array generator's -unit, W the total over its fingers. x_window gives X's lower edge at each",
         "# corner and its upper edge (high) at ss_hot, in V. x is X with the bias diode at each corner.",
+        "# diode is the bias diode as its pair draws it, halves in parallel, each of width w at length l.",
         "set unit_size [dict create \\",
         f"    unit {{w {number(round(item['w'] * item['fingers'], 6))} l {number(item['l'])} nf {item['fingers']}}} \\",
         f"    finger_w {number(item['w'])} \\",
@@ -558,7 +566,7 @@ def unit_tcl(found, when):
         f"    target_pct {found['target'] * 100:.4f} \\",
         f"    yield_pct {found['yield'] * 100:g} \\",
         f"    x_window {{{window} high {item['high']:.4f}}} \\",
-        f"    diode {{w {number(DIODE_WIDTH)} l {number(item['diode'])}}} \\",
+        f"    diode {{w {number(DIODE_WIDTH)} l {number(item['diode'])} halves {DIODE_HALVES}}} \\",
         f"    mirror {{w {number(MIRROR[0])} l {number(MIRROR[1])}}} \\",
         f"    x {{{xs}}} \\",
         f"    gm_i_ss_hot {item['gm_i_ss_hot']:.4f} \\",
@@ -716,8 +724,9 @@ def unit_doc(found):
         "",
         f"The steering row, its cells side by side, is {row[0]:.2f} x {row[1]:.2f} um ({row[0] * row[1]:,.0f} um^2).",
         f"The chosen unit is {item['fingers']} fingers of W {number(item['w'])} um at L {number(item['l'])} um, with a "
-        f"diode of W {number(DIODE_WIDTH)} um, L {number(item['diode'])} um. Its matrix with the steering row along "
-        f"its top edge takes a box of {chosen['array_w']:.2f} x {chosen['array_h']:.2f} um, "
+        f"diode of {DIODE_HALVES} halves of W {number(DIODE_WIDTH)} um at L {number(item['diode'])} um in parallel. "
+        f"Its matrix with the steering row along its top edge takes a box of "
+        f"{chosen['array_w']:.2f} x {chosen['array_h']:.2f} um, "
         f"{chosen['array_w'] * chosen['array_h']:,.0f} um^2 against the area row's {AREA_ROW:,.0f} um^2.",
         f"The confirmation run of {CONFIRM_UNITS:g} copies (seed {CONFIRM_SEED}) gave sigma(I)/I of "
         f"{confirm['view_pct']:.3f} % for the netlist view's line and {confirm['fingers_pct']:.3f} % with every finger "

@@ -251,13 +251,46 @@ def test_target_garbled(tmp_path, text, message):
 
 
 def test_unit_file_is_read_by_tcl():
-    script = f"source {{{UNIT}}}; puts [dict get $unit_size unit]; puts [dict get $unit_size gm_i_ss_hot]"
+    script = (f"source {{{UNIT}}}; puts [dict get $unit_size unit]; puts [dict get $unit_size gm_i_ss_hot]; "
+              "set diode [dict get $unit_size diode]; puts \"[dict get $diode w] [dict get $diode l] "
+              "[dict get $diode halves]\"")
     found = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
     assert found.returncode == 0, found.stderr
-    unit, gm_i = found.stdout.strip().split("\n")
+    unit, gm_i, diode = found.stdout.strip().split("\n")
     item = sizing.read_candidates(CANDIDATES)["choice"]
     assert unit == f"w {item['w'] * item['fingers']:g} l {item['l']:g} nf {item['fingers']}"
     assert float(gm_i) == pytest.approx(item["gm_i_ss_hot"])
+    assert diode == f"0.42 {item['diode']:g} 2"
+
+
+# bias diode as the pair draws it: two halves of W 0.42 um in parallel
+def diode_lines(text):
+    return [line for line in text.split("\n") if line.startswith("XBD")]
+
+
+def test_bias_diode_has_two_halves():
+    lines = diode_lines("\n".join(sizing.bias("b", 1.8, 2, 3.7, 20)))
+    assert lines == ["XBDb vcb vcb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 mult=2 m=2"]
+
+
+def test_every_bias_deck_has_two_halves():
+    decks = [sizing.bias_deck("tt", [(1.8, 2, 3.7)]), sizing.chosen_deck("ss_hot", 1.8, 2, 3.7, 20)]
+    lines = [line for deck in decks for line in diode_lines(deck)]
+    assert len(lines) == len(sizing.DIODES) + 1
+    for line in lines:
+        assert re.fullmatch(r"XBD\S+ (\S+) \1 0 0 sky130_fd_pr__nfet_01v8 w=0\.42 l=\d+ nf=1 mult=2 m=2", line), line
+
+
+def test_diodes_stay_inside_the_kit():
+    # a shorted nfet_01v8 dummy of L 19.5 um or more has no operating point
+    assert max(sizing.DIODES) <= 19
+
+
+def test_unit_file_names_both_halves():
+    found = sizing.read_candidates(CANDIDATES)
+    text = sizing.unit_tcl(found, "2026-12-21")
+    assert f"    diode {{w 0.42 l {found['choice']['diode']:g} halves 2}} \\\n" in text
+    assert "each of width w at length l" in text
 
 
 # unit-sigma: the chosen unit's own figure for the dac8 build

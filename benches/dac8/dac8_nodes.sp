@@ -14,9 +14,9 @@ Voutn outn 0 dc 1.2
 * reference into REF, which is tied to VB
 Iref vdd vb dc 10u
 
-* cascode bias from a long nfet diode, as the bias block makes VC
+* cascode bias from the bias block's diode, two halves of W 0.42 um at L 18 um
 Ivc vdd vc dc 1u
-Xvc vc vc 0 0 sky130_fd_pr__nfet_01v8 L=12 W=0.42 nf=1 mult=1 m=1
+Xvc vc vc 0 0 sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 mult=2 m=2
 
 .include $ROOT/benches/dac8/dac8_nodes.inc
 .end

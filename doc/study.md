@@ -286,7 +286,7 @@ The dac8 matrix holds the unit sources alone, so the unit is one source without 
 
 1. **Candidates.** Five units, two fingers of W 0.5, 1, 1.5 and 1.8 um and four fingers of W 1 um. Each unit's sigma(I)/I is gm/I times the kit's threshold shift of one finger (with its width and length factor at the finger's width, R19) over the square root of the fingers, with gm/I from a deck of section tt that holds every candidate at 1 uA with its drain at 0.35 V, over L from 2 to 8 um in steps of 0.05 um. Each candidate takes the shortest L of that grid that reaches the target.
 2. **X's window (R29).** One group scaled to 255 units stands under a cascode of 255 unit widths (W 1 um, L 0.5 um each) and a switch pair scaled from a unary group's (2 um for 16 units), with its reference of ten units under a cascode of ten unit widths fed 10 uA. Under an ideal VC from 0.76 to 1.50 V in steps of 0.02 V, each corner gives X at OUTP = 1.2 V, the cascode's room at OUTP = 0.7 V and the spread of the current over OUTP from 0.7 to 1.6 V in steps of 0.05 V, over the LSB of that corner (the compliance figure). The window's lower edge at each corner is the X at which the spread reaches half the compliance row (0.25 LSB), read between the two grid points around it. Its upper edge is the X at ss_hot up to which the cascode keeps its VDSAT + 50 mV at OUTP = 0.7 V, the headroom budget's figure, with the switch's own drop in the same reading.
-3. **Bias.** The plan's bias makes VC: a copy of one unit under a unit cascode gated from VDD, a pfet 1:1 mirror of W 2 um, L 2 um and one nfet diode of W 0.42 um. For diodes of L 2 to 20 um a deck of the bias alone gives VC at each corner, and the group runs at that VC. VC only drives gates, so this is the group under its real bias, and `make study` checks it with the diode in the deck. A candidate is admitted where one diode keeps X over each corner's lower edge and under the upper edge at ss_hot; its diode is the admitted one with the least compliance at its worst corner.
+3. **Bias.** The plan's bias makes VC: a copy of one unit under a unit cascode gated from VDD, a pfet 1:1 mirror of W 2 um, L 2 um and an nfet diode. The layout draws the diode as a `pair` with both halves joined, so every deck holds it as two devices of W 0.42 um in parallel. For diodes of L 2 to 18 um, a deck of the bias alone gives VC at each corner, and the group runs at that VC. VC only drives gates, so this is the group under its real bias, and `make study` checks it with the diode in the deck. The search stops at 18 um because the pair's end dummies have no drain-source voltage, and for such a device the kit's nfet_01v8 gives no operating point from L 19.5 um up (ngspice reports a singular matrix at the device's drain, at tt as at ss_hot). A candidate is admitted where one diode keeps X over each corner's lower edge and under the upper edge at ss_hot; its diode is the admitted one with the least compliance at its worst corner.
 4. **Area.** `study/areas.tcl` builds the 17 x 17 matrix of the dac8 groups at each candidate (sources alone, centroid order, ten reference sources, one ring of dummy cells) and the steering cells at the plan's sizes with `pair -tail` (switches of 0.125 um a LSB weight and 0.42 um at least, cascodes of W 1 um a unit at L 0.5 um), and reads each box in Magic. The cells and the reference cascode (a `pair` of ten unit widths with both halves joined) come from `dac8/steering.tcl`, which the dac8 build reads too. The unit is the admitted candidate of least matrix area. The steering row is taken as its cells side by side, and dac8_array as the row along the matrix's top edge.
 5. **Confirmation.** One deck of section tt_mm holds 500 copies of the chosen unit written as its netlist view writes it (one line, `mult` of its fingers) and 500 with every finger an instance of its own, at the gate voltage of 1 uA and X of tt, with seed 37. Both sigma(I)/I must lie within 10 % of the target.
 
@@ -296,11 +296,11 @@ The figures below come from `make unit` and `make study-doc` on 2026-12-21. gm/I
 
 | Unit | L (um) | sigma(I)/I (%) | gm/I tt/ss_hot/ff_cold (/V) | VDSAT tt/ss_hot/ff_cold (V) | X's lower edge tt/ss_hot/ff_cold (V) | X's upper edge at ss_hot (V) | Diode L (um) | X tt/ss_hot/ff_cold (V) | Compliance tt/ss_hot/ff_cold (LSB) | Admitted | Matrix (um) | Matrix area (um^2) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 x 1 um | 4.6 | 1.729 | 12.70 / 10.61 / 14.75 | 0.141 / 0.179 / 0.113 | 0.188 / 0.195 / 0.185 | 0.495 | 12 | 0.351 / 0.460 / 0.273 | 0.043 / 0.030 / 0.086 | yes | 190.84 x 96.265 | 18,371 |
-| 2 x 1.5 um | 4 | 1.742 | 15.67 / 12.86 / 18.30 | 0.110 / 0.141 / 0.088 | 0.163 / 0.165 / 0.166 | 0.495 | 12 | 0.352 / 0.460 / 0.275 | 0.048 / 0.035 / 0.091 | yes | 169.24 x 96.265 | 16,292 |
-| 2 x 1.8 um | 3.7 | 1.742 | 16.92 / 13.76 / 19.82 | 0.099 / 0.127 / 0.078 | 0.154 / 0.154 / 0.160 | 0.495 | 12 | 0.352 / 0.460 / 0.276 | 0.052 / 0.038 / 0.097 | yes | 158.44 x 96.265 | 15,252 |
-| 4 x 1 um | 4 | 1.730 | 16.69 / 13.68 / 19.43 | 0.102 / 0.128 / 0.082 | 0.156 / 0.155 / 0.161 | 0.495 | 12 | 0.352 / 0.460 / 0.275 | 0.050 / 0.036 / 0.092 | yes | 327.57 x 96.265 | 31,534 |
-| 2 x 0.5 um | 5.5 | 1.736 | 8.15 / 6.62 / 9.90 | 0.211 / 0.275 / 0.165 | 0.244 / 0.271 / 0.227 | 0.495 | 12 | 0.351 / 0.460 / 0.273 | 0.054 / 0.037 / 0.117 | yes | 223.24 x 96.265 | 21,490 |
+| 2 x 1 um | 4.6 | 1.729 | 12.65 / 10.59 / 14.69 | 0.142 / 0.179 / 0.114 | 0.188 / 0.195 / 0.185 | 0.495 | 18 | 0.285 / 0.373 / 0.222 | 0.059 / 0.029 / 0.136 | yes | 190.84 x 96.265 | 18,371 |
+| 2 x 1.5 um | 4 | 1.742 | 15.65 / 12.84 / 18.25 | 0.111 / 0.141 / 0.088 | 0.163 / 0.165 / 0.166 | 0.495 | 18 | 0.286 / 0.373 / 0.223 | 0.057 / 0.030 / 0.122 | yes | 169.24 x 96.265 | 16,292 |
+| 2 x 1.8 um | 3.7 | 1.742 | 16.90 / 13.75 / 19.79 | 0.099 / 0.127 / 0.079 | 0.154 / 0.154 / 0.160 | 0.495 | 18 | 0.286 / 0.373 / 0.224 | 0.059 / 0.032 / 0.122 | yes | 158.44 x 96.265 | 15,252 |
+| 4 x 1 um | 4 | 1.730 | 16.67 / 13.67 / 19.39 | 0.102 / 0.129 / 0.082 | 0.156 / 0.155 / 0.161 | 0.495 | 18 | 0.286 / 0.373 / 0.223 | 0.057 / 0.030 / 0.119 | yes | 327.57 x 96.265 | 31,534 |
+| 2 x 0.5 um | 5.5 | 1.736 | 8.03 / 6.54 / 9.73 | 0.212 / 0.276 / 0.166 | 0.244 / 0.271 / 0.227 | 0.495 | 18 | 0.285 / 0.373 / 0.222 | 0.118 / 0.057 / 0.274 | no | 223.24 x 96.265 | 21,490 |
 
 | Steering cell | Count | Box (um) |
 |---|---|---|
@@ -312,14 +312,14 @@ The figures below come from `make unit` and `make study-doc` on 2026-12-21. gm/I
 | steer_ref | 1 | 6.970 x 9.350 |
 
 The steering row, its cells side by side, is 181.52 x 13.90 um (2,523 um^2).
-The chosen unit is 2 fingers of W 1.8 um at L 3.7 um, with a diode of W 0.42 um, L 12 um. Its matrix with the steering row along its top edge takes a box of 181.52 x 110.17 um, 19,997 um^2 against the area row's 50,000 um^2.
-The confirmation run of 500 copies (seed 37) gave sigma(I)/I of 1.834 % for the netlist view's line and 1.725 % with every finger on its own, at a mean of 1.0004 uA, against the target of 1.742 % (limit 10 %).
+The chosen unit is 2 fingers of W 1.8 um at L 3.7 um, with a diode of 2 halves of W 0.42 um at L 18 um in parallel. Its matrix with the steering row along its top edge takes a box of 181.52 x 110.17 um, 19,997 um^2 against the area row's 50,000 um^2.
+The confirmation run of 500 copies (seed 37) gave sigma(I)/I of 1.835 % for the netlist view's line and 1.726 % with every finger on its own, at a mean of 0.9942 uA, against the target of 1.742 % (limit 10 %).
 
 <!-- end unit sizing -->
 
-Every candidate reaches the target within a grid step of L, and every one is admitted: with the diode of L 12 um, X sits 0.05 to 0.12 V over the lower edge at ff_cold and 35 mV under the upper edge at ss_hot, and compliance stays at 0.12 LSB or less at every corner. The wider and shorter the fingers, the lower the lower edge, because the unit's VDSAT falls (0.099 V at tt for fingers of 1.8 um against 0.211 V for fingers of 0.5 um), so the window is set by the cascode at the top and widest for the widest fingers. The matrix's height stays at 96.265 um for fingers up to 1.8 um, so its width, and with it its area, follows the fingers times L: two fingers of 1.8 um at L 3.7 um take the least, 15,252 um^2, and four fingers of 1 um the most, 31,534 um^2. The chosen unit is two fingers of W 1.8 um at L 3.7 um with the diode of W 0.42 um, L 12 um. Its sigma(I)/I of 1.7417 % lies just under the target of 1.7425 %, the steering row (181.52 um) is wider than its matrix (158.44 um), and dac8_array is estimated at 19,997 um^2, 40 % of the area row, so the fallback to the unit of 99 % yield is not needed. The confirmation gave 1.834 % for the netlist view's line and 1.725 % with every finger on its own (+5.2 % and -1.0 % from the target), each within two errors of a sigma from 500 copies (3.2 %).
+Every candidate reaches the target within a grid step of L. With the diode of L 18 um, four are admitted: X sits 37 to 64 mV over the lower edge at ff_cold and 122 mV under the upper edge at ss_hot, and compliance stays at 0.14 LSB or less at every corner (0.12 LSB for the chosen unit). Fingers of 0.5 um are refused, because their compliance at ff_cold is 0.274 LSB, over half the row. Every admitted candidate takes the longest diode of the search, because compliance still falls as the diode grows longer. The wider and shorter the fingers, the lower the lower edge, because the unit's VDSAT falls (0.099 V at tt for fingers of 1.8 um against 0.212 V for fingers of 0.5 um), so the window is set by the cascode at the top and widest for the widest fingers. The matrix's height stays at 96.265 um for fingers up to 1.8 um, so its width, and with it its area, follows the fingers times L: two fingers of 1.8 um at L 3.7 um take the least, 15,252 um^2, and four fingers of 1 um the most, 31,534 um^2. The chosen unit is two fingers of W 1.8 um at L 3.7 um with the diode of two halves of W 0.42 um at L 18 um. Its sigma(I)/I of 1.7417 % lies just under the target of 1.7425 %, the steering row (181.52 um) is wider than its matrix (158.44 um), and dac8_array is estimated at 19,997 um^2, 40 % of the area row, so the fallback to the unit of 99 % yield is not needed. The confirmation gave 1.835 % for the netlist view's line and 1.726 % with every finger on its own (+5.3 % and -1.0 % from the target), each within two errors of a sigma from 500 copies (3.2 %).
 
-`study/results/unit_size.tcl` holds the unit (`w 3.6 l 3.7 nf 2`, as the array's `-unit` takes it), X's window, X at each corner, the diode and the mirror of the bias, the unit's gm/I at ss_hot (13.76 /V, for the IR-drop check), the confirmation's figure and the boxes. `make study` reruns the chosen unit under its real bias at the three corners and its confirmation, and fails if a figure moves (X and VDSAT by 0.5 mV, compliance by 0.005 LSB, gm/I by 0.005 /V, the confirmation by 0.001 %), if the unit no longer reaches the yield link's target, or if the target of `study/results/candidates.txt` is not the link's.
+`study/results/unit_size.tcl` holds the unit (`w 3.6 l 3.7 nf 2`, as the array's `-unit` takes it), X's window, X at each corner, the diode (`w 0.42 l 18 halves 2`, W and L of each half) and the mirror of the bias, the unit's gm/I at ss_hot (13.76 /V, for the IR-drop check), the confirmation's figure and the boxes. `make study` reruns the chosen unit under its real bias at the three corners and its confirmation, and fails if a figure moves (X and VDSAT by 0.5 mV, compliance by 0.005 LSB, gm/I by 0.005 /V, the confirmation by 0.001 %), if the unit no longer reaches the yield link's target, or if the target of `study/results/candidates.txt` is not the link's.
 
 ## Hand checks
 
@@ -343,7 +343,7 @@ Every candidate reaches the target within a grid step of L, and every one is adm
 
 The limit of 6.7 % is three standard errors of a sigma from 1000 pairs, which still catches a pair taken for a single device (a factor of sqrt(2)). The live tables must equal the committed ones, because the decks and seeds are the same, so a table left from older decks fails. `make study` also fails when the tables of this page differ from a fit of `study/results/`, and when its area law, coefficient table or yield link differ from this page or from `study/results/coefficients.txt`, `yield_link.txt` and `unit_target.txt`.
 
-The tests in `tests/test_study_area.py` and `tests/test_study_link.py` check the rest by hand. The area-law fit recovers a known A_VT from figures on the law, and names a geometry just past three errors and not one just inside, in both orders. The kit's formula at W 2 um, L 1 um gives 3.958 mV, its factor 1.056 x 1.0875 x 1.027. The formula of the yield link gives 1.0530 % at 99.7 % for 8 bits (C = 2.9677). Two unit sources and one code give 0.2 LSB for weights of 1.2 and 0.8 in either order, and their yield at sigma 0.3 agrees with 1 - 2 Q(2 / (0.3 sqrt(10))), worked by hand from the normal law, within four of its errors. A sigma just at a yield reaches it and one just above does not, and a gradient along a line, at a single angle or turned by 90 degrees, gives the same converters' limits in either direction. For the unit, the sigma of two fingers of W 1.8 um at L 3.7 um is worked by hand from the kit's factor (1.009297 x 1.101111 x 1.007408), the window's lower edge from two grid points by hand (0.1625 V), a candidate 0.1 mV outside the window is not admitted, the least area and the diode of least compliance are taken in either order, and the boxes of the steering row and of dac8_array are added by hand. The compliance of the chosen unit is measured twice, under an ideal VC at the diode's voltage in `make unit` and under the real bias in `make study`, and the two agree to the last printed digit.
+The tests in `tests/test_study_area.py` and `tests/test_study_link.py` check the rest by hand. The area-law fit recovers a known A_VT from figures on the law, and names a geometry just past three errors and not one just inside, in both orders. The kit's formula at W 2 um, L 1 um gives 3.958 mV, its factor 1.056 x 1.0875 x 1.027. The formula of the yield link gives 1.0530 % at 99.7 % for 8 bits (C = 2.9677). Two unit sources and one code give 0.2 LSB for weights of 1.2 and 0.8 in either order, and their yield at sigma 0.3 agrees with 1 - 2 Q(2 / (0.3 sqrt(10))), worked by hand from the normal law, within four of its errors. A sigma just at a yield reaches it and one just above does not, and a gradient along a line, at a single angle or turned by 90 degrees, gives the same converters' limits in either direction. For the unit, the sigma of two fingers of W 1.8 um at L 3.7 um is worked by hand from the kit's factor (1.009297 x 1.101111 x 1.007408), the window's lower edge from two grid points by hand (0.1625 V), a candidate 0.1 mV outside the window is not admitted, the least area and the diode of least compliance are taken in either order, and the boxes of the steering row and of dac8_array are added by hand. Every deck of the bias holds the diode as two halves of W 0.42 um in parallel, and `study/results/unit_size.tcl` names both. The compliance of the chosen unit is measured twice, under an ideal VC at the diode's voltage in `make unit` and under the real bias in `make study`, and the two agree to the last printed digit.
 
 ## Running the study
 
@@ -355,7 +355,7 @@ It took 154 s on 2 cores on 2026-12-21 (`taskset -c 4,5 make study`, from a buil
 
     make unit
 
-which took 96 s on 2 cores on the same day and writes `study/results/candidates.txt` and `study/results/unit_size.tcl`. Run `make study-doc` after it. The full Monte Carlo is
+which took 93 s on 2 cores on the same day (`taskset -c 2,3 make unit`) and writes `study/results/candidates.txt` and `study/results/unit_size.tcl`. Run `make study-doc` after it. The full Monte Carlo is
 
     make -j6 mc
 
