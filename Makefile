@@ -14,11 +14,12 @@ STUDY_WIDTHS := 0.42 1 2 5 10
 STUDY_LENGTHS := 0.15 0.5 1 2 4 8
 STUDY_RUNS := $(foreach models,continuous binned,$(foreach device,nfet pfet,$(foreach w,$(STUDY_WIDTHS),$(foreach l,$(STUDY_LENGTHS),$(models)_$(device)_w$(w)_l$(l)))))
 DAC8_BUILD := build/dac8
-DAC8 := $(DAC8_BUILD)/mag/dac8_array.mag
+DAC8 := $(DAC8_BUILD)/built
+DAC8_CELLS := dac8_array dac8_bias dac8
 SOURCE ?= extracted
 SAMPLES ?= 20
 
-.PHONY: all cells dac8 dac8-switches dac8-nodes dac8-floorplan views benches venv cace pytest study study-doc unit mc datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
+.PHONY: all cells dac8 dac8-switches dac8-nodes dac8-floorplan dac8-startup-plot dac8-hand views benches venv cace pytest study study-doc unit mc datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
 
 all: cells
 
@@ -34,14 +35,18 @@ $(foreach cell,$(CELLS),build/mag/$(cell).mag): | build
 build:
 	@mkdir -p build
 
-# build dac8_array from the library's cells at the study's unit, and print the unit's sigma beside the study's target
+# build dac8_array, dac8_bias and dac8 from the library's cells at the study's unit, and print the unit's sigma beside the study's target
 dac8: $(DAC8) venv
 	$(STUDY) unit-sigma $(DAC8_BUILD)/sigma $$(cat $(DAC8_BUILD)/unit.txt)
 
-$(DAC8): dac8/array.tcl dac8/steering.tcl study/results/unit_size.tcl checks/gradient_core.tcl checks/matching_core.tcl $(SOURCES) | build
+$(DAC8): dac8/array.tcl dac8/bias.tcl dac8/block.tcl dac8/place.tcl dac8/steering.tcl study/results/unit_size.tcl \
+		checks/gradient_core.tcl checks/matching_core.tcl $(SOURCES) | build
 	@mkdir -p $(DAC8_BUILD)
-	@MODMATCH_BUILD=$(DAC8_BUILD) $(MAGIC) dac8/array.tcl </dev/null >build/dac8.log 2>&1; \
-		grep '^dac8: \|^modmatch: ' build/dac8.log; grep -q '^dac8: wrote' build/dac8.log
+	@for part in array bias block; do \
+		MODMATCH_BUILD=$(DAC8_BUILD) $(MAGIC) dac8/$$part.tcl </dev/null >build/dac8_$$part.log 2>&1; \
+		grep '^dac8: \|^modmatch: ' build/dac8_$$part.log; grep -q '^dac8: wrote' build/dac8_$$part.log || exit 1; \
+	done
+	@touch $@
 
 # print the VDS of each group's on-switch at OUTP = 0.7 V at ss_hot
 dac8-switches:
@@ -56,9 +61,19 @@ dac8-nodes: $(DAC8) | venv
 
 # draw the floorplan picture of doc/dac8.md from the extracted GDS, with KLayout's Python
 dac8-floorplan: $(DAC8)
-	signoff extract signoff/dac8.toml dac8_array
-	$${PYTHON_EXE:-python3} dac8/floorplan.py build/extracted/dac8_array.gds \
+	signoff extract signoff/dac8.toml dac8
+	$${PYTHON_EXE:-python3} dac8/floorplan.py build/extracted/dac8.gds \
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/dac8/floorplan.png
+
+# run the power-up bench at ss_hot and at ss, 1.62 V, -40 C, and plot the cold run for doc/dac8.md
+dac8-startup-plot: $(DAC8) | venv
+	signoff sim signoff/dac8.toml startup --corner ss_hot
+	$(PYTHON) dac8/startup_plot.py build/signoff/dac8.sim.startup/spec/startup/ss_hot_temp_-40/startup_wave.txt \
+		"dac8 power-up at ss, 1.62 V, -40 C" doc/dac8/startup_cold.png
+
+# compare dac8's full scale at tt with 255 units of one sixteenth of a unary group
+dac8-hand: $(DAC8)
+	tclsh tests/dac8_hand.tcl
 
 # copy the reference cells' and dac8's symbols and netlists into views/ for review and [[rebuilt]]
 views: cells $(DAC8)
@@ -126,9 +141,9 @@ mc: $(foreach run,$(STUDY_RUNS),build/study/mc/$(run)/table.txt)
 build/study/mc/%/table.txt: | venv
 	$(STUDY) simulate $* build/study/mc/$*
 
-# check the dummies and guard ring of every cell and of dac8_array, and fail once all are checked
+# check the dummies and guard ring of every cell and of dac8's, and fail once all are checked
 check-layout: cells $(DAC8)
-	@status=0; for path in $(foreach cell,$(CELLS),build/mag/$(cell).mag) $(DAC8); do \
+	@status=0; for path in $(foreach cell,$(CELLS),build/mag/$(cell).mag) $(foreach cell,$(DAC8_CELLS),$(DAC8_BUILD)/mag/$(cell).mag); do \
 		output=$$(MATCHING_CELL=$$path $(MAGIC) checks/matching.tcl </dev/null 2>&1) || status=1; \
 		printf '%s\n' "$$output" | grep '^matching: ' || { echo "matching: $$path: the check printed no result"; status=1; }; \
 	done; exit $$status
@@ -159,7 +174,7 @@ signoff: cells benches $(DAC8)
 	signoff run signoff/modmatch.toml
 	signoff run signoff/dac8.toml
 
-test: check pytest dac8 check-layout dac8-nodes hand-check balance-check gradient-check mismatch-check cace-check study signoff
+test: check pytest dac8 check-layout dac8-nodes dac8-hand hand-check balance-check gradient-check mismatch-check cace-check study signoff
 
 clean:
 	rm -rf build

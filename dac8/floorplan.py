@@ -1,4 +1,4 @@
-"""Floorplan picture of dac8_array"""
+"""Floorplan picture of dac8"""
 
 import sys
 

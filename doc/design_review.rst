@@ -15,7 +15,7 @@ review's second round, set the mirrors' sizes, with the mirror benches that
 cover them. R21 to R26 come from the fourth round, which read the plan again
 after the matrix of the dac8 groups was built at the units that the study is
 expected to choose. R27 came from a trial of the study's fit on both model
-sets, 500 pairs each. R16 and R19 come from the third round, and R28 to R30 from the
+sets, 500 pairs each. R16, R19 and R20 come from the third round, and R28 to R30 from the
 fifth, which read the plan after the least-area rule for the unit was added.
 
 Where the cover for a finding is not built yet, the table names the step that
@@ -69,9 +69,13 @@ Findings
        unit-cell copy in ``dac8_bias`` sinks 1 uA from a pfet ``pair`` mirror
        into an nfet diode whose VGS is VGS(Mc) plus 0.30 V, which puts VC near
        1.0 to 1.1 V.
-     - Not built yet. The compliance row at every corner and a DC check that
-       the drain of the source sits within 50 mV of 0.30 V (step 8), and the
-       compliance row at the crossings (step 10), will cover it.
+     - In part. dac8_bias is built as the fix says and passes drc, lvs and
+       pex, and dac8 ties IREF to REF and VB inside. The static bench on the
+       extracted dac8 puts VC at 1.010, 1.089 and 0.952 V and the drains of
+       the sources (X of group D1) at 0.290, 0.384 and 0.222 V at tt, ss_hot
+       and ff_cold, inside the window that R29 set, and full scale at 255.0
+       to 255.1 uA (doc/dac8.md, Static figures, 2026-12-21). The compliance
+       row (step 8, part 3) and the crossings (step 10) are not built yet.
    * - R3. Wildcard pending rows hide a regression
      - With ``dac8:spec:*`` pending because linearity is not written, a change
        that pushes compliance to 0.6 LSB still prints SIGNOFF OPEN, and CI
@@ -141,7 +145,7 @@ Findings
      - In part. The cascodes left the matrix (R22), so the node that moves
        is each steering cell's CS. ``make dac8-nodes`` measures the 19
        moving nodes on the extracted dac8_array at ff_cold: 0.233 pF, and
-       0.250 and 0.278 pF at tt and ss_hot, under the 0.3 pF that the plan
+       0.250 and 0.271 pF at tt and ss_hot, under the 0.3 pF that the plan
        now holds them to (doc/dac8.md, Node capacitance, 2026-12-21). The
        settling row (step 8, part 3) is not built yet.
    * - R8. Centroid order cannot hold the dac8 groups
@@ -194,9 +198,12 @@ Findings
      - The cascode of the ``dac8_bias`` copy is gated from VDD instead of VC.
        A power-up transient from zero, with the source of IREF limited to
        VDD, is run at every corner and at ss, -40 C.
-     - Not built yet, because ``dac8_bias`` comes in step 8. The power-up
-       transient will cover it, and until then the case is kept on the
-       pending list under the ``dac8_bias`` rows.
+     - Yes. dac8_bias gates the copy's cascode from VDD. The power-up bench
+       ramps VDD from 0 V with every node at 0 V and IREF limited to VDD,
+       and gives 1.23, 1.55 and 1.75 us at tt, ss_hot and ff_cold and 1.62 us
+       at ss, -40 C against the rows' 10 us. The planted fault gated_copy
+       gates the copy from VC, and sign-off sees both start-up rows miss
+       (doc/dac8.md, Power-up, 2026-12-21).
    * - R11. The balance figure could not see the drains
      - A bench that reads capacitance as abs(I) / (2 pi f V) sees a drain's
        output conductance of 0.92 uS at 10 uA as 147 fF, against 3.1 fF of
@@ -410,13 +417,23 @@ Findings
      - Low
      - The kit's factors are taken at the finger's width, and the size is
        confirmed by a Monte Carlo of the unit's netlist view.
-     - In part. ``make unit`` takes the factors at the width of one finger
+     - Yes. ``make unit`` takes the factors at the width of one finger
        and confirms the chosen unit with 500 copies of its netlist view's
-       line (1.834 %) and 500 with every finger on its own (1.725 %), against
-       the target of 1.742 % and a limit of 10 %; ``make study`` repeats that
-       run (doc/study.md, Unit source). ``make dac8`` prints the sigma of
-       500 copies with every finger on its own (1.7247 %) beside the target
+       line (1.835 %) and 500 with every finger on its own (1.726 %), against
+       the target of 1.742 % and a limit of 10 %, and ``make study`` repeats
+       that run (doc/study.md, Unit source). ``make dac8`` prints the sigma of
+       500 copies with every finger on its own (1.7256 %) beside the target
        (1.7425 %) on every build.
+   * - R20. The plan's bias text still gated the copy from VC
+     - The plan described dac8_bias without the fix of case 1. Simulated as
+       written at ss and -40 C, the output carried 0.9 nA after 20 us, and
+       the start-up rows caught it. Gated from VDD, the same circuit reached
+       255.8 uA and VC of 0.967 V within 20 us.
+     - High
+     - The plan states that the copy's cascode gate is VDD, and why.
+     - Yes. dac8_bias draws the copy's cascode gates on VDD, and the planted
+       fault gated_copy, with the gates on VC in layout and netlist, misses
+       both start-up rows in sign-off (doc/dac8.md, Power-up, 2026-12-21).
    * - R21. No unit that reaches the yield rows fitted the area row
      - Each row carried its drain tracks in a metal1 band of its own, up to
        eight tracks at a pitch of 0.5 um, over two device rows and a tap
@@ -465,7 +482,7 @@ Findings
        for the 19 moving nodes. dac8_array puts every group's cascode under
        its switches and passes drc, lvs and pex. On its extraction the 19
        moving nodes carry 0.233 pF at ff_cold (``make dac8-nodes``) and the
-       20 X nodes 5.40 pF, of which 3.69 pF is wiring that the cascodes hold
+       20 X nodes 5.88 pF, of which 3.69 pF is wiring that the cascodes hold
        still. The settling row at every corner is not built yet (step 8,
        part 3).
    * - R23. The area row was to be decided on an estimate of the switch row
@@ -496,8 +513,8 @@ Findings
        draws every switch at these sizes. ``make dac8-switches`` gives the
        binary switches of 2 to 8 LSB 58.5 to 71.7 mV at ss_hot, more than
        the unary switch, because narrow fingers carry less current per um.
-       The stack still fits: 0.072 + 0.151 + 0.460 = 0.683 V for the 4 LSB
-       group with the study's X (doc/dac8.md, Steering cells). The settling
+       The stack still fits: 0.072 + 0.151 + 0.384 = 0.607 V for the 4 LSB
+       group with X from the static bench (doc/dac8.md, Steering cells). The settling
        and compliance rows (step 8, part 3) are not built yet.
    * - R25. VC is not stiff, so the X wiring reaches the output
      - The real VC moved from 1.053 to 1.088 V during a full-scale step at
@@ -506,8 +523,10 @@ Findings
      - Medium
      - dac8_bias holds about 2 pF from VC to VSS, an nfet pair used as a gate
        capacitor.
-     - Not built yet. The settling row and the start-up rows at every corner
-       (step 8) will cover it.
+     - In part. dac8_bias holds an nfet pair of 240 um^2 of gate on VC,
+       1.83 pF by an AC run of its netlist view at tt, and the start-up rows
+       pass at every corner with it. The settling row (step 8, part 3) is
+       not built yet.
    * - R26. The gradient evaluation counts a group's units by drain nodes
      - With sources alone, the 16 sources of a unary group share one drain
        node, so an evaluation that counts drain nodes finds one unit and
@@ -579,11 +598,13 @@ Findings
        three corners, and its upper edge from the cascode's VDSAT + 50 mV at
        OUTP = 0.7 V at ss_hot, and admits a candidate only where one diode of
        the plan's bias keeps X inside. At the chosen unit the window runs
-       from 0.154, 0.154 and 0.160 V up to 0.495 V, the diode of W 0.42 um,
-       L 12 um puts X at 0.352, 0.460 and 0.276 V, and compliance is 0.052,
-       0.038 and 0.097 LSB at tt, ss_hot and ff_cold (doc/study.md, Unit
-       source). Its tests admit no candidate just outside the window. The
-       compliance row on dac8 is step 8.
+       from 0.154, 0.154 and 0.160 V up to 0.495 V. The diode is modelled as
+       the layout draws it, two halves of W 0.42 um, at L 18 um. It puts X at
+       0.286, 0.373 and 0.224 V, and compliance is 0.059, 0.032 and 0.122
+       LSB at tt, ss_hot and ff_cold (doc/study.md, Unit source). Its tests
+       admit no candidate just outside the window. On the extracted dac8 the
+       static bench reads X at 0.290, 0.384 and 0.222 V. The compliance row
+       on dac8 is step 8, part 3.
    * - R30. The IR-drop limit in millivolts allows 2.6 times the current error it was set for
      - R17 set 0.5 mV of gate-source difference to hold a unit's current
        error to about 0.26 % at ss_hot, at a gm/I of 4.85 to 5.2 /V. At the

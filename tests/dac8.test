@@ -1,17 +1,16 @@
 # dac8 build tests
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
-set build_script [file join $root dac8 array.tcl]
 
 # Run the dac8 build on a unit file into a build folder that holds an earlier view
 #
 # Returns the exit status, the dac8 lines on the output, and whether the earlier
 # view is still there as it was.
-proc build_with {text {name unit_size.tcl}} {
-    global build_script
+proc build_with {text {script array}} {
+    global root
     set folder [file join [tcltest::temporaryDirectory] dac8_[clock clicks]]
     file mkdir [file join $folder build mag]
-    set unit [file join $folder $name]
+    set unit [file join $folder unit_size.tcl]
     if {$text ne {}} {
         set channel [open $unit w]
         puts -nonewline $channel $text
@@ -21,7 +20,7 @@ proc build_with {text {name unit_size.tcl}} {
     set channel [open $earlier w]
     puts $channel "an earlier view"
     close $channel
-    lassign [magic_file $build_script MODMATCH_BUILD=[file join $folder build] DAC8_UNIT=$unit] status output
+    lassign [magic_file [file join $root dac8 $script.tcl] MODMATCH_BUILD=[file join $folder build] DAC8_UNIT=$unit] status output
     set lines [lmap line [split $output \n] {expr {[string match dac8:* $line] ? $line : [continue]}}]
     set kept [expr {[read_file $earlier] eq "an earlier view\n"}]
     set extra [glob -nocomplain -directory [file join $folder build mag] *]
@@ -29,14 +28,14 @@ proc build_with {text {name unit_size.tcl}} {
     return [list $status $lines $kept [llength $extra]]
 }
 
-proc unit_text {unit {target 1.7425}} {
-    return "set unit_size \[dict create unit [list $unit] target_pct $target\]\n"
+proc unit_text {unit {target 1.7425} {more {}}} {
+    return "set unit_size \[dict create unit [list $unit] target_pct $target $more\]\n"
 }
 
 # Check a refusal: exit 1, the one error line after the unit line, the earlier view kept
 proc refused {result pattern} {
     lassign $result status lines kept count
-    set errors [lsearch -all -inline -not $lines {dac8: unit *}]
+    set errors [lsearch -all -inline -not -regexp $lines {^dac8: (unit|bias diode) }]
     expr {$status == 1 && [llength $errors] == 1 && [string match $pattern [lindex $errors 0]] && $kept && $count == 1}
 }
 
@@ -88,3 +87,27 @@ test unit-valid "the study's unit builds and replaces the earlier view" -body {
     lassign [build_with [unit_text {w 3.6 l 3.7 nf 2}]] status lines kept count
     list $status [lindex $lines end] $kept $count
 } -match glob -result {0 {dac8: wrote dac8_array and its cells to *} 0 8}
+
+test bias-no-diode "a unit file without the diode stops the bias build" -body {
+    refused [build_with [unit_text {w 3.6 l 3.7 nf 2}] bias] "dac8: the unit file * gives no diode"
+} -result 1
+
+test bias-halves "a diode of three halves stops the bias build" -body {
+    refused [build_with [unit_text {w 3.6 l 3.7 nf 2} 1.7425 {diode {w 0.42 l 18 halves 3}}] bias] \
+        "dac8: the unit file's diode has 3 halves, and its pair draws two"
+} -result 1
+
+test bias-short-diode "a diode just under 0.15 um long stops the bias build" -body {
+    refused [build_with [unit_text {w 3.6 l 3.7 nf 2} 1.7425 {diode {w 0.42 l 0.145}}] bias] \
+        "dac8: the unit file's diode l '0.145' is outside 0.15 to 100 um"
+} -result 1
+
+test block-unbuilt "the block stops with one line where its cells are not built" -body {
+    set folder [file join [tcltest::temporaryDirectory] dac8_block_[clock clicks]]
+    file mkdir [file join $folder mag]
+    lassign [magic_file [file join $root dac8 block.tcl] MODMATCH_BUILD=$folder] status output
+    set lines [lmap line [split $output \n] {expr {[string match dac8:* $line] ? $line : [continue]}}]
+    set made [glob -nocomplain -directory [file join $folder mag] *]
+    file delete -force $folder
+    list $status $lines $made
+} -match glob -result {1 {{dac8: dac8_array is not built in *; build it first}} {}}

@@ -12,7 +12,7 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone) and the Python tests (`make pytest`), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror, array and steering cell benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`), the comparison of CACE with the plain bench of mirror_n (`make cace-check`) and the short mismatch study (`make study`), builds dac8_array (`make dac8`) and measures its group nodes (`make dac8-nodes`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml` and `signoff run signoff/dac8.toml`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
+`make test` runs the tcltest suite (`make check` runs it alone) and the Python tests (`make pytest`), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror, array and steering cell benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`), the comparison of CACE with the plain bench of mirror_n (`make cace-check`) and the short mismatch study (`make study`), builds dac8 (`make dac8`), measures its group nodes (`make dac8-nodes`) and checks its full scale by hand (`make dac8-hand`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml` and `signoff run signoff/dac8.toml`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
@@ -205,16 +205,18 @@ The study in `study/` measures the mismatch of pairs of nfet_01v8 and pfet_01v8 
 
 ## dac8
 
-The 8-bit DAC that proves the library is built in `dac8/` from library cells alone, at the unit source that the study chose. doc/dac8.md is its user guide. dac8_array, the matrix of unit sources with its steering row, is built, and dac8_bias and the block dac8 are not yet.
+The 8-bit DAC that proves the library is built in `dac8/` from library cells alone, at the unit source that the study chose. doc/dac8.md is its user guide. The block dac8 holds dac8_array, the matrix of unit sources with its steering row, and dac8_bias, which makes the cascodes' gate voltage.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make dac8` | builds dac8_array and its cells in `build/dac8/` from `study/results/unit_size.tcl`, and prints the unit's sigma(I)/I beside the study's target | about 25 s |
+| `make dac8` | builds dac8_array, dac8_bias, dac8 and their cells in `build/dac8/` from `study/results/unit_size.tcl`, and prints the unit's sigma(I)/I beside the study's target | about 30 s |
+| `make dac8-hand` | compares full scale at tt with 255 units of one sixteenth of a unary group | 15 s |
+| `make dac8-startup-plot` | runs the power-up bench at ss_hot and at -40 C and draws `doc/dac8/startup_cold.png` | 50 s |
 | `make dac8-nodes` | measures the capacitance of the 19 moving nodes and the 20 X nodes at ff_cold on the extraction, and checks the X nodes' wiring against a hand estimate | about 45 s |
 | `make dac8-switches` | prints the triode drop of each group's on-switch at ss_hot | 2 s |
-| `make dac8-floorplan` | draws `doc/dac8/floorplan.png` from the extracted GDS | 10 s |
+| `make dac8-floorplan` | draws `doc/dac8/floorplan.png` from dac8's extracted GDS | 15 s |
 
-`signoff/dac8.toml` signs off dac8_array, dac8_bias and dac8 against the locked `signoff/dac8.limits.toml`, on Magic's capacitance extraction. `make test` runs it, and `make check-layout` and `make gradient-check` check dac8_array too.
+`signoff/dac8.toml` signs off dac8_array, dac8_bias and dac8 against the locked `signoff/dac8.limits.toml`, on Magic's capacitance extraction. Its benches are `benches/static.spice` and `benches/startup.spice`. `make test` runs it, and `make check-layout` checks the three blocks and `make gradient-check` dac8_array too.
 
 ## Testbenches and datasheets
 
@@ -467,7 +469,7 @@ Three faults are planted by the sign-off in a copy of the project, each from a p
 | broken_guard_ring | the ring generator cuts a gap of one contact pitch across the top side of every ring | `... not enclosed by a closed loop of p-tap` (or n-tap) |
 | balance_magnitude | the pair bench reads capacitance from the magnitude of the current, so `make balance-check` must fail | `MISS balance_drains: c_da_ff` |
 
-The dac8 sign-off lists sequential_order (`tests/faults/sequential_order.patch`), in which the dac8 build places the groups row by row in switching order. Its row is inl_corners, which fails without the fault until the linearity bench is written, so the sign-off can't see it caught yet and `signoff/pending` says so.
+The dac8 sign-off plants gated_copy (`tests/faults/gated_copy.patch`), in which the bias's copy has its cascode gated from VC, in layout and netlist. It runs twice, once against the row startup and once against startup_cold (gated_copy_cold), and both must miss. It also lists sequential_order (`tests/faults/sequential_order.patch`), in which the dac8 build places the groups row by row in switching order. Its row is inl_corners, which fails without the fault until the linearity bench is written, so the sign-off can't see it caught yet and `signoff/pending` says so.
 
 ## Layout
 

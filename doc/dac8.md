@@ -1,6 +1,6 @@
 # dac8
 
-dac8 is an 8-bit segmented current-steering DAC built only from modmatch cells. It sinks its current from OUTP and OUTN through NMOS differential switches. Fifteen unary groups of 16 unit sources carry the upper four bits, and binary groups of 8, 4, 2 and 1 sources the lower four. Each unit source carries 1 uA, copied from a reference of 10 uA into ten reference sources that sit in the same matrix. This page covers dac8_array, the matrix with its steering row. The bias cell dac8_bias and the block dac8 are not built yet.
+dac8 is an 8-bit segmented current-steering DAC built only from modmatch cells. It sinks its current from OUTP and OUTN through NMOS differential switches. Fifteen unary groups of 16 unit sources carry the upper four bits, and binary groups of 8, 4, 2 and 1 sources the lower four. Each unit source carries 1 uA, copied from a reference of 10 uA into ten reference sources that sit in the same matrix. The block dac8 holds dac8_array, the matrix with its steering row, and dac8_bias, which makes the cascodes' gate voltage VC.
 
 ## Design
 
@@ -8,25 +8,37 @@ The matrix holds the unit sources alone (`array -cascode none`), 17 x 17 slots i
 
 The reference cascode is a `pair` of ten unit widths (four fingers of 2.5 um at L 0.5 um) with both halves joined. Its source is the reference sources' node X_REF and its drain is REF, which the level above ties to VB. IREF then sets VB, and the cascode holds the reference sources' drains at the voltage of every other group's X.
 
-The unit source is read from `study/results/unit_size.tcl`, which the mismatch study writes (doc/study.md, Unit source). It is now two fingers of W 1.8 um at L 3.7 um.
+The unit source and the bias diode are read from `study/results/unit_size.tcl`, which the mismatch study writes (doc/study.md, Unit source). The unit is now two fingers of W 1.8 um at L 3.7 um, and the diode two halves of W 0.42 um at L 18 um.
 
-![Floorplan of dac8_array](dac8/floorplan.png)
+![Floorplan of dac8](dac8/floorplan.png)
 
-The picture shows diffusion, poly, taps and metal1 to metal3. The matrix fills the lower left, with its group buses in metal2 at its left edge. The X tracks and VC run in metal3 through the channel above it, and the steering row stands on top, with OUTP and OUTN in metal3 above the row. `make dac8-floorplan` draws it from the extracted GDS (`dac8/floorplan.py`, with KLayout).
+The picture shows dac8 with diffusion, poly, taps and metal1 to metal3. The matrix fills the middle, with its group buses in metal2 at its left edge. The X tracks and VC run in metal3 through the channel above it, and the steering row stands on top, with OUTP and OUTN in metal3 above the row. dac8_bias stands under the matrix. Two metal3 rails at the left join VC and IREF to it, and IREF reaches VB in metal2 below the matrix. `make dac8-floorplan` draws the picture from the extracted GDS (`dac8/floorplan.py`, with KLayout).
 
 ## Building
 
-You build dac8_array with
+You build dac8_array, dac8_bias and dac8 with
 
     make dac8
 
-The build script `dac8/array.tcl` runs in batch Magic. It draws the matrix with `array`, the steering cells and the reference cascode with `pair`, places them, draws the routing and writes the views of dac8_array and of every cell it uses to `build/dac8/` (`mag/`, `xschem/`, `netlist/`). Everything is built in a scratch folder and moved into place at the end, so a failed build leaves the earlier views as they were. A missing or garbled unit file, or a unit out of range (an odd finger count, fingers under 0.42 um, L outside 0.15 to 20 um), stops the build with one line. The netlist of dac8_array holds the subcircuits of its cells, so it stands alone. `make views` copies the symbols and netlists to `views/dac8/`, and the dac8 sign-off holds them equal to the built ones.
+Three build scripts run in batch Magic, one after the other. `dac8/array.tcl` draws the matrix with `array`, the steering cells and the reference cascode with `pair`, places them and draws the routing. `dac8/bias.tcl` draws the bias's four `pair` cells in a row and joins them, and `dac8/block.tcl` places the two and joins them. Each writes the views of its block and of every cell it uses to `build/dac8/` (`mag/`, `xschem/`, `netlist/`). `dac8/place.tcl` holds the placing and routing that they share. Everything is built in a scratch folder and moved into place at the end, so a failed build leaves the earlier views as they were. A missing or garbled unit file, a unit out of range (an odd finger count, fingers under 0.42 um, L outside 0.15 to 20 um) or a diode out of range stops the build with one line. Each block's netlist holds the subcircuits of its cells, so it stands alone. `make views` copies the symbols and netlists to `views/dac8/`, and the dac8 sign-off holds them equal to the built ones.
 
-After the layout, `make dac8` prints the unit's sigma(I)/I from a Monte Carlo of 500 copies of the unit (seed 37) in which every finger draws its own threshold shift, beside the study's target (design review, R19). On 2026-12-21 it printed 1.7247 % against the target of 1.7425 %, and 1.8339 % for 500 copies of the netlist view's one line.
+After the layout, `make dac8` prints the unit's sigma(I)/I from a Monte Carlo of 500 copies of the unit (seed 37) in which every finger draws its own threshold shift, beside the study's target (design review, R19). On 2026-12-21 it printed 1.7256 % against the target of 1.7425 %, and 1.8349 % for 500 copies of the netlist view's one line.
 
 The build also prints the boxes that the area table below uses.
 
 ## Ports
+
+dac8 has the ports of the plan's port table.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground |
+| IREF | input | 10 uA reference current, flowing into the pin, which is REF and VB inside |
+| OUTP, OUTN | output | current outputs, 0.7 V to 1.6 V |
+| T[14:0], TB[14:0] | input | thermometer controls of the unary groups and their complements, T[0] first in the switching order |
+| B[3:0], BB[3:0] | input | binary controls for 8, 4, 2 and 1 LSB (B[3] is 8 LSB) and their complements |
+
+dac8_array has these ports, which dac8 joins by name.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -63,7 +75,7 @@ At code 255 with OUTP at 0.7 V each on-switch works in triode and takes part of 
 | 2 LSB | 0.42 um | 58.52 |
 | 1 LSB | 0.42 um | 33.86 |
 
-The smallest switch is 0.42 um, the kit's least width, which the groups of 2 and 1 LSB take because 0.125 um a LSB weight asks for less. At 1 LSB it drops 33.86 mV, inside the 50 mV that the plan's headroom budget gives the switch. The steering cell bench on steer_n1 and steer_n16 gave 33.83 and 50.61 mV for the same switches (doc/datasheets). The binary switches of 2 to 8 LSB drop 58.5 to 71.7 mV, more than the unary switch at the same current per um, because a narrow nfet carries less current per um at the same overdrive. They stay inside the whole budget: with X at 0.460 V (the study's X with its diode at ss_hot) and the cascode's VDSAT of 0.101 V plus the plan's 50 mV, the 4 LSB group needs 0.072 + 0.151 + 0.460 = 0.683 V of the 0.7 V. The compliance bench of the block will judge it.
+The smallest switch is 0.42 um, the kit's least width, which the groups of 2 and 1 LSB take because 0.125 um a LSB weight asks for less. At 1 LSB it drops 33.86 mV, inside the 50 mV that the plan's headroom budget gives the switch. The steering cell bench on steer_n1 and steer_n16 gave 33.83 and 50.61 mV for the same switches (doc/datasheets). The binary switches of 2 to 8 LSB drop 58.5 to 71.7 mV, more than the unary switch at the same current per um, because a narrow nfet carries less current per um at the same overdrive. They stay inside the whole budget: with X at 0.384 V (the static bench at ss_hot below) and the cascode's VDSAT of 0.101 V plus the plan's 50 mV, the 4 LSB group needs 0.072 + 0.151 + 0.384 = 0.607 V of the 0.7 V. The compliance bench of the block will judge it.
 
 ## Area
 
@@ -80,21 +92,67 @@ The box of dac8_array in Magic is 196.375 x 129.930 um, 25,515 um^2, and sign-of
 | steering row (cells 2,446 um^2) | 196.375 x 13.900 um | 2,730 |
 | OUTP, OUTN and the control stubs | 196.375 x 3.400 um | 668 |
 
-The steering row (181.52 um) is wider than the matrix, and it starts right of the matrix's buses so that the stubs of its cells stay clear of them. The empty part beside the matrix is where dac8_bias can stand.
+The steering row (181.52 um) is wider than the matrix, and it starts right of the matrix's buses so that the stubs of its cells stay clear of them, which leaves the part beside the matrix empty. dac8_bias, a row 151.36 um long because of its diode, stands under the matrix instead. dac8 in all measures 199.025 x 154.295 um in Magic and 30,758 um^2 in sign-off's figure, which no row limits.
+
+## Bias
+
+dac8_bias makes VC from VB. A copy of one unit source, under a unit cascode whose gate is VDD, sinks 1 uA from a pfet `pair` wired as a 1:1 mirror. The mirror's output feeds an nfet `pair` with both halves joined as one diode, whose gate and drain are VC, so VC sits one diode VGS above VSS and X one cascode VGS below VC. VC also carries an nfet `pair` of 240 um^2 of gate with its sources, drains and body on VSS, so that the X wiring can't move VC while the output switches (design review, R25). The bias draws 2 uA from VDD.
+
+The copy's cascode is gated from VDD, not from VC. At power-up VC is 0 V, so the reference cascode and every group cascode are off and IREF lifts VB. The copy conducts as soon as VB rises, and its current lifts VC. A copy gated from VC would stay off with VC, and the block would stay in its zero-current state (second review, case 1).
+
+| Cell | Device | Fingers | Box (um) |
+|---|---|---|---|
+| dac8_mirror | pfet, two halves of W 2 um, L 2 um | 1 each | 11.77 x 9.21 |
+| dac8_copy | the unit source (tail), under two cascode halves of W 0.5 um, L 0.5 um | 2 and 1 each | 18.21 x 12.20 |
+| dac8_vccap | nfet, W 10 um, L 6 um | 2 each | 39.97 x 16.85 |
+| dac8_diode | nfet, two halves of W 0.42 um, L 18 um | 1 each | 75.41 x 7.27 |
+
+An AC run of the capacitor's netlist view at tt with VC at 1.0 V reads 1.83 pF (2026-12-21), near the plan's 2 pF. The cells stand in one row 2 um apart, with their tracks in metal3 above them and a VSS strip along the top edge. The diode's L is the study's choice, the longest of its search. The search stops at 18 um, because a pair's end dummies have no drain-source voltage, and for such a device the kit's nfet_01v8 model finds no operating point from L 19.5 um up. The row is 151.36 x 22.68 um, and sign-off's area figure is 3,455 um^2.
+
+## Static figures
+
+`benches/static.spice` holds dac8 at code 255 under the DC load (OUTP and OUTN at 1.2 V) with 10 uA into IREF from an ideal source. It prints `ifs_ua`, the current into OUTP, and `idd_ua`, the current from VDD, for the rows full_scale and supply. It also prints VB, VC and X of group D1 (the net `xdut.xarray.x_d1`), with the VDSAT of a copy of one unit source driven at that source's gate and drain. A second operating point turns every group off but D1 and prints D1's current alone. These figures come from `signoff run signoff/dac8.toml` on 2026-12-21, on the extracted dac8.
+
+| Corner | ifs_ua | idd_ua | VB (V) | VC (V) | X (V) | VDSAT (V) | X's window (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 255.031 | 2.049 | 0.633 | 1.010 | 0.290 | 0.099 | 0.155 up |
+| ss_hot | 254.997 | 2.016 | 0.599 | 1.089 | 0.384 | 0.127 | 0.155 to 0.495 |
+| ff_cold | 255.111 | 2.094 | 0.655 | 0.952 | 0.222 | 0.078 | 0.160 up |
+
+Full scale lies within 0.05 % of 255 uA at every corner, against the row's 3 %, and the supply current is about 2 uA against the stretch row's 40 uA. X lies inside its window at every corner: 135, 229 and 62 mV over the lower edge, and 111 mV under the upper edge at ss_hot. The window's edges are the study's (`study/results/unit_size.tcl`).
+
+`make dac8-hand` (`tests/dac8_hand.tcl`) checks full scale by hand at tt. Group D1 alone carries 16.0020 uA, 1.60020 times the ten reference sources' 10 uA against 1.6 by count. 255 units of one sixteenth of that give 255.032 uA, against 255.030 uA from the bench (-0.001 %, limit 0.5 %).
+
+## Power-up
+
+`benches/startup.spice` ramps VDD from 0 V to the corner's supply in 1 us with code 255 applied, the controls following VDD and every node starting at 0 V. IREF is fed from VDD by 10 uA that falls to nothing as IREF nears VDD. The bench takes the DC current into OUTP from an operating point at the full supply, and prints `t_start_us` from VDD's 90 % point until that current stays within 0.5 LSB of it. If the current is still outside that band at 20 us, it prints no figure, so the row fails.
+
+| Corner | t_start_us |
+|---|---|
+| tt | 1.229 |
+| ss_hot | 1.549 |
+| ff_cold | 1.747 |
+| ss, 1.62 V, -40 C | 1.619 |
+
+These come from `signoff run signoff/dac8.toml` on 2026-12-21, against the rows' 10 us. The planted fault gated_copy (`tests/faults/gated_copy.patch`) gates the copy's cascode from VC in layout and netlist. Sign-off runs it against both start-up rows, and both miss, so the fault is caught.
+
+![Power-up of dac8 at ss, 1.62 V, -40 C](dac8/startup_cold.png)
+
+VB rises with VDD while VC stays near 0 V. Once VB lifts the copy's current, VC rises within about 0.5 us and the output reaches its DC current. The spike as VC rises is the X nodes charging from OUTP through the cascodes. `make dac8-startup-plot` runs the bench at ss_hot and draws the cold run (`dac8/startup_plot.py`).
 
 ## Node capacitance
 
-`make dac8-nodes` extracts dac8_array, runs the bench `benches/dac8/dac8_nodes.sp` at ff_cold through `signoff sim`, and reads the extracted netlist's capacitors (`checks/node_cap.py`). The bench holds code 255, both outputs at 1.2 V, 10 uA into REF tied to VB, and VC from an nfet diode of W 0.42 um, L 12 um at 1 uA, as the bias will make it. It drives each node alone with 1 A at 1 MHz, with every X, VC and VB held by 1 F, and reads Im(I / V) / (2 pi f). The figure holds the junctions, overlaps and channel charge of the devices on the node and its wiring.
+`make dac8-nodes` extracts dac8_array, runs the bench `benches/dac8/dac8_nodes.sp` at ff_cold through `signoff sim`, and reads the extracted netlist's capacitors (`checks/node_cap.py`). The bench holds code 255, both outputs at 1.2 V, 10 uA into REF tied to VB, and VC from the bias's diode (two halves of W 0.42 um at L 18 um) at 1 uA. It drives each node alone with 1 A at 1 MHz, with every X, VC and VB held by 1 F, and reads Im(I / V) / (2 pi f). The figure holds the junctions, overlaps and channel charge of the devices on the node and its wiring.
 
 | Corner | X (V) | 19 moving nodes (pF) | 20 X nodes (pF) |
 |---|---|---|---|
-| tt | 0.353 | 0.2501 | 5.286 |
-| ss_hot | 0.472 | 0.2782 | 5.274 |
-| ff_cold | 0.268 | 0.2329 | 5.397 |
+| tt | 0.286 | 0.2499 | 5.533 |
+| ss_hot | 0.382 | 0.2713 | 5.417 |
+| ff_cold | 0.216 | 0.2329 | 5.875 |
 
-The moving nodes stay under the plan's 0.3 pF at every corner (design review, R7 and R22). At ff_cold each unary group's CS carries 14.40 fF, against 14.65 fF from the steer_n16 bench, and the binary groups' 7.54, 4.10, 2.90 and 2.35 fF. Of the moving nodes' total, 0.070 pF is wiring. The X nodes carry 266 to 357 fF for the unary groups, 205, 138, 88 and 72 fF for the binary ones and 165 fF for X_REF, and 3.692 pF of the total is wiring, 3.05 pF of it between neighbouring X tracks.
+The moving nodes stay under the plan's 0.3 pF at every corner (design review, R7 and R22). At ff_cold each unary group's CS carries 14.40 fF, against 14.65 fF from the steer_n16 bench, and the binary groups' 7.54, 4.10, 2.90 and 2.35 fF. Of the moving nodes' total, 0.070 pF is wiring. At ff_cold the X nodes carry 295 to 385 fF for the unary groups, 219, 146, 92 and 73 fF for the binary ones and 185 fF for X_REF. 3.693 pF of their total is wiring, 3.05 pF of it between neighbouring X tracks, and the rest is the unit sources' drain junctions, which grow as X falls.
 
-`checks/node_cap.py compare` checks the X nodes' wiring against a hand estimate from the drawn metal2 and metal3 of the X routing and the kit's area, fringe and sidewall capacitance in the Magic tech file: 3.082 pF by hand against 3.692 pF extracted, a ratio of 1.198 inside its band of 0.8 to 1.5. The estimate leaves out the overlaps onto lower metal and the X nets' own metal1, so it reads low. These figures come from `make dac8-nodes` and `signoff sim signoff/dac8.toml dac8_nodes` on 2026-12-21.
+`checks/node_cap.py compare` checks the X nodes' wiring against a hand estimate from the drawn metal2 and metal3 of the X routing and the kit's area, fringe and sidewall capacitance in the Magic tech file: 3.083 pF by hand against 3.693 pF extracted, a ratio of 1.198 inside its band of 0.8 to 1.5. The estimate leaves out the overlaps onto lower metal and the X nets' own metal1, so it reads low. These figures come from `make dac8-nodes` and `signoff sim signoff/dac8.toml dac8_nodes` on 2026-12-21.
 
 ## Gradient
 
@@ -102,4 +160,4 @@ The moving nodes stay under the plan's 0.3 pF at every corner (design review, R7
 
 ## Sign-off
 
-`signoff run signoff/dac8.toml` signs off the block. dac8_array passes drc, lvs and pex and meets the area row. dac8_bias and dac8 are not drawn, and the specification's benches are not written, so their rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN. The planted fault sequential_order (the build places the groups row by row) is listed. Its row, inl_corners, fails without it until the linearity bench exists, so it can't be caught yet and stands in `signoff/pending`.
+`signoff run signoff/dac8.toml` signs off the three blocks. dac8_array, dac8_bias and dac8 pass drc, lvs and pex, and the rows area, full_scale, startup and startup_cold are met, as is the stretch row supply. The linearity, compliance and settling benches are not written yet, so those rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN. The planted faults gated_copy and gated_copy_cold are caught by the start-up rows. sequential_order (the build places the groups row by row) is listed too. Its row, inl_corners, fails without it until the linearity bench exists, so it can't be caught yet and stands in `signoff/pending`. On 2026-12-21 the whole run took 3 min 39 s on 2 cores, 106 s of it the benches and 112 s the three fault runs.
