@@ -1,4 +1,6 @@
-# Full scale of dac8 by hand
+# Full scale and power-up of dac8 by hand
+
+source [file join [file dirname [info script]] hand.tcl]
 
 proc stop {message} {
     puts "dac8-hand: $message"
@@ -26,4 +28,29 @@ puts [format "dac8-hand: %s ifs_ua: %.4f against 255 x %.4f / 16 = %.4f by hand,
     $verdict $figure(ifs_ua) $figure(igroup_ua) $hand $error]
 puts [format "dac8-hand: group D1 alone carries %.4f uA, %.5f times the ten reference sources' 10 uA against 1.6 by count" \
     $figure(igroup_ua) [expr {$figure(igroup_ua) / 10.0}]]
-exit [expr {$verdict ne "pass"}]
+set status [expr {$verdict ne "pass"}]
+
+# power-up bench on a stand-in whose current follows VDD through RC = 1 us: after the
+# 1 us ramp the error is (RC / T) (1 - exp(-T / RC)) exp(-(t - T) / RC) of full scale,
+# and it falls under 0.5 LSB at t - T = ln(0.632121 x 510) us
+set expected [expr {1.0 + log((1.0 - exp(-1.0)) * 510.0) - 0.9}]
+if {[catch {hand::simulate dac8_startup_rc [hand::bench benches/startup.spice tests/cases/dac8_startup_rc.spice]} output]} {
+    stop "the power-up bench on the RC stand-in failed: $output"
+}
+set line [hand::judge t_start_us [hand::figure $output t_start_us] $expected 0.5]
+puts "dac8-hand: [regsub {^hand: } $line {}]"
+if {![string match "hand: pass*" $line]} {
+    set status 1
+}
+
+# a stand-in ten times slower is still 36 uA short at 20 us, so the bench must give no figure
+if {[catch {hand::simulate dac8_startup_slow [hand::bench benches/startup.spice tests/cases/dac8_startup_slow.spice]} output]} {
+    stop "the power-up bench on the slow stand-in failed: $output"
+}
+if {[regexp {t_start_us = } $output] || ![regexp {startup: the current into OUTP is \S+ uA after 20 us} $output]} {
+    puts "dac8-hand: FAIL the power-up bench gave a start-up time on a stand-in that never settles"
+    set status 1
+} else {
+    puts "dac8-hand: pass the power-up bench gives no start-up time on a stand-in that never settles"
+}
+exit $status

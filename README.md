@@ -210,7 +210,7 @@ The 8-bit DAC that proves the library is built in `dac8/` from library cells alo
 | Command | What it does | Time |
 |---|---|---|
 | `make dac8` | builds dac8_array, dac8_bias, dac8 and their cells in `build/dac8/` from `study/results/unit_size.tcl`, and prints the unit's sigma(I)/I beside the study's target | about 30 s |
-| `make dac8-hand` | compares full scale at tt with 255 units of one sixteenth of a unary group | 15 s |
+| `make dac8-hand` | compares full scale at tt with 255 units of one sixteenth of a unary group, and runs the power-up bench on two RC stand-ins, one of which never settles | 30 s |
 | `make dac8-startup-plot` | runs the power-up bench at ss_hot and at -40 C and draws `doc/dac8/startup_cold.png` | 50 s |
 | `make dac8-nodes` | measures the capacitance of the 19 moving nodes and the 20 X nodes at ff_cold on the extraction, and checks the X nodes' wiring against a hand estimate | about 45 s |
 | `make dac8-switches` | prints the triode drop of each group's on-switch at ss_hot | 2 s |

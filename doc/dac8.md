@@ -125,7 +125,7 @@ Full scale lies within 0.05 % of 255 uA at every corner, against the row's 3 %, 
 
 ## Power-up
 
-`benches/startup.spice` ramps VDD from 0 V to the corner's supply in 1 us with code 255 applied, the controls following VDD and every node starting at 0 V. IREF is fed from VDD by 10 uA that falls to nothing as IREF nears VDD. The bench takes the DC current into OUTP from an operating point at the full supply, and prints `t_start_us` from VDD's 90 % point until that current stays within 0.5 LSB of it. If the current is still outside that band at 20 us, it prints no figure, so the row fails.
+`benches/startup.spice` ramps VDD from 0 V to the corner's supply in 1 us with code 255 applied, the controls following VDD and every node starting at 0 V. IREF is fed from VDD by 10 uA that falls to nothing as IREF nears VDD. The bench takes the DC current into OUTP from an operating point at the full supply, and prints `t_start_us` from VDD's 90 % point until that current stays within 0.5 LSB of it. If the current is still outside that band at 20 us, it prints no figure, so the row fails. `make dac8-hand` runs the bench on two stand-ins whose current follows VDD through an RC. With RC = 1 us the error after the ramp is 0.632 exp(-(t - 1 us) / RC) of full scale, which falls under 0.5 LSB 5.876 us after VDD's 90 % point, and the bench read 5.8757 us (limit 0.5 %). With RC = 10 us the output is still 36 uA short at 20 us, and the bench gave no figure, as it must.
 
 | Corner | t_start_us |
 |---|---|
