@@ -71,7 +71,7 @@ dac8-startup-plot: $(DAC8) | venv
 	$(PYTHON) dac8/startup_plot.py build/signoff/dac8.sim.startup/spec/startup/ss_hot_temp_-40/startup_wave.txt \
 		"dac8 power-up at ss, 1.62 V, -40 C" doc/dac8/startup_cold.png
 
-# compare dac8's full scale at tt with 255 units of one sixteenth of a unary group, and check the power-up bench on stand-ins
+# compare dac8's full scale and compliance at tt with one unary group scaled to 255 units, and check the power-up bench on stand-ins
 dac8-hand: $(DAC8)
 	tclsh tests/dac8_hand.tcl
 

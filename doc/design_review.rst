@@ -75,7 +75,8 @@ Findings
        the sources (X of group D1) at 0.290, 0.384 and 0.222 V at tt, ss_hot
        and ff_cold, inside the window that R29 set, and full scale at 255.0
        to 255.1 uA (doc/dac8.md, Static figures, 2026-12-21). The compliance
-       row (step 8, part 3) and the crossings (step 10) are not built yet.
+       row is met at 0.048, 0.027 and 0.102 LSB. The crossings (step 10) are
+       not built yet.
    * - R3. Wildcard pending rows hide a regression
      - With ``dac8:spec:*`` pending because linearity is not written, a change
        that pushes compliance to 0.6 LSB still prints SIGNOFF OPEN, and CI
@@ -147,7 +148,8 @@ Findings
        moving nodes on the extracted dac8_array at ff_cold: 0.233 pF, and
        0.250 and 0.271 pF at tt and ss_hot, under the 0.3 pF that the plan
        now holds them to (doc/dac8.md, Node capacitance, 2026-12-21). The
-       settling row (step 8, part 3) is not built yet.
+       settling row is met at 15.26, 15.28 and 15.89 ns at tt, ss_hot and
+       ff_cold against 20 ns (doc/dac8.md, Settling).
    * - R8. Centroid order cannot hold the dac8 groups
      - Groups of 1 and 2 cells, ten reference cells and 265 active cells
        cannot be split into four mirrored quadrants. The generator refuses the
@@ -483,8 +485,8 @@ Findings
        its switches and passes drc, lvs and pex. On its extraction the 19
        moving nodes carry 0.233 pF at ff_cold (``make dac8-nodes``) and the
        20 X nodes 5.88 pF, of which 3.69 pF is wiring that the cascodes hold
-       still. The settling row at every corner is not built yet (step 8,
-       part 3).
+       still. The settling row is met at every corner, 15.89 ns at ff_cold
+       against 20 ns.
    * - R23. The area row was to be decided on an estimate of the switch row
      - With cascodes in the matrix at L 8 um, the total lay between 49,980
        and 50,780 um^2 by estimate, and the study was to choose between the
@@ -514,8 +516,9 @@ Findings
        binary switches of 2 to 8 LSB 58.5 to 71.7 mV at ss_hot, more than
        the unary switch, because narrow fingers carry less current per um.
        The stack still fits: 0.072 + 0.151 + 0.384 = 0.607 V for the 4 LSB
-       group with X from the static bench (doc/dac8.md, Steering cells). The settling
-       and compliance rows (step 8, part 3) are not built yet.
+       group with X from the static bench (doc/dac8.md, Steering cells). The
+       compliance row is met at 0.027 LSB at ss_hot, and the settling row at
+       every corner, 15.89 ns at ff_cold.
    * - R25. VC is not stiff, so the X wiring reaches the output
      - The real VC moved from 1.053 to 1.088 V during a full-scale step at
        ff_cold. 60 fF more on each unary X then cost 0.8 ns where an ideal VC
@@ -525,8 +528,8 @@ Findings
        capacitor.
      - In part. dac8_bias holds an nfet pair of 240 um^2 of gate on VC,
        1.83 pF by an AC run of its netlist view at tt, and the start-up rows
-       pass at every corner with it. The settling row (step 8, part 3) is
-       not built yet.
+       pass at every corner with it. The settling row is met at every
+       corner, 15.89 ns at ff_cold against 20 ns.
    * - R26. The gradient evaluation counts a group's units by drain nodes
      - With sources alone, the 16 sources of a unary group share one drain
        node, so an evaluation that counts drain nodes finds one unit and
@@ -603,8 +606,9 @@ Findings
        0.286, 0.373 and 0.224 V, and compliance is 0.059, 0.032 and 0.122
        LSB at tt, ss_hot and ff_cold (doc/study.md, Unit source). Its tests
        admit no candidate just outside the window. On the extracted dac8 the
-       static bench reads X at 0.290, 0.384 and 0.222 V. The compliance row
-       on dac8 is step 8, part 3.
+       static bench reads X at 0.290, 0.384 and 0.222 V, and the compliance
+       row on dac8 is met at 0.048, 0.027 and 0.102 LSB (doc/dac8.md,
+       Compliance, 2026-12-21).
    * - R30. The IR-drop limit in millivolts allows 2.6 times the current error it was set for
      - R17 set 0.5 mV of gate-source difference to hold a unit's current
        error to about 0.26 % at ss_hot, at a gm/I of 4.85 to 5.2 /V. At the

@@ -53,4 +53,32 @@ if {[regexp {t_start_us = } $output] || ![regexp {startup: the current into OUTP
 } else {
     puts "dac8-hand: pass the power-up bench gives no start-up time on a stand-in that never settles"
 }
+# compliance: the spread of one unary group over OUTP 0.7 to 1.6 V, scaled to 255 units
+#
+# The binary groups' cascodes share the unary density, so the scaling holds within the
+# narrow-finger effects of the small cells. The band allows for those and catches a
+# factor of two either way.
+puts "dac8-hand: running the compliance bench at tt"
+if {[catch {exec signoff sim signoff/dac8.toml compliance --corner tt 2>@1} output]} {
+    stop "signoff sim failed: [lindex [split [string trim $output] \n] end]"
+}
+set line [lsearch -inline -regexp [split $output \n] {^compliance tt: }]
+if {![regexp {dfs_lsb=([-0-9.eE+]+)} $line -> dfs] || ![string is double -strict $dfs]} {
+    stop "the compliance bench printed no dfs_lsb: $line"
+}
+if {[catch {hand::simulate dac8_group [ngspice::after_title [hand::read tests/cases/dac8_group.spice] \
+        [list ".param vdd=1.8" ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
+        ".temp 27"] [pwd]]} group]} {
+    stop "the one-group deck failed: $group"
+}
+set spread [hand::figure $group spread_na]
+set unit [expr {[hand::figure $group igroup_ua] / 16.0}]
+set hand [expr {$spread * 1e-3 / 16.0 * 255.0 / $unit}]
+set ratio [expr {$dfs / $hand}]
+set verdict [expr {$ratio >= 0.7 && $ratio <= 1.4 ? "pass" : "FAIL"}]
+puts [format "dac8-hand: %s dfs_lsb: %.4f against %.4f by hand from one group's spread of %.3f nA scaled to 255 units, ratio %.3f (0.7 to 1.4)" \
+    $verdict $dfs $hand $spread $ratio]
+if {$verdict ne "pass"} {
+    set status 1
+}
 exit $status

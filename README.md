@@ -210,13 +210,13 @@ The 8-bit DAC that proves the library is built in `dac8/` from library cells alo
 | Command | What it does | Time |
 |---|---|---|
 | `make dac8` | builds dac8_array, dac8_bias, dac8 and their cells in `build/dac8/` from `study/results/unit_size.tcl`, and prints the unit's sigma(I)/I beside the study's target | about 30 s |
-| `make dac8-hand` | compares full scale at tt with 255 units of one sixteenth of a unary group, and runs the power-up bench on two RC stand-ins, one of which never settles | 30 s |
+| `make dac8-hand` | compares full scale and compliance at tt with one unary group scaled to 255 units, and runs the power-up bench on two RC stand-ins, one of which never settles | 50 s |
 | `make dac8-startup-plot` | runs the power-up bench at ss_hot and at -40 C and draws `doc/dac8/startup_cold.png` | 50 s |
 | `make dac8-nodes` | measures the capacitance of the 19 moving nodes and the 20 X nodes at ff_cold on the extraction, and checks the X nodes' wiring against a hand estimate | about 45 s |
 | `make dac8-switches` | prints the triode drop of each group's on-switch at ss_hot | 2 s |
 | `make dac8-floorplan` | draws `doc/dac8/floorplan.png` from dac8's extracted GDS | 15 s |
 
-`signoff/dac8.toml` signs off dac8_array, dac8_bias and dac8 against the locked `signoff/dac8.limits.toml`, on Magic's capacitance extraction. Its benches are `benches/static.spice` and `benches/startup.spice`. `make test` runs it, and `make check-layout` checks the three blocks and `make gradient-check` dac8_array too.
+`signoff/dac8.toml` signs off dac8_array, dac8_bias and dac8 against the locked `signoff/dac8.limits.toml`, on Magic's capacitance extraction. Its benches are `benches/static.spice`, `benches/startup.spice`, `benches/compliance.spice` and `benches/settling.spice`. `make test` runs it, and `make check-layout` checks the three blocks and `make gradient-check` dac8_array too.
 
 ## Testbenches and datasheets
 

@@ -140,6 +140,30 @@ These come from `signoff run signoff/dac8.toml` on 2026-12-21, against the rows'
 
 VB rises with VDD while VC stays near 0 V. Once VB lifts the copy's current, VC rises within about 0.5 us and the output reaches its DC current. The spike as VC rises is the X nodes charging from OUTP through the cascodes. `make dac8-startup-plot` runs the bench at ss_hot and draws the cold run (`dac8/startup_plot.py`).
 
+## Compliance
+
+`benches/compliance.spice` holds dac8 at code 255 with OUTN at 1.2 V and sweeps OUTP from 0.7 V to 1.6 V in one DC sweep, in steps of 50 mV. It prints `dfs_lsb`, the spread of the current into OUTP over the sweep in LSB of that corner, with the LSB taken from full scale under the DC load. These figures come from `signoff sim signoff/dac8.toml compliance` on 2026-12-21, on the extracted dac8, beside X from the static bench and X's window from the study.
+
+| Corner | dfs_lsb | X (V) | X's window (V) |
+|---|---|---|---|
+| tt | 0.048 | 0.290 | 0.155 up |
+| ss_hot | 0.027 | 0.384 | 0.155 to 0.495 |
+| ff_cold | 0.102 | 0.222 | 0.160 up |
+
+The row allows 0.5 LSB. The study's group under the same bias gave 0.059, 0.032 and 0.122 LSB. `make dac8-hand` checks the figure at tt against one unary group over its own 16 sources (`tests/cases/dac8_group.spice`, the netlist views of dac8_steer16 and dac8_refcas with the bias's diode). That group's current moves by 3.081 nA over the same sweep, and scaled to 255 units of 1/16 of its current this gives 0.0491 LSB, against 0.0483 LSB from the bench (ratio 0.984, band 0.7 to 1.4).
+
+## Settling
+
+`benches/settling.spice` steps every control from code 0 to code 255 at 2 ns with 100 ps edges, with each output 2 kOhm to 1.6 V and 1 pF to ground. It takes OUTP's final value from the operating point at code 255 and prints `tsettle_ns` from the input's 50 % point until OUTP stays within 0.5 LSB (about 1 mV) of it. If OUTP is still outside that band at 40 ns, it prints no figure.
+
+| Corner | tsettle_ns |
+|---|---|
+| tt | 15.26 |
+| ss_hot | 15.28 |
+| ff_cold | 15.89 |
+
+These come from `signoff sim signoff/dac8.toml settling` on 2026-12-21, against the row's 20 ns. The plan's budget puts 2 kOhm over 1 pF and 0.2 pF of output wiring, 2.4 ns, over ln(510) = 6.23 time constants, 14.96 ns, plus 1 ns of switching, 15.96 ns. The bench's 15.26 ns at tt is 4 % under that estimate. The 19 moving nodes carry 0.250 pF at tt and 0.233 pF at ff_cold (below), under the 0.3 pF that the budget allows them.
+
 ## Node capacitance
 
 `make dac8-nodes` extracts dac8_array, runs the bench `benches/dac8/dac8_nodes.sp` at ff_cold through `signoff sim`, and reads the extracted netlist's capacitors (`checks/node_cap.py`). The bench holds code 255, both outputs at 1.2 V, 10 uA into REF tied to VB, and VC from the bias's diode (two halves of W 0.42 um at L 18 um) at 1 uA. It drives each node alone with 1 A at 1 MHz, with every X, VC and VB held by 1 F, and reads Im(I / V) / (2 pi f). The figure holds the junctions, overlaps and channel charge of the devices on the node and its wiring.
@@ -160,4 +184,4 @@ The moving nodes stay under the plan's 0.3 pF at every corner (design review, R7
 
 ## Sign-off
 
-`signoff run signoff/dac8.toml` signs off the three blocks. dac8_array, dac8_bias and dac8 pass drc, lvs and pex, and the rows area, full_scale, startup and startup_cold are met, as is the stretch row supply. The linearity, compliance and settling benches are not written yet, so those rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN. The planted faults gated_copy and gated_copy_cold are caught by the start-up rows. sequential_order (the build places the groups row by row) is listed too. Its row, inl_corners, fails without it until the linearity bench exists, so it can't be caught yet and stands in `signoff/pending`. On 2026-12-21 the whole run took 3 min 39 s on 2 cores, 106 s of it the benches and 112 s the three fault runs.
+`signoff run signoff/dac8.toml` signs off the three blocks. dac8_array, dac8_bias and dac8 pass drc, lvs and pex, and the rows area, full_scale, compliance, settling, startup and startup_cold are met, as is the stretch row supply. The linearity bench is not written yet, so its rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN. The planted faults gated_copy and gated_copy_cold are caught by the start-up rows. sequential_order (the build places the groups row by row) is listed too. Its row, inl_corners, fails without it until the linearity bench exists, so it can't be caught yet and stands in `signoff/pending`. The planted fault removed_cascode of the plan is not written yet.
