@@ -113,10 +113,12 @@ foreach item $places {
         DA OUTP $outp track \
         GA $on $edge edge \
         GB $off $edge edge] {
-        set cell [dict get $item cell]
-        lassign [dict get $cell labels $straps] layer lx1 ly1 lx2 ly2
-        lassign [to_parent $item $ly1 $ly2] py1 py2
-        set span [list [expr {min($py1, $target)}] [expr {max($py2, $target)}]]
+        set ys [list $target]
+        foreach strap $straps {
+            lassign [dict get $item cell labels $strap] layer lx1 ly1 lx2 ly2
+            lappend ys {*}[to_parent $item $ly1 $ly2]
+        }
+        set span [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
         set x [choose_stub $item $straps $span $taken]
         lappend taken [list $x {*}$span]
         set px [draw_stub $item $x $straps $target [expr {$mode eq "track"}]]

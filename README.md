@@ -469,7 +469,7 @@ Three faults are planted by the sign-off in a copy of the project, each from a p
 | broken_guard_ring | the ring generator cuts a gap of one contact pitch across the top side of every ring | `... not enclosed by a closed loop of p-tap` (or n-tap) |
 | balance_magnitude | the pair bench reads capacitance from the magnitude of the current, so `make balance-check` must fail | `MISS balance_drains: c_da_ff` |
 
-The dac8 sign-off plants gated_copy (`tests/faults/gated_copy.patch`), in which the bias's copy has its cascode gated from VC, in layout and netlist. It runs twice, once against the row startup and once against startup_cold (gated_copy_cold), and both must miss. It also lists sequential_order (`tests/faults/sequential_order.patch`), in which the dac8 build places the groups row by row in switching order. Its row is inl_corners, which fails without the fault until the linearity bench is written, so the sign-off can't see it caught yet and `signoff/pending` says so.
+The dac8 sign-off plants gated_copy (`tests/faults/gated_copy.patch`), in which the bias's copy has its cascode gated from VC, in layout and netlist. It runs twice, once against the row startup and once against startup_cold (gated_copy_cold), and both must miss. removed_cascode (`tests/faults/removed_cascode.patch`) joins each steering cell's common node to its group's node X, in layout and netlist, and the compliance row must miss. It also lists sequential_order (`tests/faults/sequential_order.patch`), in which the dac8 build places the groups row by row in switching order. Its row is inl_corners, which fails without the fault until the linearity bench is written, so the sign-off can't see it caught yet and `signoff/pending` says so.
 
 ## Layout
 

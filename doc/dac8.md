@@ -152,6 +152,8 @@ VB rises with VDD while VC stays near 0 V. Once VB lifts the copy's current, VC 
 
 The row allows 0.5 LSB. The study's group under the same bias gave 0.059, 0.032 and 0.122 LSB. `make dac8-hand` checks the figure at tt against one unary group over its own 16 sources (`tests/cases/dac8_group.spice`, the netlist views of dac8_steer16 and dac8_refcas with the bias's diode). That group's current moves by 3.081 nA over the same sweep, and scaled to 255 units of 1/16 of its current this gives 0.0491 LSB, against 0.0483 LSB from the bench (ratio 0.984, band 0.7 to 1.4).
 
+The planted fault removed_cascode (`tests/faults/removed_cascode.patch`) joins each steering cell's common node CS to its group's X, in layout and netlist, so the cascode is shorted and X runs straight to the switch pair. On that copy the bench read 3.73, 1.53 and 7.37 LSB at tt, ss_hot and ff_cold (`signoff sim` on a build of the patched copy, 2026-12-21), so sign-off sees the compliance row miss at every corner.
+
 ## Settling
 
 `benches/settling.spice` steps every control from code 0 to code 255 at 2 ns with 100 ps edges, with each output 2 kOhm to 1.6 V and 1 pF to ground. It takes OUTP's final value from the operating point at code 255 and prints `tsettle_ns` from the input's 50 % point until OUTP stays within 0.5 LSB (about 1 mV) of it. If OUTP is still outside that band at 40 ns, it prints no figure.
@@ -184,4 +186,4 @@ The moving nodes stay under the plan's 0.3 pF at every corner (design review, R7
 
 ## Sign-off
 
-`signoff run signoff/dac8.toml` signs off the three blocks. dac8_array, dac8_bias and dac8 pass drc, lvs and pex, and the rows area, full_scale, compliance, settling, startup and startup_cold are met, as is the stretch row supply. The linearity bench is not written yet, so its rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN. The planted faults gated_copy and gated_copy_cold are caught by the start-up rows. sequential_order (the build places the groups row by row) is listed too. Its row, inl_corners, fails without it until the linearity bench exists, so it can't be caught yet and stands in `signoff/pending`. The planted fault removed_cascode of the plan is not written yet.
+`signoff run signoff/dac8.toml` signs off the three blocks. dac8_array, dac8_bias and dac8 pass drc, lvs and pex, and the rows area, full_scale, compliance, settling, startup and startup_cold are met, as is the stretch row supply. The linearity bench is not written yet, so its rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN. The planted faults gated_copy and gated_copy_cold are caught by the start-up rows. sequential_order (the build places the groups row by row) is listed too. Its row, inl_corners, fails without it until the linearity bench exists, so it can't be caught yet and stands in `signoff/pending`. The planted fault removed_cascode is caught by the compliance row.
