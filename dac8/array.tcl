@@ -113,15 +113,7 @@ foreach item $places {
         DA OUTP $outp track \
         GA $on $edge edge \
         GB $off $edge edge] {
-        set ys [list $target]
-        foreach strap $straps {
-            lassign [dict get $item cell labels $strap] layer lx1 ly1 lx2 ly2
-            lappend ys {*}[to_parent $item $ly1 $ly2]
-        }
-        set span [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
-        set x [choose_stub $item $straps $span $taken]
-        lappend taken [list $x {*}$span]
-        set px [draw_stub $item $x $straps $target [expr {$mode eq "track"}]]
+        set px [route_stub $item $straps $target [expr {$mode eq "track"}] taken]
         if {$mode eq "edge"} {
             draw::add_label $net metal2 [expr {$px - 100}] [expr {$edge - 200}] [expr {$px + 100}] $edge
         } elseif {$net eq $group} {
@@ -138,15 +130,7 @@ foreach {straps net target mode} [list \
     {GB GA} VC $vctrack track \
     S REF [dict get $tracks REF] track \
     {DA DB} REF_OUT $edge edge] {
-    set spans {}
-    foreach strap $straps {
-        lassign [dict get $refcas labels $strap] layer lx1 ly1 lx2 ly2
-        lappend spans {*}[to_parent $reference $ly1 $ly2]
-    }
-    set span [list [tcl::mathfunc::min $target {*}$spans] [tcl::mathfunc::max $target {*}$spans]]
-    set x [choose_stub $reference $straps $span $taken]
-    lappend taken [list $x {*}$span]
-    set px [draw_stub $reference $x $straps $target [expr {$mode eq "track"}]]
+    set px [route_stub $reference $straps $target [expr {$mode eq "track"}] taken]
     if {$mode eq "edge"} {
         draw::add_label REF metal2 [expr {$px - 100}] [expr {$edge - 200}] [expr {$px + 100}] $edge
     } elseif {$net eq "REF"} {

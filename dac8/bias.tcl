@@ -26,11 +26,8 @@ if {[info exists ::env(DAC8_UNIT)]} {
     set unitfile $::env(DAC8_UNIT)
 }
 lassign [read_unit $unitfile] unit unit_target found
-set diode [read_diode $found $unitfile]
-set mirror {w 2 l 2}
-if {[dict exists $found mirror]} {
-    set mirror [dict get $found mirror]
-}
+set diode [read_sizes $found $unitfile diode]
+set mirror [read_sizes $found $unitfile mirror]
 set build [file normalize [modmatch::build_dir]]
 set scratch [file join $build .dac8_bias_[pid]]
 file delete -force $scratch
@@ -91,16 +88,7 @@ foreach item $places {
     set taken [list [list $tab $top $ringtrack]]
     dict lappend ends $ringnet [draw_tab $item $tab $ringtrack]
     foreach {straps net} [dict get $joins $cell] {
-        set target [dict get $tracks $net]
-        set ys {}
-        foreach strap $straps {
-            lassign [dict get $item cell labels $strap] layer lx1 ly1 lx2 ly2
-            lappend ys {*}[to_parent $item $ly1 $ly2]
-        }
-        set span [list [tcl::mathfunc::min {*}$ys] $target]
-        set x [choose_stub $item $straps $span $taken]
-        lappend taken [list $x {*}$span]
-        dict lappend ends $net [draw_stub $item $x $straps $target 1]
+        dict lappend ends $net [route_stub $item $straps [dict get $tracks $net] 1 taken]
     }
 }
 

@@ -1,6 +1,7 @@
 # dac8 placement and routing helpers
 
 package require modmatch
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks matching_core.tcl]
 namespace eval draw {
     namespace import ::modmatch::draw::*
 }
@@ -61,58 +62,49 @@ proc read_unit {path} {
     return [list $unit $target $found]
 }
 
-# Check the bias diode of the unit file, each half's w and l in um
-proc read_diode {found path} {
-    if {![dict exists $found diode]} {
-        stop "the unit file $path gives no diode"
+# Check a pair's sizes in the unit file, each half's w and l in um
+proc read_sizes {found path key} {
+    if {![dict exists $found $key]} {
+        stop "the unit file $path gives no $key"
     }
-    set diode [dict get $found diode]
-    if {[catch {dict size $diode}] || ![dict exists $diode w] || ![dict exists $diode l]} {
-        stop "the unit file's diode '$diode' gives no w and l"
+    set sizes [dict get $found $key]
+    if {[catch {dict size $sizes}] || ![dict exists $sizes w] || ![dict exists $sizes l]} {
+        stop "the unit file's $key '$sizes' gives no w and l"
     }
     foreach name {w l} {
-        set value [dict get $diode $name]
+        set value [dict get $sizes $name]
         if {![string is double -strict $value] || $value < 0.15 || $value > 100} {
-            stop "the unit file's diode $name '$value' is outside 0.15 to 100 um"
+            stop "the unit file's $key $name '$value' is outside 0.15 to 100 um"
         }
     }
-    if {[dict exists $diode halves] && [dict get $diode halves] != 2} {
-        stop "the unit file's diode has [dict get $diode halves] halves, and its pair draws two"
+    if {[dict exists $sizes halves] && [dict get $sizes halves] != 2} {
+        stop "the unit file's $key has [dict get $sizes halves] halves, and its pair draws two"
     }
-    return $diode
+    return $sizes
 }
 
 # Rects by layer, labels and box of a cell written by a generator, in nm
 proc read_cell {folder cell} {
     set channel [open [file join $folder $cell.mag]]
-    set lines [split [read $channel] \n]
+    set text [read $channel]
     close $channel
-    if {[lsearch -exact $lines "magscale 1 2"] < 0} {
+    if {[catch {matching::parse_mag $text 1} layout]} {
+        error "$cell.mag $layout"
+    }
+    if {[dict get $layout magscale] ne {1 2}} {
         error "$cell.mag is not drawn at magscale 1 2"
     }
-    set layers [dict create]
+
+    # internal units of 5 nm at magscale 1 2
+    set layers [dict map {layer rects} [dict get $layout layers] {
+        lmap rect $rects {lmap value $rect {expr {5 * $value}}}
+    }]
     set labels [dict create]
-    set section {}
-    foreach line $lines {
-        if {[regexp {^<< (\S+) >>$} $line -> section]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $section [list [expr {5 * $x1}] [expr {5 * $y1}] [expr {5 * $x2}] [expr {5 * $y2}]]
-        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
-            dict set labels $name [list $layer [expr {5 * $x1}] [expr {5 * $y1}] [expr {5 * $x2}] [expr {5 * $y2}]]
-        }
+    foreach {- layer x1 y1 x2 y2 name} [regexp -all -line -inline \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict set labels $name [list $layer [expr {5 * $x1}] [expr {5 * $y1}] [expr {5 * $x2}] [expr {5 * $y2}]]
     }
-    set box {}
-    dict for {layer rects} $layers {
-        foreach rect $rects {
-            if {$box eq {}} {
-                set box $rect
-                continue
-            }
-            lassign $rect x1 y1 x2 y2
-            lassign $box bx1 by1 bx2 by2
-            set box [list [expr {min($x1, $bx1)}] [expr {min($y1, $by1)}] [expr {max($x2, $bx2)}] [expr {max($y2, $by2)}]]
-        }
-    }
+    set box [matching::bbox [concat {*}[dict values $layers]]]
     return [dict create name $cell layers $layers labels $labels box $box]
 }
 
@@ -256,6 +248,22 @@ proc draw_stub {place x straps end {via2 0}} {
 
 variable stub_width 300
 variable stub_pitch 600
+
+# Route a stub from a cell's straps to the parent's y target, clear of the stubs taken
+#
+# Adds the stub to the caller's list takenvar, and returns its x in the parent.
+proc route_stub {place straps target via2 takenvar} {
+    upvar 1 $takenvar taken
+    set ys [list $target]
+    foreach strap $straps {
+        lassign [dict get $place cell labels $strap] layer lx1 ly1 lx2 ly2
+        lappend ys {*}[to_parent $place $ly1 $ly2]
+    }
+    set span [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    set x [choose_stub $place $straps $span $taken]
+    lappend taken [list $x {*}$span]
+    return [draw_stub $place $x $straps $target $via2]
+}
 
 # Paint a block's shapes and ports over its placed cells from folder, and save it into save
 proc paint_block {cell folder items ports {save {}}} {

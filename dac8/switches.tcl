@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root dac8 steering.tcl]
+source [file join $root checks ngspice.tcl]
 
 proc stop {message} {
     puts stderr "switches: $message"
@@ -19,7 +20,6 @@ set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.sp
 if {![file isfile $library]} {
     stop "the kit's models $library do not exist"
 }
-file mkdir $folder
 
 # each group's on-switch at ss_hot, drain at OUTP = 0.7 V, gate at the supply, body at VSS
 set counts {16 8 4 2 1}
@@ -38,24 +38,14 @@ foreach count $counts {
     lappend lines "let drop$count = 1000 * (0.7 - v(s$count))"
 }
 lappend lines "print [join $prints]" "quit" ".endc" ".end"
-set channel [open [file join $folder switches.spice] w]
-puts $channel [join $lines \n]
-close $channel
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $channel
 
 # run and read each drop
-set here [pwd]
-cd $folder
-set status [catch {exec ngspice -b switches.spice 2>@1} output]
-cd $here
-if {$status} {
-    stop "ngspice failed: [lindex [split [string trim $output] \n] end]"
+if {[catch {ngspice::run $folder [join $lines \n]\n "switches: "} output]} {
+    stop [regsub {^switches: } $output {}]
 }
 foreach count $counts {
-    if {![regexp -line "drop$count = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
-        stop "ngspice printed no drop for the switch of $count units: [lindex [split [string trim $output] \n] end]"
+    if {[catch {ngspice::figure $output drop$count "switches: "} value]} {
+        stop [regsub {^switches: } $value {}]
     }
     set options [dac8::steering $count]
     puts [format "switches: %2d units, W %s um at %d uA: VDS %.2f mV at ss_hot" $count [dict get $options -w] $count $value]

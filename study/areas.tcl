@@ -11,10 +11,11 @@ source [file join $root checks gradient_core.tcl]
 
 # the steering cells and the reference cascode as the dac8 build draws them
 source [file join $root dac8 steering.tcl]
-set steering [list steer_ref 1 [dac8::reference_cascode]]
+set steering {}
 foreach {name count size} {steer16 15 16 steer8 1 8 steer4 1 4 steer2 1 2 steer1 1 1} {
-    set steering [linsert $steering end-3 $name $count [dac8::steering $size]]
+    lappend steering $name $count [dac8::steering $size]
 }
+lappend steering steer_ref 1 [dac8::reference_cascode]
 
 proc stop {message} {
     puts stderr "areas: $message"

@@ -111,3 +111,8 @@ test block-unbuilt "the block stops with one line where its cells are not built"
     file delete -force $folder
     list $status $lines $made
 } -match glob -result {1 {{dac8: dac8_array is not built in *; build it first}} {}}
+
+test bias-no-mirror "a unit file without the pfet mirror stops the bias build" -body {
+    refused [build_with [unit_text {w 3.6 l 3.7 nf 2} 1.7425 {diode {w 0.42 l 18 halves 2}}] bias] \
+        "dac8: the unit file * gives no mirror"
+} -result 1

@@ -15,7 +15,6 @@ CASES = os.path.join(ROOT, "tests", "cases")
 TWO = os.path.join(CASES, "node_cap_two.spice")
 TRACKS = os.path.join(CASES, "node_cap_tracks.spice")
 TECH = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "magic", "sky130A.tech")
-needs_kit = pytest.mark.skipif(not os.path.isfile(TECH), reason="no sky130A tech file under PDK_ROOT")
 
 
 def run(*arguments):
@@ -81,6 +80,13 @@ def test_node_without_capacitor():
     assert lines == [f"node_cap: {TWO} has no capacitor on x_d2"]
 
 
+def test_missing_tech_file():
+    status, lines = run("compare", TRACKS, CASES, "--cell", "node_cap_tracks", "--x", "x_d1,x_d2",
+                        "--tech", os.path.join(CASES, "nokit.tech"))
+    assert status != 0
+    assert lines[-1] == f"node_cap: {os.path.join(CASES, 'nokit.tech')} does not exist"
+
+
 # band edges
 @pytest.mark.parametrize("ratio, inside", [(0.8, True), (0.7999, False), (1.5, True), (1.5001, False)])
 def test_band_edges(ratio, inside):
@@ -88,7 +94,6 @@ def test_band_edges(ratio, inside):
 
 
 # hand estimate of two parallel metal3 tracks, 100 um by 0.3 um and 0.3 um apart
-@needs_kit
 def test_kit_figures():
     kit, halo = node_cap.kit_caps(TECH)
     assert kit["metal2"] == {"area": 17.5, "perimeter": 37.76, "sidewall": 50.0, "offset": 0.3}
@@ -96,7 +101,6 @@ def test_kit_figures():
     assert halo == 8.0
 
 
-@needs_kit
 def test_tracks_by_hand():
     parts = node_cap.hand_estimate(CASES, "node_cap_tracks", ["x_d1", "x_d2"], TECH)
     for node in ("x_d1", "x_d2"):
@@ -105,7 +109,6 @@ def test_tracks_by_hand():
         assert parts[node]["coupling"] == pytest.approx(74e-18 * 100 / 0.7)
 
 
-@needs_kit
 @pytest.mark.parametrize("scale, status", [(1.0, 0), (2.0, 1), (0.5, 1)])
 def test_tracks_compared(tmp_path, scale, status):
     found = node_cap.capacitors(node_cap.read_text(TRACKS))
