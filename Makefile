@@ -19,7 +19,7 @@ DAC8_CELLS := dac8_array dac8_bias dac8
 SOURCE ?= extracted
 SAMPLES ?= 20
 
-.PHONY: all cells dac8 dac8-switches dac8-nodes dac8-floorplan dac8-startup-plot dac8-hand views benches venv cace pytest study study-doc unit mc datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff clean
+.PHONY: all cells dac8 dac8-switches dac8-nodes dac8-floorplan dac8-startup-plot dac8-hand irdrop views benches venv cace pytest study study-doc unit mc datasheets datasheets-fallback cace-check check check-layout hand-check balance-check gradient-check mismatch-check test signoff signoff-modmatch signoff-dac8 clean
 
 all: cells
 
@@ -170,11 +170,34 @@ mismatch-check: build/mag/pair_n_cc.mag
 	signoff extract signoff/modmatch.toml pair_n_cc
 	tclsh tests/mismatch_check.tcl
 
-signoff: cells benches $(DAC8)
+signoff: signoff-modmatch signoff-dac8
+
+signoff-modmatch: cells benches
 	signoff run signoff/modmatch.toml
+
+signoff-dac8: $(DAC8)
 	signoff run signoff/dac8.toml
 
-test: check pytest dac8 check-layout dac8-nodes dac8-hand hand-check balance-check gradient-check mismatch-check cace-check study signoff
+# extract dac8 with wire resistance and judge every unit source at ss_hot, then the hand checks and the planted vb_entry copy
+irdrop: $(DAC8) | venv
+	@mkdir -p build/irdrop
+	@IRDROP_CELL=$(DAC8_BUILD)/mag/dac8.mag IRDROP_DIR=build/irdrop $(MAGIC) checks/irdrop.tcl </dev/null >build/irdrop.log 2>&1; \
+		status=$$?; grep '^irdrop: ' build/irdrop.log; exit $$status
+	$(PYTHON) checks/irdrop.py build/irdrop
+	$(PYTHON) tests/irdrop_hand.py build/irdrop $(DAC8_BUILD)/mag/dac8_matrix.mag
+	$(PYTHON) tests/irdrop_fault.py tests/faults/vb_entry.patch build/irdrop/faults
+
+TESTS := check pytest dac8 check-layout dac8-nodes dac8-hand irdrop hand-check balance-check gradient-check \
+	mismatch-check cace-check study signoff-modmatch signoff-dac8
+
+# run the test targets one after another and print the time that each took
+test: | build
+	@rm -f build/test_times.txt
+	@for target in $(TESTS); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$target || exit 1; \
+		echo "test: $$target took $$(( $$(date +%s) - start )) s" >>build/test_times.txt; \
+	done; cat build/test_times.txt
 
 clean:
 	rm -rf build

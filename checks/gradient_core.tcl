@@ -196,7 +196,7 @@ proc gradient::dac8_groups {} {
 # The array call that draws the dac8 groups on 17 x 17 with ten reference cells in one ring of dummy cells
 proc gradient::dac8_array {cell unit {order centroid} {cascode none}} {
     return [list modmatch::array $cell -unit $unit -rows 17 -cols 17 -groups [lindex [dac8_groups] 2] \
-        -reference 10 -order $order -cascode $cascode -dummy_ring 1]
+        -reference 10 -order $order -cascode $cascode -dummy_ring 1 -grid 1]
 }
 
 # Units of each group that a segmentation names

@@ -274,10 +274,28 @@ def plane_estimate(plane, nets, kit, halo):
     return area, fringe, coupling
 
 
+# Overlap in F of each net of a plane with the shapes above it, at a value in aF/um^2
+def overlap_above(plane, nets, covers, value):
+    found = collections.defaultdict(float)
+    if not covers or not value:
+        return found
+    xc = (plane.xs[:-1] + plane.xs[1:]) / 2
+    yc = (plane.ys[:-1] + plane.ys[1:]) / 2
+    covered = np.zeros(plane.pieces.shape, dtype=bool)
+    for x1, y1, x2, y2 in covers:
+        covered |= np.outer((yc > y1) & (yc < y2), (xc > x1) & (xc < x2))
+    cells = np.outer(plane.dy, plane.dx)
+    for piece in np.unique(plane.pieces[covered]):
+        if piece:
+            found[nets[(plane.name, int(piece))]] += cells[covered & (plane.pieces == piece)].sum() * value * 1e-18
+    return found
+
+
 # Nominal capacitance of metal2 and metal3 from Magic's tech file
 #
 # Under 'units microns' Magic takes these in aF/um^2 and aF/um, and couples two
 # edges d um apart by the sidewall value / (d + offset) per um of their length.
+# Metal3 also takes its overlap by metal4 above it, as 'above'.
 def kit_caps(path):
     text = read_text(path)
     match = re.search(r"^extract\s*$(.*?)^end\s*$", text, re.M | re.S)
@@ -307,12 +325,16 @@ def kit_caps(path):
                 found.setdefault(metal, {})[keys[fields[0]]] = float(fields[3])
                 if fields[0] == "defaultsidewall":
                     found[metal]["offset"] = float(fields[4]) if len(fields) > 4 else 0.0
+        if fields[:5] == ["defaultoverlap", "allm4", "metal4", "allm3", "metal3"]:
+            found.setdefault("metal3", {})["above"] = float(fields[5])
     if found.get("units") != "microns":
         raise NodeCapError(f"{path} does not give its extraction capacitance per um")
     for metal in PLANES:
         for key in keys.values():
             if key not in found.get(metal, {}):
                 raise NodeCapError(f"{path} gives no nominal {key} capacitance of {metal}")
+    if "above" not in found["metal3"]:
+        raise NodeCapError(f"{path} gives no nominal overlap capacitance of metal4 over metal3")
     return {metal: found[metal] for metal in PLANES}, float(found.get("sidehalo", 0))
 
 
@@ -343,12 +365,15 @@ def hand_estimate(folder, top, nodes, tech, matrix="dac8_matrix"):
     nets = name_nets(planes, shapes, seeds_of(labels, top, matrix))
 
     # add each plane's terms, a coupling counting for both of its nets
-    parts = {node: {"area": 0.0, "fringe": 0.0, "coupling": 0.0} for node in nodes}
+    parts = {node: {"area": 0.0, "fringe": 0.0, "coupling": 0.0, "above": 0.0} for node in nodes}
+    covers = shapes.get("metal4", []) + shapes.get("via3", [])
     for name, plane in planes.items():
         area, fringe, coupling = plane_estimate(plane, nets, kit[name], halo)
+        above = overlap_above(plane, nets, covers, kit[name].get("above", 0.0))
         for node in nodes:
             parts[node]["area"] += area.get(node, 0.0)
             parts[node]["fringe"] += fringe.get(node, 0.0)
+            parts[node]["above"] += above.get(node, 0.0)
         for (first, second), value in coupling.items():
             for node in (first, second):
                 if node in parts:
@@ -391,7 +416,7 @@ def run_compare(arguments):
         hand = sum(parts[node].values())
         print(f"node_cap: {node} extracted {held[node] * 1e15:.1f} fF, by hand {hand * 1e15:.1f} fF "
               f"(area {parts[node]['area'] * 1e15:.1f}, fringe {parts[node]['fringe'] * 1e15:.1f}, "
-              f"coupling {parts[node]['coupling'] * 1e15:.1f})")
+              f"coupling {parts[node]['coupling'] * 1e15:.1f}, under metal4 {parts[node]['above'] * 1e15:.1f})")
     extracted = sum(held.values())
     hand = sum(sum(part.values()) for part in parts.values())
     ratio = extracted / hand

@@ -173,12 +173,13 @@ if {$left >= $mx1 && $rowright <= $mx2} {
     draw::rect metal1 $left [expr {$my2 - $ringwidth}] $rowright [expr {$rowbottom + $ringwidth}]
 }
 
-# matrix ports on its own bus and ring
+# matrix ports on its own bus and metal4
 lassign [dict get $matrix labels VB] layer lx1 ly1 lx2 ly2
 draw::rect metal2 $lx1 $ly1 $lx2 $ly2
 draw::add_label VB metal2 $lx1 $ly1 $lx2 $ly2
-draw::rect metal1 $mx1 [expr {$my1 + 200}] [expr {$mx1 + $ringwidth}] [expr {$my1 + 600}]
-draw::add_label VSS metal1 $mx1 [expr {$my1 + 200}] [expr {$mx1 + $ringwidth}] [expr {$my1 + 600}]
+lassign [dict get $matrix labels VSS] layer lx1 ly1 lx2 ly2
+draw::rect $layer $lx1 $ly1 $lx2 $ly2
+draw::add_label VSS $layer $lx1 $ly1 $lx2 $ly2
 
 # ports in the order of the block's port table
 set ports {VSS VB VC REF OUTP OUTN}

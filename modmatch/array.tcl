@@ -47,7 +47,7 @@ proc modmatch::array {cell args} {
         set command [concat [list modmatch::array $cell] $args]
         check_cell_name $cell
         set option [start_options [dict create -device nfet_01v8 -unit {} -rows 3 -cols 3 \
-            -groups {1} -reference 0 -order sequential -cascode cell -dummy_ring 1 -ring 1 -current 1] $args]
+            -groups {1} -reference 0 -order sequential -cascode cell -dummy_ring 1 -ring 1 -grid 0 -current 1] $args]
         set device [check_device [dict get $option -device]]
         if {[dict get $device type] ne "n"} {
             fail -device "the array draws nfet_01v8 sources under nfet_01v8 cascodes, not [dict get $option -device]"
@@ -66,6 +66,7 @@ proc modmatch::array {cell args} {
         set reference [check_count -reference [dict get $option -reference] 0 64]
         set nd [check_count -dummy_ring [dict get $option -dummy_ring] 1 4]
         set ring [check_choice -ring [dict get $option -ring] {0 1}]
+        set grid [check_choice -grid [dict get $option -grid] {0 1}]
         set current [dict get $option -current]
         if {![string is double -strict $current] || $current <= 0 || $current > 100} {
             fail -current "'$current' is not a current in uA for each unit from above 0 to 100"
@@ -81,17 +82,17 @@ proc modmatch::array {cell args} {
         set symbol [symbol_text $cell $ports $command \
             [lmap port {VB VC VSS REF} {expr {$port in $ports ? $port : [continue]}}]]
 
-        array_layout $slots $rows $cols $nd $unit $drains $ring $current
+        array_layout $slots $rows $cols $nd $unit $drains $ring $current $grid
         emit $cell $ports $netlist $symbol
         return $cell
     }
 }
 
 # Draw an array's shapes from its slots and checked sizes, and check its tap reach
-proc modmatch::array_layout {slots rows cols nd unit drains ring current} {
+proc modmatch::array_layout {slots rows cols nd unit drains ring current {grid 0}} {
     draw::reset
     draw::set_strip_current [expr {($cols + 2 * $nd) * $current}]
-    array_draw $slots $rows $cols $nd $unit $drains $ring
+    array_draw $slots $rows $cols $nd $unit $drains $ring $grid
     check_reach -unit [draw::tap_reach] "the nearest tap"
 }
 
@@ -187,8 +188,9 @@ proc modmatch::array_pitch {unit} {
 # Each drain joins its group's metal3 track over its own row through a via stack
 # and a metal2 stub: a cascode's from its drain strap, and without cascodes each
 # source drain strip's from its own contact. Buses in metal2 left of the active
-# cells, over the dummy columns, join the rows.
-proc modmatch::array_draw {slots rows cols nd unit drains ring} {
+# cells, over the dummy columns, join the rows. With grid 1, metal2 straps down the
+# cell boundaries join every VSS strap, tap strip and the ring's top and bottom.
+proc modmatch::array_draw {slots rows cols nd unit drains ring {grid 0}} {
     set bare [expr {![dict exists $unit nfc]}]
     dict for {name value} $unit {
         set $name $value
@@ -305,6 +307,9 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
         lappend strips B
         set source [dict create row "source row [expr {$i + 1}]" fingers $fingers strips $strips gates $gates]
         lassign [draw::row $source n $w $l 0 $y0 1 {B} {VB B} $span 1] sbody vb stap
+        if {$grid} {
+            array_source_straps $strips $geometry $y0 $w $sbody
+        }
         set sbottom [lindex $sbody 1]
         set rowstraps [list $vb]
         set rowbody [list $sbody]
@@ -490,7 +495,15 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
         lassign [draw::ring ptap [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]] \
             $draw::ring_width] ox1 oy1 ox2 oy2
         set reach [list $ox1 $ox2]
-        draw::add_label VSS metal1 $ox1 [expr {$oy1 + 100}] [expr {$ox1 + $draw::ring_width}] [expr {$oy1 + 300}]
+        set rails [list [list $oy1 [expr {$oy1 + $draw::ring_width}]] [list [expr {$oy2 - $draw::ring_width}] $oy2]]
+        if {$grid} {
+            # the pin at the centre of the metal4, which reaches every strap's ends alike
+            set cx [draw::grid [expr {($ox1 + $ox2) / 2.0}]]
+            set cy [draw::grid [expr {($oy1 + $oy2) / 2.0}]]
+            draw::add_label VSS metal4 [expr {$cx - 150}] [expr {$cy - 150}] [expr {$cx + 150}] [expr {$cy + 150}]
+        } else {
+            draw::add_label VSS metal1 $ox1 [expr {$oy1 + 100}] [expr {$ox1 + $draw::ring_width}] [expr {$oy1 + 300}]
+        }
     } else {
         # join the body straps and tap strips in a metal1 bar left of the buses
         set x0 [expr {[lindex $span 0] - $space - $tapw}]
@@ -503,6 +516,7 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
         set high [tcl::mathfunc::max {*}[lmap end $ends {lindex $end 1}]]
         draw::rect metal1 $x0 $low [expr {$x0 + $tapw}] $high
         draw::add_label VSS metal1 $x0 $low [expr {$x0 + 200}] [expr {$low + 200}]
+        set rails {}
     }
     foreach strap $body {
         lassign $strap net sy1 sy2
@@ -511,6 +525,137 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring} {
     foreach yc $taps {
         draw::tap_strip n {*}$reach $yc $tapw
     }
+
+    if {$grid} {
+        set xs {}
+        for {set j 0} {$j <= $fullcols} {incr j} {
+            lappend xs [expr {$outer + $j * $per * $fp - $inner / 2}]
+        }
+        set spans [concat [lmap strap $body {lrange $strap 1 2}] $rails]
+        foreach yc $taps {
+            lappend spans [list [expr {$yc - $tapw / 2}] [expr {$yc + $tapw / 2}]]
+        }
+        set straps [array_grid $xs $spans]
+
+        # metal4 over the ring, on every strap's end at the ring's top and bottom
+        if {$ring} {
+            array_plane $straps $rails [list $ox1 $oy1 $ox2 $oy2]
+        }
+    }
+}
+
+# Strap every source strip of a row in metal1, from its diffusion contact to the body strap
+#
+# A strip that two sources share carries twice the current of one beside a dummy, so
+# its local interconnect alone would drop twice the voltage. geometry is the row's
+# from draw::row_geometry, the row starts at x 0, and strap is {net y1 y2} above it.
+proc modmatch::array_source_straps {strips geometry y0 w strap} {
+    set contact [rules::nm licon.1]
+    set to_gate [rules::nm licon.11]
+    set enclosure [rules::nm licon.5c]
+    set mcon [rules::nm ct.1]
+    set step [expr {$mcon + [rules::nm ct.2]}]
+    set side [rules::nm m1.4]
+    set end [rules::nm m1.5]
+    set outer [dict get $geometry outer]
+    set inner [dict get $geometry inner]
+    set pitch [dict get $geometry pitch]
+    set count [expr {[llength $strips] - 1}]
+
+    # mcons centred along the strip's contact
+    set bottom [expr {$y0 + $enclosure}]
+    set top [expr {$y0 + $w - $enclosure}]
+    set many [expr {max(1, ($top - $bottom - $mcon) / $step + 1)}]
+    set start [draw::grid [expr {($bottom + $top - ($many - 1) * $step - $mcon) / 2.0}]]
+    lassign $strap net sy1 sy2
+
+    for {set i 0} {$i <= $count} {incr i} {
+        if {[lindex $strips $i] ne "B"} continue
+        if {$i == 0} {
+            set cx [expr {$outer - $to_gate - $contact}]
+        } elseif {$i == $count} {
+            set cx [expr {$outer + $count * $pitch - $inner + $to_gate}]
+        } else {
+            set cx [expr {$outer + $i * $pitch - $inner + ($inner - $contact) / 2}]
+        }
+        set mx [expr {$cx + ($contact - $mcon) / 2}]
+        for {set k 0} {$k < $many} {incr k} {
+            set my [expr {$start + $k * $step}]
+            draw::rect mcon $mx $my [expr {$mx + $mcon}] [expr {$my + $mcon}]
+        }
+        draw::rect metal1 [expr {$mx - $side}] [expr {$start - $end}] [expr {$mx + $mcon + $side}] $sy2
+    }
+}
+
+# Draw metal2 straps at the given x, each with a via1 bar on every VSS span it crosses
+#
+# A span is {y1 y2} of a metal1 line that runs across every strap. Each strap is
+# draw::grid_width wide or narrower, so that it keeps m2.2 from the metal2 already
+# drawn beside it (the drain stubs and the buses), and a place where it would be too
+# narrow for its via1 bar gets none. The bar is as tall as a via1 and stops short of
+# the strap's edges by the via's wider enclosure.
+proc modmatch::array_grid {xs spans} {
+    set via [draw::via1_size]
+    set inset [expr {[rules::nm m2.5] - [rules::nm m2.4]}]
+    set space [rules::nm m2.2]
+    set step [rules::nm grid]
+    set low [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]]
+    set high [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+    set others [lsearch -all -inline -index 0 $draw::shapes metal2]
+    set drawn {}
+    foreach x $xs {
+        # widest strap that keeps its space from every metal2 shape beside it
+        set half [expr {$draw::grid_width / 2}]
+        foreach shape $others {
+            lassign $shape layer x1 y1 x2 y2
+            if {$y2 + $space <= $low || $y1 - $space >= $high} continue
+            if {$x2 <= $x} {
+                set half [expr {min($half, $x - $x2 - $space)}]
+            } elseif {$x1 >= $x} {
+                set half [expr {min($half, $x1 - $x - $space)}]
+            } else {
+                set half 0
+            }
+        }
+        set half [expr {$half / $step * $step}]
+        if {2 * ($half - $inset) < $via} continue
+        draw::rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        foreach span $spans {
+            lassign $span y1 y2
+            set yc [draw::grid [expr {($y1 + $y2) / 2.0}]]
+            draw::rect via1 [expr {$x - $half + $inset}] [expr {$yc - $via / 2}] \
+                [expr {$x + $half - $inset}] [expr {$yc + $via / 2}]
+        }
+        lappend drawn [list $x $half]
+    }
+    return $drawn
+}
+
+# Cover a box with metal4 and join it to each strap's ends through a via2 and a via3
+#
+# straps holds {x half} of each metal2 strap, and rails {y1 y2} of the metal1 sides
+# where the straps end. The metal4 carries the current to the straps from both ends,
+# so that the matrix's sources need not share the metal1 ring's resistance.
+proc modmatch::array_plane {straps rails box} {
+    set via2 [draw::via2_size]
+    set inset [expr {[rules::nm via2.4a] - [rules::nm via2.4]}]
+    set via3 [expr {[rules::nm via3.1] + 2 * [rules::nm via3.4]}]
+    set over [expr {[rules::nm via3.5] - [rules::nm via3.4]}]
+    foreach strap $straps {
+        lassign $strap x half
+        set x1 [expr {$x - $half + $inset}]
+        set x2 [expr {$x + $half - $inset}]
+        if {$x2 - $x1 < $via3} continue
+        foreach rail $rails {
+            lassign $rail y1 y2
+            set yc [draw::grid [expr {($y1 + $y2) / 2.0}]]
+            draw::rect via2 $x1 [expr {$yc - $via2 / 2}] $x2 [expr {$yc + $via2 / 2}]
+            draw::rect via3 $x1 [expr {$yc - $via3 / 2}] $x2 [expr {$yc + $via3 / 2}]
+            draw::rect metal3 [expr {$x1 - $over}] [expr {$yc - $via3 / 2 - $over}] \
+                [expr {$x2 + $over}] [expr {$yc + $via3 / 2 + $over}]
+        }
+    }
+    draw::rect metal4 {*}$box
 }
 
 # Tell whether row i of count rows is drawn mirrored, with its tap strip on top

@@ -17,6 +17,7 @@ namespace eval modmatch::draw {
     variable join_width 300
     variable join_pitch 600
     variable bus_gap 800
+    variable grid_width 2000
 }
 
 proc modmatch::draw::reset {} {

@@ -51,6 +51,9 @@ namespace eval modmatch::rules {
         m3.2        0.300 \
         m3.4        0.065 \
         m3.6        0.240 \
+        via3.1      0.200 \
+        via3.4      0.060 \
+        via3.5      0.090 \
         npc.2       0.270 \
         nwell.1     0.840 \
         nwell.2a    1.270 \

@@ -278,11 +278,22 @@ test reach-shared-limit "diffusion 15 um from a shared strip on both sides is ac
 # Rows, pitch and area
 
 # Draw an array without Magic as the generator draws it, with a dummy ring, and return its shapes
-proc array_shapes {rows cols groups reference order unit cascode {ring 1}} {
+proc array_shapes {rows cols groups reference order unit cascode {ring 1} {grid 0}} {
     set slots [modmatch::array_slots $rows $cols $groups $reference $order]
     modmatch::array_layout $slots $rows $cols 1 [modmatch::array_unit $unit $cascode] \
-        [modmatch::array_drains [llength $groups] $reference] $ring 1
+        [modmatch::array_drains [llength $groups] $reference] $ring 1 $grid
     return $modmatch::draw::shapes
+}
+
+# Widths of the metal2 straps, wider than a bus, that run the array's whole height, from the left
+proc grid_straps {shapes} {
+    lassign [modmatch::draw::bbox] bx1 by1 bx2 by2
+    set tall [lmap shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        set wide [expr {$x2 - $x1 > $modmatch::draw::join_width}]
+        expr {$layer eq "metal2" && $wide && $y2 - $y1 > ($by2 - $by1) * 0.9 ? [list $x1 [expr {$x2 - $x1}]] : [continue]}
+    }]
+    lmap strap [lsort -integer -index 0 $tall] {lindex $strap 1}
 }
 
 # Row pitch of an array whose rows are mirrored in pairs, from its source diffusions
@@ -356,6 +367,29 @@ test area-cascode "the dac8 matrix with cascodes at array_n's unit takes 16,000 
     expr {[box_area] <= 16000}
 } -result 1
 
+test grid-dac8 "the dac8 matrix's grid keeps its spacing, narrows the strap beside the buses and covers the ring in metal4" -body {
+    set shapes [array_shapes 17 17 $dac8 10 centroid {w 3.6 l 3.7 nf 2} none 1 1]
+    set widths [grid_straps $shapes]
+    set plane [lmap shape $shapes {expr {[lindex $shape 0] eq "metal4" ? [lrange $shape 1 end] : [continue]}}]
+    list [llength $widths] [lsort -unique $widths] \
+        [modmatch::draw::space_gap $shapes metal2 [modmatch::rules::nm m2.2]] \
+        [modmatch::draw::space_gap $shapes metal3 [modmatch::rules::nm m3.2]] \
+        [expr {$plane eq [list [modmatch::draw::bbox]]}] \
+        [lsearch -inline -index 0 $modmatch::draw::labels VSS]
+} -result {19 {1020 2000} {} {} 1 {VSS metal4 73160 46730 73460 47030}}
+
+test grid-short-fingers "a strap between drain stubs 2.37 um apart narrows to keep m2.2 (random draw, seed 39)" -body {
+    # a fixed 2 um strap stood 0.045 um from the stubs' pads here and broke m2.2
+    set shapes [array_shapes 3 4 {2} 0 sequential {w 3.5 l 0.905 nf 4} none 1 1]
+    list [lsort -unique [grid_straps $shapes]] [modmatch::draw::space_gap $shapes metal2 [modmatch::rules::nm m2.2]]
+} -result {{1020 1810 2000} {}}
+
+test grid-off "without -grid the array draws no strap, no metal4 and its VSS label on the ring's metal1" -body {
+    set shapes [array_shapes 3 3 {4 2 1} 2 centroid {w 1 l 2 nf 2} none]
+    list [llength [grid_straps $shapes]] [llength [lsearch -all -index 0 $shapes metal4]] \
+        [lindex [lsearch -inline -index 0 $modmatch::draw::labels VSS] 1]
+} -result {0 0 metal1}
+
 test taps-shared "five rows share three tap strips, each reaching the rows on both its sides" -body {
     set result {}
     foreach {unit cascode} {{w 1 l 2 nf 2 wc 1 lc 0.5 nfc 2} cell {w 1 l 2 nf 2} none} {
@@ -425,6 +459,10 @@ test netlist-bare "each source alone drains to its group in the centroid map, wi
 
 test bad-cascode "a cascode mode other than cell or none stops the generator" -body {
     refused [array_call {-cascode half}] -cascode
+} -result 1
+
+test bad-grid-option "a grid other than 0 or 1 stops the generator" -body {
+    refused [array_call {-grid 2}] -grid
 } -result 1
 
 test bad-bare-unit "a cascode size with -cascode none stops the generator" -body {

@@ -1,6 +1,7 @@
 # Wiring capacitance of the dac8 group nodes
 
 import os
+import re
 import subprocess
 import sys
 
@@ -97,7 +98,7 @@ def test_band_edges(ratio, inside):
 def test_kit_figures():
     kit, halo = node_cap.kit_caps(TECH)
     assert kit["metal2"] == {"area": 17.5, "perimeter": 37.76, "sidewall": 50.0, "offset": 0.3}
-    assert kit["metal3"] == {"area": 12.37, "perimeter": 40.99, "sidewall": 74.0, "offset": 0.4}
+    assert kit["metal3"] == {"area": 12.37, "perimeter": 40.99, "sidewall": 74.0, "offset": 0.4, "above": 84.03}
     assert halo == 8.0
 
 
@@ -107,6 +108,23 @@ def test_tracks_by_hand():
         assert parts[node]["area"] == pytest.approx(30 * 12.37e-18)
         assert parts[node]["fringe"] == pytest.approx(100.6 * 40.99e-18)
         assert parts[node]["coupling"] == pytest.approx(74e-18 * 100 / 0.7)
+
+
+# metal4 over the first 40 um of one track, as the dac8 matrix's VSS plane lies over its tracks
+def test_track_under_metal4(tmp_path):
+    text = node_cap.read_text(os.path.join(CASES, "node_cap_tracks.mag"))
+    (tmp_path / "node_cap_tracks.mag").write_text(text.replace("<< labels >>", "<< metal4 >>\nrect 0 -100 8000 80\n<< labels >>"))
+    parts = node_cap.hand_estimate(str(tmp_path), "node_cap_tracks", ["x_d1", "x_d2"], TECH)
+    assert parts["x_d1"]["above"] == pytest.approx(40 * 0.3 * 84.03e-18)
+    assert parts["x_d2"]["above"] == 0
+
+
+def test_tech_file_without_metal4_overlap(tmp_path):
+    text = node_cap.read_text(TECH)
+    tech = tmp_path / "nometal4.tech"
+    tech.write_text(re.sub(r"(?m)^\s*defaultoverlap\s+allm4\s+metal4\s+allm3\s+metal3.*$", "", text))
+    with pytest.raises(node_cap.NodeCapError, match="metal4 over metal3"):
+        node_cap.kit_caps(str(tech))
 
 
 @pytest.mark.parametrize("scale, status", [(1.0, 0), (2.0, 1), (0.5, 1)])

@@ -12,7 +12,7 @@ and run the unit tests and the sign-off with
 
     make test
 
-`make test` runs the tcltest suite (`make check` runs it alone) and the Python tests (`make pytest`), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror, array and steering cell benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`), the comparison of CACE with the plain bench of mirror_n (`make cace-check`) and the short mismatch study (`make study`), builds dac8 (`make dac8`), measures its group nodes (`make dac8-nodes`) and checks its full scale by hand (`make dac8-hand`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml` and `signoff run signoff/dac8.toml`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
+`make test` runs the tcltest suite (`make check` runs it alone) and the Python tests (`make pytest`), builds every cell, runs the matching rule check on every cell (`make check-layout`), the hand checks of the mirror, array and steering cell benches (`make hand-check`) and of the pair bench (`make balance-check`), the gradient evaluation of the arrays (`make gradient-check`), the mismatch check of pair_n_cc (`make mismatch-check`), the comparison of CACE with the plain bench of mirror_n (`make cace-check`) and the short mismatch study (`make study`), builds dac8 (`make dac8`), measures its group nodes (`make dac8-nodes`), checks its full scale by hand (`make dac8-hand`) and its IR drop (`make irdrop`), netlists the plain benches (`make benches`) and runs `signoff run signoff/modmatch.toml` and `signoff run signoff/dac8.toml` (`make signoff-modmatch` and `make signoff-dac8`). It runs these targets one after another and prints the time each took, which it also keeps in `build/test_times.txt`. CI runs the same target through `.ci/run`, which installs what the tests use, CACE among them, and prints `signoff/pending` at the end. The datasheets (`make datasheets`, see Testbenches and datasheets) run outside CI.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen) and parasitic extraction on each cell. Only SIGNOFF PASS on its last line means that a configuration is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and the work is not finished.
 
@@ -32,7 +32,7 @@ Each generator is a procedure of the package `modmatch`, run in batch Magic. A r
 |---|---|---|---|
 | `pair` | two equal nfets or pfets, and with `-tail` a tail device under their common source | `-device`, `-w` (finger width, um), `-l`, `-nf` (fingers of each device), `-style id` or `cc`, `-dummies` (1 to 4 at each row end), `-ring 1` or `0`, `-pattern` (rows of fingers), `-current` (uA in each device, default 100), `-tail` (sizes, see below) | DA DB GA GB S B, or with a tail DA DB GA GB GT S B |
 | `mirror` | a cascoded m:n current mirror of nfets or pfets | `-device`, `-w` (width of one source unit, um), `-l`, `-wc` (width of one cascode unit), `-lc`, `-m` (input units), `-n` (output units), `-nf` (fingers of each unit, even, default 2), `-dummies`, `-ring 1` or `0`, `-current` (uA in each unit, default 10) | IN OUT VB VC S B |
-| `array` | unit current sources in a matrix with a switching order, each an nfet source under an nfet cascode, or the source alone | `-unit` (sizes, see below), `-rows`, `-cols`, `-groups` (cells in each group), `-reference` (reference cells), `-order`, `-cascode cell` or `none`, `-dummy_ring` (rings of dummy cells, 1 to 4), `-ring 1` or `0`, `-current` (uA in each unit, default 1) | D1 to Dn (one for each group), REF, VB, VC (with cascodes), VSS |
+| `array` | unit current sources in a matrix with a switching order, each an nfet source under an nfet cascode, or the source alone | `-unit` (sizes, see below), `-rows`, `-cols`, `-groups` (cells in each group), `-reference` (reference cells), `-order`, `-cascode cell` or `none`, `-dummy_ring` (rings of dummy cells, 1 to 4), `-ring 1` or `0`, `-grid 1` or `0` (the source grid, see below), `-current` (uA in each unit, default 1) | D1 to Dn (one for each group), REF, VB, VC (with cascodes), VSS |
 | `ring` | a p-tap ring, or an n-tap ring in its n-well | `-kind ptap` or `nwell`, `-box {x1 y1 x2 y2}` (inner box, um), `-width`, `-net` | the ring's net |
 
 The views are written to `build/mag/CELL.mag`, `build/xschem/CELL.sym` and `build/netlist/CELL.spice`, and a copy of the netlist is written beside the symbol as `build/xschem/CELL.spice`. They are written to temporary names and renamed only when all are complete, so a failed run leaves earlier views as they were. The symbols and netlists of the reference cells are also kept in `views/` (`make views` renews them), and the sign-off holds them equal to the built ones.
@@ -80,7 +80,7 @@ The sources of one matrix row stand on one diffusion across the whole row, dummy
 
 Rows are mirrored in pairs, so that two neighbouring rows share one tap strip, and on the other side one body strap (for sources alone) or one strap of the cascodes' dummy gates. Each row is the mirror image of the row that a half-turn about the matrix's centre takes it to, so the sources of rows on either side of the centre lie at the same distance from it. With an odd count of rows, dummy rings included, the row below the centre row faces the same way as the centre row, and its far strap meets the centre row's tap strip: the two coincide, or they stand a strap, a space and half a strip apart. The centre row's sources then sit off the centre by half the row pitch less the height of their diffusion's centre over the tap strip's centre line (0.497 um for the dac8 matrix of sources alone), which doc/gradient.md weighs.
 
-Each drain joins its group on a metal3 track over its own row, one track for each group that the row holds, at a pitch of 0.615 um (half a 0.33 um via2 pad, a 0.3 um space and half a 0.3 um track). A metal2 stub joins each cascode's drain strap, or for sources alone each drain strip's own contact, to its track through a via1 and a via2. The via1 stands on the via2 where the track passes over the drain's metal1, and at least 0.27 um from it elsewhere, so that no two vias overlap in part. Where a row holds more tracks than its devices' height fits, every row is made taller. Metal4 is not used. A stub that climbs to a metal4 track needs a metal3 pad for its via3 at that track's height, and so does the track's end at its bus, so no metal3 track can run there between the buses and the cells: a metal4 track takes the place of a metal3 one and adds none. Metal2 buses left of the active cells, over the dummy columns as far as those reach, join the tracks (with a via2 each), VB and VC of all rows (with a via1), and carry the port labels.
+Each drain joins its group on a metal3 track over its own row, one track for each group that the row holds, at a pitch of 0.615 um (half a 0.33 um via2 pad, a 0.3 um space and half a 0.3 um track). A metal2 stub joins each cascode's drain strap, or for sources alone each drain strip's own contact, to its track through a via1 and a via2. The via1 stands on the via2 where the track passes over the drain's metal1, and at least 0.27 um from it elsewhere, so that no two vias overlap in part. Where a row holds more tracks than its devices' height fits, every row is made taller. No track runs in metal4. A stub that climbs to a metal4 track needs a metal3 pad for its via3 at that track's height, and so does the track's end at its bus, so no metal3 track can run there between the buses and the cells: a metal4 track takes the place of a metal3 one and adds none. Metal2 buses left of the active cells, over the dummy columns as far as those reach, join the tracks (with a via2 each), VB and VC of all rows (with a via1), and carry the port labels.
 
 At fingers of 0.5 um the row pitch is 2.85 um for sources alone and 7.1 um with cascodes. Rows of sources alone that hold more than four tracks grow: by at least a strap, a space and half a tap strip, so that two far straps, or a far strap and a tap strip, never stand closer (3.6 um for five tracks), and to 4.935 um for eight. The 17 x 17 matrix of the dac8 groups (`-groups {16 x 15, 8, 4, 2, 1} -reference 10 -order centroid -dummy_ring 1`) measured in Magic on 2026-12-21, against the same matrix from the generator before rows were mirrored (commit 012a564):
 
@@ -105,6 +105,8 @@ The matrix of `-rows` x `-cols` slots is surrounded by `-dummy_ring` rings of du
 The generator refuses counts that the matrix or the order can't hold, with one line such as
 
     modmatch: -groups: groups 1 and 2 both hold an odd count, and only one cell takes the centre
+
+With `-grid 1` the array draws a source grid for VSS. Every source strip of a row is strapped in metal1, with a column of mcons, down to its row's body strap. Metal2 straps run down every cell boundary from the ring's bottom to its top, 2 um wide where the drain stubs and the buses leave room, narrower where they don't (keeping 0.14 um from them), and left out where a via1 would not fit. Each strap has a via1 bar on every body strap, tap strip and side of the ring that it crosses. With a ring, a metal4 plane covers the whole ring box and joins every strap's two ends through a via2 bar, a via3 bar and a metal3 pad on the ring's top and bottom sides, and the VSS label stands on the metal4 at the box's centre. The current of every source then reaches the pin through the nearest strap and the plane, and no source shares the metal1 ring's resistance with the others. dac8's matrix uses it, and doc/dac8.md, IR drop, gives the figures.
 
 ### Reference cells
 
@@ -215,8 +217,9 @@ The 8-bit DAC that proves the library is built in `dac8/` from library cells alo
 | `make dac8-nodes` | measures the capacitance of the 19 moving nodes and the 20 X nodes at ff_cold on the extraction, and checks the X nodes' wiring against a hand estimate | about 45 s |
 | `make dac8-switches` | prints the triode drop of each group's on-switch at ss_hot | 2 s |
 | `make dac8-floorplan` | draws `doc/dac8/floorplan.png` from dac8's extracted GDS | 15 s |
+| `make irdrop` | extracts dac8 with wire resistance, judges every unit source's current error at ss_hot against 0.26 %, runs its two hand checks and the planted fault vb_entry | about 100 s |
 
-`signoff/dac8.toml` signs off dac8_array, dac8_bias and dac8 against the locked `signoff/dac8.limits.toml`, on Magic's capacitance extraction. Its benches are `benches/static.spice`, `benches/startup.spice`, `benches/compliance.spice` and `benches/settling.spice`. `make test` runs it, and `make check-layout` checks the three blocks and `make gradient-check` dac8_array too.
+`signoff/dac8.toml` signs off dac8_array, dac8_bias and dac8 against the locked `signoff/dac8.limits.toml`, on Magic's capacitance extraction, and `make irdrop` judges the wire resistance that it leaves out. Its benches are `benches/static.spice`, `benches/startup.spice`, `benches/compliance.spice` and `benches/settling.spice`. `make test` runs it, and `make check-layout` checks the three blocks and `make gradient-check` dac8_array too.
 
 ## Testbenches and datasheets
 
@@ -470,6 +473,8 @@ Three faults are planted by the sign-off in a copy of the project, each from a p
 | balance_magnitude | the pair bench reads capacitance from the magnitude of the current, so `make balance-check` must fail | `MISS balance_drains: c_da_ff` |
 
 The dac8 sign-off plants gated_copy (`tests/faults/gated_copy.patch`), in which the bias's copy has its cascode gated from VC, in layout and netlist. It runs twice, once against the row startup and once against startup_cold (gated_copy_cold), and both must miss. removed_cascode (`tests/faults/removed_cascode.patch`) joins each steering cell's common node to its group's node X, in layout and netlist, and the compliance row must miss. It also lists sequential_order (`tests/faults/sequential_order.patch`), in which the dac8 build places the groups row by row in switching order. Its row is inl_corners, which fails without the fault until the linearity bench is written, so the sign-off can't see it caught yet and `signoff/pending` says so.
+
+`make irdrop` plants vb_entry (`tests/faults/vb_entry.patch`) itself, in a copy of the dac8 sources that `tests/irdrop_fault.py` builds and extracts. The patch moves the IREF pin to the foot of the matrix's VB bus, so the reference current runs up the bus past every row's VB strap, and the IR-drop check must fail on the copy.
 
 ## Layout
 

@@ -6,13 +6,15 @@ dac8 is an 8-bit segmented current-steering DAC built only from modmatch cells. 
 
 The matrix holds the unit sources alone (`array -cascode none`), 17 x 17 slots in centroid order inside one ring of dummy cells and a p-tap ring. The sources of a group join at their drains, the group's node X. Every group has one cascode, as wide as its count of unit cascodes (W 1 um at L 0.5 um a unit), drawn as the tail of the group's switch pair by `pair -tail`. The 19 steering cells and the reference cascode stand in one row along the matrix's top edge. The node that moves when a group switches, the cascode's drain with the switches' sources (CS inside each steering cell), is one short strap, and the long routing of a group lies on X, which the cascode holds still.
 
+All 265 sources conduct at every code, so about 265 uA leaves the matrix on VSS, and a unit's current follows its own source voltage at a gm/I of 13.7 /V. The matrix is therefore drawn with its source grid (`array -grid 1`). Every source strip is strapped in metal1 down to its row's body strap, metal2 straps up to 2 um wide run down every cell boundary with a via1 bar on each VSS strap and tap strip they cross, and a metal4 plane over the whole ring joins every strap's two ends through a via2 and via3 stack on the ring's top and bottom sides. The VSS pin lies on that metal4 at the matrix's centre, so the current reaches every strap's ends alike. `make irdrop` judges the result (IR drop, below).
+
 The reference cascode is a `pair` of ten unit widths (four fingers of 2.5 um at L 0.5 um) with both halves joined. Its source is the reference sources' node X_REF and its drain is REF, which the level above ties to VB. IREF then sets VB, and the cascode holds the reference sources' drains at the voltage of every other group's X.
 
 The unit source and the bias diode are read from `study/results/unit_size.tcl`, which the mismatch study writes (doc/study.md, Unit source). The unit is now two fingers of W 1.8 um at L 3.7 um, and the diode two halves of W 0.42 um at L 18 um.
 
 ![Floorplan of dac8](dac8/floorplan.png)
 
-The picture shows dac8 with diffusion, poly, taps and metal1 to metal3. The matrix fills the middle, with its group buses in metal2 at its left edge. The X tracks and VC run in metal3 through the channel above it, and the steering row stands on top, with OUTP and OUTN in metal3 above the row. dac8_bias stands under the matrix. Two metal3 rails at the left join VC and IREF to it, and IREF reaches VB in metal2 below the matrix. `make dac8-floorplan` draws the picture from the extracted GDS (`dac8/floorplan.py`, with KLayout).
+The picture shows dac8 with diffusion, poly, taps and metal1 to metal3, without the metal4 plane over the matrix. The matrix fills the middle, with its group buses in metal2 at its left edge. The X tracks and VC run in metal3 through the channel above it, and the steering row stands on top, with OUTP and OUTN in metal3 above the row. dac8_bias stands under the matrix. Two metal3 rails at the left join VC and IREF to it, and IREF reaches VB in metal2 below the matrix. `make dac8-floorplan` draws the picture from the extracted GDS (`dac8/floorplan.py`, with KLayout).
 
 ## Building
 
@@ -32,7 +34,7 @@ dac8 has the ports of the plan's port table.
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.8 V and ground |
+| VDD, VSS | supply | 1.8 V and ground. VSS is the metal4 plane over the matrix, labelled at its centre |
 | IREF | input | 10 uA reference current, flowing into the pin, which is REF and VB inside |
 | OUTP, OUTN | output | current outputs, 0.7 V to 1.6 V |
 | T[14:0], TB[14:0] | input | thermometer controls of the unary groups and their complements, T[0] first in the switching order |
@@ -42,7 +44,7 @@ dac8_array has these ports, which dac8 joins by name.
 
 | Port | Direction | Description |
 |---|---|---|
-| VSS | supply | ground, the p-tap rings of the matrix and of every steering cell |
+| VSS | supply | ground: the matrix's metal4 plane, its source grid and p-tap ring, and the rings of every steering cell |
 | VB | input | gate of every unit and reference source, tied to REF by the level above |
 | VC | input | gate of every cascode |
 | REF | input | drain of the reference cascode, where the 10 uA reference flows in |
@@ -50,7 +52,7 @@ dac8_array has these ports, which dac8 joins by name.
 | T[14:0], TB[14:0] | input | thermometer controls of the unary groups and their complements, T[0] first in the switching order |
 | B[3:0], BB[3:0] | input | binary controls for 8, 4, 2 and 1 LSB (B[3] is 8 LSB) and their complements |
 
-The control gates, TB and BB included, and REF end on metal2 stubs at the top edge. OUTP and OUTN are labelled on metal3 at the left end of their tracks, VC at the left end of its track in the channel, VB on the matrix's metal2 bus and VSS on the matrix's ring. A high T[i] turns on the switch that sinks group i's current from OUTP.
+The control gates, TB and BB included, and REF end on metal2 stubs at the top edge. OUTP and OUTN are labelled on metal3 at the left end of their tracks, VC at the left end of its track in the channel, VB on the matrix's metal2 bus and VSS on the matrix's metal4 plane at its centre. You connect VSS to that plane, from above, near its centre. The IR drop below is judged with all of the block's current entering there. A high T[i] turns on the switch that sinks group i's current from OUTP.
 
 ## Steering cells
 
@@ -129,10 +131,10 @@ Full scale lies within 0.05 % of 255 uA at every corner, against the row's 3 %, 
 
 | Corner | t_start_us |
 |---|---|
-| tt | 1.229 |
-| ss_hot | 1.549 |
-| ff_cold | 1.747 |
-| ss, 1.62 V, -40 C | 1.619 |
+| tt | 1.253 |
+| ss_hot | 1.574 |
+| ff_cold | 1.744 |
+| ss, 1.62 V, -40 C | 1.597 |
 
 These come from `signoff run signoff/dac8.toml` on 2026-12-21, against the rows' 10 us. The planted fault gated_copy (`tests/faults/gated_copy.patch`) gates the copy's cascode from VC in layout and netlist. Sign-off runs it against both start-up rows, and both miss, so the fault is caught.
 
@@ -160,11 +162,11 @@ The planted fault removed_cascode (`tests/faults/removed_cascode.patch`) joins e
 
 | Corner | tsettle_ns |
 |---|---|
-| tt | 15.26 |
-| ss_hot | 15.28 |
-| ff_cold | 15.89 |
+| tt | 15.30 |
+| ss_hot | 15.32 |
+| ff_cold | 16.02 |
 
-These come from `signoff sim signoff/dac8.toml settling` on 2026-12-21, against the row's 20 ns. The plan's budget puts 2 kOhm over 1 pF and 0.2 pF of output wiring, 2.4 ns, over ln(510) = 6.23 time constants, 14.96 ns, plus 1 ns of switching, 15.96 ns. The bench's 15.26 ns at tt is 4 % under that estimate. The 19 moving nodes carry 0.250 pF at tt and 0.233 pF at ff_cold (below), under the 0.3 pF that the budget allows them.
+These come from `signoff run signoff/dac8.toml` on 2026-12-21 with the matrix's source grid, against the row's 20 ns. Before the grid the same bench gave 15.26, 15.28 and 15.89 ns: the metal4 plane adds about 1 pF to the X nodes, which the cascodes hold still, and 0.13 ns at ff_cold. The plan's budget puts 2 kOhm over 1 pF and 0.2 pF of output wiring, 2.4 ns, over ln(510) = 6.23 time constants, 14.96 ns, plus 1 ns of switching, 15.96 ns. The bench's 15.30 ns at tt is 4 % under that estimate. The 19 moving nodes carry 0.250 pF at tt and 0.233 pF at ff_cold (below), under the 0.3 pF that the budget allows them.
 
 ## Node capacitance
 
@@ -172,17 +174,49 @@ These come from `signoff sim signoff/dac8.toml settling` on 2026-12-21, against 
 
 | Corner | X (V) | 19 moving nodes (pF) | 20 X nodes (pF) |
 |---|---|---|---|
-| tt | 0.286 | 0.2499 | 5.533 |
-| ss_hot | 0.382 | 0.2713 | 5.417 |
-| ff_cold | 0.216 | 0.2329 | 5.875 |
+| tt | 0.286 | 0.2499 | 6.561 |
+| ss_hot | 0.382 | 0.2713 | 6.445 |
+| ff_cold | 0.216 | 0.2329 | 6.903 |
 
-The moving nodes stay under the plan's 0.3 pF at every corner (design review, R7 and R22). At ff_cold each unary group's CS carries 14.40 fF, against 14.65 fF from the steer_n16 bench, and the binary groups' 7.54, 4.10, 2.90 and 2.35 fF. Of the moving nodes' total, 0.070 pF is wiring. At ff_cold the X nodes carry 295 to 385 fF for the unary groups, 219, 146, 92 and 73 fF for the binary ones and 185 fF for X_REF. 3.693 pF of their total is wiring, 3.05 pF of it between neighbouring X tracks, and the rest is the unit sources' drain junctions, which grow as X falls.
+The moving nodes stay under the plan's 0.3 pF at every corner (design review, R7 and R22). At ff_cold each unary group's CS carries 14.40 fF, against 14.65 fF from the steer_n16 bench, and the binary groups' 7.54, 4.10, 2.90 and 2.35 fF. Of the moving nodes' total, 0.070 pF is wiring. At ff_cold the X nodes carry 351 to 450 fF for the unary groups, 264, 168, 106 and 79 fF for the binary ones and 224 fF for X_REF. 4.720 pF of their total is wiring, and the rest is the unit sources' drain junctions, which grow as X falls. The wiring was 3.693 pF before the matrix's source grid: the metal4 plane over the X tracks in the matrix adds the rest.
 
-`checks/node_cap.py compare` checks the X nodes' wiring against a hand estimate from the drawn metal2 and metal3 of the X routing and the kit's area, fringe and sidewall capacitance in the Magic tech file: 3.083 pF by hand against 3.693 pF extracted, a ratio of 1.198 inside its band of 0.8 to 1.5. The estimate leaves out the overlaps onto lower metal and the X nets' own metal1, so it reads low. These figures come from `make dac8-nodes` and `signoff sim signoff/dac8.toml dac8_nodes` on 2026-12-21.
+`checks/node_cap.py compare` checks the X nodes' wiring against a hand estimate from the drawn metal2 and metal3 of the X routing and the kit's area, fringe and sidewall capacitance in the Magic tech file, with the overlap of metal4 over metal3 (84.03 aF/um^2) where the plane covers a track: 3.410 pF by hand against 4.720 pF extracted, a ratio of 1.384 inside its band of 0.8 to 1.5. The estimate leaves out the overlaps onto lower metal, the metal2 straps under the tracks among them, and the X nets' own metal1, so it reads low. These figures come from `make dac8-nodes` and `signoff sim signoff/dac8.toml dac8_nodes` on 2026-12-21.
 
 ## Gradient
 
 `make gradient-check` evaluates dac8_array as built. Each unit source is read from the flat extraction and followed from its drain along its group's X, through the group's cascode, to the switch whose drain is OUTP. Its gate (T[i] or B[i]) names the group. On 2026-12-21 the gradient INL was 0.0057 LSB at 270 degrees and the DNL 0.0067 LSB, against the check's limit of 0.06 LSB. A second build with the switch pairs of T[0] and T[14] exchanged must give T[0] exactly the source fingers that T[14] has in the normal build, and the reverse, with every other group unchanged, so the evaluation follows the wiring and not the placement map.
+
+## IR drop
+
+Sign-off extracts dac8 with capacitance only, so no signed-off netlist holds the wire resistance of VSS and VB. `make irdrop` judges it on its own. `checks/irdrop.tcl` flattens dac8 in batch Magic, drops the labels that flattening copied from the subcells, and extracts it in Magic's style for the kit's high-resistance corner (`ngspice(hrhc)`) with `extresist`, into `build/irdrop/`. `checks/irdrop.py` then scales every resistor to the ss_hot metal and solves one operating point at ss_hot (ss, 1.62 V, 125 C) at code 255, with 10 uA into IREF, both outputs at 1.2 V and `.options klu`. It reads the gate and source terminals of every unit source finger and its gm/I from the same operating point. A finger's current error is its VGS's difference from the mean of the 20 reference fingers times its own gm/I, and the check fails if any error exceeds 0.26 % (design review, R17, R18 and R30). It also prints the INL that the errors would add, with each group's mean error on its weight and the end-point line over all 256 codes.
+
+The labels matter because Magic's resistance extraction puts a node on every label of a net and ext2spice then merges every node of one name into the net's node. A subcell's VSS or VB label would so join its place to the port by a wire of no resistance, and an early run of the check passed the planted fault below that way.
+
+Magic's hrhc figures are the kit's high corner near room temperature. The scale factor comes from the kit itself at every run: a deck of the kit's generic resistors of li, metal1, metal2 and metal3, 100 squares of 0.4 um (the width of the matrix's VSS straps) at hh and 125 C, over Magic's hrhc sheet for the same squares. The largest ratio scales every resistor. On 2026-12-21 this was metal3 at 1.622 (metal1 1.543, metal2 1.530, li 0.926). The vias and contacts take the same factor, which puts them above the kit's high figures at 125 C (via1 15 x 1.622 = 24 Ohm against 13.1 Ohm).
+
+| Figure | Value |
+|---|---|
+| resistors, transistors | 8,724 and 994 |
+| largest VGS difference | +0.103 mV, a finger of T[0] at (133.47, 86.52) um, the matrix's top right corner |
+| gm/I there | 13.75 /V |
+| current error | +0.142 %, limit 0.26 % |
+| INL that the errors add | 0.0061 LSB |
+
+These come from `make irdrop` on 2026-12-21, which took 96 s with its hand checks and planted fault. The largest differences sit on the fingers next to a dummy. Their source strip carries the current of one finger where every other strip carries two, so its contacts drop half as much. Inside the matrix the fingers agree within 0.02 mV. The grid's layers were added because the check failed without them:
+
+| Matrix's VSS | Largest VGS difference (mV) | Current error | INL (LSB) |
+|---|---|---|---|
+| metal1 straps to the ring, pin on the ring's corner | +1.319 | 1.81 % | 0.029 |
+| with metal2 straps and metal1 over the source strips | +0.384 | 0.53 % | 0.009 |
+| with the metal4 plane and the pin at its centre (built) | +0.103 | 0.14 % | 0.006 |
+
+The first two rows come from the same check on builds of those layouts in a scratch folder on 2026-12-21. With the pin on the ring's corner and no plane, the current crowds into the corner and the units there sit up to 0.38 mV above the reference cells.
+
+`tests/irdrop_hand.py` checks two figures by hand. The chain of resistors along one metal2 strap (x 16.065 um, 2 um wide, 95.765 um between its end nodes) reads 11.286 Ohm after scaling. By hand, metal2 at ss_hot is the kit's high sheet of 0.143 Ohm times 1 + 3.161e-3 x 95 - 7.272e-7 x 95^2 = 1.2937, on a line narrowed by 0.064 um, 0.1911 Ohm a square, so 9.151 Ohm. The ratio of 1.233 lies in its band of 1.0 to 1.35: the check takes the largest layer's factor at 0.4 um, so a 2 um metal2 line reads 23 % above the kit and never below it. The gm/I of the worst finger, 13.7473 /V, agrees with the slope of ln I between two gate voltages 5 mV apart around its own VGS and VDS, 13.7424 /V (ratio 1.0004, band 0.98 to 1.02).
+
+The planted fault vb_entry (`tests/faults/vb_entry.patch`) moves the IREF pin to the foot of the matrix's VB bus and joins the outer rail to the bus's top, so the 10 uA reference runs up the bus past every row's VB strap, as in design review R18. `tests/irdrop_fault.py` builds a patched copy and runs the check, which must fail: it read +0.390 mV and 0.536 % on 2026-12-21. It also checks the drop by hand. The gates of the lowest unit row sit 0.5914 mV above those of the highest, and 10 uA through the 75.425 um of the 0.3 um bus between their taps at 0.2352 Ohm a square gives 0.5913 mV. A narrowed VB strap alone can't fail the check on this design, because VB carries no DC current: IREF enters at REF in the steering row.
+
+The check holds all of VSS's current entering at the pin. You must therefore reach the metal4 plane at its centre, or along it, and not only at the ring's corner, where the first row of the table shows 1.8 % errors.
 
 ## Sign-off
 
