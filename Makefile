@@ -196,7 +196,7 @@ test: | build
 	@for target in $(TESTS); do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || exit 1; \
-		echo "test: $$target took $$(( $$(date +%s) - start )) s" >>build/test_times.txt; \
+		echo "test: $$target took $$(( $$(date +%s) - start )) s" | tee -a build/test_times.txt; \
 	done; cat build/test_times.txt
 
 clean:

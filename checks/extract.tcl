@@ -27,14 +27,4 @@ proc matching::extract_to {path folder} {
     }
 }
 
-foreach name {EXTRACT_CELL EXTRACT_DIR} {
-    if {![info exists ::env($name)]} {
-        puts "extract: set EXTRACT_CELL to the .mag file and EXTRACT_DIR to the folder for the results"
-        exit 2
-    }
-}
-
-matching::finish extract $::env(EXTRACT_CELL) {
-    file mkdir $::env(EXTRACT_DIR)
-    matching::extract_to $::env(EXTRACT_CELL) $::env(EXTRACT_DIR)
-}
+matching::main extract EXTRACT_CELL EXTRACT_DIR matching::extract_to

@@ -26,6 +26,23 @@ proc matching::finish {prefix path script} {
     exit $status
 }
 
+# Run a command on the .mag file and folder that two environment variables name
+#
+# The command takes the path and the folder and returns a status and report lines,
+# as for finish. A missing variable stops the script with one line.
+proc matching::main {prefix cellvar dirvar command} {
+    foreach name [list $cellvar $dirvar] {
+        if {![info exists ::env($name)]} {
+            puts "$prefix: set $cellvar to the .mag file and $dirvar to the folder for the results"
+            exit 2
+        }
+    }
+    finish $prefix $::env($cellvar) [list apply {{command path folder} {
+        file mkdir $folder
+        {*}$command $path $folder
+    }} $command $::env($cellvar) $::env($dirvar)]
+}
+
 # Flatten one .mag file into a folder as the cell flat, and extract it there
 #
 # Returns 0 with the parsed flattened layout and its devices, or 2 with one

@@ -88,14 +88,4 @@ proc irdrop::extract_to {path folder} {
     }
 }
 
-foreach name {IRDROP_CELL IRDROP_DIR} {
-    if {![info exists ::env($name)]} {
-        puts "irdrop: set IRDROP_CELL to the .mag file and IRDROP_DIR to the folder for the results"
-        exit 2
-    }
-}
-
-matching::finish irdrop $::env(IRDROP_CELL) {
-    file mkdir $::env(IRDROP_DIR)
-    irdrop::extract_to $::env(IRDROP_CELL) $::env(IRDROP_DIR)
-}
+matching::main irdrop IRDROP_CELL IRDROP_DIR irdrop::extract_to

@@ -12,10 +12,10 @@ repairs. Later random draws of generator parameters found an array and a pair
 that the kit's DRC refused, and a class of pairs that the generator refused,
 which follow as array repair 1 and pair repairs 5 and 6. R12 and R13, from the
 review's second round, set the mirrors' sizes, with the mirror benches that
-cover them. R21 to R26 come from the fourth round, which read the plan again
+cover them, and R14 from the same round recosted CI for wire resistance. R21 to R26 come from the fourth round, which read the plan again
 after the matrix of the dac8 groups was built at the units that the study is
 expected to choose. R27 came from a trial of the study's fit on both model
-sets, 500 pairs each. R16, R19 and R20 come from the third round, and R28 to R30 from the
+sets, 500 pairs each. R16 to R20 come from the third round, and R28 to R30 from the
 fifth, which read the plan after the least-area rule for the unit was added.
 
 Where the cover for a finding is not built yet, the table names the step that
@@ -132,9 +132,19 @@ Findings
        sweeps its codes in one DC sweep. The planted faults are aimed at the
        nominal rows, the budget has a line for the study, and the sign-off of
        dac8 is timed on 2 cores before the budget is trusted.
-     - Not built yet. The timed sign-off of dac8 on 2 cores (step 8) will
-       cover it, and after that the CI time of each run is compared with the
-       budget.
+     - In part. The study runs one netlist for each device type, and CI on 2
+       cores is timed target by target (``make test`` keeps the times in
+       build/test_times.txt). On 2026-12-22 ``.ci/run`` passed on a clean clone of
+       main at dc28b8c under ``taskset -c 0,1`` in 28.4 minutes against the
+       plan's 60, and ``make test`` took 1641 s of it: check 304, pytest 29,
+       dac8 18, check-layout 54, dac8-nodes 63, dac8-hand 46, irdrop 85,
+       hand-check 132, balance-check 61, gradient-check 110, mismatch-check
+       30, cace-check 23, study 111, signoff-modmatch 209 and signoff-dac8
+       366 s. The dac8 sign-off ran its bench runs two at a time on the 2
+       cores, 393 s of runs in 209 s, and its fault runs too, 291 s in
+       157 s, so the linearity samples of step 9 can count on two at once.
+       The linearity bench, its 40 samples and the faults on it are not in
+       this time yet.
    * - R7. Settling budget left out the drain buses
      - At ff_cold the on-switch is in triode at 1.09 V, so the drain buses
        follow OUTP with a slope of about 0.55. With 1 pF of buses, settling
@@ -143,13 +153,16 @@ Findings
      - The buses are kept short, one per quadrant. The buses with their
        cascode drains and switch sources must stay under 0.6 pF, measured on
        the extracted netlist at ff_cold.
-     - In part. The cascodes left the matrix (R22), so the node that moves
+     - Yes. The cascodes left the matrix (R22), so the node that moves
        is each steering cell's CS. ``make dac8-nodes`` measures the 19
        moving nodes on the extracted dac8_array at ff_cold: 0.233 pF, and
        0.250 and 0.271 pF at tt and ss_hot, under the 0.3 pF that the plan
        now holds them to (doc/dac8.md, Node capacitance, 2026-12-21). The
        settling row is met at 15.26, 15.28 and 15.89 ns at tt, ss_hot and
-       ff_cold against 20 ns (doc/dac8.md, Settling).
+       ff_cold against 20 ns (doc/dac8.md, Settling). With the matrix's
+       source grid, whose metal4 plane lies over the X tracks, it reads
+       15.30, 15.32 and 16.02 ns (2026-12-21). The moving nodes are
+       unchanged.
    * - R8. Centroid order cannot hold the dac8 groups
      - Groups of 1 and 2 cells, ten reference cells and 265 active cells
        cannot be split into four mirrored quadrants. The generator refuses the
@@ -396,6 +409,22 @@ Findings
        window runs lower than the finding's 0.1 to 0.3 V: at ss_hot a VC of
        0.26 V or more misses compliance. VC at tt and ff_cold sits under
        0.1 V, inside the window measured here.
+   * - R14. The CI budget was not recosted for wire resistance
+     - Resistance extraction of dac8_array, dac8 and three fault copies costs
+       5 to 8 CPU minutes, a rail mesh slowed a 51-point sweep of 1,858
+       devices by 40 %, and the new modmatch benches add 18 runs at half a
+       minute of model loading each: 5 to 9 minutes on 2 cores against 6
+       minutes of slack.
+     - Medium
+     - The budget names these costs, and the timed trial of step 8 measures
+       them before the cells are drawn.
+     - Yes. The trial (R16) moved dac8's sign-off to the capacitance
+       extraction, so no linearity sample carries wire resistance. ``make
+       irdrop`` extracts dac8 with resistance once, and once more for the
+       planted copy: 8,724 resistors and 994 transistors, 9 s to extract and
+       about 20 s for the operating point with KLU, 96 s in all with its hand
+       checks on 2026-12-21. In the timed CI run of R6 ``make irdrop`` took 85 s of the
+       1641 s.
    * - R16. A resistance extraction of the array can't be simulated in the CI budget
      - The 17 x 17 matrix at the array_n unit, extracted with resistance,
        held 126,821 resistors against 2,166 transistors. ngspice's default
@@ -406,9 +435,45 @@ Findings
      - dac8 is signed off on the capacitance extraction. The project's own
        IR-drop check extracts dac8 with resistance and solves one operating
        point at ss_hot with KLU.
-     - In part. ``signoff/dac8.toml`` extracts with capacitance only (the
-       default), and dac8_array passes pex so. ``make irdrop`` is not built
-       yet (step 8, part 3).
+     - Yes. ``signoff/dac8.toml`` extracts with capacitance only (the
+       default), and all three blocks pass pex so. ``make irdrop`` extracts
+       dac8 with resistance in Magic (``extresist``, 8,724 resistors) and
+       solves one operating point at ss_hot with KLU in about 20 s. Every
+       unit finger's current error is 0.142 % or less against 0.26 %, and
+       the errors add 0.006 LSB of INL (doc/dac8.md, IR drop, 2026-12-21).
+   * - R17. The IR-drop check judged ss_hot with typical wire resistance
+     - Magic's default extraction writes metal1 at 0.125 Ohm a square as
+       plain resistors, which ngspice holds at one value at every
+       temperature. The kit's metal1 is 1.56 times that at high resistance
+       and 125 C, so 0.5 mV read is really 0.78 mV, 0.40 % at ss_hot.
+     - Medium
+     - The check scales every extracted resistor to the ss_hot metal before
+       it judges, and its hand check uses the same factor.
+     - Yes. ``make irdrop`` extracts in Magic's high-resistance style
+       (``ngspice(hrhc)``) and scales every resistor by the largest ratio of
+       the kit's li, metal1, metal2 and metal3 at hh and 125 C to that
+       style, taken from a deck of the kit's resistors at every run: 1.622
+       (metal3) on 2026-12-21. The hand check reads 11.286 Ohm along one
+       2 um metal2 strap against 9.151 Ohm from the kit's high sheet, its
+       temperature terms and its narrowing (ratio 1.233, band 1.0 to 1.35),
+       so the scaled figure is above the kit's and never below it.
+   * - R18. The IR-drop check could not see the reference current on VB
+     - With IREF flowing on VB from the pin to the reference cells, a
+       minimum metal1 strap over 76 um drops 0.68 to 1.06 mV, and units on
+       that stretch carry 0.45 to 0.54 % more current, which a check of the
+       source terminals alone passes.
+     - Medium
+     - The check reads the gate and source terminals of every unit, and a
+       copy with a narrowed VB strap must fail it.
+     - Yes. ``make irdrop`` takes each finger's VGS from its own gate and
+       source terminals. In dac8 IREF enters at REF in the steering row, so
+       VB carries no DC current and a narrowed VB strap alone can't fail the
+       check. The planted fault vb_entry therefore moves the IREF pin to the
+       foot of the VB bus, so the reference runs up the bus past every row:
+       the check read 0.536 % and failed, and the gates of the lowest and
+       highest unit rows differed by 0.5914 mV against 0.5913 mV by hand
+       (doc/dac8.md, IR drop, 2026-12-21). A unit test with one gate 0.3 mV
+       low and equal sources must fail as well.
    * - R19. The unit's sigma was computed at its total width
      - The netlist view and the extraction give every finger its own
        threshold shift at the finger's width. At L 6.72 um one 0.84 um
@@ -475,7 +540,7 @@ Findings
      - The cascodes leave the matrix. Each group's sources join at their
        drains (X), and one cascode for the group stands under its switch
        pair, so the long routing lies on X, which the cascode holds still.
-     - In part. ``array -cascode none`` draws the sources alone, and the
+     - Yes. ``array -cascode none`` draws the sources alone, and the
        reference cell array_n_bare is in the modmatch sign-off, with the
        capacitance of each group node in its datasheet. ``pair -tail`` draws
        a group's cascode under its switch pair on one shared strap, and the
@@ -484,9 +549,9 @@ Findings
        for the 19 moving nodes. dac8_array puts every group's cascode under
        its switches and passes drc, lvs and pex. On its extraction the 19
        moving nodes carry 0.233 pF at ff_cold (``make dac8-nodes``) and the
-       20 X nodes 5.88 pF, of which 3.69 pF is wiring that the cascodes hold
-       still. The settling row is met at every corner, 15.89 ns at ff_cold
-       against 20 ns.
+       20 X nodes 6.90 pF, of which 4.72 pF is wiring that the cascodes hold
+       still (1.03 pF of it from the matrix's metal4 plane). The settling row
+       is met at every corner, 16.02 ns at ff_cold against 20 ns.
    * - R23. The area row was to be decided on an estimate of the switch row
      - With cascodes in the matrix at L 8 um, the total lay between 49,980
        and 50,780 um^2 by estimate, and the study was to choose between the
@@ -507,7 +572,7 @@ Findings
      - High
      - Only the cascodes share one current density. The switches are sized
        for settling at 0.125 um a LSB weight and 0.42 um at least.
-     - In part. steer_n16 (2 um switches) and steer_n1 (0.42 um) are drawn
+     - Yes. steer_n16 (2 um switches) and steer_n1 (0.42 um) are drawn
        and signed off, and their bench gives the on-switch's VDS at OUTP =
        0.7 V at each corner. The unary switch takes 50.6 mV at ss_hot
        against the budget's 50 mV, while the tail keeps 0.35 V against a
@@ -518,7 +583,7 @@ Findings
        The stack still fits: 0.072 + 0.151 + 0.384 = 0.607 V for the 4 LSB
        group with X from the static bench (doc/dac8.md, Steering cells). The
        compliance row is met at 0.027 LSB at ss_hot, and the settling row at
-       every corner, 15.89 ns at ff_cold.
+       every corner, 16.02 ns at ff_cold.
    * - R25. VC is not stiff, so the X wiring reaches the output
      - The real VC moved from 1.053 to 1.088 V during a full-scale step at
        ff_cold. 60 fF more on each unary X then cost 0.8 ns where an ideal VC
@@ -526,10 +591,11 @@ Findings
      - Medium
      - dac8_bias holds about 2 pF from VC to VSS, an nfet pair used as a gate
        capacitor.
-     - In part. dac8_bias holds an nfet pair of 240 um^2 of gate on VC,
+     - Yes. dac8_bias holds an nfet pair of 240 um^2 of gate on VC,
        1.83 pF by an AC run of its netlist view at tt, and the start-up rows
        pass at every corner with it. The settling row is met at every
-       corner, 15.89 ns at ff_cold against 20 ns.
+       corner, 16.02 ns at ff_cold against 20 ns, and the start-up rows at
+       1.25 to 1.74 us against 10 us.
    * - R26. The gradient evaluation counts a group's units by drain nodes
      - With sources alone, the 16 sources of a unary group share one drain
        node, so an evaluation that counts drain nodes finds one unit and
@@ -596,7 +662,7 @@ Findings
        the real bias, with compliance at most half its row at each, and the
        bias diode is sized into it. A candidate is admitted only where one
        diode does so and the headroom at OUTP = 0.7 V holds at ss_hot.
-     - In part. ``make unit`` finds each candidate's window from the
+     - Yes. ``make unit`` finds each candidate's window from the
        compliance of one group scaled to 255 units over a grid of VC at all
        three corners, and its upper edge from the cascode's VDSAT + 50 mV at
        OUTP = 0.7 V at ss_hot, and admits a candidate only where one diode of
@@ -618,5 +684,13 @@ Findings
      - ``make irdrop`` judges each unit's current error, its gate-source
        difference from the reference cells' mean times the unit's own gm/I
        at ss_hot, against 0.26 %.
-     - Not built yet (step 8). The chosen unit's gm/I at ss_hot, 13.76 /V,
-       stands in study/results/unit_size.tcl for that check.
+     - Yes. ``make irdrop`` judges each unit finger's error with its own
+       gm/I from the operating point, 13.75 /V at the largest (the study's
+       unit_size.tcl gives 13.76 /V), and a hand check holds it within 0.04 %
+       of the slope of ln I over 5 mV. The largest error is 0.142 % against
+       0.26 %. The check failed the matrix as first drawn (1.81 %, a metal1
+       ring and straps with the pin on the ring's corner) and with metal2
+       straps alone (0.53 %), and the metal4 plane with the pin at its centre
+       brought it under the limit (doc/dac8.md, IR drop, 2026-12-21). Its
+       tests include an error just past 0.26 % and the same 0.3 mV passing
+       at 5 /V and failing at 13 /V.

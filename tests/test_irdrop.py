@@ -2,6 +2,7 @@
 
 import os
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -295,3 +296,30 @@ def test_missing_corner_is_refused(tmp_path):
     limits.write_text('[[corner]]\nname = "tt"\n')
     with pytest.raises(irdrop.IrDropError, match="ss_hot"):
         irdrop.corner(str(limits))
+
+
+# the extraction in Magic
+
+
+def extract(tmp_path, cell):
+    magicrc = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    script = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "checks", "irdrop.tcl")
+    env = dict(os.environ, IRDROP_CELL=str(cell), IRDROP_DIR=str(tmp_path / "out"))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc, script], env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return done.returncode, [line for line in done.stdout.splitlines() if line.startswith("irdrop: ")]
+
+
+def test_missing_layout_stops_the_extraction_with_one_line(tmp_path):
+    status, lines = extract(tmp_path, tmp_path / "nokit.mag")
+    assert status != 0
+    assert lines == [f"irdrop: nokit: {tmp_path / 'nokit.mag'} does not exist"]
+    assert not (tmp_path / "out" / "nokit_rc.spice").exists()
+
+
+def test_garbled_layout_stops_the_extraction_with_one_line(tmp_path):
+    cell = tmp_path / "garbled.mag"
+    cell.write_text("magic\ntech sky130A\nthis is not a layout\n")
+    status, lines = extract(tmp_path, cell)
+    assert status != 0
+    assert len(lines) == 1 and lines[0].startswith("irdrop: garbled: ")

@@ -14,7 +14,7 @@ The unit source and the bias diode are read from `study/results/unit_size.tcl`, 
 
 ![Floorplan of dac8](dac8/floorplan.png)
 
-The picture shows dac8 with diffusion, poly, taps and metal1 to metal3, without the metal4 plane over the matrix. The matrix fills the middle, with its group buses in metal2 at its left edge. The X tracks and VC run in metal3 through the channel above it, and the steering row stands on top, with OUTP and OUTN in metal3 above the row. dac8_bias stands under the matrix. Two metal3 rails at the left join VC and IREF to it, and IREF reaches VB in metal2 below the matrix. `make dac8-floorplan` draws the picture from the extracted GDS (`dac8/floorplan.py`, with KLayout).
+The picture shows dac8 with diffusion, poly, taps and metal1 to metal3, without the metal4 plane over the matrix. The matrix fills the middle, with its group buses in metal2 at its left edge and the metal2 straps of its source grid down every cell boundary. The X tracks and VC run in metal3 through the channel above it, and the steering row stands on top, with OUTP and OUTN in metal3 above the row. dac8_bias stands under the matrix. Two metal3 rails at the left join VC and IREF to it, and IREF reaches VB in metal2 below the matrix. `make dac8-floorplan` draws the picture from the extracted GDS (`dac8/floorplan.py`, with KLayout).
 
 ## Building
 
