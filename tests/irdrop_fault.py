@@ -52,7 +52,7 @@ def bus_check(folder, mag):
     say(f"gates of the lowest unit row sit {drop * 1e3:.4f} mV over the highest; by hand 10 uA through"
         f" {near[1] - near[0]:.3f} um of the {width:.2f} um bus at {sheet:.4f} Ohm a square gives {hand * 1e3:.4f} mV,"
         f" ratio {ratio:.3f} (band {BUS_BAND[0]} to {BUS_BAND[1]})")
-    return BUS_BAND[0] <= ratio <= BUS_BAND[1]
+    return irdrop_hand.within(ratio, BUS_BAND)
 
 
 def say(text):

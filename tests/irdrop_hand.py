@@ -29,6 +29,10 @@ STEP_V = 0.005
 UNIT_UM = 0.005
 
 
+def within(ratio, band):
+    return band[0] <= ratio <= band[1]
+
+
 def say(text):
     print(f"irdrop-hand: {text}", flush=True)
 
@@ -81,6 +85,10 @@ def widest_strap(mag):
 # the longest walk from node to nearest node above is the strap.
 def strap_chain(netlist, positions, x, low, high):
     devices, resistors = irdrop.parse_netlist(irdrop.read_text(netlist), netlist)
+    return chain_of(resistors, positions, x, low, high)
+
+
+def chain_of(resistors, positions, x, low, high):
     place = {name: where[1] for name, where in positions.items()
              if irdrop.net(name) == irdrop.SUPPLY and abs(where[0] - x) < 0.01 and low <= where[1] <= high}
     above = {}
@@ -117,7 +125,7 @@ def strap_check(folder, mag):
     say(f"metal2 strap at x {x:.3f} um, {width:.2f} um wide, {y2 - y1:.3f} um between its end nodes")
     say(f"extracted and scaled {total:.4f} Ohm, by hand {hand:.4f} Ohm ({sheet:.4f} Ohm a square at {irdrop.CORNER}),"
         f" ratio {ratio:.3f} (band {STRAP_BAND[0]} to {STRAP_BAND[1]})")
-    return STRAP_BAND[0] <= ratio <= STRAP_BAND[1]
+    return within(ratio, STRAP_BAND)
 
 
 # gm/I of the worst finger against the slope of ln I between two gate voltages
@@ -145,7 +153,7 @@ def gm_check(folder):
     say(f"finger {found['finger']}: gm/I {float(found['gm_id']):.4f} /V from the operating point, slope of ln I"
         f" {slope:.4f} /V over {STEP_V * 1e3:.0f} mV at VGS {vgs:.4f} V, ratio {ratio:.4f}"
         f" (band {GM_BAND[0]} to {GM_BAND[1]})")
-    return GM_BAND[0] <= ratio <= GM_BAND[1]
+    return within(ratio, GM_BAND)
 
 
 def main(arguments):
