@@ -26,21 +26,53 @@ proc matching::finish {prefix path script} {
     exit $status
 }
 
-# Run a command on the .mag file and folder that two environment variables name
+# Flatten the .mag file that CELLVAR names, run a step on it, and keep its files in the folder of DIRVAR
 #
-# The command takes the path and the folder and returns a status and report lines,
-# as for finish. A missing variable stops the script with one line.
-proc matching::main {prefix cellvar dirvar command} {
+# A missing variable stops the script with one line. The step runs in a scratch
+# folder, gets the cell's name, flatten's result and the folder, and returns a
+# status, report lines and the files to keep. Those are renamed into the folder only
+# once all of them exist, so a failed run leaves an earlier result as it was.
+proc matching::main {prefix cellvar dirvar step} {
     foreach name [list $cellvar $dirvar] {
         if {![info exists ::env($name)]} {
             puts "$prefix: set $cellvar to the .mag file and $dirvar to the folder for the results"
             exit 2
         }
     }
-    finish $prefix $::env($cellvar) [list apply {{command path folder} {
-        file mkdir $folder
-        {*}$command $path $folder
-    }} $command $::env($cellvar) $::env($dirvar)]
+    finish $prefix $::env($cellvar) [list matching::in_scratch $prefix $::env($cellvar) $::env($dirvar) $step]
+}
+
+proc matching::in_scratch {prefix path folder step} {
+    set cell [file rootname [file tail $path]]
+    file mkdir $folder
+    set folder [file normalize $folder]
+    set scratch [file join $folder .${prefix}_[pid]]
+    file delete -force $scratch
+    file mkdir $scratch
+    set here [pwd]
+    try {
+        lassign [flatten $path $scratch ${cell}_flat $prefix] status result
+        if {$status} {
+            return [list $status $result]
+        }
+        cd $scratch
+        lassign [{*}$step $cell $result $folder] status lines files
+        if {$status} {
+            return [list $status $lines]
+        }
+        foreach name $files {
+            if {![file exists $name]} {
+                return [list 2 [list "$prefix: $cell: Magic wrote no $name"]]
+            }
+        }
+        foreach name $files {
+            file rename -force $name [file join $folder $name]
+        }
+        return [list 0 $lines]
+    } finally {
+        cd $here
+        file delete -force $scratch
+    }
 }
 
 # Flatten one .mag file into a folder as the cell flat, and extract it there

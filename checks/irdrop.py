@@ -4,11 +4,15 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
-import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "study"))
+import mismatch  # noqa: E402
+import node_cap  # noqa: E402
+import yieldlink  # noqa: E402
 
 # A unit's current error, its VGS's difference from the reference cells' mean times
 # its own gm/I, in percent (design review, R30).
@@ -52,10 +56,10 @@ class IrDropError(Exception):
 
 
 def read_text(path):
-    if not os.path.isfile(path):
-        raise IrDropError(f"{path} does not exist")
-    with open(path) as handle:
-        return handle.read()
+    try:
+        return node_cap.read_text(path)
+    except node_cap.NodeCapError as problem:
+        raise IrDropError(str(problem))
 
 
 # Net of a terminal node, without the suffix that the resistance network adds
@@ -232,25 +236,16 @@ def measure(fingers, values):
         finger["gm_id"] = device_value(values, finger["name"], "gm") / current
 
 
-# Codes of the segmentation as the groups that each turns on
-def code_groups(code, unary, binary):
-    on = [f"T[{index}]" for index in range(code >> binary)]
-    on += [f"B[{bit}]" for bit in range(binary) if code >> bit & 1]
-    return on
-
-
 # Largest |INL| in LSB that group errors add, with the end-point line
 #
 # weights holds each group's count of fingers and errors its mean error as a
-# fraction. The groups are T[0] to T[unary - 1] and B[0] to B[binary - 1].
+# fraction. The groups are T[0] to T[unary - 1] and B[0] to B[binary - 1], and the
+# study's yield link takes them in switching order and from the largest binary group.
 def inl_lsb(weights, errors, unary, binary):
-    codes = (unary + 1) << binary
-    currents = []
-    for code in range(codes):
-        currents.append(sum(weights[group] * (1 + errors[group]) for group in code_groups(code, unary, binary)))
-    top = codes - 1
-    lsb = currents[top] / top
-    return max(abs(current - code * lsb) / lsb for code, current in enumerate(currents))
+    current = {group: weights[group] * (1 + errors[group]) for group in weights}
+    thermometer = [current[f"T[{index}]"] for index in range(unary)]
+    bits = [current[f"B[{bit}]"] for bit in reversed(range(binary))]
+    return float(yieldlink.worst_inl(thermometer, bits)[0])
 
 
 # Judge every unit finger against the reference cells' mean
@@ -301,20 +296,10 @@ def corner(path=LIMITS):
 
 # Sheet resistance of each layer in Magic's extraction style, in Ohm
 def magic_sheets(path=TECH, style=STYLE):
-    text = read_text(path)
+    classes = {resist_class for resist_class, model in LAYERS.values()}
     sheets = {}
-    in_style = False
-    variants = []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "style":
-            in_style = len(fields) > 1 and fields[1] == "ngspice"
-            variants = []
-        elif in_style and fields[0] == "variants":
-            variants = fields[1:]
-        elif in_style and fields[0] == "resist" and len(fields) >= 3 and any(f"({style})" in item for item in variants):
+    for fields in node_cap.extract_fields(read_text(path), style) or []:
+        if fields[0] == "resist" and len(fields) >= 3 and fields[1] in classes:
             sheets[fields[1]] = float(fields[2]) / 1000
     found = {}
     for layer, (resist_class, model) in LAYERS.items():
@@ -324,27 +309,22 @@ def magic_sheets(path=TECH, style=STYLE):
     return found
 
 
-# Run a deck in its own folder with one thread, and return ngspice's output
-def run_ngspice(folder, deck, name="deck.spice"):
-    os.makedirs(folder, exist_ok=True)
-    for old in ("op.raw", "run.log"):
-        if os.path.exists(os.path.join(folder, old)):
-            os.remove(os.path.join(folder, old))
-    with open(os.path.join(folder, name), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+# Run a deck in its own folder with the study's runner, and return ngspice's output
+#
+# An operating point that does not converge must fail even where ngspice names it
+# in no line that begins with an error, so the output is searched for that as well.
+def run_ngspice(folder, deck):
+    stale = os.path.join(folder, "op.raw")
+    if os.path.exists(stale):
+        os.remove(stale)
     try:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    except OSError as problem:
-        raise IrDropError(f"ngspice can't be started ({problem})")
-    output = done.stdout + done.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(output)
+        mismatch.run_ngspice(folder, deck)
+    except mismatch.StudyError as problem:
+        raise IrDropError(f"ngspice failed: {problem}")
+    output = "".join(read_text(os.path.join(folder, name)) for name in ("out.txt", "run.log"))
     failure = re.search(r"(?im)^.*(no convergence|simulation\(s\) aborted|singular matrix|error[: ].*)$", output)
-    if done.returncode or failure:
-        line = failure.group(0).strip() if failure else f"exit status {done.returncode}"
-        raise IrDropError(f"ngspice failed in {folder}: {line}")
+    if failure:
+        raise IrDropError(f"ngspice failed in {folder}: {failure.group(0).strip()}")
     return output
 
 

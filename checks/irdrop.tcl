@@ -46,46 +46,19 @@ proc irdrop::own_labels {text} {
     return [join $kept \n]
 }
 
-# Extract the cell into a scratch folder, then move the results into place
-#
-# The files are renamed only once both exist, so a failed run leaves an earlier
-# extraction as it was.
-proc irdrop::extract_to {path folder} {
-    set cell [file rootname [file tail $path]]
-    set folder [file normalize $folder]
-    set scratch [file join $folder .irdrop_[pid]]
-    file delete -force $scratch
-    file mkdir $scratch
-    set here [pwd]
-    try {
-        lassign [matching::flatten $path $scratch ${cell}_flat irdrop] status result
-        if {$status} {
-            return [list $status $result]
-        }
-        cd $scratch
-        set channel [open ${cell}_flat.mag]
-        set text [own_labels [read $channel]]
-        close $channel
-        set channel [open ${cell}_ports.mag w]
-        puts -nonewline $channel $text
-        close $channel
-        if {[catch {extract_rc ${cell}_ports ${cell}_rc.spice} message]} {
-            return [list 2 [list "irdrop: $cell: Magic could not extract it with resistance ([lindex [split $message \n] 0])"]]
-        }
-        set files [list ${cell}_rc.spice ${cell}_ports.res.ext ${cell}_ports.ext]
-        foreach name $files {
-            if {![file exists $name]} {
-                return [list 2 [list "irdrop: $cell: Magic wrote no $name"]]
-            }
-        }
-        foreach name $files {
-            file rename -force [file join $scratch $name] [file join $folder $name]
-        }
-        return [list 0 [list "irdrop: $cell: resistance extraction in [file join $folder ${cell}_rc.spice]"]]
-    } finally {
-        cd $here
-        file delete -force $scratch
+# Extract the flattened cell with resistance, with its own labels alone, and name the files to keep
+proc irdrop::rc_files {cell result folder} {
+    set channel [open ${cell}_flat.mag]
+    set text [own_labels [read $channel]]
+    close $channel
+    set channel [open ${cell}_ports.mag w]
+    puts -nonewline $channel $text
+    close $channel
+    if {[catch {extract_rc ${cell}_ports ${cell}_rc.spice} message]} {
+        return [list 2 [list "irdrop: $cell: Magic could not extract it with resistance ([lindex [split $message \n] 0])"]]
     }
+    return [list 0 [list "irdrop: $cell: resistance extraction in [file join $folder ${cell}_rc.spice]"] \
+        [list ${cell}_rc.spice ${cell}_ports.res.ext ${cell}_ports.ext]]
 }
 
-matching::main irdrop IRDROP_CELL IRDROP_DIR irdrop::extract_to
+matching::main irdrop IRDROP_CELL IRDROP_DIR irdrop::rc_files

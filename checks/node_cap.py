@@ -291,32 +291,40 @@ def overlap_above(plane, nets, covers, value):
     return found
 
 
+# Fields of every line of a Magic tech file's extract section that holds for one variant
+#
+# A 'variants' line starts lines for the variants it lists, or for all with *. The
+# nominal variant is "", written (). Returns None where the file has no such section.
+def extract_fields(text, variant=""):
+    match = re.search(r"^extract\s*$(.*?)^end\s*$", text, re.M | re.S)
+    if not match:
+        return None
+    found = []
+    active = True
+    for line in match.group(1).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if fields[0] == "variants":
+            chosen = fields[1].split(",")
+            active = "*" in chosen or f"({variant})" in chosen
+        elif active:
+            found.append(fields)
+    return found
+
+
 # Nominal capacitance of metal2 and metal3 from Magic's tech file
 #
 # Under 'units microns' Magic takes these in aF/um^2 and aF/um, and couples two
 # edges d um apart by the sidewall value / (d + offset) per um of their length.
 # Metal3 also takes its overlap by metal4 above it, as 'above'.
 def kit_caps(path):
-    text = read_text(path)
-    match = re.search(r"^extract\s*$(.*?)^end\s*$", text, re.M | re.S)
-    if not match:
+    fields_of = extract_fields(read_text(path))
+    if fields_of is None:
         raise NodeCapError(f"{path} has no extract section")
     keys = {"defaultareacap": "area", "defaultperimeter": "perimeter", "defaultsidewall": "sidewall"}
-    active = True
     found = {}
-    for line in match.group(1).splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-
-        # keep the nominal variant and the lines common to all
-        if fields[0] == "variants":
-            chosen = fields[1].split(",")
-            active = "*" in chosen or "()" in chosen
-            continue
-        if not active:
-            continue
-
+    for fields in fields_of:
         # read units, halo and the two metals' lines
         if fields[0] in ("units", "sidehalo"):
             found[fields[0]] = fields[1]

@@ -174,12 +174,11 @@ if {$left >= $mx1 && $rowright <= $mx2} {
 }
 
 # matrix ports on its own bus and metal4
-lassign [dict get $matrix labels VB] layer lx1 ly1 lx2 ly2
-draw::rect metal2 $lx1 $ly1 $lx2 $ly2
-draw::add_label VB metal2 $lx1 $ly1 $lx2 $ly2
-lassign [dict get $matrix labels VSS] layer lx1 ly1 lx2 ly2
-draw::rect $layer $lx1 $ly1 $lx2 $ly2
-draw::add_label VSS $layer $lx1 $ly1 $lx2 $ly2
+foreach net {VB VSS} {
+    lassign [dict get $matrix labels $net] layer lx1 ly1 lx2 ly2
+    draw::rect $layer $lx1 $ly1 $lx2 $ly2
+    draw::add_label $net $layer $lx1 $ly1 $lx2 $ly2
+}
 
 # ports in the order of the block's port table
 set ports {VSS VB VC REF OUTP OUTN}

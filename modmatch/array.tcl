@@ -551,15 +551,11 @@ proc modmatch::array_draw {slots rows cols nd unit drains ring {grid 0}} {
 # from draw::row_geometry, the row starts at x 0, and strap is {net y1 y2} above it.
 proc modmatch::array_source_straps {strips geometry y0 w strap} {
     set contact [rules::nm licon.1]
-    set to_gate [rules::nm licon.11]
     set enclosure [rules::nm licon.5c]
     set mcon [rules::nm ct.1]
     set step [expr {$mcon + [rules::nm ct.2]}]
     set side [rules::nm m1.4]
     set end [rules::nm m1.5]
-    set outer [dict get $geometry outer]
-    set inner [dict get $geometry inner]
-    set pitch [dict get $geometry pitch]
     set count [expr {[llength $strips] - 1}]
 
     # mcons centred along the strip's contact
@@ -571,14 +567,7 @@ proc modmatch::array_source_straps {strips geometry y0 w strap} {
 
     for {set i 0} {$i <= $count} {incr i} {
         if {[lindex $strips $i] ne "B"} continue
-        if {$i == 0} {
-            set cx [expr {$outer - $to_gate - $contact}]
-        } elseif {$i == $count} {
-            set cx [expr {$outer + $count * $pitch - $inner + $to_gate}]
-        } else {
-            set cx [expr {$outer + $i * $pitch - $inner + ($inner - $contact) / 2}]
-        }
-        set mx [expr {$cx + ($contact - $mcon) / 2}]
+        set mx [expr {[draw::strip_x $geometry $count $i] + ($contact - $mcon) / 2}]
         for {set k 0} {$k < $many} {incr k} {
             set my [expr {$start + $k * $step}]
             draw::rect mcon $mx $my [expr {$mx + $mcon}] [expr {$my + $mcon}]

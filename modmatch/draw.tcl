@@ -104,6 +104,22 @@ proc modmatch::draw::row_geometry {count w l} {
     return [dict create inner $inner outer $outer pitch [expr {$l + $inner}] width $width pad $pad]
 }
 
+# Left edge of the contact of strip i of a row of count fingers that starts at x 0
+proc modmatch::draw::strip_x {geometry count i} {
+    set contact [modmatch::rules::nm licon.1]
+    set to_gate [modmatch::rules::nm licon.11]
+    set outer [dict get $geometry outer]
+    set inner [dict get $geometry inner]
+    if {$i == 0} {
+        return [expr {$outer - $to_gate - $contact}]
+    }
+    set end [expr {$outer + $i * [dict get $geometry pitch] - $inner}]
+    if {$i == $count} {
+        return [expr {$end + $to_gate}]
+    }
+    return [expr {$end + ($inner - $contact) / 2}]
+}
+
 # Distance from the diffusion edge to the centre of strap k on either side
 proc modmatch::draw::strap_centre {side w k} {
     variable strap_space
@@ -145,7 +161,6 @@ proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span
     set outer [dict get $geometry outer]
     set width [dict get $geometry width]
     set contact [modmatch::rules::nm licon.1]
-    set to_gate [modmatch::rules::nm licon.11]
     set enclosure [modmatch::rules::nm licon.5c]
     set liext [modmatch::rules::nm li.5]
     set mcon [modmatch::rules::nm ct.1]
@@ -162,13 +177,7 @@ proc modmatch::draw::row {parsed type w l x0 y0 dir strip_order gate_order {span
     set columns {}
     set x [expr {$x0 + $outer}]
     for {set i 0} {$i <= $count} {incr i} {
-        if {$i == 0} {
-            set cx [expr {$x0 + $outer - $to_gate - $contact}]
-        } elseif {$i == $count} {
-            set cx [expr {$x + $to_gate}]
-        } else {
-            set cx [expr {$x + ($inner - $contact) / 2}]
-        }
+        set cx [expr {$x0 + [strip_x $geometry $count $i]}]
         rect [dict get $names diffc] $cx [{*}$map $enclosure] [expr {$cx + $contact}] [{*}$map [expr {$w - $enclosure}]]
         lappend columns strip [lindex $strips $i] $cx [expr {$enclosure - $liext}]
         if {$i < $count} {

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "checks"))
 sys.path.insert(0, os.path.join(ROOT, "tests"))
 import irdrop  # noqa: E402
 import irdrop_hand  # noqa: E402
+import node_cap  # noqa: E402
 
 # the VB bus's drop against 10 uA through its drawn metal2 at the check's sheet
 BUS_BAND = (0.9, 1.1)
@@ -35,13 +36,13 @@ def bus_check(folder, mag):
     drop = sum(rows[low]) / len(rows[low]) - sum(rows[high]) / len(rows[high])
 
     # the bus: the metal2 under the VB label, and its via1 taps
-    text = irdrop.read_text(mag)
-    label = [line.split() for line in text.splitlines() if line.startswith("rlabel metal2") and line.split()[-1] == "VB"]
+    layout = irdrop_hand.read_layout(mag)
+    label = [rect for layer, rect, name in layout["labels"] if layer == "metal2" and name == "VB"]
     if len(label) != 1:
         raise irdrop.IrDropError(f"{mag} has {len(label)} VB labels on metal2")
-    x = (int(label[0][2]) + int(label[0][4])) / 2 * irdrop_hand.UNIT_UM
-    widths = {round(x2 - x1, 3) for x1, y1, x2, y2 in irdrop_hand.mag_rects(mag, "metal2") if x1 < x < x2}
-    taps = sorted((y1 + y2) / 2 for x1, y1, x2, y2 in irdrop_hand.mag_rects(mag, "via1") if x1 < x < x2)
+    x = (label[0][0] + label[0][2]) / 2 * node_cap.UNIT_UM
+    widths = {round(x2 - x1, 3) for x1, y1, x2, y2 in irdrop_hand.rects_um(layout, "metal2") if x1 < x < x2}
+    taps = sorted((y1 + y2) / 2 for x1, y1, x2, y2 in irdrop_hand.rects_um(layout, "via1") if x1 < x < x2)
     if not taps or not widths:
         raise irdrop.IrDropError(f"{mag} has no VB bus with via1 taps at x {x:.3f} um")
     width = min(widths)

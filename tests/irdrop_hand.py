@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "checks"))
 import irdrop  # noqa: E402
+import node_cap  # noqa: E402
 
 # Metal2 at ss_hot by hand, from the kit's resistor model of generic metal2: the
 # high corner's sheet of 0.124 + 0.019 Ohm, the temperature terms 3.161e-3 and
@@ -24,9 +25,6 @@ HOT = 125.0
 STRAP_BAND = (1.0, 1.35)
 GM_BAND = (0.98, 1.02)
 STEP_V = 0.005
-
-# internal unit at magscale 1 2, in um
-UNIT_UM = 0.005
 
 
 def within(ratio, band):
@@ -48,22 +46,22 @@ def figures(folder):
     return found
 
 
-# Rectangles of one layer of a .mag file, in um
-def mag_rects(path, layer):
-    rects = []
-    current = None
-    for line in irdrop.read_text(path).splitlines():
-        if line.startswith("<<"):
-            current = line.strip("<> ")
-        elif current == layer and line.startswith("rect "):
-            x1, y1, x2, y2 = (int(value) * UNIT_UM for value in line.split()[1:5])
-            rects.append((x1, y1, x2, y2))
-    return rects
+# Rects, labels and uses of a .mag file, as the node-capacitance check reads them
+def read_layout(path):
+    try:
+        return node_cap.read_mag(path)
+    except node_cap.NodeCapError as problem:
+        raise irdrop.IrDropError(str(problem))
+
+
+# Rectangles of one layer of a layout, in um
+def rects_um(layout, layer):
+    return [tuple(value * node_cap.UNIT_UM for value in rect) for rect in layout["layers"].get(layer, [])]
 
 
 # The widest metal2 strap of the matrix, as its x centre, width and drawn span in y
 def widest_strap(mag):
-    rects = mag_rects(mag, "metal2")
+    rects = rects_um(read_layout(mag), "metal2")
     if not rects:
         raise irdrop.IrDropError(f"{mag} holds no metal2")
     columns = {}

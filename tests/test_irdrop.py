@@ -85,12 +85,6 @@ def test_equal_errors_add_no_inl():
     assert irdrop.inl_lsb(weights, errors, 15, 4) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_codes_of_the_segmentation():
-    assert irdrop.code_groups(0, 15, 4) == []
-    assert irdrop.code_groups(255, 15, 4) == [f"T[{index}]" for index in range(15)] + ["B[0]", "B[1]", "B[2]", "B[3]"]
-    assert irdrop.code_groups(17, 15, 4) == ["T[0]", "B[0]"]
-
-
 # the gate is read as well as the source
 
 
